@@ -1,0 +1,4 @@
+* nfet_g5v0d10v5_w1_l1_f1, written by sadel.primitives (python -m sadel layout)
+.subckt nfet_g5v0d10v5_w1_l1_f1 d g s b
+X0 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends nfet_g5v0d10v5_w1_l1_f1

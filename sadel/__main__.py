@@ -1,0 +1,29 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import primitives
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sadel")
+    commands = parser.add_subparsers(dest="command", required=True)
+    layout = commands.add_parser("layout", help="write every signed-off cell's GDS and SPICE")
+    layout.add_argument("--gds", default="build/gds", type=Path)
+    layout.add_argument("--spice", default="cells", type=Path)
+    layout.add_argument("--list", action="store_true", help="print the cell names only")
+    args = parser.parse_args(argv)
+
+    cells = primitives.build()
+    for cell in cells:
+        if args.list:
+            print(cell.name)
+            continue
+        cell.write_gds(args.gds / f"{cell.name}.gds")
+        cell.write_spice(args.spice / f"{cell.name}.spice")
+        print(f"{cell.name}: {args.gds / cell.name}.gds {args.spice / cell.name}.spice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,272 @@
+"""Transistors, via stacks and the MIM capacitor."""
+
+from .cell import Box, Cell
+from .tech import (CUTS, MIM_MODEL, MIM_SIDE_MAX, MIM_SIDE_MIN, RULES as R, STACK,
+                   GeneratorError, device as lookup, format_size, mim_capacitance_ff, to_nm)
+
+SHORT_NAMES = {
+    "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5",
+    "nfet_03v3_nvt": "sky130_fd_pr__nfet_03v3_nvt",
+}
+
+# source and drain regions
+SD_END = R["licon_to_gate"] + R["licon"] + R["diff_enc_licon_one"] + 5
+SD_MID = 2 * R["licon_to_gate"] + R["licon"]
+COLUMN_METAL = R["via"] + 2 * R["met1_enc_via"]
+GATE_BAR_GAP = 250
+SOURCE_BAR_GAP = 250
+BAR_HEIGHT = R["mcon"] + 2 * R["met1_enc_mcon_one"]
+
+
+def resolve(model):
+    return lookup(SHORT_NAMES.get(model, model))
+
+
+def check_size(dev, w, l, fingers):
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or not 1 <= fingers <= 64:
+        raise GeneratorError(f"fingers = {fingers!r} must be an integer from 1 to 64")
+    w_nm = to_nm(w, "w")
+    l_nm = to_nm(l, "l")
+    if not dev.w_min <= w_nm <= dev.w_max:
+        raise GeneratorError(
+            f"w = {w} um is outside {format_size(dev.w_min)} to {format_size(dev.w_max)} um "
+            f"for {dev.model}")
+    if not dev.l_min <= l_nm <= dev.l_max:
+        raise GeneratorError(
+            f"l = {l} um is outside {format_size(dev.l_min)} to {format_size(dev.l_max)} um "
+            f"for {dev.model}")
+    return w_nm, l_nm
+
+
+def spread(start, stop, size, space):
+    """Positions of as many cuts of `size` as fit in [start, stop], centred."""
+    pitch = size + space
+    count = (stop - start + space) // pitch
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    offset = start + (stop - start - used) // 2
+    offset -= offset % 5
+    return [offset + index * pitch for index in range(count)]
+
+
+def mosfet(model, w, l, fingers=1, name=None):
+    """A multi-finger transistor: gates joined on a poly bar above the channel,
+    sources on a metal 1 bar below, drains on a metal 2 bar across the middle.
+
+    `w` is the width of one finger in um. The body has no contact here; wrap the
+    cell in a guard ring to tie it.
+    """
+    dev = resolve(model)
+    w_nm, l_nm = check_size(dev, w, l, fingers)
+    short = dev.model.split("__")[1]
+    name = name or f"{short}_w{format_size(w_nm)}_l{format_size(l_nm)}_f{fingers}".replace(".", "p")
+    cell = Cell(name, generator="sadel.devices.mosfet")
+
+    pitch = l_nm + SD_MID
+    width = 2 * SD_END + fingers * l_nm + (fingers - 1) * SD_MID
+    diff = cell.rect("diff", 0, 0, width, w_nm)
+    gates = [SD_END + index * pitch for index in range(fingers)]
+
+    # source and drain columns
+    columns = [SD_END - R["licon_to_gate"] - R["licon"]]
+    columns += [gate + l_nm + R["licon_to_gate"] for gate in gates]
+    licon_rows = spread(R["diff_enc_licon_one"], w_nm - R["diff_enc_licon_one"],
+                        R["licon"], R["licon_space"])
+    li_y0 = licon_rows[0] - R["li_enc_licon_one"] - 5
+    li_y1 = licon_rows[-1] + R["licon"] + R["li_enc_licon_one"] + 5
+    mcon_rows = spread(li_y0, li_y1, R["mcon"], R["mcon_space"])
+    centre = w_nm // 2 - (w_nm // 2) % 5
+    via_y0 = centre - R["via"] // 2 - 5
+    metal_y0 = min(mcon_rows[0] - R["met1_enc_mcon_one"], via_y0 - R["met1_enc_via_one"])
+    metal_y1 = max(mcon_rows[-1] + R["mcon"] + R["met1_enc_mcon_one"],
+                   via_y0 + R["via"] + R["met1_enc_via_one"])
+    source_bar_y1 = min(metal_y0, 0) - SOURCE_BAR_GAP
+    source_bar = Box(0, source_bar_y1 - BAR_HEIGHT, width, source_bar_y1)
+
+    drain_vias = []
+    for index, x in enumerate(columns):
+        for y in licon_rows:
+            cell.rect("licon", x, y, x + R["licon"], y + R["licon"])
+        cell.rect("li", x, li_y0, x + R["licon"], li_y1)
+        for y in mcon_rows:
+            cell.rect("mcon", x, y, x + R["mcon"], y + R["mcon"])
+        metal_x0 = x + R["licon"] // 2 - COLUMN_METAL // 2
+        metal_x0 -= metal_x0 % 5
+        if index % 2 == 0:
+            cell.rect("met1", metal_x0, source_bar.y0, metal_x0 + COLUMN_METAL, metal_y1)
+        else:
+            cell.rect("met1", metal_x0, metal_y0, metal_x0 + COLUMN_METAL, metal_y1)
+            via_x0 = metal_x0 + R["met1_enc_via"]
+            cell.rect("via", via_x0, via_y0, via_x0 + R["via"], via_y0 + R["via"])
+            drain_vias.append(via_x0)
+    cell.add("met1", source_bar)
+
+    # drains joined on metal 2
+    drain_bar = Box(drain_vias[0] - R["met2_enc_via_one"], via_y0 - R["met2_enc_via_one"],
+                    drain_vias[-1] + R["via"] + R["met2_enc_via_one"],
+                    via_y0 + R["via"] + R["met2_enc_via_one"])
+    cell.add("met2", drain_bar)
+
+    # gates joined on a contacted poly bar
+    bar_y0 = max(w_nm, metal_y1 - R["met1_enc_mcon_one"]) + GATE_BAR_GAP
+    contact_y0 = bar_y0 + R["poly_enc_licon_one"]
+    bar_y1 = contact_y0 + R["licon"] + R["poly_enc_licon_one"]
+    for gate in gates:
+        cell.rect("poly", gate, -R["poly_ext_gate"], gate + l_nm, bar_y0)
+    cell.rect("poly", 0, bar_y0, width, bar_y1)
+    gate_contacts = spread(R["poly_enc_licon_one"], width - R["poly_enc_licon_one"],
+                           R["licon"], R["licon_space"])
+    for x in gate_contacts:
+        cell.rect("licon", x, contact_y0, x + R["licon"], contact_y0 + R["licon"])
+    cell.rect("npc", gate_contacts[0] - R["npc_enc_licon"], contact_y0 - R["npc_enc_licon"],
+              gate_contacts[-1] + R["licon"] + R["npc_enc_licon"],
+              contact_y0 + R["licon"] + R["npc_enc_licon"])
+    li_x0 = gate_contacts[0] - R["li_enc_licon_one"]
+    li_x1 = gate_contacts[-1] + R["licon"] + R["li_enc_licon_one"]
+    cell.rect("li", li_x0, contact_y0, li_x1, contact_y0 + R["licon"])
+    for x in spread(li_x0, li_x1, R["mcon"], R["mcon_space"]):
+        cell.rect("mcon", x, contact_y0, x + R["mcon"], contact_y0 + R["mcon"])
+    gate_bar = Box(min(0, li_x0 - R["met1_enc_mcon"]), contact_y0 - R["met1_enc_mcon_one"],
+                   max(width, li_x1 + R["met1_enc_mcon"]),
+                   contact_y0 + R["mcon"] + R["met1_enc_mcon_one"])
+    cell.add("met1", gate_bar)
+
+    # implants and markers
+    implant = "nsdm" if dev.polarity == "n" else "psdm"
+    cell.add(implant, diff.grown(R["implant_enc_diff"]))
+    cell.add("hvi", Box(0, -R["poly_ext_gate"], width, bar_y1).grown(R["hvi_enc_diff"]))
+    if dev.polarity == "p":
+        cell.add("nwell", diff.grown(R["nwell_enc_mv_pdiff"]))
+    if dev.native:
+        cell.add("lvtn", diff.grown(R["lvtn_enc_gate"]))
+        cell.add("lvid", diff.grown(R["lvid_enc_gate"]))
+
+    cell.add_port("d", "met2", drain_bar)
+    cell.add_port("g", "met1", gate_bar)
+    cell.add_port("s", "met1", source_bar)
+    for index in range(fingers):
+        drain, source = ("d", "s") if index % 2 == 0 else ("s", "d")
+        cell.add_instance(dev.model, (drain, "g", source, "b"), w=w_nm, l=l_nm)
+    cell.info["device"] = dev
+    return cell
+
+
+def via_stack(bottom, top, columns=1, rows=1, name=None):
+    """Cuts from `bottom` up to `top`, each landing sized by its own enclosure rules."""
+    if bottom not in STACK or top not in STACK:
+        raise GeneratorError(f"via_stack layers must be among {', '.join(STACK)}")
+    start, stop = STACK.index(bottom), STACK.index(top)
+    if stop <= start:
+        raise GeneratorError(f"via_stack needs a top layer above {bottom}, got {top}")
+    for label, value in (("columns", columns), ("rows", rows)):
+        if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= 32:
+            raise GeneratorError(f"{label} = {value!r} must be an integer from 1 to 32")
+    cell = Cell(name or f"via_{bottom}_{top}_{columns}x{rows}", generator="sadel.devices.via_stack")
+    landings = {}
+    for level in range(start, stop):
+        lower, upper = STACK[level], STACK[level + 1]
+        cut = CUTS[(lower, upper)]
+        size, space = VIA_SIZES[cut]
+        pitch = size + space
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        x0, y0 = -(span_x // 2) + (span_x // 2) % 5, -(span_y // 2) + (span_y // 2) % 5
+        for column in range(columns):
+            for row in range(rows):
+                cell.rect(cut, x0 + column * pitch, y0 + row * pitch,
+                          x0 + column * pitch + size, y0 + row * pitch + size)
+        cuts = Box(x0, y0, x0 + span_x, y0 + span_y)
+        for layer in (lower, upper):
+            side, end = ENCLOSURES[(cut, layer)]
+            landing = cuts.grown(end, side) if span_x >= span_y else cuts.grown(side, end)
+            landings[layer] = landings[layer].union(landing) if layer in landings else landing
+    for layer, box in landings.items():
+        box = _minimum_area(layer, box)
+        cell.add(layer, box)
+    cell.info["landings"] = landings
+    return cell
+
+
+VIA_SIZES = {
+    "mcon": (R["mcon"], R["mcon_space"]),
+    "via": (R["via"], R["via_space"]),
+    "via2": (R["via2"], R["via2_space"]),
+    "via3": (R["via3"], R["via3_space"]),
+}
+
+# (side, end) enclosure of a cut by a conductor
+ENCLOSURES = {
+    ("mcon", "li"): (0, 80),
+    ("mcon", "met1"): (R["met1_enc_mcon"], R["met1_enc_mcon_one"]),
+    ("via", "met1"): (R["met1_enc_via"], R["met1_enc_via_one"]),
+    ("via", "met2"): (R["met2_enc_via"], R["met2_enc_via_one"]),
+    ("via2", "met2"): (R["met2_enc_via2"], R["met2_enc_via2_one"]),
+    ("via2", "met3"): (R["met3_enc_via2"], R["met3_enc_via2"]),
+    ("via3", "met3"): (R["met3_enc_via3"], R["met3_enc_via3_one"]),
+    ("via3", "met4"): (R["met4_enc_via3"], R["met4_enc_via3"]),
+}
+
+MIN_AREA = {"li": 56100 + 1000, "met1": 83000 + 1000, "met2": 67600 + 1000,
+            "met3": 240000 + 1000, "met4": 240000 + 1000}
+
+
+def _minimum_area(layer, box):
+    """Stretch a landing along its longer side until it meets the layer's minimum area (nm2 / 1000)."""
+    need = MIN_AREA.get(layer, 0) * 1000
+    while box.width * box.height < need:
+        if box.width >= box.height:
+            box = Box(box.x0 - 5, box.y0, box.x1 + 5, box.y1)
+        else:
+            box = Box(box.x0, box.y0 - 5, box.x1, box.y1 + 5)
+    return box
+
+
+def mim_cap(w, l, name=None):
+    """A cap_mim_m3_1 plate of w by l um: met3 bottom plate, capm top plate strapped on met4.
+
+    The stated capacitance follows the kit's expression C = ca (W + 0.15)(L + 0.15).
+    """
+    w_nm = to_nm(w, "w")
+    l_nm = to_nm(l, "l")
+    for label, value in (("w", w_nm), ("l", l_nm)):
+        if not MIM_SIDE_MIN <= value <= MIM_SIDE_MAX:
+            raise GeneratorError(
+                f"{label} = {format_size(value)} um is outside {format_size(MIM_SIDE_MIN)} to "
+                f"{format_size(MIM_SIDE_MAX)} um for {MIM_MODEL}")
+    name = name or f"cap_mim_m3_1_w{format_size(w_nm)}_l{format_size(l_nm)}".replace(".", "p")
+    cell = Cell(name, generator="sadel.devices.mim_cap")
+    capm = cell.rect("capm", 0, 0, w_nm, l_nm)
+    tab = 2 * R["met3_width"]
+    bottom = Box(-R["met3_enc_capm"] - tab, -R["met3_enc_capm"],
+                 w_nm + R["met3_enc_capm"], l_nm + R["met3_enc_capm"])
+    cell.add("met3", bottom)
+
+    # Magic's extraction adds 84 aF/um2 between met4 and met3 even where capm
+    # lies between them, so the top plate is strapped on a few via3 rows
+    # instead of covered by met4; a full cover adds 4.5 % to a 0.1 pF unit.
+    inner = capm.grown(-R["capm_enc_via3"])
+    xs = spread(inner.x0, inner.x1, R["via3"], R["via3_space"])
+    ys = spread(inner.y0, inner.y1, R["via3"], R["via3_space"])
+    straps = min(len(ys), 1 + l_nm // MIM_STRAP_PITCH)
+    rows = [ys[(2 * index + 1) * len(ys) // (2 * straps)] for index in range(straps)]
+    enclosure = R["met4_enc_via3"]
+    spine_x0 = bottom.x1 + R["met4_space"]
+    strap_x1 = xs[-1] + R["via3"] + enclosure if straps == 1 else spine_x0
+    for y in rows:
+        for x in xs:
+            cell.rect("via3", x, y, x + R["via3"], y + R["via3"])
+        strap = cell.rect("met4", xs[0] - enclosure, y - enclosure, strap_x1,
+                          y + R["via3"] + enclosure)
+    if straps > 1:
+        strap = cell.rect("met4", spine_x0, rows[0] - enclosure, spine_x0 + R["met4_width"],
+                          rows[-1] + R["via3"] + enclosure)
+    cell.add_port("top", "met4", strap)
+    cell.add_port("bottom", "met3", Box(bottom.x0, 0, bottom.x0 + tab, l_nm))
+    cell.add_instance(MIM_MODEL, ("top", "bottom"), w=w_nm, l=l_nm)
+    cell.info["capacitance_ff"] = mim_capacitance_ff(w_nm / 1000, l_nm / 1000)
+    return cell
+
+
+MIM_STRAP_PITCH = 10000

@@ -1,0 +1,104 @@
+"""Guard rings: p+ tap in the substrate, or n+ tap in an n-well, around any cell."""
+
+from .cell import Box, Cell
+from .devices import spread
+from .tech import RULES as R, GeneratorError
+
+TAP_WIDTH = R["licon"] + 2 * R["tap_enc_licon_one"]
+LI_WIDTH = R["licon"] + 2 * R["li_enc_licon_one"]
+METAL_WIDTH = R["mcon"] + 2 * R["met1_enc_mcon_one"]
+CLEARANCE = 400
+DRAWN = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")
+
+
+def ring_boxes(outer, width):
+    """Four boxes of a closed ring of `width` inside `outer`: bottom, top, left, right."""
+    return [
+        Box(outer.x0, outer.y0, outer.x1, outer.y0 + width),
+        Box(outer.x0, outer.y1 - width, outer.x1, outer.y1),
+        Box(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width),
+        Box(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width),
+    ]
+
+
+def draw_ring(cell, inner, kind, net):
+    """Draw a contacted tap ring whose inside edge is `inner`, and label it `net` on metal 1."""
+    if kind not in ("p", "n"):
+        raise GeneratorError(f"ring kind {kind!r} must be 'p' (substrate) or 'n' (n-well)")
+    outer = inner.grown(TAP_WIDTH)
+    if outer.width < 3 * TAP_WIDTH or outer.height < 3 * TAP_WIDTH:
+        raise GeneratorError("guard ring inside is too small to draw")
+    for box in ring_boxes(outer, TAP_WIDTH):
+        cell.add("tap", box)
+
+    # contacts along every side, the corners taken by the horizontal sides
+    inset = R["tap_enc_licon_one"]
+    bottom_y = outer.y0 + inset
+    top_y = outer.y1 - inset - R["licon"]
+    for y in (bottom_y, top_y):
+        for x in spread(outer.x0 + inset, outer.x1 - inset, R["licon"], R["licon_space"]):
+            cell.rect("licon", x, y, x + R["licon"], y + R["licon"])
+    side_start = bottom_y + R["licon"] + R["licon_space"]
+    side_stop = top_y - R["licon_space"]
+    for x in (outer.x0 + inset, outer.x1 - inset - R["licon"]):
+        for y in spread(side_start, side_stop, R["licon"], R["licon_space"]):
+            cell.rect("licon", x, y, x + R["licon"], y + R["licon"])
+
+    li_outer = outer.grown(-(TAP_WIDTH - LI_WIDTH) // 2)
+    for box in ring_boxes(li_outer, LI_WIDTH):
+        cell.add("li", box)
+
+    mcon_inset = (TAP_WIDTH - R["mcon"]) // 2
+    bottom_y = outer.y0 + mcon_inset
+    top_y = outer.y1 - mcon_inset - R["mcon"]
+    for y in (bottom_y, top_y):
+        for x in spread(outer.x0 + mcon_inset, outer.x1 - mcon_inset, R["mcon"], R["mcon_space"]):
+            cell.rect("mcon", x, y, x + R["mcon"], y + R["mcon"])
+    side_start = bottom_y + R["mcon"] + R["mcon_space"]
+    side_stop = top_y - R["mcon_space"]
+    for x in (outer.x0 + mcon_inset, outer.x1 - mcon_inset - R["mcon"]):
+        for y in spread(side_start, side_stop, R["mcon"], R["mcon_space"]):
+            cell.rect("mcon", x, y, x + R["mcon"], y + R["mcon"])
+
+    metal_outer = outer.grown(-(TAP_WIDTH - METAL_WIDTH) // 2)
+    metal = ring_boxes(metal_outer, METAL_WIDTH)
+    for box in metal:
+        cell.add("met1", box)
+
+    implant = "psdm" if kind == "p" else "nsdm"
+    implant_outer = outer.grown(R["implant_enc_diff"])
+    for box in ring_boxes(implant_outer, TAP_WIDTH + 2 * R["implant_enc_diff"]):
+        cell.add(implant, box)
+
+    if kind == "n":
+        cell.add("nwell", outer.grown(R["nwell_enc_mv_ntap"]))
+        cell.add("hvi", outer.grown(R["nwell_enc_mv_ntap"]))
+    else:
+        cell.add("hvi", outer.grown(R["hvi_enc_diff"]))
+    cell.add_port(net, "met1", metal[0])
+    return outer
+
+
+def guard_ring(inner_cell, kind=None, net=None, name=None, clearance=CLEARANCE):
+    """A new cell holding `inner_cell` and a closed ring around it.
+
+    A transistor gets a p+ ring in the substrate if it is an NMOS and an n+ ring
+    in an n-well if it is a PMOS; its body net "b" is renamed to the ring's net.
+    """
+    device = inner_cell.info.get("device")
+    if kind is None:
+        if device is None:
+            raise GeneratorError(f"guard_ring needs kind for cell {inner_cell.name}")
+        kind = "n" if device.polarity == "p" else "p"
+    if net is None:
+        net = "b" if device is not None else ("vdd" if kind == "n" else "vss")
+    if not isinstance(clearance, int) or clearance < CLEARANCE or clearance % 5:
+        raise GeneratorError(f"clearance = {clearance!r} nm must be a multiple of 5 nm "
+                             f"and at least {CLEARANCE} nm")
+    cell = Cell(name or f"{inner_cell.name}_ring", generator="sadel.guard_ring")
+    cell.place(inner_cell, nets={"b": net}, ports=True)
+    inner = inner_cell.layer_bbox(*DRAWN).grown(clearance)
+    outer = draw_ring(cell, inner, kind, net)
+    cell.info.update(inner_cell.info)
+    cell.info["ring"] = (kind, net, outer)
+    return cell
