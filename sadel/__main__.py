@@ -19,8 +19,12 @@ def main(argv=None):
         if args.list:
             print(cell.name)
             continue
-        cell.write_gds(args.gds / f"{cell.name}.gds")
-        cell.write_spice(args.spice / f"{cell.name}.spice")
+        try:
+            cell.write_gds(args.gds / f"{cell.name}.gds")
+            cell.write_spice(args.spice / f"{cell.name}.spice")
+        except OSError as error:
+            print(f"python -m sadel layout: {error}", file=sys.stderr)
+            return 1
         print(f"{cell.name}: {args.gds / cell.name}.gds {args.spice / cell.name}.spice")
     return 0
 

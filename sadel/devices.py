@@ -146,6 +146,7 @@ def mosfet(model, w, l, fingers=1, name=None):
     cell.add_port("d", "met2", drain_bar)
     cell.add_port("g", "met1", gate_bar)
     cell.add_port("s", "met1", source_bar)
+    cell.pins.append("b")
     for index in range(fingers):
         drain, source = ("d", "s") if index % 2 == 0 else ("s", "d")
         cell.add_instance(dev.model, (drain, "g", source, "b"), w=w_nm, l=l_nm)
@@ -208,13 +209,13 @@ ENCLOSURES = {
     ("via3", "met4"): (R["met4_enc_via3"], R["met4_enc_via3"]),
 }
 
-MIN_AREA = {"li": 56100 + 1000, "met1": 83000 + 1000, "met2": 67600 + 1000,
-            "met3": 240000 + 1000, "met4": 240000 + 1000}
+# minimum areas in nm2 (li.6, m1.6, m2.6, m3.6, m4.4a), with a margin over each
+MIN_AREA = {"li": 57000, "met1": 84000, "met2": 68500, "met3": 241000, "met4": 241000}
 
 
 def _minimum_area(layer, box):
-    """Stretch a landing along its longer side until it meets the layer's minimum area (nm2 / 1000)."""
-    need = MIN_AREA.get(layer, 0) * 1000
+    """Stretch a landing along its longer side until it meets the layer's minimum area."""
+    need = MIN_AREA.get(layer, 0)
     while box.width * box.height < need:
         if box.width >= box.height:
             box = Box(box.x0 - 5, box.y0, box.x1 + 5, box.y1)

@@ -5,6 +5,7 @@ kit's KLayout deck (sky130A_mr.drc) and Magic's technology file (sky130A.tech),
 and each carries the rule name that those decks print.
 """
 
+import math
 from dataclasses import dataclass
 
 GRID = 5
@@ -175,8 +176,9 @@ MIM_SIDE_MAX = 30000        # the kit's own layouts stay within 30 um a side
 
 def to_nm(value_um, name):
     """Convert a size in um to nm, refusing values off the 5 nm grid."""
-    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
-        raise GeneratorError(f"{name} must be a number in um, got {value_um!r}")
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)) \
+            or not math.isfinite(value_um):
+        raise GeneratorError(f"{name} must be a finite number in um, got {value_um!r}")
     nm = round(value_um * DBU_PER_UM)
     if abs(nm - value_um * DBU_PER_UM) > 1e-6 or nm % GRID:
         raise GeneratorError(

@@ -1,0 +1,68 @@
+# SADEL
+
+SADEL is a Python library of gdstk layout generators for the SKY130 3.3 V and 5 V devices. A generator takes sizes in micrometres and returns a `Cell` that carries its layout, its labelled ports and its own SPICE subcircuit, so a block built from SADEL cells is extracted, compared and simulated by the standard open tools without hand edits.
+
+## Set-up
+
+Two commands cover the project. The first builds every layout and netlist from source and runs sign-off on every configuration in `signoff/`; the second runs the tests.
+
+```
+make signoff
+make test
+```
+
+`.ci/run` does both on a clean clone: it installs the Python packages into `build/venv`, runs `make test`, builds, runs `signoff run` on each configuration, prints `signoff/pending` and fails when a run ends in FAIL or ERROR.
+
+Required tools, found on `PATH`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. |
+| ngspice 45 | the MIM capacitance test |
+| Magic, netgen, KLayout | run by `signoff` |
+| the sky130A process kit in `$PDK_ROOT` | models and rule decks |
+
+Python 3.11 or newer with gdstk, numpy and pytest. The registry serves gdstk 1.0.3, which is the version used.
+
+## Devices
+
+| Generator | Device | L (um) | W per finger (um) |
+|---|---|---|---|
+| `mosfet` | sky130_fd_pr__nfet_g5v0d10v5 | 0.5 to 20 | 0.42 to 100 |
+| `mosfet` | sky130_fd_pr__pfet_g5v0d10v5 | 0.5 to 20 | 0.42 to 100 |
+| `mosfet` | sky130_fd_pr__nfet_03v3_nvt | 0.5 to 0.9 | 0.42 to 100 |
+| `mim_cap` | sky130_fd_pr__cap_mim_m3_1 | side 1 to 30 | |
+
+Every size is on the 5 nm grid. A size outside these ranges, off the grid, or an unknown device raises `sadel.GeneratorError` with the parameter and the allowed range in its message. The ranges are those of the kit's model bins, and the native device's bins end at L = 0.908 um.
+
+```python
+import sadel
+
+nmos = sadel.guard_ring(sadel.mosfet("nfet_g5v0d10v5", w=2, l=4, fingers=1))
+nmos.write_gds("build/gds/nmos.gds")
+nmos.write_spice("cells/nmos.spice")
+
+unit = sadel.mim_cap(6.92, 6.92)
+unit.info["capacitance_ff"]     # 99.97, from C = 2.0 fF/um2 (W + 0.15)(L + 0.15)
+```
+
+A transistor is drawn with its fingers side by side. The gates are joined on a contacted poly bar above the channel and brought out on metal 1 (`g`), the sources are joined on a metal 1 bar below (`s`), and the drains on a metal 2 bar across the middle (`d`). The netlist holds one device line for each finger, at the drawn W and L, and never a multiplier. The thick-oxide marker covers the whole cell, guard ring included.
+
+`guard_ring` places a closed tap ring around any cell, contacted to metal 1 along its whole length. An NMOS gets a p+ ring in the substrate and a PMOS an n+ ring in an n-well that covers the ring, and the transistor's body net `b` becomes the ring's net. A cell with diffusion must have a ring or a body tap, because the kit's latch-up rules and Magic's well-tap rules fail a lone diffusion.
+
+`mim_cap` draws the metal 3 bottom plate with a tab for its `bottom` pin, and the capm top plate strapped to metal 4 (`top`) on one via3 row for each 10 um of length. Magic's extraction adds 84 aF/um2 between metal 4 and metal 3 even where capm lies between them, so a metal 4 cover over the whole plate would add 4.5 % to a 0.1 pF unit in every extracted netlist. With straps the extracted unit is 1.4 % over the kit's expression (`signoff run signoff/primitives.toml`, row mim_unit_capacitance).
+
+`via_stack(bottom, top, columns, rows)` stacks cuts from li up to metal 4, with each landing sized by its enclosure and minimum-area rules.
+
+## Sign-off
+
+`signoff/primitives.toml` holds the library's instances to DRC, LVS and extraction. Each configuration includes its locked `signoff/NAME.limits.toml`, an exact copy of the specification. Items that are not met or not built yet are listed in `signoff/pending` with their reason, and no release is cut while it holds a row.
+
+| Cell | Contents |
+|---|---|
+| nfet_g5v0d10v5_w0p42_l0p5_f1, _w1_l1_f1, _w2_l4_f1, _w2_l1_f4 | 5 V NMOS in a p+ ring |
+| pfet_g5v0d10v5_w0p42_l0p5_f1, _w1_l1_f1, _w2_l4_f1, _w2_l2_f4 | 5 V PMOS in an n-well with an n+ ring |
+| nfet_03v3_nvt_w0p42_l0p5_f1, _w2_l0p9_f1, _w2_l0p9_f4 | native NMOS in a p+ ring |
+| cap_mim_m3_1_w6p92_l6p92, cap_mim_m3_1_w20_l20 | the 0.1 pF unit and a 0.81 pF plate |
+
+The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The stretch rows of the locked limits wait on the mirror, pair and array benches.
