@@ -29,7 +29,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - moderate
      - A MIM unit sized at 2.0 fF/um2 of drawn area is 4.3 % high, because the kit's model adds 0.15 um to each side.
      - Capacitance is stated with the kit's expression C = ca (W + 0.15)(L + 0.15), so a 0.1 pF unit is 6.92 um square.
-     - ``tests/test_mim_capacitance.py`` and the row mim_unit_capacitance of the primitives sign-off, which measures 101.37 fF against 99.97 fF stated.
+     - ``tests/test_mim_capacitance.py`` and the row mim_unit_capacitance of the primitives sign-off, which measures 101.02 fF between the plates against 99.97 fF stated.
      - fixed
    * - 1.4
      - serious

@@ -22,10 +22,22 @@ TRANSISTORS = [
     (NATIVE, 2, 0.9, 4),
 ]
 
-# (w, l): the 0.1 pF unit and a large plate
+# the ends of each device's range: longest, widest, most fingers, odd fingers at odd sizes
+for model, longest in ((NFET, 20), (PFET, 20), (NATIVE, 0.9)):
+    TRANSISTORS += [
+        (model, 0.42, longest, 1),
+        (model, 25, 0.5, 1),
+        (model, 0.42, 0.5, 16),
+        (model, 0.7, 0.6, 3),
+    ]
+
+# (w, l): the 0.1 pF unit, a large plate, the smallest and the narrowest
 CAPACITORS = [
     (6.92, 6.92),
     (20, 20),
+    (1, 1),
+    (1, 30),
+    (30, 1),
 ]
 
 

@@ -50,7 +50,7 @@ A transistor is drawn with its fingers side by side. The gates are joined on a c
 
 `guard_ring` places a closed tap ring around any cell, contacted to metal 1 along its whole length. An NMOS gets a p+ ring in the substrate and a PMOS an n+ ring in an n-well that covers the ring, and the transistor's body net `b` becomes the ring's net. A cell with diffusion must have a ring or a body tap, because the kit's latch-up rules and Magic's well-tap rules fail a lone diffusion.
 
-`mim_cap` draws the metal 3 bottom plate with a tab for its `bottom` pin, and the capm top plate strapped to metal 4 (`top`) on one via3 row for each 10 um of length. Magic's extraction adds 84 aF/um2 between metal 4 and metal 3 even where capm lies between them, so a metal 4 cover over the whole plate would add 4.5 % to a 0.1 pF unit in every extracted netlist. With straps the extracted unit is 1.4 % over the kit's expression (`signoff run signoff/primitives.toml`, row mim_unit_capacitance).
+`mim_cap` draws the metal 3 bottom plate with a tab for its `bottom` pin, and the capm top plate strapped to metal 4 (`top`) on one via3 row for each 10 um of length or part of it. Magic's extraction adds 84 aF/um2 between metal 4 and metal 3 even where capm lies between them, so a metal 4 cover over the whole plate would add 4.5 % to a 0.1 pF unit in every extracted netlist. With straps the extracted unit measures 101.02 fF between its plates against 99.97 fF from the kit's expression, 1.1 % over (`signoff run signoff/primitives.toml`, row mim_unit_capacitance).
 
 `via_stack(bottom, top, columns, rows)` stacks cuts from li up to metal 4, with each landing sized by its enclosure and minimum-area rules.
 
@@ -58,11 +58,13 @@ A transistor is drawn with its fingers side by side. The gates are joined on a c
 
 `signoff/primitives.toml` holds the library's instances to DRC, LVS and extraction. Each configuration includes its locked `signoff/NAME.limits.toml`, an exact copy of the specification. Items that are not met or not built yet are listed in `signoff/pending` with their reason, and no release is cut while it holds a row.
 
-| Cell | Contents |
+| Cells | Contents |
 |---|---|
-| nfet_g5v0d10v5_w0p42_l0p5_f1, _w1_l1_f1, _w2_l4_f1, _w2_l1_f4 | 5 V NMOS in a p+ ring |
-| pfet_g5v0d10v5_w0p42_l0p5_f1, _w1_l1_f1, _w2_l4_f1, _w2_l2_f4 | 5 V PMOS in an n-well with an n+ ring |
-| nfet_03v3_nvt_w0p42_l0p5_f1, _w2_l0p9_f1, _w2_l0p9_f4 | native NMOS in a p+ ring |
-| cap_mim_m3_1_w6p92_l6p92, cap_mim_m3_1_w20_l20 | the 0.1 pF unit and a 0.81 pF plate |
+| nfet_g5v0d10v5 at 0.42/0.5, 1/1, 2/4, 2/1 x 4, 0.42/20, 25/0.5, 0.42/0.5 x 16, 0.7/0.6 x 3 | 5 V NMOS in a p+ ring |
+| pfet_g5v0d10v5 at 0.42/0.5, 1/1, 2/4, 2/2 x 4, 0.42/20, 25/0.5, 0.42/0.5 x 16, 0.7/0.6 x 3 | 5 V PMOS in an n-well with an n+ ring |
+| nfet_03v3_nvt at 0.42/0.5, 2/0.9, 2/0.9 x 4, 0.42/0.9, 25/0.5, 0.42/0.5 x 16, 0.7/0.6 x 3 | native NMOS in a p+ ring |
+| cap_mim_m3_1 at 6.92 x 6.92, 20 x 20, 1 x 1, 1 x 30, 30 x 1 | the 0.1 pF unit, a 0.81 pF plate and the ends of the side range |
+
+Sizes are W/L per finger in um, times the finger count. A cell's name spells its size, for example nfet_g5v0d10v5_w2_l1_f4 and cap_mim_m3_1_w6p92_l6p92.
 
 The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The stretch rows of the locked limits wait on the mirror, pair and array benches.
