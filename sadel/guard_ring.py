@@ -21,6 +21,18 @@ def ring_boxes(outer, width):
     ]
 
 
+def cuts_along(cell, outer, layer, size, space, inset):
+    """A row of cuts along each side of a ring, `inset` from its outside edge."""
+    bottom = outer.y0 + inset
+    top = outer.y1 - inset - size
+    for y in (bottom, top):
+        for x in spread(outer.x0 + inset, outer.x1 - inset, size, space):
+            cell.rect(layer, x, y, x + size, y + size)
+    for x in (outer.x0 + inset, outer.x1 - inset - size):
+        for y in spread(bottom + size + space, top - space, size, space):
+            cell.rect(layer, x, y, x + size, y + size)
+
+
 def draw_ring(cell, inner, kind, net):
     """Draw a contacted tap ring whose inside edge is `inner`, and label it `net` on metal 1."""
     if kind not in ("p", "n"):
@@ -32,33 +44,11 @@ def draw_ring(cell, inner, kind, net):
         cell.add("tap", box)
 
     # contacts along every side, the corners taken by the horizontal sides
-    inset = R["tap_enc_licon_one"]
-    bottom_y = outer.y0 + inset
-    top_y = outer.y1 - inset - R["licon"]
-    for y in (bottom_y, top_y):
-        for x in spread(outer.x0 + inset, outer.x1 - inset, R["licon"], R["licon_space"]):
-            cell.rect("licon", x, y, x + R["licon"], y + R["licon"])
-    side_start = bottom_y + R["licon"] + R["licon_space"]
-    side_stop = top_y - R["licon_space"]
-    for x in (outer.x0 + inset, outer.x1 - inset - R["licon"]):
-        for y in spread(side_start, side_stop, R["licon"], R["licon_space"]):
-            cell.rect("licon", x, y, x + R["licon"], y + R["licon"])
-
+    cuts_along(cell, outer, "licon", R["licon"], R["licon_space"], R["tap_enc_licon_one"])
     li_outer = outer.grown(-(TAP_WIDTH - LI_WIDTH) // 2)
     for box in ring_boxes(li_outer, LI_WIDTH):
         cell.add("li", box)
-
-    mcon_inset = (TAP_WIDTH - R["mcon"]) // 2
-    bottom_y = outer.y0 + mcon_inset
-    top_y = outer.y1 - mcon_inset - R["mcon"]
-    for y in (bottom_y, top_y):
-        for x in spread(outer.x0 + mcon_inset, outer.x1 - mcon_inset, R["mcon"], R["mcon_space"]):
-            cell.rect("mcon", x, y, x + R["mcon"], y + R["mcon"])
-    side_start = bottom_y + R["mcon"] + R["mcon_space"]
-    side_stop = top_y - R["mcon_space"]
-    for x in (outer.x0 + mcon_inset, outer.x1 - mcon_inset - R["mcon"]):
-        for y in spread(side_start, side_stop, R["mcon"], R["mcon_space"]):
-            cell.rect("mcon", x, y, x + R["mcon"], y + R["mcon"])
+    cuts_along(cell, outer, "mcon", R["mcon"], R["mcon_space"], (TAP_WIDTH - R["mcon"]) // 2)
 
     metal_outer = outer.grown(-(TAP_WIDTH - METAL_WIDTH) // 2)
     metal = ring_boxes(metal_outer, METAL_WIDTH)
