@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -10,14 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sadel.checks import mim_capacitance  # noqa: E402
 from sadel.devices import mim_cap  # noqa: E402
 
-TOOL = ROOT / "tools" / "mim_capacitance.py"
+TOOL = ("-m", "sadel.checks.mim_capacitance")
 STUB = ROOT / "tests" / "cases" / "mim_stub.spice"
-
-spec = importlib.util.spec_from_file_location("mim_capacitance", TOOL)
-mim_capacitance = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(mim_capacitance)
 MeasurementError = mim_capacitance.MeasurementError
 
 # w, l, cell, hand value in fF
@@ -84,7 +80,7 @@ def test_stated_matches_hand_value(w, l, cell, hand):
 def test_extracted_within_three_percent(extracted, tmp_path, w, l, cell, hand):
     stated = mim_cap(w, l).info["capacitance_ff"]
     result = subprocess.run(
-        [sys.executable, TOOL, extracted / f"{cell}.spice", cell, "--stated", str(stated),
+        [sys.executable, *TOOL, extracted / f"{cell}.spice", cell, "--stated", str(stated),
          "--percent", "3", "--run", tmp_path / "run"],
         cwd=ROOT, capture_output=True, text=True, timeout=180)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -170,14 +166,14 @@ def test_ngspice_timeout(fake_ngspice, tmp_path):
 def test_command_exit_codes(fake_ngspice, tmp_path):
     fake_ngspice("echo 'capacitance_ff = 1.1e+02'")
     outside = subprocess.run(
-        [sys.executable, TOOL, STUB, "mim_stub", "--stated", "100", "--run", tmp_path / "outside"],
-        capture_output=True, text=True, timeout=60)
+        [sys.executable, *TOOL, STUB, "mim_stub", "--stated", "100", "--run", tmp_path / "outside"],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert outside.returncode == 1
     assert "error_pct = +10.000" in outside.stdout
 
     failed = subprocess.run(
-        [sys.executable, TOOL, tmp_path / "absent.spice", "mim_stub", "--stated", "100",
+        [sys.executable, *TOOL, tmp_path / "absent.spice", "mim_stub", "--stated", "100",
          "--run", tmp_path / "failed"],
-        capture_output=True, text=True, timeout=60)
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert failed.returncode == 2
     assert "does not exist" in failed.stderr

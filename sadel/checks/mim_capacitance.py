@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Measure the capacitance between the two ports of a MIM cell with ngspice."""
 
 import argparse

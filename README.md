@@ -68,3 +68,7 @@ A transistor is drawn with its fingers side by side. The gates are joined on a c
 Sizes are W/L per finger in um, times the finger count. A cell's name spells its size, for example nfet_g5v0d10v5_w2_l1_f4 and cap_mim_m3_1_w6p92_l6p92.
 
 The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The stretch rows of the locked limits wait on the mirror, pair and array benches.
+
+## Checks of the project's own
+
+`python -m sadel.checks.mim_capacitance NETLIST CELL --stated FF --percent 3` measures the capacitance between the two ports of a capacitor subcircuit with ngspice at 1 MHz and the tt models, and exits 1 when it lies outside the stated value's band. The first port is driven and the current is read in the second, so neither plate's capacitance to the substrate counts. A missing netlist or subcircuit, a missing ngspice, a failed or timed-out run and an unreadable result all exit 2. The tests hold both MIM cells' extracted netlists to their stated values within 3 %, and the measurement itself to the kit's expression on the schematic netlists within 0.5 %.
