@@ -87,6 +87,10 @@ class Cell:
         if layer not in METALS:
             raise GeneratorError(f"port {net} must be on a metal layer, not {layer}")
         self.ports.append(Port(net, layer, box))
+        self.add_pin(net)
+
+    def add_pin(self, net):
+        """A subcircuit pin; one without a port is tied by the cell that places this one."""
         if net not in self.pins:
             self.pins.append(net)
 

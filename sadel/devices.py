@@ -11,11 +11,9 @@ SHORT_NAMES = {
 }
 
 # source and drain regions
-SD_END = R["licon_to_gate"] + R["licon"] + R["diff_enc_licon_one"] + 5
+SD_END = R["licon_to_gate"] + R["licon"] + R["diff_enc_licon_one"]
 SD_MID = 2 * R["licon_to_gate"] + R["licon"]
 COLUMN_METAL = R["via"] + 2 * R["met1_enc_via"]
-GATE_BAR_GAP = 250
-SOURCE_BAR_GAP = 250
 BAR_HEIGHT = R["mcon"] + 2 * R["met1_enc_mcon_one"]
 
 
@@ -74,6 +72,7 @@ def mosfet(model, w, l, fingers=1, name=None):
     columns += [gate + l_nm + R["licon_to_gate"] for gate in gates]
     licon_rows = spread(R["diff_enc_licon_one"], w_nm - R["diff_enc_licon_one"],
                         R["licon"], R["licon_space"])
+    # 5 nm over li.5, so that a strip with one contact is over li.6's minimum area
     li_y0 = licon_rows[0] - R["li_enc_licon_one"] - 5
     li_y1 = licon_rows[-1] + R["licon"] + R["li_enc_licon_one"] + 5
     mcon_rows = spread(li_y0, li_y1, R["mcon"], R["mcon_space"])
@@ -82,7 +81,7 @@ def mosfet(model, w, l, fingers=1, name=None):
     metal_y0 = min(mcon_rows[0] - R["met1_enc_mcon_one"], via_y0 - R["met1_enc_via_one"])
     metal_y1 = max(mcon_rows[-1] + R["mcon"] + R["met1_enc_mcon_one"],
                    via_y0 + R["via"] + R["met1_enc_via_one"])
-    source_bar_y1 = min(metal_y0, 0) - SOURCE_BAR_GAP
+    source_bar_y1 = metal_y0 - R["met1_space"]
     source_bar = Box(0, source_bar_y1 - BAR_HEIGHT, width, source_bar_y1)
 
     drain_vias = []
@@ -110,7 +109,10 @@ def mosfet(model, w, l, fingers=1, name=None):
     cell.add("met2", drain_bar)
 
     # gates joined on a contacted poly bar
-    bar_y0 = max(w_nm, metal_y1 - R["met1_enc_mcon_one"]) + GATE_BAR_GAP
+    to_diff = R["poly_licon_to_pdiff"] if dev.polarity == "p" else R["poly_licon_to_diff"]
+    bar_y0 = max(w_nm + to_diff,
+                 li_y1 + R["li_space"],
+                 metal_y1 + R["met1_space"] + R["met1_enc_mcon_one"]) - R["poly_enc_licon_one"]
     contact_y0 = bar_y0 + R["poly_enc_licon_one"]
     bar_y1 = contact_y0 + R["licon"] + R["poly_enc_licon_one"]
     for gate in gates:
@@ -146,7 +148,7 @@ def mosfet(model, w, l, fingers=1, name=None):
     cell.add_port("d", "met2", drain_bar)
     cell.add_port("g", "met1", gate_bar)
     cell.add_port("s", "met1", source_bar)
-    cell.pins.append("b")
+    cell.add_pin("b")
     for index in range(fingers):
         drain, source = ("d", "s") if index % 2 == 0 else ("s", "d")
         cell.add_instance(dev.model, (drain, "g", source, "b"), w=w_nm, l=l_nm)
@@ -209,13 +211,12 @@ ENCLOSURES = {
     ("via3", "met4"): (R["met4_enc_via3"], R["met4_enc_via3"]),
 }
 
-# minimum areas in nm2 (li.6, m1.6, m2.6, m3.6, m4.4a), with a margin over each
-MIN_AREA = {"li": 57000, "met1": 84000, "met2": 68500, "met3": 241000, "met4": 241000}
 
 
 def _minimum_area(layer, box):
     """Stretch a landing along its longer side until it meets the layer's minimum area."""
-    need = MIN_AREA.get(layer, 0)
+    # a little over the rule, so that neither deck flags an area equal to it
+    need = R[f"{layer}_area"] + 1000
     while box.width * box.height < need:
         if box.width >= box.height:
             box = Box(box.x0 - 5, box.y0, box.x1 + 5, box.y1)

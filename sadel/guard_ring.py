@@ -7,7 +7,7 @@ from .tech import RULES as R, GeneratorError
 TAP_WIDTH = R["licon"] + 2 * R["tap_enc_licon_one"]
 LI_WIDTH = R["licon"] + 2 * R["li_enc_licon_one"]
 METAL_WIDTH = R["mcon"] + 2 * R["met1_enc_mcon_one"]
-CLEARANCE = 400
+CLEARANCE = max(R["mv_ndiff_to_mv_ptap"], R["mv_diff_to_tap"], R["li_space"], R["met1_space"])
 DRAWN = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")
 
 
@@ -82,7 +82,8 @@ def guard_ring(inner_cell, kind=None, net=None, name=None, clearance=CLEARANCE):
         kind = "n" if device.polarity == "p" else "p"
     if net is None:
         net = "b" if device is not None else ("vdd" if kind == "n" else "vss")
-    if not isinstance(clearance, int) or clearance < CLEARANCE or clearance % 5:
+    if not isinstance(clearance, int) or isinstance(clearance, bool) or clearance < CLEARANCE \
+            or clearance % 5:
         raise GeneratorError(f"clearance = {clearance!r} nm must be a multiple of 5 nm "
                              f"and at least {CLEARANCE} nm")
     cell = Cell(name or f"{inner_cell.name}_ring", generator="sadel.guard_ring")

@@ -58,62 +58,47 @@ CUTS = {
 
 RULES = {
     # diffusion and tap
-    "mv_diff_width": 290,           # difftap.14
-    "tap_width": 150,               # difftap.1
-    "mv_diff_space": 300,           # difftap.15a
     "mv_ndiff_to_mv_ptap": 370,     # difftap.15b
     "mv_diff_to_tap": 270,          # difftap.3
-    "mv_nwell_diff_to_ptap": 760,   # difftap.20 with difftap.17 and 19
-    "ndiff_to_nwell": 340,          # difftap.9
-    "ptap_to_nwell": 130,           # difftap.11
     "nwell_enc_mv_ntap": 330,       # difftap.19
     "nwell_enc_mv_pdiff": 330,      # difftap.17
     # poly
-    "poly_width": 150,              # poly.1a
-    "poly_space": 210,              # poly.2
-    "poly_to_diff": 75,             # poly.4
-    "diff_ext_gate": 250,           # poly.7
     "poly_ext_gate": 130,           # poly.8
-    "mv_gate_length": 500,          # poly.13
     # contacts
     "licon": 170,                   # licon.1
     "licon_space": 170,             # licon.2
-    "diff_enc_licon": 40,           # licon.5a
     "diff_enc_licon_one": 60,       # licon.5c
     "tap_enc_licon_one": 120,       # licon.7
     "licon_to_gate": 55,            # licon.11
-    "poly_enc_licon": 50,           # licon.8
     "poly_enc_licon_one": 80,       # licon.8a
     "poly_licon_to_diff": 190,      # licon.14
     "poly_licon_to_pdiff": 235,     # licon.9 with psdm.5a
     "npc_enc_licon": 100,           # npc from Magic's generation rule
-    "npc_width": 270,               # npc.1
     # local interconnect and metals
-    "li_width": 170,                # li.1
     "li_space": 170,                # li.3
     "li_enc_licon_one": 80,         # li.5
     "mcon": 170,                    # ct.1
     "mcon_space": 190,              # ct.2
     "met1_enc_mcon": 30,            # m1.4
     "met1_enc_mcon_one": 60,        # m1.5
-    "met1_width": 140,              # m1.1
     "met1_space": 140,              # m1.2
-    "met1_area": 83000,             # m1.6, nm2 / 1000
+    "li_area": 56100,               # li.6, in nm2
+    "met1_area": 83000,             # m1.6
+    "met2_area": 67600,             # m2.6
+    "met3_area": 240000,            # m3.6
+    "met4_area": 240000,            # m4.4a
     "via": 150,                     # via.1a
     "via_space": 170,               # via.2
     "met1_enc_via": 55,             # via.4a
     "met1_enc_via_one": 85,         # via.5a
     "met2_enc_via": 55,             # m2.4
     "met2_enc_via_one": 85,         # m2.5
-    "met2_width": 140,              # m2.1
-    "met2_space": 140,              # m2.2
     "via2": 200,                    # via2.1a
     "via2_space": 200,              # via2.2
     "met2_enc_via2": 40,            # via2.4
     "met2_enc_via2_one": 85,        # via2.5
     "met3_enc_via2": 65,            # m3.4
     "met3_width": 300,              # m3.1
-    "met3_space": 300,              # m3.2
     "via3": 200,                    # via3.1
     "via3_space": 200,              # via3.2
     "met3_enc_via3": 60,            # via3.4
@@ -123,22 +108,12 @@ RULES = {
     "met4_space": 300,              # m4.2
     # implants and markers
     "implant_enc_diff": 125,        # nsd.5a, psd.5a
-    "implant_width": 380,           # nsdm.2, psdm.2
     "hvi_enc_diff": 185,            # Magic's generation rule for HVI
-    "hvi_width": 600,               # hvi.1
-    "hvi_space": 700,               # hvi.2a
-    "mv_nwell_space": 2000,         # nwell.8
-    "nwell_width": 840,             # nwell.1
     "lvtn_enc_gate": 180,           # Magic's generation rule for LVTN
     "lvid_enc_gate": 100,           # Magic's generation rule for LVID
     # mim capacitor
-    "capm_width": 1000,             # capm.1
-    "capm_space": 840,              # capm.2a
-    "bottom_plate_space": 1200,     # capm.2b
     "met3_enc_capm": 140,           # capm.3
     "capm_enc_via3": 140,           # capm.4
-    "capm_to_via3": 140,            # capm.5
-    "capm_to_met3": 500,            # capm.11
 }
 
 

@@ -28,26 +28,19 @@ def names_grid(message):
 
 # transistor sizes
 
-@pytest.mark.parametrize("model", DEVICES)
-def test_width_under_minimum(model):
-    message = refusal(sadel.mosfet, model, 0.415, 0.5, 1)
-    assert not unnamed(message, "w", "0.42"), message
+# (w, l) just under a minimum, the parameter, its minimum, and (w, l) at the minimum
+MINIMA = [
+    ((0.415, 0.5), "w", "0.42", (0.42, 0.5)),
+    ((1, 0.495), "l", "0.5", (1, 0.5)),
+]
 
 
 @pytest.mark.parametrize("model", DEVICES)
-def test_width_at_minimum(model):
-    assert sadel.mosfet(model, 0.42, 0.5, 1).instances
-
-
-@pytest.mark.parametrize("model", DEVICES)
-def test_length_under_minimum(model):
-    message = refusal(sadel.mosfet, model, 1, 0.495, 1)
-    assert not unnamed(message, "l", "0.5"), message
-
-
-@pytest.mark.parametrize("model", DEVICES)
-def test_length_at_minimum(model):
-    assert sadel.mosfet(model, 1, 0.5, 1).instances
+@pytest.mark.parametrize(("under", "parameter", "minimum", "at"), MINIMA, ids=["w", "l"])
+def test_size_minimum(model, under, parameter, minimum, at):
+    message = refusal(sadel.mosfet, model, *under, 1)
+    assert not unnamed(message, parameter, minimum), message
+    assert sadel.mosfet(model, *at, 1).instances
 
 
 @pytest.mark.parametrize(("model", "too_long", "longest"), [
