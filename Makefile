@@ -1,9 +1,23 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout signoff test clean
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-layout:
+.PHONY: venv layout signoff test clean
+
+venv: $(INSTALLED)
+
+# python3-venv comes from apt only where the interpreter lacks ensurepip
+$(INSTALLED): pyproject.toml
+	python3 -m venv --clear $(VENV) || { \
+		apt-get update -q && apt-get install -y -q python3-venv && \
+		python3 -m venv --clear $(VENV); }
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+layout: $(INSTALLED)
 	$(PYTHON) -m sadel layout --gds build/gds --spice cells
 
 signoff: layout
@@ -13,7 +27,7 @@ signoff: layout
 	done; \
 	exit $$status
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 clean:

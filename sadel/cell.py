@@ -45,6 +45,18 @@ class Box:
                    max(self.x1, other.x1), max(self.y1, other.y1))
 
 
+def spread(start, stop, size, space):
+    """Positions of as many cuts of `size` as fit in [start, stop], centred."""
+    pitch = size + space
+    count = (stop - start + space) // pitch
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    offset = start + (stop - start - used) // 2
+    offset -= offset % GRID
+    return [offset + index * pitch for index in range(count)]
+
+
 @dataclass(frozen=True)
 class Port:
     net: str

@@ -1,6 +1,6 @@
 """Transistors, via stacks and the MIM capacitor."""
 
-from .cell import Box, Cell
+from .cell import Box, Cell, spread
 from .tech import (CUTS, MIM_MODEL, MIM_SIDE_MAX, MIM_SIDE_MIN, RULES as R, STACK,
                    GeneratorError, device as lookup, format_size, mim_capacitance_ff, to_nm)
 
@@ -35,18 +35,6 @@ def check_size(dev, w, l, fingers):
             f"l = {l} um is outside {format_size(dev.l_min)} to {format_size(dev.l_max)} um "
             f"for {dev.model}")
     return w_nm, l_nm
-
-
-def spread(start, stop, size, space):
-    """Positions of as many cuts of `size` as fit in [start, stop], centred."""
-    pitch = size + space
-    count = (stop - start + space) // pitch
-    if count < 1:
-        return []
-    used = count * size + (count - 1) * space
-    offset = start + (stop - start - used) // 2
-    offset -= offset % 5
-    return [offset + index * pitch for index in range(count)]
 
 
 def mosfet(model, w, l, fingers=1, name=None):

@@ -1,12 +1,14 @@
 """Guard rings: p+ tap in the substrate, or n+ tap in an n-well, around any cell."""
 
-from .cell import Box, Cell
-from .devices import spread
+from .cell import Box, Cell, spread
 from .tech import RULES as R, GeneratorError
 
-TAP_WIDTH = R["licon"] + 2 * R["tap_enc_licon_one"]
-LI_WIDTH = R["licon"] + 2 * R["li_enc_licon_one"]
-METAL_WIDTH = R["mcon"] + 2 * R["met1_enc_mcon_one"]
+# licon.7 and li.5 ask for their enclosure in one direction only, so the ring's
+# cuts keep it along the ring and may touch both edges of the tap and li across
+TAP_WIDTH = max(R["tap_width"], R["licon"])
+LI_WIDTH = max(R["li_width"], R["licon"])
+METAL_WIDTH = max(R["met1_width"], R["mcon"] + 2 * R["met1_enc_mcon"])
+CUT_INSET = max(R["tap_enc_licon_one"], R["li_enc_licon_one"], R["met1_enc_mcon_one"])
 CLEARANCE = max(R["mv_ndiff_to_mv_ptap"], R["mv_diff_to_tap"], R["li_space"], R["met1_space"])
 DRAWN = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")
 
@@ -21,14 +23,15 @@ def ring_boxes(outer, width):
     ]
 
 
-def cuts_along(cell, outer, layer, size, space, inset):
-    """A row of cuts along each side of a ring, `inset` from its outside edge."""
-    bottom = outer.y0 + inset
-    top = outer.y1 - inset - size
+def cuts_along(cell, outer, layer, size, space):
+    """A row of cuts centred across each side of a ring, CUT_INSET from its ends."""
+    across = (TAP_WIDTH - size) // 2
+    bottom = outer.y0 + across
+    top = outer.y1 - across - size
     for y in (bottom, top):
-        for x in spread(outer.x0 + inset, outer.x1 - inset, size, space):
+        for x in spread(outer.x0 + CUT_INSET, outer.x1 - CUT_INSET, size, space):
             cell.rect(layer, x, y, x + size, y + size)
-    for x in (outer.x0 + inset, outer.x1 - inset - size):
+    for x in (outer.x0 + across, outer.x1 - across - size):
         for y in spread(bottom + size + space, top - space, size, space):
             cell.rect(layer, x, y, x + size, y + size)
 
@@ -44,11 +47,11 @@ def draw_ring(cell, inner, kind, net):
         cell.add("tap", box)
 
     # contacts along every side, the corners taken by the horizontal sides
-    cuts_along(cell, outer, "licon", R["licon"], R["licon_space"], R["tap_enc_licon_one"])
+    cuts_along(cell, outer, "licon", R["licon"], R["licon_space"])
     li_outer = outer.grown(-(TAP_WIDTH - LI_WIDTH) // 2)
     for box in ring_boxes(li_outer, LI_WIDTH):
         cell.add("li", box)
-    cuts_along(cell, outer, "mcon", R["mcon"], R["mcon_space"], (TAP_WIDTH - R["mcon"]) // 2)
+    cuts_along(cell, outer, "mcon", R["mcon"], R["mcon_space"])
 
     metal_outer = outer.grown(-(TAP_WIDTH - METAL_WIDTH) // 2)
     metal = ring_boxes(metal_outer, METAL_WIDTH)

@@ -58,6 +58,7 @@ CUTS = {
 
 RULES = {
     # diffusion and tap
+    "tap_width": 150,               # difftap.1
     "mv_ndiff_to_mv_ptap": 370,     # difftap.15b
     "mv_diff_to_tap": 270,          # difftap.3
     "nwell_enc_mv_ntap": 330,       # difftap.19
@@ -75,12 +76,14 @@ RULES = {
     "poly_licon_to_pdiff": 235,     # licon.9 with psdm.5a
     "npc_enc_licon": 100,           # npc from Magic's generation rule
     # local interconnect and metals
+    "li_width": 170,                # li.1
     "li_space": 170,                # li.3
     "li_enc_licon_one": 80,         # li.5
     "mcon": 170,                    # ct.1
     "mcon_space": 190,              # ct.2
     "met1_enc_mcon": 30,            # m1.4
     "met1_enc_mcon_one": 60,        # m1.5
+    "met1_width": 140,              # m1.1
     "met1_space": 140,              # m1.2
     "li_area": 56100,               # li.6, in nm2
     "met1_area": 83000,             # m1.6

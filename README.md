@@ -11,7 +11,9 @@ make signoff
 make test
 ```
 
-`.ci/run` does both on a clean clone: it installs the Python packages into `build/venv`, runs `make test`, builds, runs `signoff run` on each configuration, prints `signoff/pending` and fails when a run ends in FAIL or ERROR.
+Either command first makes `build/venv` when it is missing and installs the project into it with `pip install -e ".[test]"`. Where `python3 -m venv` fails, python3-venv is installed from apt first, which needs root. Later runs reuse the venv and install again only after `pyproject.toml` changes. `make signoff` fails when a configuration ends in SIGNOFF FAIL or ERROR.
+
+`.ci/run` runs `make test` and then `make signoff` on a clean clone, prints the time of each and `signoff/pending`, and fails when either command fails.
 
 Required tools, found on `PATH`:
 
@@ -22,7 +24,7 @@ Required tools, found on `PATH`:
 | Magic, netgen, KLayout | run by `signoff` |
 | the sky130A process kit in `$PDK_ROOT` | models and rule decks |
 
-Python 3.11 or newer with gdstk, numpy and pytest. The registry serves gdstk 1.0.3, which is the version used.
+Python 3.11 or newer with gdstk and pytest, which the two commands install. The registry serves gdstk 1.0.3, which is the version used.
 
 ## Devices
 
@@ -49,6 +51,18 @@ unit.info["capacitance_ff"]     # 99.97, from C = 2.0 fF/um2 (W + 0.15)(L + 0.15
 A transistor is drawn with its fingers side by side. The gates are joined on a contacted poly bar above the channel and brought out on metal 1 (`g`), the sources are joined on a metal 1 bar below (`s`), and the drains on a metal 2 bar across the middle (`d`). The netlist holds one device line for each finger, at the drawn W and L, and never a multiplier. The thick-oxide marker covers the whole cell, guard ring included.
 
 `guard_ring` places a closed tap ring around any cell, contacted to metal 1 along its whole length. An NMOS gets a p+ ring in the substrate and a PMOS an n+ ring in an n-well that covers the ring, and the transistor's body net `b` becomes the ring's net. A cell with diffusion must have a ring or a body tap, because the kit's latch-up rules and Magic's well-tap rules fail a lone diffusion.
+
+The ring is drawn at the narrowest contacted widths that the rules allow: 0.17 um of tap and of li, because licon.7 and li.5 ask for their enclosure of the cut along the ring only, and 0.23 um of metal 1 (m1.4 on every side of the mcon). The metal 1 strap runs along the whole ring, where the kit's Magic generator stops at li. A ringed cell is smaller than the Magic generator's cell of the same device and size. The SADEL areas below are the bounding boxes that `signoff run signoff/primitives.toml` printed as `CELL.area_um2`, and the Magic areas are those of the first review of the device generators.
+
+| Device | W/L (um) x fingers | SADEL (um2) | Magic (um2) |
+|---|---|---|---|
+| nfet_g5v0d10v5 | 2/4 x 1 | 26.675 | 28.87 |
+| nfet_g5v0d10v5 | 1/1 x 1 | 10.137 | 11.81 |
+| nfet_g5v0d10v5 | 2/1 x 4 | 30.321 | 32.86 |
+| pfet_g5v0d10v5 | 2/4 x 1 | 29.791 | 32.70 |
+| pfet_g5v0d10v5 | 2/2 x 4 | 52.517 | 56.91 |
+| nfet_03v3_nvt | 2/0.9 x 4 | 28.553 | 31.03 |
+| pfet_g5v0d10v5 | 25/0.5 x 1 | 77.8 | 86.15 |
 
 `mim_cap` draws the metal 3 bottom plate with a tab for its `bottom` pin, and the capm top plate strapped to metal 4 (`top`) on one via3 row for each 10 um of length or part of it. Magic's extraction adds 84 aF/um2 between metal 4 and metal 3 even where capm lies between them, so a metal 4 cover over the whole plate would add 4.5 % to a 0.1 pF unit in every extracted netlist. With straps the extracted unit measures 101.02 fF between its plates against 99.97 fF from the kit's expression, 1.1 % over (`signoff run signoff/primitives.toml`, row mim_unit_capacitance).
 
