@@ -52,7 +52,7 @@ A transistor is drawn with its fingers side by side. The gates are joined on a c
 
 `guard_ring` places a closed tap ring around any cell, contacted to metal 1 along its whole length. An NMOS gets a p+ ring in the substrate and a PMOS an n+ ring in an n-well that covers the ring, and the transistor's body net `b` becomes the ring's net. A cell with diffusion must have a ring or a body tap, because the kit's latch-up rules and Magic's well-tap rules fail a lone diffusion.
 
-The ring is drawn at the narrowest contacted widths that the rules allow: 0.17 um of tap and of li, because licon.7 and li.5 ask for their enclosure of the cut along the ring only, and 0.23 um of metal 1 (m1.4 on every side of the mcon). The metal 1 strap runs along the whole ring, where the kit's Magic generator stops at li. A ringed cell is smaller than the Magic generator's cell of the same device and size. The SADEL areas below are the bounding boxes that `signoff run signoff/primitives.toml` printed as `CELL.area_um2`, and the Magic areas are those of the first review of the device generators.
+The ring is drawn at the narrowest contacted widths that the rules allow: 0.17 um of tap and of li, because licon.7 and li.5 ask for their enclosure of the cut along the ring only, and 0.23 um of metal 1 (m1.4 on every side of the mcon). The metal 1 strap runs along the whole ring, where the kit's Magic generator stops at li. A ringed cell is smaller than the Magic generator's cell of the same device and size. The SADEL areas below are the bounding boxes that `signoff run signoff/primitives.toml` printed as `CELL.area_um2`, and the Magic areas are the bounding boxes of the GDS that the kit's generator wrote on this project's machine (Magic 8.3.629, `magic::gencell` with `guard 1` and the kit's defaults), which match the first review of the device generators within 0.01 um2.
 
 | Device | W/L (um) x fingers | SADEL (um2) | Magic (um2) |
 |---|---|---|---|
