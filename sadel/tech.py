@@ -94,6 +94,8 @@ RULES = {
     "via_space": 170,               # via.2
     "met1_enc_via": 55,             # via.4a
     "met1_enc_via_one": 85,         # via.5a
+    "met2_width": 140,              # m2.1
+    "met2_space": 140,              # m2.2
     "met2_enc_via": 55,             # m2.4
     "met2_enc_via_one": 85,         # m2.5
     "via2": 200,                    # via2.1a
@@ -102,6 +104,7 @@ RULES = {
     "met2_enc_via2_one": 85,        # via2.5
     "met3_enc_via2": 65,            # m3.4
     "met3_width": 300,              # m3.1
+    "met3_space": 300,              # m3.2
     "via3": 200,                    # via3.1
     "via3_space": 200,              # via3.2
     "met3_enc_via3": 60,            # via3.4
