@@ -40,6 +40,10 @@ class Box:
         dy = dx if dy is None else dy
         return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
+    def flipped(self):
+        """Mirrored about the x axis."""
+        return Box(self.x0, -self.y1, self.x1, -self.y0)
+
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0),
                    max(self.x1, other.x1), max(self.y1, other.y1))
@@ -126,17 +130,24 @@ class Cell:
             result = result.union(box)
         return result
 
-    def place(self, other, dx=0, dy=0, nets=None, ports=False):
-        """Copy another cell's shapes and devices into this one, renaming nets."""
+    def place(self, other, dx=0, dy=0, nets=None, ports=False, flip=False):
+        """Copy another cell's shapes and devices into this one, renaming nets.
+
+        With `flip` the other cell is mirrored about the x axis before it is moved.
+        """
         nets = nets or {}
+
+        def put(box):
+            return (box.flipped() if flip else box).moved(dx, dy)
+
         for layer, box in other.boxes:
-            self.boxes.append((layer, box.moved(dx, dy)))
+            self.boxes.append((layer, put(box)))
         for instance in other.instances:
             renamed = tuple(nets.get(net, net) for net in instance.nets)
             self.instances.append(Instance(instance.model, renamed, instance.params))
         if ports:
             for port in other.ports:
-                self.add_port(nets.get(port.net, port.net), port.layer, port.box.moved(dx, dy))
+                self.add_port(nets.get(port.net, port.net), port.layer, put(port.box))
 
     # writers
 

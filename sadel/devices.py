@@ -1,5 +1,6 @@
 """Transistors, via stacks and the MIM capacitor."""
 
+from . import row
 from .cell import Box, Cell, spread
 from .tech import (CUTS, MIM_MODEL, MIM_SIDE_MAX, MIM_SIDE_MIN, RULES as R, STACK,
                    GeneratorError, device as lookup, format_size, mim_capacitance_ff, to_nm)
@@ -9,12 +10,6 @@ SHORT_NAMES = {
     "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5",
     "nfet_03v3_nvt": "sky130_fd_pr__nfet_03v3_nvt",
 }
-
-# source and drain regions
-SD_END = R["licon_to_gate"] + R["licon"] + R["diff_enc_licon_one"]
-SD_MID = 2 * R["licon_to_gate"] + R["licon"]
-COLUMN_METAL = R["via"] + 2 * R["met1_enc_via"]
-BAR_HEIGHT = R["mcon"] + 2 * R["met1_enc_mcon_one"]
 
 
 def resolve(model):
@@ -48,104 +43,18 @@ def mosfet(model, w, l, fingers=1, name=None):
     w_nm, l_nm = check_size(dev, w, l, fingers)
     short = dev.model.split("__")[1]
     name = name or f"{short}_w{format_size(w_nm)}_l{format_size(l_nm)}_f{fingers}".replace(".", "p")
-    cell = Cell(name, generator="sadel.devices.mosfet")
-
-    pitch = l_nm + SD_MID
-    width = 2 * SD_END + fingers * l_nm + (fingers - 1) * SD_MID
-    diff = cell.rect("diff", 0, 0, width, w_nm)
-    gates = [SD_END + index * pitch for index in range(fingers)]
-
-    # source and drain columns
-    columns = [SD_END - R["licon_to_gate"] - R["licon"]]
-    columns += [gate + l_nm + R["licon_to_gate"] for gate in gates]
-    licon_rows = spread(R["diff_enc_licon_one"], w_nm - R["diff_enc_licon_one"],
-                        R["licon"], R["licon_space"])
-    # 5 nm over li.5, so that a strip with one contact is over li.6's minimum area
-    li_y0 = licon_rows[0] - R["li_enc_licon_one"] - 5
-    li_y1 = licon_rows[-1] + R["licon"] + R["li_enc_licon_one"] + 5
-    mcon_rows = spread(li_y0, li_y1, R["mcon"], R["mcon_space"])
-    centre = w_nm // 2 - (w_nm // 2) % 5
-    via_y0 = centre - R["via"] // 2 - 5
-    metal_y0 = min(mcon_rows[0] - R["met1_enc_mcon_one"], via_y0 - R["met1_enc_via_one"])
-    metal_y1 = max(mcon_rows[-1] + R["mcon"] + R["met1_enc_mcon_one"],
-                   via_y0 + R["via"] + R["met1_enc_via_one"])
-    source_bar_y1 = metal_y0 - R["met1_space"]
-    source_bar = Box(0, source_bar_y1 - BAR_HEIGHT, width, source_bar_y1)
-
-    drain_vias = []
-    for index, x in enumerate(columns):
-        for y in licon_rows:
-            cell.rect("licon", x, y, x + R["licon"], y + R["licon"])
-        cell.rect("li", x, li_y0, x + R["licon"], li_y1)
-        for y in mcon_rows:
-            cell.rect("mcon", x, y, x + R["mcon"], y + R["mcon"])
-        metal_x0 = x + R["licon"] // 2 - COLUMN_METAL // 2
-        metal_x0 -= metal_x0 % 5
-        if index % 2 == 0:
-            cell.rect("met1", metal_x0, source_bar.y0, metal_x0 + COLUMN_METAL, metal_y1)
-        else:
-            cell.rect("met1", metal_x0, metal_y0, metal_x0 + COLUMN_METAL, metal_y1)
-            via_x0 = metal_x0 + R["met1_enc_via"]
-            cell.rect("via", via_x0, via_y0, via_x0 + R["via"], via_y0 + R["via"])
-            drain_vias.append(via_x0)
-    cell.add("met1", source_bar)
-
-    # drains joined on metal 2
-    drain_bar = Box(drain_vias[0] - R["met2_enc_via_one"], via_y0 - R["met2_enc_via_one"],
-                    drain_vias[-1] + R["via"] + R["met2_enc_via_one"],
-                    via_y0 + R["via"] + R["met2_enc_via_one"])
-    cell.add("met2", drain_bar)
-
-    # gates joined on a contacted poly bar
-    to_diff = R["poly_licon_to_pdiff"] if dev.polarity == "p" else R["poly_licon_to_diff"]
-    bar_y0 = max(w_nm + to_diff,
-                 li_y1 + R["li_space"],
-                 metal_y1 + R["met1_space"] + R["met1_enc_mcon_one"]) - R["poly_enc_licon_one"]
-    contact_y0 = bar_y0 + R["poly_enc_licon_one"]
-    bar_y1 = contact_y0 + R["licon"] + R["poly_enc_licon_one"]
-    for gate in gates:
-        cell.rect("poly", gate, -R["poly_ext_gate"], gate + l_nm, bar_y0)
-    cell.rect("poly", 0, bar_y0, width, bar_y1)
-    gate_contacts = spread(R["poly_enc_licon_one"], width - R["poly_enc_licon_one"],
-                           R["licon"], R["licon_space"])
-    for x in gate_contacts:
-        cell.rect("licon", x, contact_y0, x + R["licon"], contact_y0 + R["licon"])
-    cell.rect("npc", gate_contacts[0] - R["npc_enc_licon"], contact_y0 - R["npc_enc_licon"],
-              gate_contacts[-1] + R["licon"] + R["npc_enc_licon"],
-              contact_y0 + R["licon"] + R["npc_enc_licon"])
-    li_x0 = gate_contacts[0] - R["li_enc_licon_one"]
-    li_x1 = gate_contacts[-1] + R["licon"] + R["li_enc_licon_one"]
-    cell.rect("li", li_x0, contact_y0, li_x1, contact_y0 + R["licon"])
-    for x in spread(li_x0, li_x1, R["mcon"], R["mcon_space"]):
-        cell.rect("mcon", x, contact_y0, x + R["mcon"], contact_y0 + R["mcon"])
-    gate_bar = Box(min(0, li_x0 - R["met1_enc_mcon"]), contact_y0 - R["met1_enc_mcon_one"],
-                   max(width, li_x1 + R["met1_enc_mcon"]),
-                   contact_y0 + R["mcon"] + R["met1_enc_mcon_one"])
-    cell.add("met1", gate_bar)
-
-    # implants and markers
-    implant = "nsdm" if dev.polarity == "n" else "psdm"
-    cell.add(implant, diff.grown(R["implant_enc_diff"]))
-    cell.add("hvi", Box(0, -R["poly_ext_gate"], width, bar_y1).grown(R["hvi_enc_diff"]))
-    if dev.polarity == "p":
-        cell.add("nwell", diff.grown(R["nwell_enc_mv_pdiff"]))
-    if dev.native:
-        cell.add("lvtn", diff.grown(R["lvtn_enc_gate"]))
-        cell.add("lvid", diff.grown(R["lvid_enc_gate"]))
-
-    cell.add_port("d", "met2", drain_bar)
-    cell.add_port("g", "met1", gate_bar)
-    cell.add_port("s", "met1", source_bar)
-    cell.add_pin("b")
-    for index in range(fingers):
-        drain, source = ("d", "s") if index % 2 == 0 else ("s", "d")
-        cell.add_instance(dev.model, (drain, "g", source, "b"), w=w_nm, l=l_nm)
-    cell.info["device"] = dev
-    return cell
+    return row.draw(name, dev, w_nm, l_nm, "A" * fingers, {"A": row.Role("d", "g")}, "s",
+                    generator="sadel.devices.mosfet")
 
 
-def via_stack(bottom, top, columns=1, rows=1, name=None):
-    """Cuts from `bottom` up to `top`, each landing sized by its own enclosure rules."""
+def via_stack(bottom, top, columns=1, rows=1, name=None, stretch=None):
+    """Cuts from `bottom` up to `top`, each landing sized by its own enclosure rules.
+
+    A landing under its layer's minimum area grows along its longer side, or along
+    `stretch` ("x" or "y") where given.
+    """
+    if stretch not in (None, "x", "y"):
+        raise GeneratorError(f"stretch = {stretch!r} must be 'x', 'y' or None")
     if bottom not in STACK or top not in STACK:
         raise GeneratorError(f"via_stack layers must be among {', '.join(STACK)}")
     start, stop = STACK.index(bottom), STACK.index(top)
@@ -174,7 +83,7 @@ def via_stack(bottom, top, columns=1, rows=1, name=None):
             landing = cuts.grown(end, side) if span_x >= span_y else cuts.grown(side, end)
             landings[layer] = landings[layer].union(landing) if layer in landings else landing
     for layer, box in landings.items():
-        box = _minimum_area(layer, box)
+        box = _minimum_area(layer, box, stretch)
         cell.add(layer, box)
     cell.info["landings"] = landings
     return cell
@@ -201,12 +110,12 @@ ENCLOSURES = {
 
 
 
-def _minimum_area(layer, box):
-    """Stretch a landing along its longer side until it meets the layer's minimum area."""
+def _minimum_area(layer, box, stretch=None):
+    """Stretch a landing along its longer side, or along `stretch`, until it meets the layer's minimum area."""
     # a little over the rule, so that neither deck flags an area equal to it
     need = R[f"{layer}_area"] + 1000
     while box.width * box.height < need:
-        if box.width >= box.height:
+        if stretch == "x" or (stretch is None and box.width >= box.height):
             box = Box(box.x0 - 5, box.y0, box.x1 + 5, box.y1)
         else:
             box = Box(box.x0, box.y0 - 5, box.x1, box.y1 + 5)

@@ -25,15 +25,18 @@ def gap(first, second):
     return math.hypot(dx, dy)
 
 
-def clear(cell, layer, box, allowed=None):
+def clear(cell, layer, box, allowed=None, joined=()):
     """Refuse `box` where it crowds a shape of `layer` that it does not join.
 
     A shape that `box` touches counts as joined, unless `allowed` lists the shapes
-    that may be joined, in which case touching any other one is a short.
+    that may be joined, in which case touching any other one is a short. Shapes
+    that touch one of `joined` are on the same net and need no space.
     """
     space = SPACING[layer]
     for other_layer, other in cell.boxes:
         if other_layer != layer or (allowed is not None and other in allowed):
+            continue
+        if any(gap(other, shape) == 0 for shape in joined):
             continue
         distance = gap(box, other)
         if distance == 0 and allowed is None:
@@ -62,15 +65,15 @@ def wire(cell, layer, start, end, width=None, allowed=None):
     return cell.add(layer, box)
 
 
-def via(cell, bottom, top, x, y, columns=1, rows=1, allowed=None):
+def via(cell, bottom, top, x, y, columns=1, rows=1, allowed=None, stretch=None, joined=()):
     """A via stack from `bottom` to `top` centred on (x, y); returns its landings by layer."""
     if bottom == top:
         return {}
     low, high = sorted((bottom, top), key=STACK.index)
-    stack = via_stack(low, high, columns, rows)
+    stack = via_stack(low, high, columns, rows, stretch=stretch)
     landings = {layer: box.moved(x, y) for layer, box in stack.boxes if layer in SPACING}
     for layer, box in landings.items():
-        clear(cell, layer, box, allowed)
+        clear(cell, layer, box, allowed, joined)
     cell.place(stack, x, y)
     return landings
 
