@@ -2,7 +2,10 @@
 
 from .cell import Box, Cell, Port
 from .devices import mim_cap, mosfet, via_stack
+from .diff_pair import diff_pair
 from .guard_ring import guard_ring
+from .mirror import mirror
 from .tech import GeneratorError
 
-__all__ = ["Box", "Cell", "Port", "GeneratorError", "guard_ring", "mim_cap", "mosfet", "via_stack"]
+__all__ = ["Box", "Cell", "Port", "GeneratorError", "diff_pair", "guard_ring", "mim_cap", "mirror",
+           "mosfet", "via_stack"]

@@ -1,7 +1,9 @@
 """The library instances that the primitives sign-off holds to DRC, LVS and extraction."""
 
 from .devices import mim_cap, mosfet
+from .diff_pair import diff_pair
 from .guard_ring import guard_ring
+from .mirror import mirror
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -41,6 +43,19 @@ CAPACITORS = [
 ]
 
 
+# (model, w, l, ratio, input fingers): the neuron's amplifier mirror at 2/4 a side, a 1:4 PMOS
+MIRRORS = [
+    (NFET, 1, 4, 1, 2),
+    (PFET, 1, 4, 4, 2),
+]
+
+# (model, w, l, fingers a side, style, body): the neuron's input pair, a 2x2 NMOS pair
+PAIRS = [
+    (PFET, 2, 2, 2, "abba", "vdd"),
+    (NFET, 2, 2, 2, "cross", "b"),
+]
+
+
 def build():
     cells = []
     for model, w, l, fingers in TRANSISTORS:
@@ -48,6 +63,10 @@ def build():
         cells.append(guard_ring(device, name=device.name))
     for w, l in CAPACITORS:
         cells.append(mim_cap(w, l))
+    for model, w, l, ratio, fingers in MIRRORS:
+        cells.append(mirror(model, w, l, ratio, fingers))
+    for model, w, l, fingers, style, body in PAIRS:
+        cells.append(diff_pair(model, w, l, fingers, style, body=body))
     for cell in cells:
         cell.generator = "sadel.primitives (python -m sadel layout)"
     return cells

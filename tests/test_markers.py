@@ -51,7 +51,7 @@ def test_native_markers(name):
 def test_ring_is_closed_and_tied(name):
     cell = CELLS[name]
     kind, net, outer = cell.info["ring"]
-    assert net == "b"
+    assert {instance.nets[3] for instance in cell.instances} == {net}
     ring = gdstk.boolean(shapes(cell, "tap"), [], "or")
     assert len(ring) == 1
     holes = gdstk.boolean(gdstk.rectangle((outer.x0 / 1000, outer.y0 / 1000),
@@ -63,4 +63,4 @@ def test_ring_is_closed_and_tied(name):
         (inner.x0, inner.y0, inner.x1, inner.y1), "the inner area reaches the ring's outside"
     implant = "psdm" if kind == "p" else "nsdm"
     assert not uncovered(cell, "tap", implant)
-    assert [port for port in cell.ports if port.net == "b" and port.layer == "met1"]
+    assert [port for port in cell.ports if port.net == net and port.layer == "met1"]

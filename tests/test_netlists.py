@@ -31,6 +31,9 @@ CAPACITOR_PORTS = ["top", "bottom"]
 CELLS = primitives.build()
 TRANSISTOR_CELLS = list(zip(primitives.TRANSISTORS, CELLS))
 CAPACITOR_CELLS = list(zip(primitives.CAPACITORS, CELLS[len(primitives.TRANSISTORS):]))
+COMPOSITE_PINS = [["in", "out", "s", "b"] for _ in primitives.MIRRORS]
+COMPOSITE_PINS += [["d1", "d2", "g1", "g2", "s", body] for *_, body in primitives.PAIRS]
+COMPOSITE_CELLS = list(zip(COMPOSITE_PINS, CELLS[len(TRANSISTOR_CELLS) + len(CAPACITOR_CELLS):]))
 
 
 def ids(pairs):
@@ -183,8 +186,10 @@ def test_capacitor_netlist_matches_drawing(size, cell, tmp_path):
 
 @pytest.mark.parametrize("cell", CELLS, ids=[cell.name for cell in CELLS])
 def test_ports_are_labelled_pins(cell, tmp_path):
-    transistors = {cell.name for _, cell in TRANSISTOR_CELLS}
-    expected = TRANSISTOR_PORTS if cell.name in transistors else CAPACITOR_PORTS
+    expected = {cell.name: TRANSISTOR_PORTS for _, cell in TRANSISTOR_CELLS}
+    expected.update({cell.name: CAPACITOR_PORTS for _, cell in CAPACITOR_CELLS})
+    expected.update({cell.name: pins for pins, cell in COMPOSITE_CELLS})
+    expected = expected[cell.name]
     assert parse(cell.spice()).pins == expected
     assert sorted({port.net for port in cell.ports}) == sorted(expected)
 
