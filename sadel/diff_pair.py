@@ -62,6 +62,10 @@ def cross(name, dev, w, l, fingers):
     cell.place(upper, ports=True)
     cell.place(lower, dy=shift, flip=True)
     cell.add_pin("b")
+
+    # the rows may stand closer than the implant and n-well spacing rules allow, so each is one shape
+    implant = "nsdm" if dev.polarity == "n" else "psdm"
+    cell.add(implant, cell.layer_bbox(implant))
     if dev.polarity == "p":
         cell.add("nwell", cell.layer_bbox("nwell"))
 

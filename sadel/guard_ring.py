@@ -72,6 +72,21 @@ def draw_ring(cell, inner, kind, net):
     return outer
 
 
+def farthest_diffusion(cell, inner):
+    """Largest distance from a diffusion point of `cell` to the ring whose inside edge is `inner`.
+
+    A point's nearest side is the nearer of its x and y distances, so each diffusion
+    box is worst where its x and its y lie nearest the ring's centre.
+    """
+    def reach(low, high, start, stop):
+        middle = min(max((start + stop) // 2, low), high)
+        return min(middle - start, stop - middle)
+
+    boxes = [box for layer, box in cell.boxes if layer == "diff"]
+    return max((min(reach(box.x0, box.x1, inner.x0, inner.x1),
+                    reach(box.y0, box.y1, inner.y0, inner.y1)) for box in boxes), default=0)
+
+
 def guard_ring(inner_cell, kind=None, net=None, name=None, clearance=CLEARANCE):
     """A new cell holding `inner_cell` and a closed ring around it.
 
@@ -92,6 +107,12 @@ def guard_ring(inner_cell, kind=None, net=None, name=None, clearance=CLEARANCE):
     cell = Cell(name or f"{inner_cell.name}_ring", generator="sadel.guard_ring")
     cell.place(inner_cell, nets={"b": net}, ports=True)
     inner = inner_cell.layer_bbox(*DRAWN).grown(clearance)
+    reach = farthest_diffusion(inner_cell, inner)
+    if reach > R["diff_to_tap_max"]:
+        raise GeneratorError(
+            f"cell {inner_cell.name} has diffusion {reach / 1000:g} um from its ring, and the "
+            f"latch-up rules LU.2 and LU.3 allow {R['diff_to_tap_max'] / 1000:g} um; "
+            "draw it in more, narrower fingers or rows")
     outer = draw_ring(cell, inner, kind, net)
     cell.info.update(inner_cell.info)
     cell.info["ring"] = (kind, net, outer)

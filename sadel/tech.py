@@ -63,6 +63,7 @@ RULES = {
     "mv_diff_to_tap": 270,          # difftap.3
     "nwell_enc_mv_ntap": 330,       # difftap.19
     "nwell_enc_mv_pdiff": 330,      # difftap.17
+    "diff_to_tap_max": 14915,       # LU.2, LU.3 as Magic's full rules grow the tap contacts' reach
     # poly
     "poly_ext_gate": 130,           # poly.8
     # contacts

@@ -192,3 +192,15 @@ def test_pair_style_and_body():
     cell = diff_pair(PFET, 1, 1, 2, body="vdd")
     assert cell.pins[-1] == "vdd" and cell.info["ring"][:2] == ("n", "vdd")
 
+
+
+@pytest.mark.parametrize(("model", "implant"), [(NFET, "nsdm"), (PFET, "psdm")])
+def test_cross_rows_share_one_implant(model, implant):
+    # at this size the rows' diffusions stand 0.58 um apart, under the implant's spacing
+    cell = diff_pair(model, 1.445, 1.46, 2, "cross")
+    number, datatype = LAYERS[implant]
+    shapes = [polygon for polygon in cell.to_gdstk().polygons
+              if polygon.layer == number and polygon.datatype == datatype]
+    rows = [polygon for polygon in gdstk.boolean(shapes, [], "or")
+            if polygon.bounding_box()[1][1] - polygon.bounding_box()[0][1] > 2]
+    assert len(rows) == 1

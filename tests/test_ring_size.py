@@ -2,6 +2,8 @@ import gdstk
 import pytest
 
 import sadel
+from sadel.cell import Box, Cell
+from sadel.guard_ring import farthest_diffusion
 from sadel.tech import LAYERS
 
 # bounding box of the kit's Magic device generator's cell with its guard ring,
@@ -66,3 +68,32 @@ def test_side_widths_sees_a_wider_side():
     kind, net, outer = cell.info["ring"]
     cell.rect("tap", outer.x1 - 200, outer.y0, outer.x1, outer.y1)
     assert side_widths(cell, "tap") == [170, 170, 200, 170]
+
+
+# latch-up reach: Magic's full rules passed the first size of each pair and failed the second
+@pytest.mark.parametrize(("model", "w", "accepted"), [
+    ("nfet_g5v0d10v5", 28.43, True), ("nfet_g5v0d10v5", 28.44, False),
+    ("pfet_g5v0d10v5", 28.3, True), ("pfet_g5v0d10v5", 28.35, False),
+])
+def test_latch_up_reach(model, w, accepted):
+    device = sadel.mosfet(model, w, 0.5, 40)
+    if accepted:
+        sadel.guard_ring(device)
+    else:
+        with pytest.raises(sadel.GeneratorError, match="LU.2"):
+            sadel.guard_ring(device)
+
+
+def test_farthest_diffusion_by_hand():
+    # a 10 um by 40 um ring inside; the far box's centre is 5 um from the sides
+    inner = Box(0, 0, 10000, 40000)
+    near = Box(500, 1000, 1500, 2000)
+    far = Box(2000, 15000, 8000, 25000)
+    for order in ([near, far], [far, near]):
+        cell = Cell("reach")
+        for box in order:
+            cell.add("diff", box)
+        assert farthest_diffusion(cell, inner) == 5000
+    cell = Cell("reach")
+    cell.add("diff", near)
+    assert farthest_diffusion(cell, inner) == 1500
