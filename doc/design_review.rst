@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan) and from the second review that followed it. A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, and from the building of the library cells (cases numbered 3). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,3 +55,21 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - The search bench adds matching searches with evt held low for the whole cycle, starting from a settled synapse node, and counts a node change of 5 mV or more in ``errors``.
      - Checked by reading the plan's timing. The case needs the tag block, which is not built.
      - not built yet
+   * - 3.1
+     - moderate
+     - The locked pair_offset and threshold_offset rows take 3 sigma over 30 fixed-seed samples, whose estimate of sigma spreads by about 13 % (one standard deviation). On the input pair, whose 3 sigma by the kit's Pelgrom term is 18 mV against a 20 mV limit, the same 30 seeds gave 10.75 mV on the schematic and 18.52 mV on the extracted netlist, because extraction orders the devices differently. A design at the limit can pass or fail by the draw.
+     - A row's margin is judged against the hand value or a run of 300 samples, not against the 30-sample figure alone. The neuron's threshold_offset budget (21 mV at 3 sigma against 40 mV) keeps that margin.
+     - ``signoff sim signoff/primitives.toml pair --schematic --samples 300`` gave sigma 6.14 mV and 3 sigma 17.90 mV against 6.0 mV by hand, and ``tests/test_benches.py`` holds the 300-sample sigma within 15 % of the hand value.
+     - recorded; the rows are locked
+   * - 3.2
+     - moderate
+     - A guard ring ties only the diffusion within Magic's latch-up reach of its contacts, 14.915 um for LU.2 and LU.3, so a device that is large in both directions fails DRC in its ring. A cross pair of 28.06/7.18 and an ABBA pair of 28.065/2.69 x 6 failed in a random draw of composites.
+     - ``guard_ring`` refuses a cell with diffusion beyond the reach and names the distance.
+     - Magic passed an NMOS of 40 fingers of 28.43/0.5 (reach 14.915 um) and failed 28.44/0.5 (14.917 um), and ``tests/test_ring_size.py`` holds both sizes for each 5 V device.
+     - fixed
+   * - 3.3
+     - moderate
+     - In a cross pair the two rows can stand closer than the implant spacing (nsdm.1, 0.38 um), which five NMOS pairs of a random draw of 40 composites broke.
+     - The generator draws one implant over both rows, as it draws one n-well.
+     - The same draw passed DRC after the change, and ``tests/test_composites.py`` checks the merged implant at one of the failing sizes.
+     - fixed

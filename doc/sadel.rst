@@ -1,0 +1,265 @@
+SADEL library manual
+====================
+
+SADEL draws SKY130 layout in Python with gdstk. Every generator takes sizes in micrometres and returns a ``Cell`` that holds its shapes, its labelled ports and its own SPICE subcircuit, with one device line for each drawn finger or capacitor unit and never a multiplier. Sizes are on the 5 nm grid. A size that the kit cannot model or draw raises ``sadel.GeneratorError``, whose message names the parameter and its allowed range. The same inputs give byte-identical GDS and SPICE.
+
+The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the extracted netlists, unless a row names another run. Areas are bounding boxes of all drawn layers, guard ring included, as that run printed them (``CELL.area_um2``).
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Member
+     - Meaning
+   * - ``name``
+     - the cell and subcircuit name, which spells the generator's sizes (for example ``nfet_g5v0d10v5_w2_l1_f4``)
+   * - ``pins``
+     - the subcircuit's pins in order
+   * - ``ports``
+     - ``Port(net, layer, box)`` for every labelled pin shape, in nm
+   * - ``instances``
+     - the device lines in drawn order
+   * - ``info``
+     - the generator's records (device, finger pattern, gate boxes, ring, capacitance)
+   * - ``write_gds(path)``, ``write_spice(path)``
+     - the layout with pin shapes and labels on datatypes 16 and 5, and the netlist, whose first line names its generator
+
+``Cell.place(other, dx, dy, nets, ports, flip)`` copies another cell's shapes and devices, renaming nets and, with ``flip``, mirroring it about the x axis first.
+
+Transistors
+-----------
+
+``mosfet(model, w, l, fingers=1, name=None)`` draws a transistor of ``fingers`` fingers of ``w`` by ``l`` side by side on one diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - L (um)
+     - W per finger (um)
+     - Fingers
+   * - ``nfet_g5v0d10v5``
+     - 0.5 to 20
+     - 0.42 to 100
+     - 1 to 64
+   * - ``pfet_g5v0d10v5``
+     - 0.5 to 20
+     - 0.42 to 100
+     - 1 to 64
+   * - ``nfet_03v3_nvt``
+     - 0.5 to 0.9
+     - 0.42 to 100
+     - 1 to 64
+
+The ranges are those of the kit's model bins. The gates are joined on a contacted poly bar above the channel, the sources on a metal 1 bar below and the drains on a metal 2 bar across the middle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``d``
+     - met2
+     - drains
+   * - ``g``
+     - met1
+     - gates
+   * - ``s``
+     - met1
+     - sources
+   * - ``b``
+     - none
+     - body, tied by the guard ring
+
+The thick-oxide marker covers every 5 V device and the native device's LVTN and LVID markers cover its diffusion, because a native gate without LVID extracts as ``nfet_05v0_nvt``. A bare transistor leaves its body untied, so a signed-off transistor always stands in a guard ring.
+
+Twenty-three transistors are signed off, each in its ring. They are every device at its smallest size, at its longest L, at W = 25 um and with 16 fingers, at 0.7/0.6 with three fingers, and the neuron's sizes 2/4 and 1/1. Each passes DRC in the kit's KLayout deck and Magic's full rules, LVS with pins and sizes, and extraction.
+
+Guard rings
+-----------
+
+``guard_ring(cell, kind=None, net=None, name=None, clearance=370)`` draws a closed tap ring around any cell. A transistor or a composite built of one gets a p+ ring in the substrate when it is an NMOS and an n+ ring in an n-well that covers the ring when it is a PMOS, and its body net ``b`` becomes the ring's net (``b`` unless ``net`` names another). Another cell needs ``kind`` ("p" or "n"). ``clearance`` is the gap in nm between the cell's drawn layers and the ring's inside edge, at least the 370 nm of difftap.15b.
+
+The ring is drawn at the narrowest contacted widths that the rules allow: 0.17 um of tap and of li, because licon.7 and li.5 ask for the enclosure of the cut along the ring only, and 0.23 um of metal 1 over the mcon (m1.4). The metal 1 strap runs along the whole ring and carries the ring's port. The kit's Magic generator draws a 0.29 um tap and stops at li, so a SADEL cell is smaller for the same device and size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um) x fingers
+     - SADEL (um2)
+     - Magic (um2)
+   * - nfet_g5v0d10v5
+     - 2/4 x 1
+     - 26.675
+     - 28.87
+   * - nfet_g5v0d10v5
+     - 1/1 x 1
+     - 10.137
+     - 11.81
+   * - nfet_g5v0d10v5
+     - 2/1 x 4
+     - 30.321
+     - 32.86
+   * - pfet_g5v0d10v5
+     - 2/4 x 1
+     - 29.791
+     - 32.70
+   * - pfet_g5v0d10v5
+     - 2/2 x 4
+     - 52.517
+     - 56.91
+   * - nfet_03v3_nvt
+     - 2/0.9 x 4
+     - 28.553
+     - 31.03
+   * - pfet_g5v0d10v5
+     - 25/0.5 x 1
+     - 77.8
+     - 86.15
+
+The Magic areas are the GDS bounding boxes of the kit's generator (Magic 8.3.629, ``magic::gencell`` with ``guard 1`` and the kit's defaults) on this project's machine.
+
+A ring ties only the diffusion within its reach. Magic's full rules grow the tap contacts' reach by 14.915 um for LU.2 and LU.3, and a diffusion point is reached when it lies that close to one side of the ring. ``guard_ring`` refuses a cell with diffusion farther in, naming the distance. Magic passed an NMOS of 40 fingers of 28.43/0.5 at a reach of 14.915 um and failed 28.44/0.5 at 14.917 um, which a test holds. A large device must therefore be drawn in more, narrower fingers, or in rows with taps of their own.
+
+Routes and via stacks
+---------------------
+
+``via_stack(bottom, top, columns=1, rows=1, stretch=None)`` stacks cuts between two of li, met1, met2, met3 and met4. Each landing is sized by its cut's enclosure rules and grows to its layer's minimum area along its longer side, or along ``stretch``.
+
+``sadel.route`` draws on a cell with the width and spacing rules of ``sadel.tech``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Draws
+   * - ``wire(cell, layer, start, end, width=None, allowed=None)``
+     - a horizontal or vertical wire between two points in nm, at the layer's minimum width unless given, with square ends
+   * - ``via(cell, bottom, top, x, y, columns, rows, allowed, stretch, joined)``
+     - a via stack centred on a point, returning its landings
+   * - ``l_route(cell, start, end, layers, horizontal_first=True)``
+     - a horizontal and a vertical leg, on two layers joined by a via stack at the corner where they differ
+   * - ``connect(cell, first, second, layer)``
+     - an L-shaped route between two ports on one layer, with via stacks down to each port's layer
+
+Every shape is checked against the shapes of its layer already in the cell. One that it touches counts as joined, and one that it does not touch must stand at least the layer's spacing away, or ``GeneratorError`` names both. With ``allowed`` only the listed shapes may be touched, so a wire across a shape of another net is refused. Shapes that touch one of ``joined`` are of the same net and need no spacing.
+
+Finger rows
+-----------
+
+Mirrors, pairs and the transistor itself are rows of fingers drawn by ``sadel.row.draw``. A pattern such as ``-ABBA-`` gives each finger a role (its drain and gate nets), and ``-`` marks a dummy. Neighbouring fingers share their source or drain column, so fingers of two different drains meet only at a source column, and ``sadel.row.column_nets`` refuses a pattern that breaks this. Drains are joined on metal 2 tracks over the diffusion, one for each drain net. Gates are joined on one contacted poly bar where every real finger has the same gate, and otherwise each finger has its own contact and each gate net a metal 2 track above. A dummy stands at each end of a composite. Both its columns are on the net of the column that it shares, so it is shorted and carries no current, and its poly runs down to a contact in the source bar.
+
+``sadel.row.common_centroid(counts)`` orders the fingers as a palindrome, so that every side's gates share one centroid. Inside the row the fingers go in pairs that share a drain column. At most one side can have an odd number of pairs, and it takes the middle. Otherwise one side can take both ends as single fingers. Any other count is refused, which in practice means that every side but one needs an even finger count.
+
+Current mirror
+--------------
+
+``mirror(model, w, l, ratio=1, fingers=2, ring=True, name=None)`` draws a diode-connected input of ``fingers`` fingers and, for each output, ``ratio`` times as many, interdigitated about one centroid. ``ratio`` is an integer or a tuple of integers, one for each output. The input's drain track is strapped to the shared gate bar on metal 2. The dummies' gates are on ``s``. ``model`` is ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``, and a row holds at most 64 fingers besides its dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``in``
+     - met2 (drain track) and met1 (gate bar)
+     - input current, drain and gate of the input
+   * - ``out``, or ``out1`` and so on
+     - met2
+     - output drains
+   * - ``s``
+     - met1
+     - sources
+   * - ``b``
+     - met1 (ring)
+     - body
+
+A 1:1 mirror with two fingers a side is drawn ``-ABBA-``, with the input on the outside. A 1:4 mirror with two input fingers is drawn ``-BBBBAABBBB-``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Pattern
+     - Area (um2)
+     - Ratio error
+   * - ``nfet_g5v0d10v5_mirror_w1_l4_f2_r1``, the neuron's amplifier mirror, 2/4 a side
+     - ``-ABBA-``
+     - 95.526
+     - 0.167 % to 0.793 % over the five corners, worst at ff_hot (stretch row mirror_ratio_error, at most 2 %)
+   * - ``pfet_g5v0d10v5_mirror_w1_l4_f2_r4``, 1:4
+     - ``-BBBBAABBBB-``
+     - 202.882
+     - not benched
+
+The ratio error is ``|Iout / Iin - 1|`` at 100 nA in with the output held at 1.0 V (``benches/primitives/mirror.sp``). Most of it is the output's higher drain voltage. With the output held at the input's voltage the same bench reads under 0.01 % on the schematic, and the 1:4 mirror gives a ratio of 4.000 (``tests/test_benches.py``).
+
+Differential pair
+-----------------
+
+``diff_pair(model, w, l, fingers=2, style="abba", ring=True, body="b", name=None)`` draws two sides of ``fingers`` fingers each on a shared source, with a dummy at each end of every row. Style ``abba`` places both sides on one common-centroid row. Style ``cross`` places them on two rows that share their source bar, side 1 on the left of the upper row and the right of the lower, and joins the rows with four metal 3 risers. It needs an even finger count, half of each side on each row, and it uses metal 3, so it cannot lie under a MIM array. ``body`` names the ring's net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``d1``, ``d2``
+     - met2
+     - drains of sides 1 and 2
+   * - ``g1``, ``g2``
+     - met2
+     - gates of sides 1 and 2
+   * - ``s``
+     - met1
+     - shared source
+   * - ``body``
+     - met1 (ring)
+     - body
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Pattern
+     - Area (um2)
+     - Offset, 3 sigma
+   * - ``pfet_g5v0d10v5_pair_abba_w2_l2_f2``, the neuron's input pair, 2 x 2/2 a side, n+ ring on ``vdd``
+     - ``-ABBA-``
+     - 81.848
+     - 18.52 mV over 30 samples (stretch row pair_offset, at most 20 mV)
+   * - ``nfet_g5v0d10v5_pair_cross_w2_l2_f2``, 2x2
+     - ``-AB-`` over ``-BA-``
+     - 87.556
+     - not benched
+
+The offset is the gate difference for equal drain currents at 25 nA a side (``benches/primitives/pair.sp``, drains at 0.6 V and the first gate at 1.2 V). The kit gives a threshold mismatch of 12 mV um times the square root of 2 over the area of one side, 6.0 mV for the 8 um2 a side, so 3 sigma is 18 mV and the stretch row has little margin. Thirty fixed-seed samples spread widely around that value. The same seeds gave 10.75 mV on the schematic, because extraction orders the devices differently and each draws another number. Three hundred samples on the schematic gave a sigma of 6.14 mV and a 3 sigma of 17.90 mV (``signoff sim signoff/primitives.toml pair --schematic --samples 300``, held within 15 % of the hand value by ``tests/test_benches.py``). Without mismatch the offset is -0.02 mV at tt.
+
+MIM capacitor
+-------------
+
+``mim_cap(w, l, name=None)`` draws a ``cap_mim_m3_1`` of ``w`` by ``l`` um, each side from 1 to 30 um. The bottom plate is metal 3 with a tab for its ``bottom`` port. The capm top plate is strapped to metal 4 (``top``) on one via3 row for each 10 um of length or part of it. The stated capacitance follows the kit's expression C = 2.0 fF/um2 (W + 0.15)(L + 0.15), so a 0.1 pF unit is 6.92 um square.
+
+Magic's extraction adds 84 aF/um2 between metal 4 and metal 3 even where capm lies between them, so a metal 4 cover over the whole plate would add 4.5 % to a 0.1 pF unit. With straps the extracted unit measures 101.02 fF between its plates against 99.97 fF stated (row mim_unit_capacitance, 97 fF to 103 fF at tt). The capacitor corners move every unit by 14 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Area (um2)
+   * - ``cap_mim_m3_1_w6p92_l6p92``, the 0.1 pF unit
+     - 56.16
+   * - ``cap_mim_m3_1_w20_l20``
+     - 435.61
+   * - ``cap_mim_m3_1_w1_l1``
+     - 2.4064
+   * - ``cap_mim_m3_1_w1_l30``
+     - 75.094
+   * - ``cap_mim_m3_1_w30_l1``
+     - 39.526
