@@ -1,7 +1,7 @@
 """Common-centroid differential pairs with a shared source and dummies at both ends."""
 
 from . import route, row
-from .cell import Box, Cell
+from .cell import Cell
 from .devices import check_size, resolve
 from .guard_ring import guard_ring
 from .tech import RULES as R, GeneratorError, format_size
@@ -56,7 +56,7 @@ def cross(name, dev, w, l, fingers):
                      generator="sadel.diff_pair", full_tracks=True)
 
     # the lower row is flipped so that both rows share one source bar
-    _, bar = next(port for port in [(p.net, p.box) for p in upper.ports] if port[0] == "s")
+    bar = next(port.box for port in upper.ports if port.net == "s")
     shift = bar.y0 + bar.y1
     cell = Cell(name, generator="sadel.diff_pair")
     cell.place(upper, ports=True)
