@@ -213,11 +213,8 @@ def _minimum_area(layer, box):
     return box
 
 
-def mim_cap(w, l, name=None):
-    """A cap_mim_m3_1 plate of w by l um: met3 bottom plate, capm top plate strapped on met4.
-
-    The stated capacitance follows the kit's expression C = ca (W + 0.15)(L + 0.15).
-    """
+def mim_sides(w, l):
+    """The sides of a cap_mim_m3_1 plate in nm, refused outside the kit's range."""
     w_nm = to_nm(w, "w")
     l_nm = to_nm(l, "l")
     for label, value in (("w", w_nm), ("l", l_nm)):
@@ -225,31 +222,59 @@ def mim_cap(w, l, name=None):
             raise GeneratorError(
                 f"{label} = {format_size(value)} um is outside {format_size(MIM_SIDE_MIN)} to "
                 f"{format_size(MIM_SIDE_MAX)} um for {MIM_MODEL}")
+    return w_nm, l_nm
+
+
+def mim_plate(cell, capm, bottom=None):
+    """A capm top plate over its met3 bottom plate; returns the bottom plate and the via3 sites.
+
+    The sites are the lower-left corners of the cuts that fit across capm, as x
+    and y lists; a strap takes one line of them.
+    """
+    cell.add("capm", capm)
+    bottom = cell.add("met3", bottom or capm.grown(R["met3_enc_capm"]))
+    inner = capm.grown(-R["capm_enc_via3"])
+    xs = spread(inner.x0, inner.x1, R["via3"], R["via3_space"])
+    ys = spread(inner.y0, inner.y1, R["via3"], R["via3_space"])
+    return bottom, xs, ys
+
+
+def mim_strap(cell, sites, at, horizontal=True, start=None, end=None):
+    """Via3 cuts at `sites` along one line of a top plate, strapped on met4; returns the strap."""
+    size, enclosure = R["via3"], R["met4_enc_via3"]
+    for site in sites:
+        x, y = (site, at) if horizontal else (at, site)
+        cell.rect("via3", x, y, x + size, y + size)
+    start = sites[0] - enclosure if start is None else start
+    end = sites[-1] + size + enclosure if end is None else end
+    if horizontal:
+        return cell.rect("met4", start, at - enclosure, end, at + size + enclosure)
+    return cell.rect("met4", at - enclosure, start, at + size + enclosure, end)
+
+
+def mim_cap(w, l, name=None):
+    """A cap_mim_m3_1 plate of w by l um: met3 bottom plate, capm top plate strapped on met4.
+
+    The stated capacitance follows the kit's expression C = ca (W + 0.15)(L + 0.15).
+    """
+    w_nm, l_nm = mim_sides(w, l)
     name = name or f"cap_mim_m3_1_w{format_size(w_nm)}_l{format_size(l_nm)}".replace(".", "p")
     cell = Cell(name, generator="sadel.devices.mim_cap")
-    capm = cell.rect("capm", 0, 0, w_nm, l_nm)
+    capm = Box(0, 0, w_nm, l_nm)
     tab = 2 * R["met3_width"]
-    bottom = Box(-R["met3_enc_capm"] - tab, -R["met3_enc_capm"],
-                 w_nm + R["met3_enc_capm"], l_nm + R["met3_enc_capm"])
-    cell.add("met3", bottom)
+    bottom, xs, ys = mim_plate(cell, capm, Box(-R["met3_enc_capm"] - tab, -R["met3_enc_capm"],
+                                               w_nm + R["met3_enc_capm"], l_nm + R["met3_enc_capm"]))
 
     # Magic's extraction adds 84 aF/um2 between met4 and met3 even where capm
     # lies between them, so the top plate is strapped on a few via3 rows
     # instead of covered by met4; a full cover adds 4.5 % to a 0.1 pF unit.
-    inner = capm.grown(-R["capm_enc_via3"])
-    xs = spread(inner.x0, inner.x1, R["via3"], R["via3_space"])
-    ys = spread(inner.y0, inner.y1, R["via3"], R["via3_space"])
     straps = min(len(ys), -(-l_nm // MIM_STRAP_PITCH))
     rows = [ys[(2 * index + 1) * len(ys) // (2 * straps)] for index in range(straps)]
-    enclosure = R["met4_enc_via3"]
     spine_x0 = bottom.x1 + R["met4_space"]
-    strap_x1 = xs[-1] + R["via3"] + enclosure if straps == 1 else spine_x0
     for y in rows:
-        for x in xs:
-            cell.rect("via3", x, y, x + R["via3"], y + R["via3"])
-        strap = cell.rect("met4", xs[0] - enclosure, y - enclosure, strap_x1,
-                          y + R["via3"] + enclosure)
+        strap = mim_strap(cell, xs, y, end=None if straps == 1 else spine_x0)
     if straps > 1:
+        enclosure = R["met4_enc_via3"]
         strap = cell.rect("met4", spine_x0, rows[0] - enclosure, spine_x0 + R["met4_width"],
                           rows[-1] + R["via3"] + enclosure)
     cell.add_port("top", "met4", strap)

@@ -2,6 +2,7 @@
 
 from .devices import mim_cap, mosfet
 from .guard_ring import guard_ring
+from .mim_array import mim_array
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -41,6 +42,17 @@ CAPACITORS = [
 ]
 
 
+# the neuron's capacitors on 0.1 pF units: Cmem, Cfb and Cr
+NEURON_CAPACITORS = [
+    {"name": "cmem", "units": 9, "top": "vmem", "bottom": "vss"},
+    {"name": "cfb", "units": 1, "top": "vmem", "bottom": "vout"},
+    {"name": "cr", "units": 2, "top": "vout", "bottom": "vss"},
+]
+ARRAYS = [
+    dict(groups=NEURON_CAPACITORS, w=6.92, l=6.92, dummy_net="vss"),
+]
+
+
 def build():
     cells = []
     for model, w, l, fingers in TRANSISTORS:
@@ -48,6 +60,8 @@ def build():
         cells.append(guard_ring(device, name=device.name))
     for w, l in CAPACITORS:
         cells.append(mim_cap(w, l))
+    for options in ARRAYS:
+        cells.append(mim_array(**options))
     for cell in cells:
         cell.generator = "sadel.primitives (python -m sadel layout)"
     return cells

@@ -120,6 +120,11 @@ RULES = {
     # mim capacitor
     "met3_enc_capm": 140,           # capm.3
     "capm_enc_via3": 140,           # capm.4
+    "capm_space": 840,              # capm.2a
+    "bottom_plate_space": 1200,     # capm.2b
+    "capm_to_via3": 140,            # capm.5
+    "capm_to_other_met3": 1340,     # capm.11 in Magic's deck, capm.2b plus capm.3
+    "met3_wide_space": 400,         # m3.3cd, met3 over 3 um wide
 }
 
 

@@ -27,6 +27,7 @@ PIN = 16
 
 TRANSISTOR_PORTS = ["d", "g", "s", "b"]
 CAPACITOR_PORTS = ["top", "bottom"]
+ARRAY_PORTS = {"mim_array_cmem9_cfb1_cr2_w6p92_l6p92": ["vmem", "vout", "vss"]}
 
 CELLS = primitives.build()
 TRANSISTOR_CELLS = list(zip(primitives.TRANSISTORS, CELLS))
@@ -185,6 +186,7 @@ def test_capacitor_netlist_matches_drawing(size, cell, tmp_path):
 def test_ports_are_labelled_pins(cell, tmp_path):
     transistors = {cell.name for _, cell in TRANSISTOR_CELLS}
     expected = TRANSISTOR_PORTS if cell.name in transistors else CAPACITOR_PORTS
+    expected = ARRAY_PORTS.get(cell.name, expected)
     assert parse(cell.spice()).pins == expected
     assert sorted({port.net for port in cell.ports}) == sorted(expected)
 
