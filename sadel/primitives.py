@@ -3,6 +3,7 @@
 from .devices import mim_cap, mosfet
 from .diff_pair import diff_pair
 from .guard_ring import guard_ring
+from .mim_array import mim_array
 from .mirror import mirror
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -42,7 +43,6 @@ CAPACITORS = [
     (30, 1),
 ]
 
-
 # (model, w, l, ratio, input fingers): the neuron's amplifier mirror at 2/4 a side, a 1:4 PMOS
 MIRRORS = [
     (NFET, 1, 4, 1, 2),
@@ -53,6 +53,16 @@ MIRRORS = [
 PAIRS = [
     (PFET, 2, 2, 2, "abba", "vdd"),
     (NFET, 2, 2, 2, "cross", "b"),
+]
+
+# the neuron's capacitors on 0.1 pF units: Cmem, Cfb and Cr
+NEURON_CAPACITORS = [
+    {"name": "cmem", "units": 9, "top": "vmem", "bottom": "vss"},
+    {"name": "cfb", "units": 1, "top": "vmem", "bottom": "vout"},
+    {"name": "cr", "units": 2, "top": "vout", "bottom": "vss"},
+]
+ARRAYS = [
+    dict(groups=NEURON_CAPACITORS, w=6.92, l=6.92, dummy_net="vss"),
 ]
 
 
@@ -67,6 +77,8 @@ def build():
         cells.append(mirror(model, w, l, ratio, fingers))
     for model, w, l, fingers, style, body in PAIRS:
         cells.append(diff_pair(model, w, l, fingers, style, body=body))
+    for options in ARRAYS:
+        cells.append(mim_array(**options))
     for cell in cells:
         cell.generator = "sadel.primitives (python -m sadel layout)"
     return cells

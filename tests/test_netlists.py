@@ -27,12 +27,14 @@ PIN = 16
 
 TRANSISTOR_PORTS = ["d", "g", "s", "b"]
 CAPACITOR_PORTS = ["top", "bottom"]
+ARRAY_PORTS = {"mim_array_cmem9_cfb1_cr2_w6p92_l6p92": ["vmem", "vout", "vss"]}
 
 CELLS = primitives.build()
 TRANSISTOR_CELLS = list(zip(primitives.TRANSISTORS, CELLS))
 CAPACITOR_CELLS = list(zip(primitives.CAPACITORS, CELLS[len(primitives.TRANSISTORS):]))
 COMPOSITE_PINS = [["in", "out", "s", "b"] for _ in primitives.MIRRORS]
 COMPOSITE_PINS += [["d1", "d2", "g1", "g2", "s", body] for *_, body in primitives.PAIRS]
+COMPOSITE_PINS += [ARRAY_PORTS[cell.name] for cell in CELLS if cell.name in ARRAY_PORTS]
 COMPOSITE_CELLS = list(zip(COMPOSITE_PINS, CELLS[len(TRANSISTOR_CELLS) + len(CAPACITOR_CELLS):]))
 
 
