@@ -73,3 +73,9 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - The generator draws one implant over both rows, as it draws one n-well.
      - The same draw passed DRC after the change, and ``tests/test_composites.py`` checks the merged implant at one of the failing sizes.
      - fixed
+   * - 3.4
+     - moderate
+     - The plan holds the MIM array's stated capacitances to a measurement of its extracted netlist within 3 %. With a met4 cross over every unit, Cr of the neuron's array measured 3.71 % over its stated 199.94 fF, and 3.09 % without the dummy ring. Each unit's own met4 added about 2.3 fF, and vout's way to its port ran over a dummy's vss plate.
+     - Each top plate is strapped on one via3 row, as the single unit is, and the router prices a step over another net's bottom plate at three times one along a gap.
+     - ``tests/test_mim_capacitance.py`` measures each group between its two nets: Cmem +1.89 %, Cfb +2.03 % and Cr +2.97 %, and ``signoff run signoff/primitives.toml`` keeps mim_ratio_error at 0.402 % at its worst corner.
+     - fixed, with little margin on Cr

@@ -263,3 +263,97 @@ Magic's extraction adds 84 aF/um2 between metal 4 and metal 3 even where capm li
      - 75.094
    * - ``cap_mim_m3_1_w30_l1``
      - 39.526
+
+MIM arrays
+----------
+
+``mim_array(groups, w=6.92, l=6.92, dummies=True, dummy_net="vss", columns=None, name=None)`` draws ``cap_mim_m3_1`` units of ``w`` by ``l`` um in named groups on one pitch. Each group is a dict with the keys ``name``, ``units``, ``top`` and ``bottom``, where ``top`` and ``bottom`` name the nets of its plates. Units stand 1.74 um apart in both directions, which keeps two bottom plates of different nets 1.2 um apart (capm.2b) even where one carries a tab, so every unit sees the same neighbours whatever their nets. Unless ``dummies`` is false a ring of dummy units surrounds the active ones, and slots that no group fills hold dummies too. Both plates of a dummy are on ``dummy_net``, tied by two via3 beside a corner on the array's outer side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Default
+   * - ``groups``
+     - 1 to 16 groups, 1 to 256 units in all
+     -
+   * - ``w``, ``l``
+     - 1 to 30 um; units under about 2.5 um a side leave a dummy no room for its tie
+     - 6.92
+   * - ``dummies``
+     - True or False
+     - True
+   * - ``dummy_net``
+     - a lower-case name
+     - vss
+   * - ``columns``
+     - 1 to the number of units
+     - the shape with the fewest empty slots, at most twice as wide as high
+
+Units are placed in pairs that mirror each other through the array's centre, the smallest group first and nearest the centre, so a group of an even count has its centroid on the centre. A group of an odd count also takes one slot alone: the centre slot where both sides of the array are odd, else the mate that an earlier odd group left, else one slot of the nearest pair. Its centroid then lies off the centre by that slot's distance over its count.
+
+Every active unit's top plate is strapped on one met4 row of via3 through its centre. Neighbours whose top plates share a net are bridged across the gap, and the other joins and each net's way to the array's edge are routed on met4 along the gaps and across dummies. A step along a unit's centre line over a bottom plate of another net costs the router three times one along a gap, because Magic's extraction couples met4 to met3 there even through capm. A bottom plate reaches met4 through two via3 beside a corner of its capm, so a net that is the top plate of one group and the bottom plate of another is joined inside the array. Same-net plates merge across each gap on two 1 um strips set in from its ends, so that met4 crossing the middle of a gap sees no bottom plate. The array uses met3 and met4 only and can lie over transistors wired on met1 and met2. A net that cannot be joined without crossing another raises ``GeneratorError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - a net on the top plate of a group, or the dummy net
+     - met4
+     - the array's edge, or a dummy's tie
+   * - a net on bottom plates only
+     - met3
+     - the margin of a plate, at the array's edge where the net reaches it
+
+The netlist holds one device line for each unit, dummies included, top plate first, in rows from the bottom left. ``cell.info["groups"]`` gives each group's count, nets, stated capacitance (its units times the kit's expression), positions and centroid, ``cell.info["dummies"]`` the same for the dummies, and ``cell.info["centre_nm"]`` the array's centre.
+
+The neuron's array, ``mim_array_cmem9_cfb1_cr2_w6p92_l6p92``, holds Cmem (9 units, vmem over vss), Cfb (1 unit, vmem over vout) and Cr (2 units, vout over vss) in 4 by 3 active units inside a ring of 18 dummies on vss. Cr's centroid is on the centre, Cfb lies half a pitch (4.33 um) off because a single unit cannot sit at the centre of an even-sided array, and Cmem lies 0.48 um off. The array measures 2220 um2 with its ring and 865 um2 without it.
+
+Each group measured between its two nets on the extracted netlist, with the third net held at 0 V (``python -m sadel.checks.mim_capacitance`` after ``signoff extract``, tt), is within 3 % of its stated value, as ``tests/test_mim_capacitance.py`` requires. Cr has little margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Stated (fF)
+     - Extracted (fF)
+     - Difference
+   * - Cmem
+     - 899.73
+     - 916.71
+     - +1.89 %
+   * - Cfb
+     - 99.97
+     - 102.00
+     - +2.03 %
+   * - Cr
+     - 199.94
+     - 205.87
+     - +2.97 %
+
+``benches/primitives/mim.sp`` drives vmem at 1 MHz with vout and vss at 0 V, and takes Cfb from the current into vout and the total from vmem's own current. The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlist, against the stretch row mim_ratio_error of at most 0.5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cfb (fF)
+     - vmem in all (fF)
+     - Ratio error
+   * - tt
+     - 102.00
+     - 1023.56
+     - 0.350 %
+   * - ss_cold
+     - 116.51
+     - 1168.68
+     - 0.306 %
+   * - ff_cold
+     - 88.63
+     - 889.84
+     - 0.402 %
+
+The ratio is low at every corner. Magic gives met4 edges capacitance to the substrate even over a met3 plate, 0.35 fF for an 8 um met4 strip over a 10 um plate against 0.63 fF with no plate, so each unit's strap adds to vmem's total without adding to Cfb.

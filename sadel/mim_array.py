@@ -40,8 +40,10 @@ TAB_OUT = R["capm_to_via3"] + R["via3"] // 2
 FILL_INSET = 500
 FILL_LENGTH = 1000
 
-# route cost of passing a unit whose top plate is on another net, in nm
+# route cost of passing a unit whose top plate is on another net, in nm, and the
+# extra cost of each nm run over a bottom plate of another net
 NEIGHBOUR_COST = 4000
+PLATE_COST = 2
 
 SIDES = {"left": (-1, 0), "right": (1, 0), "bottom": (0, -1), "top": (0, 1)}
 
@@ -65,7 +67,7 @@ class Unit:
     top: str
     bottom: str
     group: str = None           # None for a dummy
-    crossed: bool = False       # strapped on a met4 cross and joined by routing
+    strapped: bool = False      # strapped on met4 through its centre and joined by routing
     capm: Box = None
     sites: tuple = ()           # via3 sites across capm, x and y
     arms: tuple = ()            # horizontal and vertical met4 straps
@@ -316,7 +318,7 @@ class Array:
         self.place_units()
         self.draw_plates()
         self.plan_ties()
-        self.draw_crosses()
+        self.draw_straps()
         self.tie_dummies()
         used = {name for unit in self.units for name in (unit.top, unit.bottom)}
         pins = [name for name in nets(self.groups, self.dummy_net) if name in used]
@@ -344,7 +346,7 @@ class Array:
             for column in range(self.columns):
                 group = where.get((column, row))
                 if group:
-                    unit = Unit(column, row, group.top, group.bottom, group.name, crossed=True)
+                    unit = Unit(column, row, group.top, group.bottom, group.name, strapped=True)
                 else:
                     unit = Unit(column, row, self.dummy_net, self.dummy_net)
                 x, y = column * self.pitch[0], row * self.pitch[1]
@@ -404,18 +406,21 @@ class Array:
         for piece in pieces:
             self.net(unit.bottom).shapes.append(self.cell.add("met3", piece))
 
-    def draw_crosses(self):
-        """Every active unit's top plate is strapped on a met4 cross; dummies take a tie instead."""
+    def draw_straps(self):
+        """Every active unit's top plate is strapped on a met4 row of via3 through its centre.
+
+        Dummies take a tie instead.
+        """
         enclosure, size = R["met4_enc_via3"], R["via3"]
         for unit in self.units:
-            if not unit.crossed:
+            if not unit.strapped:
                 continue
             xs, ys = unit.sites
             row_at, column_at = ys[len(ys) // 2], xs[len(xs) // 2]
             horizontal = mim_strap(self.cell, xs, row_at)
-            vertical = mim_strap(self.cell, [y for y in ys if y != row_at], column_at,
-                                 horizontal=False, start=ys[0] - enclosure,
-                                 end=ys[-1] + size + enclosure)
+            # no vertical arm: a route that leaves upwards or downwards starts at the centre
+            vertical = Box(column_at - enclosure, horizontal.y0, column_at + size + enclosure,
+                           horizontal.y1)
             unit.arms = (horizontal, vertical)
             self.net(unit.top).shapes.extend(unit.arms)
             node = (2 * unit.column, 2 * unit.row)
@@ -424,11 +429,11 @@ class Array:
 
         # same-net neighbours are bridged, one spanning tree for each net
         for unit in self.units:
-            if not unit.crossed:
+            if not unit.strapped:
                 continue
             for dx, dy in ((1, 0), (0, 1)):
                 other = self.unit_at(unit.column + dx, unit.row + dy)
-                if other is None or not other.crossed or other.top != unit.top:
+                if other is None or not other.strapped or other.top != unit.top:
                     continue
                 first, second = ("top", unit.column, unit.row), ("top", other.column, other.row)
                 if self.find(first) == self.find(second):
@@ -462,7 +467,7 @@ class Array:
                         f"w = {format_size(self.w)} um and l = {format_size(self.l)} um leave a "
                         f"dummy unit no room for its tie clear of the centre lines; "
                         f"use larger units or dummies=False")
-                unit.crossed = True
+                unit.strapped = True
 
     def tie_dummies(self):
         for unit in self.units:
@@ -507,7 +512,7 @@ class Array:
         return x, y
 
     def fits(self, unit, *points):
-        """A tab's cuts clear the unit's centre lines, where its cross and routes run."""
+        """A tab's cuts clear the unit's centre lines, where its strap and routes run."""
         half = R["via3"] + R["via3_space"] // 2 + R["met4_enc_via3"] + GRID
         reach = R["met4_width"] // 2 + R["met4_space"]
         centre_x = unit.capm.x0 + self.arm[0]
@@ -522,7 +527,7 @@ class Array:
     def components(self, net):
         items = set()
         for unit in self.units:
-            if unit.top == net and unit.crossed:
+            if unit.top == net and unit.strapped:
                 items.add(self.find(("top", unit.column, unit.row)))
             if unit.bottom == net:
                 items.add(self.find(("plate", unit.column, unit.row)))
@@ -531,7 +536,7 @@ class Array:
 
     def items(self, net):
         for unit in self.units:
-            if unit.top == net and unit.crossed:
+            if unit.top == net and unit.strapped:
                 yield ("top", unit.column, unit.row)
             if unit.bottom == net:
                 yield ("plate", unit.column, unit.row)
@@ -579,8 +584,13 @@ class Array:
         (x0, y0), (x1, y1) = self.point(node), self.point(other)
         length = abs(x1 - x0) + abs(y1 - y0)
         crowded = {id(unit) for end in (node, other) for unit in self.near(end)
-                   if unit.crossed and unit.top != net}
-        return length + NEIGHBOUR_COST * len(crowded)
+                   if unit.strapped and unit.top != net}
+        # a step along a unit's centre line lies over its bottom plate, and Magic
+        # couples met4 to met3 there even through capm; one along a gap does not
+        along = node[1] if y0 == y1 else node[0]
+        over = [unit for unit in self.near(node) + self.near(other) if unit.bottom != net]
+        plate = PLATE_COST * length if along % 2 == 0 and over else 0
+        return length + plate + NEIGHBOUR_COST * len(crowded)
 
     def search(self, net, component, targets):
         """Cheapest path on the grid from a component to any of `targets`, or to the array's edge."""
@@ -664,7 +674,7 @@ class Array:
         if a % 2 or b % 2:
             return x, y
         unit = self.unit_at(a // 2, b // 2)
-        if unit is None or not unit.crossed:
+        if unit is None or not unit.strapped:
             return x, y
         horizontal, vertical = unit.arms
         half = R["met4_width"] // 2

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sadel import primitives  # noqa: E402
 from sadel.checks import mim_capacitance  # noqa: E402
 from sadel.devices import mim_cap  # noqa: E402
 
@@ -22,6 +23,9 @@ UNITS = [
     (20, 20, "cap_mim_m3_1_w20_l20", 812.045),
 ]
 IDS = [unit[2] for unit in UNITS]
+ARRAY = "mim_array_cmem9_cfb1_cr2_w6p92_l6p92"
+GROUPS = ["cmem", "cfb", "cr"]
+STUB3 = ROOT / "tests" / "cases" / "mim_stub3.spice"
 
 
 def kit_ff(w, l):
@@ -46,7 +50,7 @@ def layout():
 def extracted(layout, tmp_path_factory):
     # a folder of this run's own, so that no other extraction can write into it
     folder = tmp_path_factory.mktemp("extracted")
-    run("signoff", "extract", "signoff/primitives.toml", *IDS,
+    run("signoff", "extract", "signoff/primitives.toml", *IDS, ARRAY,
         "--out", folder / "logs", "--to", folder)
     return folder
 
@@ -86,6 +90,39 @@ def test_extracted_within_three_percent(extracted, tmp_path, w, l, cell, hand):
     assert result.returncode == 0, result.stdout + result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert abs(float(figures["measured_ff"]) / stated - 1) <= 0.03
+
+
+@pytest.mark.parametrize("group", GROUPS)
+def test_array_groups_extracted_within_three_percent(extracted, tmp_path, group):
+    # each group measured between its two nets, the array's third net held at 0 V
+    [cell] = [cell for cell in primitives.build() if cell.name == ARRAY]
+    entry = cell.info["groups"][group]
+    result = subprocess.run(
+        [sys.executable, *TOOL, extracted / f"{ARRAY}.spice", ARRAY,
+         "--drive", entry["top"], "--sense", entry["bottom"],
+         "--stated", str(entry["capacitance_ff"]), "--percent", "3", "--run", tmp_path / "run"],
+        cwd=ROOT, capture_output=True, text=True, timeout=180)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_one_pair_among_several_ports(tmp_path):
+    # C0 alone lies between a and b; C1 and C2 end on held nets
+    measured = mim_capacitance.measure(STUB3, "mim_stub3", tmp_path / "ab", drive="a", sense="b")
+    assert measured == pytest.approx(100, rel=1e-3)
+    measured = mim_capacitance.measure(STUB3, "mim_stub3", tmp_path / "cb", drive="c", sense="b")
+    assert measured == pytest.approx(200, rel=1e-3)
+    # no capacitor joins a and c, and a zero reading is refused
+    with pytest.raises(MeasurementError, match="not a positive capacitance"):
+        mim_capacitance.measure(STUB3, "mim_stub3", tmp_path / "ac", drive="a", sense="c")
+
+
+@pytest.mark.parametrize(("drive", "sense", "message"), [
+    (None, None, "3 ports"), ("a", "d", "'d' is not a port"), ("e", "b", "'e' is not a port"),
+    ("a", "a", "both a"),
+])
+def test_port_choice_errors(tmp_path, drive, sense, message):
+    with pytest.raises(MeasurementError, match=message):
+        mim_capacitance.measure(STUB3, "mim_stub3", tmp_path / "run", drive=drive, sense=sense)
 
 
 @pytest.mark.parametrize("w, l, cell, hand", UNITS, ids=IDS)

@@ -55,18 +55,28 @@ def subckt_ports(netlist, cell):
     raise MeasurementError(f"netlist {netlist} has no .subckt {cell}")
 
 
-def write_deck(netlist, cell, folder):
+def write_deck(netlist, cell, folder, drive=None, sense=None):
     ports = subckt_ports(netlist, cell)
-    if len(ports) != 2:
-        raise MeasurementError(
-            f".subckt {cell} in {netlist} has {len(ports)} ports, expected the two plates")
+    if drive is None and sense is None:
+        if len(ports) != 2:
+            raise MeasurementError(
+                f".subckt {cell} in {netlist} has {len(ports)} ports, expected the two plates; "
+                "name the driven and sensed ports of a larger one")
+        drive, sense = ports
+    for role, port in (("driven", drive), ("sensed", sense)):
+        if port not in ports:
+            raise MeasurementError(f"the {role} port {port!r} is not a port of {cell} "
+                                   f"({' '.join(ports)})")
+    if drive == sense:
+        raise MeasurementError(f"the driven and sensed ports are both {drive}")
+    nodes = ["drive" if port == drive else "sense" if port == sense else "0" for port in ports]
 
     deck = folder / f"{cell}.sp"
     deck.write_text(
-        f"* capacitance of {cell} from {ports[0]} to {ports[1]}\n"
+        f"* capacitance of {cell} from {drive} to {sense}, its other ports at 0 V\n"
         f".lib {kit_library()} {CORNER}\n"
         f".include {netlist.resolve()}\n"
-        f"xdut drive sense {cell}\n"
+        f"xdut {' '.join(nodes)} {cell}\n"
         "vdrive drive 0 dc 0 ac 1\n"
         "vsense sense 0 dc 0\n"
         "\n"
@@ -117,15 +127,16 @@ def parse(output, log):
     return value
 
 
-def measure(netlist, cell, folder, timeout=TIMEOUT_S):
-    """Capacitance in fF between the two ports of `cell`.
+def measure(netlist, cell, folder, timeout=TIMEOUT_S, drive=None, sense=None):
+    """Capacitance in fF between two ports of `cell`.
 
-    The first port is driven and the current is read in the second, held at 0 V,
-    so a port's capacitance to the substrate does not count.
+    `drive` is driven and the current is read in `sense`, held at 0 V with every
+    other port, so no port's capacitance to the substrate or to a third net counts.
+    A cell of two ports may leave both unnamed, and its first port is driven.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(Path(netlist), cell, folder)
+    deck = write_deck(Path(netlist), cell, folder, drive, sense)
     output, log = run_ngspice(deck, timeout)
     return parse(output, log)
 
@@ -144,6 +155,8 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--stated", type=float, required=True, help="stated capacitance in fF")
     parser.add_argument("--percent", type=float, default=3.0)
+    parser.add_argument("--drive", help="the driven port (default: the first of two)")
+    parser.add_argument("--sense", help="the sensed port (default: the second of two)")
     parser.add_argument("--run", type=Path, help="run folder (default: a new one under build/)")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds")
     args = parser.parse_args(argv)
@@ -158,7 +171,7 @@ def main(argv=None):
         folder = Path(tempfile.mkdtemp(prefix=f"{args.cell}.", dir=parent))
 
     try:
-        measured = measure(args.netlist, args.cell, folder, args.timeout)
+        measured = measure(args.netlist, args.cell, folder, args.timeout, args.drive, args.sense)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -35,6 +35,7 @@ Python 3.11 or newer with gdstk and pytest, which the two commands install. The 
 | `mirror(model, w, l, ratio, fingers)` | a current mirror of integer ratios on one common-centroid row with dummies |
 | `diff_pair(model, w, l, fingers, style)` | a common-centroid pair, ABBA on one row or 2x2 on two, with dummies and a shared source |
 | `mim_cap(w, l)` | a cap_mim_m3_1 plate of 1 to 30 um a side |
+| `mim_array(groups)` | cap_mim_m3_1 units in named groups about a common centre, in a ring of dummies |
 | `via_stack(bottom, top)`, `sadel.route` | via stacks, wires and L-shaped routes with the width and spacing rules |
 
 Every size is on the 5 nm grid. A size outside these ranges, off the grid, or an unknown device raises `sadel.GeneratorError` with the parameter and the allowed range in its message. The ranges are those of the kit's model bins.
@@ -67,11 +68,12 @@ The library manual, doc/sadel.rst, gives each generator's parameters, ports and 
 | cap_mim_m3_1 at 6.92 x 6.92, 20 x 20, 1 x 1, 1 x 30, 30 x 1 | the 0.1 pF unit, a 0.81 pF plate and the ends of the side range |
 | nfet_g5v0d10v5 mirror at 1/4 x 2 a side, 1:1; pfet_g5v0d10v5 mirror at 1/4 x 2 in, 1:4 | the neuron's amplifier mirror and a ratioed PMOS mirror, each in its ring |
 | pfet_g5v0d10v5 pair at 2/2 x 2 a side, ABBA, n+ ring on vdd; nfet_g5v0d10v5 pair at 2/2 x 2 a side, 2x2 | the neuron's input pair and a cross-coupled NMOS pair |
+| cap_mim_m3_1 array of 12 units of 6.92 x 6.92 (Cmem 9, Cfb 1, Cr 2) in a ring of 18 dummies | the neuron's capacitors |
 
 Sizes are W/L per finger in um, times the finger count. A cell's name spells its size, for example nfet_g5v0d10v5_w2_l1_f4 and cap_mim_m3_1_w6p92_l6p92.
 
-The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The benches in benches/primitives/ measure the stretch rows of the locked limits on the extracted netlists. The mirror's ratio error is 0.79 % at its worst corner (ff_hot, limit 2 %), and the pair's offset is 18.52 mV at 3 sigma over 30 samples (limit 20 mV), both from `signoff run signoff/primitives.toml`.
+The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The benches in benches/primitives/ measure the stretch rows of the locked limits on the extracted netlists. The mirror's ratio error is 0.79 % at its worst corner (ff_hot, limit 2 %), the pair's offset is 18.52 mV at 3 sigma over 30 samples (limit 20 mV), and the array's Cfb / (Cfb + Cmem) is 0.402 % from a tenth at its worst corner (ff_cold, limit 0.5 %), all from `signoff run signoff/primitives.toml`.
 
 ## Checks of the project's own
 
-`python -m sadel.checks.mim_capacitance NETLIST CELL --stated FF --percent 3` measures the capacitance between the two ports of a capacitor subcircuit with ngspice at 1 MHz and the tt models, and exits 1 when it lies outside the stated value's band. The first port is driven and the current is read in the second, so neither plate's capacitance to the substrate counts. A missing netlist or subcircuit, a missing ngspice, a failed or timed-out run and an unreadable result all exit 2. The tests hold both MIM cells' extracted netlists to their stated values within 3 %, and the measurement itself to the kit's expression on the schematic netlists within 0.5 %.
+`python -m sadel.checks.mim_capacitance NETLIST CELL --stated FF --percent 3` measures the capacitance between two ports of a capacitor subcircuit with ngspice at 1 MHz and the tt models, and exits 1 when it lies outside the stated value's band. The first port is driven and the current is read in the second, so neither plate's capacitance to the substrate counts. A subcircuit of more than two ports needs `--drive NET --sense NET`, and its other ports are held at 0 V. A missing netlist, subcircuit or port, a missing ngspice, a failed or timed-out run and an unreadable or zero result all exit 2. The tests hold both MIM cells and each group of the neuron's array to their stated values within 3 % on the extracted netlists, and the measurement itself to the kit's expression on the schematic netlists within 0.5 %.
