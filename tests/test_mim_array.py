@@ -220,24 +220,18 @@ def met3_towards(info, here, there, short_by_um):
     return gdstk.rectangle((x0 + 3, min(start, end)), (x0 + 4, max(start, end)), *MET3)
 
 
+# met3 drawn from one plate to the next, reaching it or stopping 1.1 um short
+@pytest.mark.parametrize("short_by_um, message", [
+    (0, "holds units of ['vout', 'vss']"), (1.1, "under 1.2 um apart"),
+], ids=["merged", "too_close"])
 @pytest.mark.parametrize("first, second", [("cfb", "cmem"), ("cmem", "cfb")])
-def test_check_finds_plates_merged_across_nets(signed_off, tmp_path, first, second):
+def test_check_finds_plates_of_two_nets(signed_off, tmp_path, first, second, short_by_um, message):
     info = signed_off.info
     top = written(signed_off, tmp_path)
     here, there = neighbours(info, first, second)
-    top.add(met3_towards(info, here, there, short_by_um=0))
+    top.add(met3_towards(info, here, there, short_by_um=short_by_um))
     problems = plate_problems(top, unit_map(info))
-    assert any("holds units of ['vout', 'vss']" in problem for problem in problems), problems
-
-
-@pytest.mark.parametrize("first, second", [("cfb", "cmem"), ("cmem", "cfb")])
-def test_check_finds_plates_too_close(signed_off, tmp_path, first, second):
-    info = signed_off.info
-    top = written(signed_off, tmp_path)
-    here, there = neighbours(info, first, second)
-    top.add(met3_towards(info, here, there, short_by_um=1.1))
-    problems = plate_problems(top, unit_map(info))
-    assert any("under 1.2 um apart" in problem for problem in problems), problems
+    assert any(message in problem for problem in problems), problems
 
 
 @pytest.mark.parametrize("first, second", [("cr", "cmem"), ("cmem", "cr")])
