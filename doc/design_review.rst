@@ -57,7 +57,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - not built yet
    * - 3.1
      - moderate
-     - The locked pair_offset and threshold_offset rows take 3 sigma over 30 fixed-seed samples, whose estimate of sigma spreads by about 13 % (one standard deviation). On the input pair, whose 3 sigma by the kit's Pelgrom term is 18 mV against a 20 mV limit, the same 30 seeds gave 10.75 mV on the schematic and 18.52 mV on the extracted netlist, because extraction orders the devices differently. A design at the limit can pass or fail by the draw.
+     - The locked pair_offset and threshold_offset rows take 3 sigma over 30 fixed-seed samples, whose estimate of sigma spreads by about 13 % (one standard deviation). On the input pair, whose 3 sigma by the kit's Pelgrom term is 18 mV against a 20 mV limit, the same 30 seeds gave 10.75 mV on the schematic and 18.52 mV on the extracted netlist, which lists the devices in another order, so the same draws land on other devices. A design at the limit can pass or fail by the draw.
      - A row's margin is judged against the hand value or a run of 300 samples, not against the 30-sample figure alone. The neuron's threshold_offset budget (21 mV at 3 sigma against 40 mV) keeps that margin.
      - ``signoff sim signoff/primitives.toml pair --schematic --samples 300`` gave sigma 6.14 mV and 3 sigma 17.90 mV against 6.0 mV by hand, and ``tests/test_benches.py`` holds the 300-sample sigma within 15 % of the hand value.
      - recorded; the rows are locked

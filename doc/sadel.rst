@@ -239,7 +239,7 @@ Differential pair
      - 87.556
      - not benched
 
-The offset is the gate difference for equal drain currents at 25 nA a side (``benches/primitives/pair.sp``, drains at 0.6 V and the first gate at 1.2 V). The kit gives a threshold mismatch of 12 mV um times the square root of 2 over the area of one side, 6.0 mV for the 8 um2 a side, so 3 sigma is 18 mV and the stretch row has little margin. Thirty fixed-seed samples spread widely around that value. The same seeds gave 10.75 mV on the schematic, because extraction orders the devices differently and each draws another number. Three hundred samples on the schematic gave a sigma of 6.14 mV and a 3 sigma of 17.90 mV (``signoff sim signoff/primitives.toml pair --schematic --samples 300``, held within 15 % of the hand value by ``tests/test_benches.py``). Without mismatch the offset is -0.02 mV at tt.
+The offset is the gate difference for equal drain currents at 25 nA a side (``benches/primitives/pair.sp``, drains at 0.6 V and the first gate at 1.2 V). The kit gives a threshold mismatch of 12 mV um times the square root of 2 over the area of one side, 6.0 mV for the 8 um2 a side, so 3 sigma is 18 mV and the stretch row has little margin. Thirty fixed-seed samples spread widely around that value. The same seeds gave 10.75 mV on the schematic. The extracted netlist lists the devices in another order (dummy, A, dummy, B, B, A against the schematic's dummy, A, B, B, A, dummy), so the same draws land on other devices. Three hundred samples on the schematic gave a sigma of 6.14 mV and a 3 sigma of 17.90 mV (``signoff sim signoff/primitives.toml pair --schematic --samples 300``, held within 15 % of the hand value by ``tests/test_benches.py``). Without mismatch the offset is -0.02 mV on the schematic at tt.
 
 MIM capacitor
 -------------
