@@ -73,15 +73,13 @@ def cross(name, dev, w, l, fingers):
     width = upper.layer_bbox("diff").width
     first = width // 2 - (len(risers) - 1) * RISER_PITCH // 2
     for index, net in enumerate(risers):
-        x = first + index * RISER_PITCH
-        x -= x % 5
+        x = route.snap(first + index * RISER_PITCH)
         ends = []
         for source, flip in ((upper, False), (lower, True)):
             track = track_box(source, net)
             if flip:
                 track = track.flipped().moved(0, shift)
-            y = (track.y0 + track.y1) // 2
-            ends.append((x, y - y % 5))
+            ends.append((x, route.centre(track)[1]))
         riser = route.wire(cell, "met3", ends[0], ends[1], width=RISER)
         for x, y in ends:
             route.via(cell, "met2", "met3", x, y, stretch="y", joined=[riser])

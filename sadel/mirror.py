@@ -55,10 +55,7 @@ def diode(cell):
     """Tie the input's drain track to the gate bar with metal 2 over the input's first drain column under it."""
     track = cell.info["tracks"]["in"]
     _, bar = cell.info["gate_ports"]["in"]
-    x = next(x for x in cell.info["via_xs"]["in"] if x >= bar.x0) + R["via"] // 2
-    x -= x % 5
-    y = bar.y0 + (bar.height - R["via"]) // 2 + R["via"] // 2
-    y -= y % 5
+    x = route.snap(next(x for x in cell.info["via_xs"]["in"] if x >= bar.x0) + R["via"] // 2)
+    y = route.centre(bar)[1]
     landings = route.via(cell, "met1", "met2", x, y)
-    route.wire(cell, "met2", (x, (track.y0 + track.y1) // 2 // 5 * 5), (x, y),
-               width=landings["met2"].width)
+    route.wire(cell, "met2", (x, route.centre(track)[1]), (x, y), width=landings["met2"].width)

@@ -12,6 +12,10 @@ CELLS = ROOT / "cells"
 MIRROR = "nfet_g5v0d10v5_mirror_w1_l4_f2_r1"
 MIRROR_1_4 = "pfet_g5v0d10v5_mirror_w1_l4_f2_r4"
 
+# the bench's output held at 1.0 V, and the same output held at the input's voltage
+HELD = "vout out 0 dc 1.0\n"
+FOLLOW = "vout out follow dc 0\nefollow follow 0 in 0 1\n"
+
 
 def figure(output, name):
     values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
@@ -19,11 +23,15 @@ def figure(output, name):
     return float(values[0])
 
 
-def with_models(deck, *cells):
-    """The deck with the kit's tt models and the cells' schematic netlists after its title line."""
+def with_models(deck, *netlists):
+    """The deck with the kit's tt models and the netlists after its title line.
+
+    A netlist is a path, or a cell name whose schematic in cells/ is meant.
+    """
     title, rest = deck.split("\n", 1)
+    paths = [netlist if isinstance(netlist, Path) else CELLS / f"{netlist}.spice" for netlist in netlists]
     header = [f".lib {kit_library()} tt", ".param vdd=3.3"]
-    header += [f".include {CELLS / cell}.spice" for cell in cells]
+    header += [f".include {path}" for path in paths]
     return "\n".join([title, *header, rest])
 
 
@@ -37,9 +45,8 @@ def run_deck(folder, name, text):
 def test_mirror_bench_reads_zero_at_equal_drains(tmp_path):
     # identical devices at identical bias: the output current equals the input exactly
     bench = (ROOT / "benches" / "primitives" / "mirror.sp").read_text()
-    held = "vout out 0 dc 1.0\n"
-    assert held in bench
-    deck = with_models(bench.replace(held, "vout out follow dc 0\nefollow follow 0 in 0 1\n"), MIRROR)
+    assert HELD in bench
+    deck = with_models(bench.replace(HELD, FOLLOW), MIRROR)
     assert figure(run_deck(tmp_path, "equal", deck), "ratio_error_pct") < 0.01
 
 
@@ -50,10 +57,7 @@ def test_mirror_bench_sees_a_halved_output(tmp_path):
     outputs = [line for line in netlist.splitlines() if line.startswith("X") and line.split()[1] == "out"]
     halved = netlist.replace(outputs[0] + "\n", "")
     (tmp_path / "halved.spice").write_text(halved)
-    deck = bench.replace("vout out 0 dc 1.0\n", "vout out follow dc 0\nefollow follow 0 in 0 1\n")
-    title, rest = deck.split("\n", 1)
-    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=3.3",
-                      f".include {tmp_path / 'halved.spice'}", rest])
+    deck = with_models(bench.replace(HELD, FOLLOW), tmp_path / "halved.spice")
     assert figure(run_deck(tmp_path, "halved", deck), "ratio_error_pct") == pytest.approx(50, abs=0.1)
 
 
