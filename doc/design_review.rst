@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, and from the building of the library cells (cases numbered 3). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3) and from the neuron's sizing and benches (cases numbered 4). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - The paper's equations leave out the refractory fall of Vout, so the sizing module's rate was 24 % above simulation.
      - The period is t_low + t_high + t_refr, with the membrane's parasitics added to Cmem.
-     - A test holds the sizing module's rate to ngspice at 5 nA within 15 %.
-     - not built yet
+     - ``tests/test_neuron_benches.py`` holds the sizing module's period, t_high and rate to an ngspice run of the schematic at 5 nA within 15 %. The full form gives 3.60 kHz at 5 nA against 3.62 kHz simulated.
+     - fixed on the schematic
    * - 1.3
      - moderate
      - A MIM unit sized at 2.0 fF/um2 of drawn area is 4.3 % high, because the kit's model adds 0.15 um to each side.
@@ -79,3 +79,27 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - Each top plate is strapped on one via3 row, as the single unit is, and the router prices a step over another net's bottom plate at three times one along a gap.
      - ``tests/test_mim_capacitance.py`` measures each group between its two nets: Cmem +1.89 %, Cfb +2.03 % and Cr +2.97 %, and ``signoff run signoff/primitives.toml`` keeps mim_ratio_error at 0.402 % at its worst corner.
      - fixed, with little margin on Cr
+   * - 4.1
+     - serious
+     - With ngspice's default tolerances and a largest step of 1 us, vout fell in one step after each spike and the membrane was never reset, so the supply bench read intervals of about 112 us in place of 276 us. A 0.5 us step failed the same way, and 0.2 us was 0.2 % off.
+     - Every neuron bench runs with ``reltol = 1e-4`` (the configuration's [spice] options) and a largest step of 0.5 us.
+     - At reltol = 1e-4 the spike times at 0.1 us, 1 us and 2 us steps agreed with a 0.05 us run at default tolerances within 0.3 %, and ``tests/test_neuron_benches.py`` holds the benches' step to a 0.1 us run within 0.1 %.
+     - fixed
+   * - 4.2
+     - moderate
+     - A rate taken as the spike count over a fixed window is quantised by one spike in the count, about 20 % at 2 nA in a 3.4 ms window, which alone would exceed the 10 % linearity row.
+     - The rate counts the whole intervals between the first and the last spike of the window over their span, and a window with fewer than two spikes gives 0.
+     - ``tests/test_neuron_measure.py`` (no spike and one spike give 0, three spikes give 2 / (t3 - t1)).
+     - fixed
+   * - 4.3
+     - moderate
+     - The refractory bench reads 20.1 us at 50 nA against the plan's t_refr of 15.7 us, because Cfb then couples more current out of the membrane than Iinj brings in and the membrane falls until vout reaches ground, and 329 us at 2 nA against 392 us, because MN4 at a high drain voltage carries more than its diode. The range is 16.4 at tt against 25 by the formula, and 15.4 at ss_cold.
+     - The sizing module adds that tail and the bench's 5 mV rise as ``refractory_as_measured``. The range is judged on the bench's figure.
+     - ``tests/test_neuron_benches.py`` holds the five steps within 20 % of ``refractory_as_measured`` at tt.
+     - recorded
+   * - 4.4
+     - minor
+     - The stretch row rate_linearity_goal (2 %) is missed at 2.78 % to 3.20 % on the schematic. The dead time of t_high and t_refr, about 20 us, is an eighth of t_low at 8 nA.
+     - None while Cr keeps its two units. The full form gives 2.35 % with one unit and 1.53 % with none.
+     - ``signoff run signoff/lif_neuron.toml`` and ``python -m sadel.neuron.sizing``.
+     - recorded; a stretch row

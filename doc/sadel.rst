@@ -357,3 +357,161 @@ Each group measured between its two nets on the extracted netlist, with the thir
      - 0.402 %
 
 The ratio is low at every corner. Magic gives met4 edges capacitance to the substrate even over a met3 plate, 0.35 fF for an 8 um met4 strip over a 10 um plate against 0.63 fF with no plate, so each unit's strap adds to vmem's total without adding to Cfb.
+
+Integrate-and-fire neuron
+-------------------------
+
+``sadel.neuron`` sizes the 13-transistor, three-capacitor neuron of the reference paper (Integrate & Fire Neuron and Differential Pair Integrator Synapse Interconnection, section 2.1), writes its schematic from the library's cells and measures its testbenches. The block has no layout yet, so its figures below are on the schematic.
+
+Sizing
+~~~~~~
+
+``python -m sadel.neuron.sizing`` prints the chosen design and its timing table. ``sizing.choose()`` takes the rules below and keeps the other values of the design as given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Rule
+     - Chosen
+   * - Cfb, Cmem
+     - one 0.1 pF unit of feedback, and Cfb / (Cfb + Cmem) = 0.1 as in the paper (section 3.1)
+     - 1 and 9 units
+   * - Cr
+     - the most units whose refractory period at the nominal Irfr stays within a tenth of the shortest t_low (8 nA)
+     - 2 units
+   * - Ir
+     - the smallest step of 50 nA that keeps t_high under 2.5 % of the shortest t_low
+     - 100 nA
+   * - MP2, MP3
+     - the smallest pair whose input-referred 3 sigma offset (pair and MN1, MN2 mirror, the kit's Pelgrom terms) is at most 60 % of the 40 mV row
+     - 2/2 x 2 a side, 21.8 mV at 3 sigma
+   * - Ib, Irfr
+     - given: the amplifier's tail sets most of the supply current, and Irfr is 50 nA nominal within 2 nA to 50 nA
+     - 50 nA, 50 nA
+
+The other devices keep the plan's sizes: MP1, MP4, MN4 and MN7 at 2/4, MN1 and MN2 at 1/4 x 2, the inverters and MN6 at 1/1.
+
+The paper's form restarts the membrane from Vthr - ΔVmem, with ΔVmem = VDD Cfb / (Cfb + Cmem), so t_low = (Cfb + Cmem) ΔVmem / Iinj and t_high = (Cfb + Cmem) ΔVmem / (Ir - Iinj). In the circuit MN6 holds the membrane near ground until vout has fallen below about 0.6 V, and vout's last fall then pulls it below ground through Cfb. The full form, which the circuit follows, takes t_low = C (Vthr - Vreset) / Iinj with Vreset = -0.6 V Cfb / C, adds t_refr = (Cr + Cfb Cmem / (Cfb + Cmem)) (VDD - 0.6 V) / Irfr, and counts in C the pair's gate (23.8 fF by Cox W L), MN6's drain (0.43 fF with the kit's junction terms) and 5 fF of wiring on vmem.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Iinj (nA)
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - paper's form (kHz)
+     - 5.94
+     - 8.82
+     - 11.6
+     - 14.4
+     - 17.1
+     - 19.7
+     - 22.3
+   * - full form (kHz)
+     - 1.50
+     - 2.22
+     - 2.92
+     - 3.60
+     - 4.26
+     - 4.90
+     - 5.52
+   * - rate bench, tt (kHz)
+     - 1.509
+     - 2.232
+     - 2.934
+     - 3.618
+     - 4.283
+     - 4.931
+     - 5.561
+
+In the full form t_high is 3.37 us to 3.59 us and t_refr 15.7 us at 50 nA, and the rate deviates from its fitted line by 3.08 % (2.49 % in the paper's form). The bench row comes from ``signoff sim signoff/lif_neuron.toml rate --schematic``. ``tests/test_neuron_benches.py`` holds the full form's period, t_high and rate to an ngspice run at 5 nA within 15 %, and every step of the rate bench likewise. The paper's form is four times too fast because it leaves out the restart from ground.
+
+Schematic
+~~~~~~~~~
+
+``sadel.neuron.schematic`` writes ``cells/lif_neuron.spice`` (``make layout`` renews it). The subcircuit places the library cells that the layout will use: the ABBA pair ``pfet_g5v0d10v5_pair_abba_w2_l2_f2`` for MP2 and MP3, the 1:1 mirror ``nfet_g5v0d10v5_mirror_w1_l4_f2_r1`` for MN1 and MN2, the array ``mim_array_cmem9_cfb1_cr2_w6p92_l6p92`` for the capacitors and one transistor cell for each other device. The file carries the definitions of those cells, so it stands alone. Every device is a kit device, dummies included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - vmem
+     - membrane, takes Iinj
+   * - vout
+     - spike, VSS to VDD
+   * - vthr
+     - threshold, 1.2 V nominal
+   * - vpb, vpw, vrfr
+     - gates of the amplifier and first-inverter, pulse-width and refractory mirrors
+   * - vdd, vss
+     - 3.3 V and ground
+
+Inner nets keep the names tail, n1, aout (the amplifier's output), p4, a (the first inverter's output), n5 and n6.
+
+Benches and measurements
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks in ``benches/lif_neuron/`` bias the block as its tile will. A diode of the mirror output's type at 2/4 takes an ideal reference current for each of vpb (50 nA, PMOS, on the neuron's VDD), vpw (100 nA) and vrfr (50 nA unless stepped). Iinj steps in at 1 us. The neuron's own supply current is read through a 0 V source in its vdd pin. Every run uses ``reltol = 1e-4`` and a largest step of 0.5 us. With ngspice's default tolerances and a 1 us step, vout fell in one step after the spike and the membrane was never reset, which gave intervals of about 112 us in place of 276 us. ``tests/test_neuron_benches.py`` holds the 0.5 us step to a 0.1 us run within 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - supply
+     - Iinj = 5 nA, 2 ms
+     - ``ivdd_na``, mean current into vdd from the second spike to the fifth
+   * - rate
+     - Iinj = 2 nA to 8 nA in 1 nA steps, 3.6 ms each
+     - ``rate_<n>n_khz``, ``deviation_pct``, ``vmem_min_v``
+   * - threshold
+     - Iinj = 5 nA, to the first spike
+     - ``offset_mv``, v(vmem) minus Vthr where aout first rises through 0.5 V
+   * - ripple
+     - Iinj = 5 nA, 1.6 ms with a 50 mV peak-to-peak 1 MHz square wave on vdd (1 ns edges), then without it
+     - ``isi_us``, ``isi_ripple_us``, ``isi_shift_pct``
+   * - refractory
+     - Iinj = 5 nA, Irfr = 2, 5, 10, 20 and 50 nA, 2 ms each
+     - ``refractory_<n>n_us``, ``refractory_long_us``, ``refractory_short_us``, ``range_ratio``
+
+The rate, ripple and refractory decks write their waveforms with ``wrdata``, and ``python -m sadel.neuron.measure`` computes their figures as the benches' post step. A spike is a rise of vout through half of VDD, counted again only after vout has fallen below a quarter of VDD. The rate in a window counts the whole intervals between its first and last spike over their span, so it is not quantised by the window's length, and a window with fewer than two spikes gives 0. The rate window is 0.2 ms to 3.6 ms, and the interval of the ripple bench is the inverse of the same rate over 0.2 ms to 1.6 ms. ``deviation_pct`` is the largest ``|f - fit| / fit`` over the seven steps, fit being the least-squares line with free intercept, and a step with a rate of 0 makes it 100 %. A refractory period runs from the spike end, where vmem falls back through Vthr, to the membrane leaving reset, where it rises 5 mV above its lowest point before the next spike. Each step's figure is the mean over its spikes between 0.1 ms and 2 ms, and a step without one makes ``range_ratio`` 0. A missing or garbled waveform file stops the measurement with exit status 1 and no figures, so the row fails. ``tests/test_neuron_measure.py`` holds each measure to hand values, at both sides of each limit and in both orders.
+
+At 50 nA the measured refractory period is longer than t_refr, because Cfb then couples more current out of the membrane than Iinj brings in, and the membrane goes on falling until vout reaches ground. ``sizing.refractory_as_measured`` adds that tail and the 5 mV rise. At 2 nA the bench reads 16 % under the formula because MN4 at a high drain voltage carries more than its diode, so the range is 16.4 at tt against 25 by the formula. The test holds all five steps within 20 % of ``refractory_as_measured``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - supply_current
+     - at most 1000 nA
+     - 56.10 nA
+     - ff_hot
+   * - rate_linearity
+     - at most 10 %
+     - 3.20 %
+     - ff_hot
+   * - threshold_offset
+     - at most 40 mV
+     - 25.45 mV
+     - tt, mean plus 3 sigma of 30 samples
+   * - ripple_isi_shift
+     - at most 5 %
+     - 0.027 %
+     - ss_cold
+   * - refractory_range
+     - at least 10
+     - 15.39
+     - ss_cold
+
+The figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c), whose verdict is SIGNOFF OPEN while the layout items of every row stand in ``signoff/pending``. Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met, and rate_linearity_goal (2 %) is missed at 2.78 % to 3.20 %. The deviation comes from the dead time of t_high and t_refr, about 20 us against a t_low of 160 us at 8 nA. The full form gives 2.35 % with one unit of Cr and 1.53 % with none, so the goal needs a shorter refractory period at the nominal Irfr than two units of Cr allow. The threshold offset's 30 samples give a sigma of 7.28 mV against 7.27 mV by the kit's Pelgrom terms (``signoff sim signoff/lif_neuron.toml threshold --schematic``), with a mean of 3.6 mV. The membrane's lowest point is -0.055 V to -0.074 V (``vmem_min_v``). The supply current is the amplifier's 50 nA tail plus about 4 nA of charge on Cr and Cfb at each spike.

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import primitives
+from .neuron import schematic
 
 
 def main(argv=None):
@@ -26,6 +27,15 @@ def main(argv=None):
             print(f"python -m sadel layout: {error}", file=sys.stderr)
             return 1
         print(f"{cell.name}: {args.gds / cell.name}.gds {args.spice / cell.name}.spice")
+    if args.list:
+        print(schematic.NAME)
+        return 0
+    try:
+        path = schematic.write(args.spice)
+    except OSError as error:
+        print(f"python -m sadel layout: {error}", file=sys.stderr)
+        return 1
+    print(f"{schematic.NAME}: {path}")
     return 0
 
 

@@ -34,7 +34,8 @@ def test_layout_command_is_byte_identical(run_sadel, tmp_path):
                            "--spice", tmp_path / run / "spice", hash_seed=seed)
         assert result.returncode == 0, result.stderr
 
-    expected = sorted([f"gds/{name}.gds" for name in NAMES] + [f"spice/{name}.spice" for name in NAMES])
+    expected = sorted([f"gds/{name}.gds" for name in NAMES] + [f"spice/{name}.spice" for name in NAMES]
+                      + ["spice/lif_neuron.spice"])
     for run in ("first", "second"):
         folder = tmp_path / run
         written = sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*") if path.is_file())

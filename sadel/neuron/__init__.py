@@ -1,0 +1,1 @@
+"""The integrate-and-fire neuron: sizing, schematic and measurements."""

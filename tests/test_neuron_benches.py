@@ -1,0 +1,127 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sadel.checks.mim_capacitance import kit_library, run_ngspice
+from sadel.neuron import measure, sizing
+from sadel.neuron.sizing import DESIGN
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "lif_neuron"
+CONFIG = "signoff/lif_neuron.toml"
+
+
+def signoff_sim(bench, *arguments):
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", *arguments], cwd=ROOT,
+                            capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def figures(output, bench, corner="tt"):
+    match = re.search(rf"^{bench} {corner}: (.*)$", output, re.M)
+    assert match, output
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([0-9.e+-]+)", match.group(1))}
+
+
+def run_neuron(folder, name, vthr=1.2, stop="1.6m", step="0.5u"):
+    """The supply bench's circuit at Iinj = 5 nA, its waveforms written to `name`.txt."""
+    circuit = (BENCHES / "supply.sp").read_text().split(".control")[0].split("\n", 1)[1]
+    circuit = circuit.replace("vthr vthr 0 dc 1.2", f"vthr vthr 0 dc {vthr}")
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"* lif_neuron at Iinj = 5 nA, vthr {vthr} V\n"
+        f".lib {kit_library()} tt\n"
+        f".include {ROOT / 'cells' / 'lif_neuron.spice'}\n"
+        ".param vdd=3.3\n"
+        ".option reltol=1e-4\n"
+        f"{circuit}"
+        ".control\n"
+        "set num_threads=1\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        f"tran {step} {stop}\n"
+        f"wrdata {folder / name}.txt v(vout) v(vmem) v(vthr) v(vdd)\n"
+        ".endc\n"
+        ".end\n")
+    run_ngspice(deck, 300)
+    return measure.read_waveform(folder / f"{name}.txt")
+
+
+def t_high(wave, spike):
+    """From the membrane's peak after `spike` to its fall through vthr."""
+    time, vmem, vthr = wave["time"], wave["v(vmem)"], wave["v(vthr)"]
+    window = [index for index, moment in enumerate(time) if spike - 5e-6 <= moment <= spike + 20e-6]
+    peak = max(window, key=vmem.__getitem__)
+    for index in range(peak + 1, len(time)):
+        if vmem[index] < vthr[index]:
+            before, after = vmem[index - 1] - vthr[index - 1], vmem[index] - vthr[index]
+            return time[index - 1] + before / (before - after) * (time[index] - time[index - 1]) - time[peak]
+    raise AssertionError("the membrane never fell through vthr")
+
+
+def test_sizing_against_ngspice_at_5na(tmp_path):
+    wave = run_neuron(tmp_path, "nominal")
+    spikes = measure.spike_times(wave)
+    assert len(spikes) >= 4
+    frequency = measure.rate(spikes, 0, 1.6e-3)
+    assert frequency == pytest.approx(sizing.rate(DESIGN, 5e-9), rel=0.15)
+    assert 1 / frequency == pytest.approx(sizing.period(DESIGN, 5e-9), rel=0.15)
+    assert t_high(wave, spikes[1]) == pytest.approx(sizing.t_high(DESIGN, 5e-9), rel=0.15)
+
+
+def test_bench_step_has_converged(tmp_path):
+    # the benches' 0.5 us step against 0.1 us, both at reltol = 1e-4
+    coarse = measure.rate(measure.spike_times(run_neuron(tmp_path, "coarse")), 0, 1.6e-3)
+    fine = measure.rate(measure.spike_times(run_neuron(tmp_path, "fine", step="0.1u")), 0, 1.6e-3)
+    assert coarse == pytest.approx(fine, rel=1e-3)
+
+
+def test_isi_shift_sees_a_threshold_step(tmp_path):
+    # 24 mV more threshold lengthens t_low by C * 24 mV / 5 nA, about 4.9 us of 278 us
+    base = measure.rate(measure.spike_times(run_neuron(tmp_path, "base")), 0, 1.6e-3)
+    raised = measure.rate(measure.spike_times(run_neuron(tmp_path, "raised", vthr=1.224)), 0, 1.6e-3)
+    total = DESIGN.cmem + DESIGN.cfb + DESIGN.parasitic
+    hand = total * 0.024 / 5e-9 / sizing.period(DESIGN, 5e-9) * 100
+    shift = measure.isi_shift_pct(1 / raised, 1 / base)
+    assert shift == pytest.approx(hand, rel=0.2)
+    assert 1 / raised > 1 / base
+
+
+def test_rate_bench_against_sizing():
+    rates = figures(signoff_sim("rate", "--corner", "tt"), "rate")
+    for current in range(2, 9):
+        assert rates[f"rate_{current}n_khz"] == pytest.approx(
+            sizing.rate(DESIGN, current * 1e-9) / 1e3, rel=0.15)
+    predicted = measure.linearity_deviation_pct(
+        list(sizing.CURRENTS), [sizing.rate(DESIGN, current) for current in sizing.CURRENTS])
+    assert rates["deviation_pct"] == pytest.approx(predicted, rel=0.3)
+    assert -0.1 < rates["vmem_min_v"] < 0
+
+
+def test_refractory_bench_against_sizing():
+    periods = figures(signoff_sim("refractory", "--corner", "tt"), "refractory")
+    for current in (2, 5, 10, 20, 50):
+        hand = sizing.refractory_as_measured(DESIGN, current * 1e-9, 5e-9) * 1e6
+        assert periods[f"refractory_{current}n_us"] == pytest.approx(hand, rel=0.2)
+    assert periods["range_ratio"] == pytest.approx(
+        periods["refractory_2n_us"] / periods["refractory_50n_us"], rel=1e-3)
+
+
+def test_supply_by_hand():
+    # the amplifier's tail, plus Cr and Cfb charged to VDD once a spike
+    current = figures(signoff_sim("supply", "--corner", "tt"), "supply")["ivdd_na"]
+    hand = DESIGN.ib + sizing.rate(DESIGN, 5e-9) * (DESIGN.cr + DESIGN.cfb) * DESIGN.vdd
+    assert current == pytest.approx(hand * 1e9, rel=0.1)
+
+
+def test_threshold_sigma_against_pelgrom():
+    output = signoff_sim("threshold", "--samples", "30")
+    match = re.search(r"threshold tt mismatch: .*offset_mv=\S+\(sigma ([0-9.e+-]+)\)", output)
+    assert match, output
+    hand = sizing.offset_sigma(DESIGN) * 1e3
+    # 30 samples give sigma within about 25 % at 2 standard errors
+    assert 0.75 * hand <= float(match.group(1)) <= 1.25 * hand

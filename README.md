@@ -20,7 +20,7 @@ Required tools, found on `PATH`:
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. |
-| ngspice 45 | the MIM capacitance test |
+| ngspice 45 | the MIM capacitance check and the neuron's sizing and bench tests |
 | Magic, netgen, KLayout | run by `signoff` |
 | the sky130A process kit in `$PDK_ROOT` | models and rule decks |
 
@@ -74,6 +74,22 @@ Sizes are W/L per finger in um, times the finger count. A cell's name spells its
 
 The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The benches in benches/primitives/ measure the stretch rows of the locked limits on the extracted netlists. The mirror's ratio error is 0.79 % at its worst corner (ff_hot, limit 2 %), the pair's offset is 18.52 mV at 3 sigma over 30 samples (limit 20 mV), and the array's Cfb / (Cfb + Cmem) is 0.402 % from a tenth at its worst corner (ff_cold, limit 0.5 %), all from `signoff run signoff/primitives.toml`.
 
+## Integrate-and-fire neuron
+
+`signoff/lif_neuron.toml` holds the reference paper's 13-transistor neuron to its specification. Its sizing (`python -m sadel.neuron.sizing`) and schematic (`cells/lif_neuron.spice`, from `sadel.neuron.schematic`) are built, and its benches in `benches/lif_neuron/` meet every binding row on the schematic at the five corners and over the threshold row's 30 mismatch samples. The layout is not built yet, so each row also stands in `signoff/pending` and the run ends in SIGNOFF OPEN.
+
+| Row | Limit | Worst on the schematic |
+|---|---|---|
+| supply_current | at most 1000 nA | 56.10 nA (ff_hot) |
+| rate_linearity | at most 10 % | 3.20 % (ff_hot) |
+| threshold_offset | at most 40 mV | 25.45 mV (tt, 3 sigma of 30 samples) |
+| ripple_isi_shift | at most 5 % | 0.027 % (ss_cold) |
+| refractory_range | at least 10 | 15.39 (ss_cold) |
+
+The figures are from `signoff run signoff/lif_neuron.toml`. The stretch row rate_linearity_goal (2 %) is missed. The manual gives the equations, the chosen values and the bench definitions.
+
 ## Checks of the project's own
 
 `python -m sadel.checks.mim_capacitance NETLIST CELL --stated FF --percent 3` measures the capacitance between two ports of a capacitor subcircuit with ngspice at 1 MHz and the tt models, and exits 1 when it lies outside the stated value's band. The first port is driven and the current is read in the second, so neither plate's capacitance to the substrate counts. A subcircuit of more than two ports needs `--drive NET --sense NET`, and its other ports are held at 0 V. A missing netlist, subcircuit or port, a missing ngspice, a failed or timed-out run and an unreadable or zero result all exit 2. The tests hold both MIM cells and each group of the neuron's array to their stated values within 3 % on the extracted netlists, and the measurement itself to the kit's expression on the schematic netlists within 0.5 %.
+
+`python -m sadel.neuron.measure rate|ripple|refractory --window START,STOP [--currents N,...] [--dir DIR]` computes the neuron benches' own figures (rate from spike counts, the linearity fit, the ISI shift and the refractory ratio) from the waveforms that the decks write, in `$SIGNOFF_DIR` unless `--dir` is given. A missing or garbled waveform exits 1 with no figures. A step in which the neuron stops firing gives a rate of 0 and a full miss of the row rather than an error.
