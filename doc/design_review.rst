@@ -103,3 +103,9 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - None while Cr keeps its two units. The full form gives 2.35 % with one unit and 1.53 % with none.
      - ``signoff run signoff/lif_neuron.toml`` and ``python -m sadel.neuron.sizing``.
      - recorded; a stretch row
+   * - 4.5
+     - minor
+     - The stretch row area_goal (2000 um2) is missed at 2488.6 um2. Both islands lie under the MIM array, so the block is the array (2220 um2 with its ring of dummies, 865 um2 without) and the via stacks that take its ports down outside its plates.
+     - None while the array keeps its dummy ring, which the plan asks for at the edge of every MIM array.
+     - ``signoff run signoff/lif_neuron.toml`` (lif_neuron.area_um2).
+     - recorded; a stretch row

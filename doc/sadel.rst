@@ -361,7 +361,7 @@ The ratio is low at every corner. Magic gives met4 edges capacitance to the subs
 Integrate-and-fire neuron
 -------------------------
 
-``sadel.neuron`` sizes the 13-transistor, three-capacitor neuron of the reference paper (Integrate & Fire Neuron and Differential Pair Integrator Synapse Interconnection, section 2.1), writes its schematic from the library's cells and measures its testbenches. The block has no layout yet, so its figures below are on the schematic.
+``sadel.neuron`` sizes the 13-transistor, three-capacitor neuron of the reference paper (Integrate & Fire Neuron and Differential Pair Integrator Synapse Interconnection, section 2.1), writes its schematic from the library's cells, lays it out from the same cells and measures its testbenches.
 
 Sizing
 ~~~~~~
@@ -491,27 +491,56 @@ At 50 nA the measured refractory period is longer than t_refr, because Cfb then 
 
    * - Row
      - Limit
-     - Worst on the schematic
-     - Where
+     - Worst, extracted
+     - Worst, schematic
    * - supply_current
      - at most 1000 nA
-     - 56.10 nA
-     - ff_hot
+     - 56.70 nA (ff_hot)
+     - 56.10 nA (ff_hot)
    * - rate_linearity
      - at most 10 %
-     - 3.20 %
-     - ff_hot
+     - 3.62 % (ff_hot)
+     - 3.20 % (ff_hot)
    * - threshold_offset
      - at most 40 mV
-     - 25.45 mV
-     - tt, mean plus 3 sigma of 30 samples
+     - 26.99 mV (tt, 30 samples)
+     - 25.45 mV (tt, 30 samples)
    * - ripple_isi_shift
      - at most 5 %
-     - 0.027 %
-     - ss_cold
+     - 0.055 % (ss_hot)
+     - 0.027 % (ss_cold)
    * - refractory_range
      - at least 10
-     - 15.39
-     - ss_cold
+     - 15.02 (ss_cold)
+     - 15.39 (ss_cold)
+   * - area
+     - at most 4000 um2
+     - 2488.6 um2
+     -
 
-The figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c), whose verdict is SIGNOFF OPEN while the layout items of every row stand in ``signoff/pending``. Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met, and rate_linearity_goal (2 %) is missed at 2.78 % to 3.20 %. The deviation comes from the dead time of t_high and t_refr, about 20 us against a t_low of 160 us at 8 nA. The full form gives 2.35 % with one unit of Cr and 1.53 % with none, so the goal needs a shorter refractory period at the nominal Irfr than two units of Cr allow. The threshold offset's 30 samples give a sigma of 7.28 mV against 7.27 mV by the kit's Pelgrom terms (``signoff sim signoff/lif_neuron.toml threshold --schematic``), with a mean of 3.6 mV. The membrane's lowest point is -0.055 V to -0.074 V (``vmem_min_v``). The supply current is the amplifier's 50 nA tail plus about 4 nA of charge on Cr and Cfb at each spike.
+The extracted figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) on Magic's netlist with capacitance, at the five corners, and the schematic's from the same command while the configuration had no layout yet (items ROW/schematic). The threshold offset is the mean plus 3 sigma of 30 samples. Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met, rate_linearity_goal (2 %) is missed at 3.12 % to 3.62 % after extraction (2.78 % to 3.20 % on the schematic), and area_goal (2000 um2) is missed at 2488.6 um2. The deviation comes from the dead time of t_high and t_refr, about 20 us against a t_low of 160 us at 8 nA. The full form gives 2.35 % with one unit of Cr and 1.53 % with none, so the goal needs a shorter refractory period at the nominal Irfr than two units of Cr allow. The threshold offset's 30 samples give a sigma of 7.28 mV against 7.27 mV by the kit's Pelgrom terms (``signoff sim signoff/lif_neuron.toml threshold --schematic``), with a mean of 3.6 mV. The membrane's lowest point is -0.055 V to -0.074 V (``vmem_min_v``). The supply current is the amplifier's 50 nA tail plus about 4 nA of charge on Cr and Cfb at each spike.
+
+After extraction the rate at 5 nA is 3.462 kHz at tt against 3.618 kHz on the schematic, because the wiring adds about 4 % to the membrane's capacitance. Magic gives vmem 26.0 fF of wiring to vss, mostly from its metal 2 run under the array's vss plates to the pin, and 2.8 fF to vout, which adds 2.8 % to Cfb. The refractory period at 50 nA grows from 20.1 us to 23.3 us with the capacitance that the wiring and the array's bottom plates add to vout.
+
+Layout
+~~~~~~
+
+``sadel.neuron.layout`` draws ``build/gds/lif_neuron.gds`` (``make layout``). The PMOS island (``sadel.neuron.pmos_island``) holds the ABBA pair along its bottom and MP1, MP4, MP5 and MP6 in one row above it, in one n-well inside an n+ ring on vdd, 17.58 by 8.70 um. The NMOS island (``sadel.neuron.nmos_island``) holds the 1:1 mirror along its bottom and MN7, MN6, MN3, MN4 and MN5 in one row above it, inside a p+ ring on vss, 27.45 by 7.35 um. Both islands use metal 1 and metal 2 only and lie under the MIM array, the NMOS island below a channel and the PMOS island above it.
+
+The islands face each other across the channel with their ports for vmem, n1, aout, a and vout in that order. The PMOS island is placed so that the two vmem ports line up and vmem crosses the channel straight. Each other net takes one metal 2 track, those that step right from the top of the channel down and those that step left from the bottom up, so the routes never cross. The array's vmem and vss ports leave its left edge and its vout port its bottom edge on metal 4, and each is taken down to metal 2 by a via stack 2.5 um outside the array, so that no met3 landing lies near a plate. vmem runs from its stack to the channel at the height of the array's port, and vout from its stack to the NMOS island's lower vout port. The pins are labelled on metal 2 at the block's edge: vmem, vss, vpw, vrfr, vthr, vpb and vdd on the left, vout at the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - DRC
+     - no violation in the kit's KLayout deck and Magic's full rules
+   * - LVS
+     - 51 devices and 8 ports match (21 transistors with the dummies, 30 capacitor units with the dummies)
+   * - extraction
+     - 144.5 fF of wiring
+   * - area
+     - 2488.6 um2 (54.52 by 45.65 um)
+
+The area is the array's and its via stacks', since both islands lie under it. The array alone is 2220 um2, 865 um2 of it without its ring of dummies, so the 2000 um2 goal cannot be met with the dummy ring.

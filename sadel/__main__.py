@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import primitives
-from .neuron import schematic
+from .neuron import layout as neuron_layout, schematic
 
 
 def main(argv=None):
@@ -31,11 +31,12 @@ def main(argv=None):
         print(schematic.NAME)
         return 0
     try:
-        path = schematic.write(args.spice)
+        gds = neuron_layout.write(args.gds)
+        spice = schematic.write(args.spice)
     except OSError as error:
         print(f"python -m sadel layout: {error}", file=sys.stderr)
         return 1
-    print(f"{schematic.NAME}: {path}")
+    print(f"{schematic.NAME}: {gds} {spice}")
     return 0
 
 

@@ -45,6 +45,16 @@ def parts(design=DESIGN):
     ]
 
 
+def devices(design=DESIGN):
+    """Every kit device of the neuron as (model, nets, parameters), nets named at the top."""
+    found = []
+    for instance, cell, nets in parts(design):
+        for device in cell.instances:
+            renamed = tuple(nets.get(net, f"{instance}.{net}") for net in device.nets)
+            found.append((device.model, renamed, device.params))
+    return found
+
+
 def netlist(design=DESIGN):
     lines = [f"* {NAME}, written by {GENERATOR}"]
     definitions = {}

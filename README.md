@@ -76,17 +76,18 @@ The configuration adds one binding row of the project's own, the capacitance of 
 
 ## Integrate-and-fire neuron
 
-`signoff/lif_neuron.toml` holds the reference paper's 13-transistor neuron to its specification. Its sizing (`python -m sadel.neuron.sizing`) and schematic (`cells/lif_neuron.spice`, from `sadel.neuron.schematic`) are built, and its benches in `benches/lif_neuron/` meet every binding row on the schematic at the five corners and over the threshold row's 30 mismatch samples. The layout is not built yet, so each row also stands in `signoff/pending` and the run ends in SIGNOFF OPEN.
+`signoff/lif_neuron.toml` holds the reference paper's 13-transistor neuron to its specification. Its sizing (`python -m sadel.neuron.sizing`), schematic (`cells/lif_neuron.spice`, from `sadel.neuron.schematic`) and layout (`build/gds/lif_neuron.gds`, from `sadel.neuron.layout`) are built from the library's cells. The layout is clean in DRC and LVS, and every binding row is met on the extracted netlist at the five corners and over the threshold row's 30 mismatch samples.
 
-| Row | Limit | Worst on the schematic |
+| Row | Limit | Worst, extracted |
 |---|---|---|
-| supply_current | at most 1000 nA | 56.10 nA (ff_hot) |
-| rate_linearity | at most 10 % | 3.20 % (ff_hot) |
-| threshold_offset | at most 40 mV | 25.45 mV (tt, 3 sigma of 30 samples) |
-| ripple_isi_shift | at most 5 % | 0.027 % (ss_cold) |
-| refractory_range | at least 10 | 15.39 (ss_cold) |
+| supply_current | at most 1000 nA | 56.70 nA (ff_hot) |
+| rate_linearity | at most 10 % | 3.62 % (ff_hot) |
+| threshold_offset | at most 40 mV | 26.99 mV (tt, 3 sigma of 30 samples) |
+| ripple_isi_shift | at most 5 % | 0.055 % (ss_hot) |
+| refractory_range | at least 10 | 15.02 (ss_cold) |
+| area | at most 4000 um2 | 2488.6 um2 |
 
-The figures are from `signoff run signoff/lif_neuron.toml`. The stretch row rate_linearity_goal (2 %) is missed. The manual gives the equations, the chosen values and the bench definitions.
+The figures are from `signoff run signoff/lif_neuron.toml`. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed. The manual gives the equations, the chosen values, the bench definitions and the floorplan.
 
 ## Checks of the project's own
 
