@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: venv layout signoff test clean
+.PHONY: venv layout signoff check test clean
 
 venv: $(INSTALLED)
 
@@ -26,6 +26,10 @@ signoff: layout
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# every block with transistors
+check: layout
+	$(PYTHON) -m sadel.checks.guard_ring build/gds/lif_neuron.gds lif_neuron
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q

@@ -17,8 +17,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - The planted mirror fault drew MN7 under the 0.42 um minimum width, so its build crashed instead of failing a row.
      - MN7 is drawn at 0.5/8 in the patch, and a rate step in which the neuron stops firing prints a rate of 0.
-     - The mirror_mis_sized fault must fail spec:rate_linearity.
-     - not built yet
+     - The mirror_mis_sized fault must fail spec:rate_linearity. ``signoff run signoff/lif_neuron.toml`` caught it at 12.2 % to 20.4 % (ss_cold worst) against 3.12 % to 3.62 % without it, and ``tests/test_neuron_measure.py`` gives a window without spikes a rate of 0.
+     - fixed
    * - 1.2
      - serious
      - The paper's equations leave out the refractory fall of Vout, so the sizing module's rate was 24 % above simulation.

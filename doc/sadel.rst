@@ -544,3 +544,38 @@ The islands face each other across the channel with their ports for vmem, n1, ao
      - 2488.6 um2 (54.52 by 45.65 um)
 
 The area is the array's and its via stacks', since both islands lie under it. The array alone is 2220 um2, 865 um2 of it without its ring of dummies, so the 2000 um2 goal cannot be met with the dummy ring.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+``signoff run signoff/lif_neuron.toml`` applies each patch of ``tests/faults/`` to a copy of the project, rebuilds it with ``make layout`` and requires the named item to fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+     - With the fault
+     - Without it
+   * - mirror_mis_sized
+     - MN7 at 0.5/8 in place of 2/4, so Ir is about 12.5 nA
+     - spec:rate_linearity
+     - 12.2 % to 20.4 % (ss_cold worst)
+     - 3.12 % to 3.62 %
+   * - guard_ring_missing
+     - the NMOS island's p+ ring drawn without its tap diffusion and implant
+     - ``make check``, which must print "guard ring"
+     - 11 NMOS gates without a closed p+ guard ring
+     - both rings ok
+
+Guard-ring check
+----------------
+
+``python -m sadel.checks.guard_ring GDS CELL`` (``make check`` on every block with transistors) reads a layout with the KLayout Python module, because extraction and LVS cannot see a missing ring. Every gate, a poly polygon over diffusion, must lie in the hole of a closed ring of tap of its type: p+ outside an n-well for a gate under nsdm, n+ inside an n-well for one under psdm. A ring with a gap of one grid step has no hole, so its gates count as unringed. For each ring the check requires:
+
+- every point of the ring within 1 um of a licon and of an mcon on it, each cut covered by li and each mcon by metal 1,
+- metal 1 over the contacts that closes around the ring's gates,
+- the ring's net, traced through the contacts and metals with a via3 on capm joined to metal 4 only, carrying the label of its supply (vss for p+, vdd for n+) and no other.
+
+It prints one line per ring (``ok`` or ``miss`` with the reasons) and one for each gate without a ring of its type, then a verdict. It exits 1 on any miss and 2 for a missing or unreadable file, an unknown cell or a cell without transistors. On the neuron it finds a p+ ring on vss around 11 NMOS gates and an n+ ring on vdd around 10 PMOS gates, dummies included.

@@ -13,7 +13,7 @@ make test
 
 Either command first makes `build/venv` when it is missing and installs the project into it with `pip install -e ".[test]"`. Where `python3 -m venv` fails, python3-venv is installed from apt first, which needs root. Later runs reuse the venv and install again only after `pyproject.toml` changes. `make signoff` fails when a configuration ends in SIGNOFF FAIL or ERROR.
 
-`.ci/run` runs `make test` and then `make signoff` on a clean clone, prints the time of each and `signoff/pending`, and fails when either command fails.
+`make check` builds the layouts and runs the project's guard-ring check on every block with transistors (the neuron so far). `.ci/run` runs `make test`, `make signoff` and `make check` on a clean clone, prints the time of each and `signoff/pending`, and fails when any of them fails.
 
 Required tools, found on `PATH`:
 
@@ -24,7 +24,7 @@ Required tools, found on `PATH`:
 | Magic, netgen, KLayout | run by `signoff` |
 | the sky130A process kit in `$PDK_ROOT` | models and rule decks |
 
-Python 3.11 or newer with gdstk and pytest, which the two commands install. The registry serves gdstk 1.0.3, which is the version used.
+Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` package, for the guard-ring check) and pytest, which the two commands install. The registry serves gdstk 1.0.3 and klayout 0.30.14, which are the versions used.
 
 ## Generators
 
@@ -87,10 +87,14 @@ The configuration adds one binding row of the project's own, the capacitance of 
 | refractory_range | at least 10 | 15.02 (ss_cold) |
 | area | at most 4000 um2 | 2488.6 um2 |
 
-The figures are from `signoff run signoff/lif_neuron.toml`. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed. The manual gives the equations, the chosen values, the bench definitions and the floorplan.
+The figures are from `signoff run signoff/lif_neuron.toml`. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed.
+
+The same run plants two faults in a copy of the project and requires each to be caught. mirror_mis_sized draws MN7 at 0.5/8 in place of 2/4 (`tests/faults/mirror_mis_sized.patch`), which brings Ir down to about 12.5 nA, and rate_linearity then reads 12.2 % to 20.4 % against 3.12 % to 3.62 % without it. guard_ring_missing drops the diffusion of the NMOS island's p+ ring (`tests/faults/guard_ring_missing.patch`), which LVS does not see, and `make check` then fails on all 11 NMOS gates with "no closed p+ guard ring". The manual gives the equations, the chosen values, the bench definitions and the floorplan.
 
 ## Checks of the project's own
 
 `python -m sadel.checks.mim_capacitance NETLIST CELL --stated FF --percent 3` measures the capacitance between two ports of a capacitor subcircuit with ngspice at 1 MHz and the tt models, and exits 1 when it lies outside the stated value's band. The first port is driven and the current is read in the second, so neither plate's capacitance to the substrate counts. A subcircuit of more than two ports needs `--drive NET --sense NET`, and its other ports are held at 0 V. A missing netlist, subcircuit or port, a missing ngspice, a failed or timed-out run and an unreadable or zero result all exit 2. The tests hold both MIM cells and each group of the neuron's array to their stated values within 3 % on the extracted netlists, and the measurement itself to the kit's expression on the schematic netlists within 0.5 %.
 
 `python -m sadel.neuron.measure rate|ripple|refractory --window START,STOP [--currents N,...] [--dir DIR]` computes the neuron benches' own figures (rate from spike counts, the linearity fit, the ISI shift and the refractory ratio) from the waveforms that the decks write, in `$SIGNOFF_DIR` unless `--dir` is given. A missing or garbled waveform exits 1 with no figures. A step in which the neuron stops firing gives a rate of 0 and a full miss of the row rather than an error.
+
+`python -m sadel.checks.guard_ring GDS CELL [--ground vss] [--supply vdd]` reads a layout with the KLayout Python module and finds, for every gate (poly over diffusion), the closed ring of tap that encloses it: p+ outside an n-well for a gate under nsdm, n+ inside an n-well for one under psdm. Each ring must be contacted along its length (every point of it within 1 um of a licon and of an mcon, each covered by li and metal 1), closed on metal 1 around its gates, and on the net labelled with its supply and no other. It prints one line per ring, `ok` or `miss`, a line for each gate without a ring of its type, and a verdict. It exits 1 on any miss, and 2 for a missing or unreadable file, an unknown cell or a cell without transistors.
