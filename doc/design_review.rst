@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3) and from the neuron's sizing and benches (cases numbered 4). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3) and from the neuron's sizing, benches and layout (cases numbered 4). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - recorded
    * - 4.4
      - minor
-     - The stretch row rate_linearity_goal (2 %) is missed at 2.78 % to 3.20 % on the schematic. The dead time of t_high and t_refr, about 20 us, is an eighth of t_low at 8 nA.
+     - The stretch row rate_linearity_goal (2 %) is missed at 3.12 % to 3.62 % on the extracted netlist (2.78 % to 3.20 % on the schematic). The dead time of t_high and t_refr, about 20 us, is an eighth of t_low at 8 nA.
      - None while Cr keeps its two units. The full form gives 2.35 % with one unit and 1.53 % with none.
      - ``signoff run signoff/lif_neuron.toml`` and ``python -m sadel.neuron.sizing``.
      - recorded; a stretch row

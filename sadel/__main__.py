@@ -9,9 +9,10 @@ from .neuron import layout as neuron_layout, schematic
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sadel")
     commands = parser.add_subparsers(dest="command", required=True)
-    layout = commands.add_parser("layout", help="write every signed-off cell's GDS and SPICE")
+    layout = commands.add_parser("layout", help="write every signed-off cell's GDS and SPICE, and the neuron's LEF")
     layout.add_argument("--gds", default="build/gds", type=Path)
     layout.add_argument("--spice", default="cells", type=Path)
+    layout.add_argument("--lef", default="build/lef", type=Path)
     layout.add_argument("--list", action="store_true", help="print the cell names only")
     args = parser.parse_args(argv)
 
@@ -30,13 +31,17 @@ def main(argv=None):
     if args.list:
         print(schematic.NAME)
         return 0
+    neuron = neuron_layout.layout()
+    gds = args.gds / f"{neuron.name}.gds"
+    lef = args.lef / f"{neuron.name}.lef"
     try:
-        gds = neuron_layout.write(args.gds)
+        neuron.write_gds(gds)
+        neuron.write_lef(lef)
         spice = schematic.write(args.spice)
     except OSError as error:
         print(f"python -m sadel layout: {error}", file=sys.stderr)
         return 1
-    print(f"{schematic.NAME}: {gds} {spice}")
+    print(f"{schematic.NAME}: {gds} {spice} {lef}")
     return 0
 
 

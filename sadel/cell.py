@@ -4,11 +4,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 
 from .tech import DBU_PER_UM, GRID, format_size, LABEL_DATATYPE, LAYERS, METALS, PIN_DATATYPE, GeneratorError
 
 # fixed so that two builds give the same bytes
 GDS_TIMESTAMP = (2026, 1, 1, 0, 0, 0)
+
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+SUPPLY_USE = {"vdd": "POWER", "vss": "GROUND"}
 
 
 @dataclass(frozen=True)
@@ -189,9 +193,93 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.spice())
 
+    def lef(self, directions=None):
+        """A LEF abstract in the cell's own coordinates, whose ORIGIN moves the bounding box to 0 0."""
+        if not self.ports:
+            raise GeneratorError(f"cell {self.name} has no ports")
+        directions = directions or {}
+        block = self.bbox()
+
+        def rect(corners, indent):
+            return f"{' ' * indent}RECT {' '.join(lef_um(value) for value in corners)} ;"
+
+        lines = [f"# {self.name}, written by {self.generator}",
+                 "VERSION 5.8 ;",
+                 'BUSBITCHARS "[]" ;',
+                 'DIVIDERCHAR "/" ;',
+                 "UNITS",
+                 "  DATABASE MICRONS 1000 ;",
+                 "END UNITS",
+                 "",
+                 f"MACRO {self.name}",
+                 "  CLASS BLOCK ;",
+                 f"  FOREIGN {self.name} ;",
+                 f"  ORIGIN {lef_um(-block.x0)} {lef_um(-block.y0)} ;",
+                 f"  SIZE {lef_um(block.width)} BY {lef_um(block.height)} ;"]
+
+        # pins
+        for net in self.pins:
+            ports = [port for port in self.ports if port.net == net]
+            if not ports:
+                continue
+            lines += [f"  PIN {net}",
+                      f"    DIRECTION {directions.get(net, 'INOUT')} ;",
+                      f"    USE {SUPPLY_USE.get(net, 'SIGNAL')} ;",
+                      "    PORT"]
+            for layer in METALS:
+                boxes = sorted(corners(port.box) for port in ports if port.layer == layer)
+                if boxes:
+                    lines.append(f"      LAYER {LEF_LAYERS[layer]} ;")
+                    lines += [rect(box, 8) for box in boxes]
+            lines += ["    END", f"  END {net}"]
+
+        # obstructions
+        lines.append("  OBS")
+        for layer in METALS:
+            boxes = self.obstruction(layer)
+            if boxes:
+                lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
+                lines += [rect(box, 6) for box in boxes]
+        lines += ["  END", f"END {self.name}", "", "END LIBRARY"]
+        return "\n".join(lines) + "\n"
+
+    def obstruction(self, layer):
+        """Rectangles over every shape of `layer` with holes filled, less the ports on it.
+
+        The ports are cut out so that no OBS lies over a PIN of the same layer.
+        """
+        drawn = db.Region()
+        for name, box in self.boxes:
+            if name == layer:
+                drawn.insert(db.Box(*corners(box)))
+        ports = db.Region()
+        for port in self.ports:
+            if port.layer == layer:
+                ports.insert(db.Box(*corners(port.box)))
+        covered = drawn.merged().hulls() - ports
+        pieces = covered.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+        boxes = []
+        for polygon in pieces.each():
+            box = polygon.bbox()
+            boxes.append((box.left, box.bottom, box.right, box.top))
+        return sorted(boxes)
+
+    def write_lef(self, path, directions=None):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.lef(directions))
+
 
 def um(x, y):
     return (x / DBU_PER_UM, y / DBU_PER_UM)
+
+
+def lef_um(value):
+    return f"{value / DBU_PER_UM:.3f}"
+
+
+def corners(box):
+    return (box.x0, box.y0, box.x1, box.y1)
 
 
 def _timestamp():

@@ -1,8 +1,5 @@
 """The neuron's layout: a PMOS and an NMOS island under the capacitor array."""
 
-import sys
-from pathlib import Path
-
 from .. import route
 from ..cell import Box, Cell, Port
 from ..mim_array import mim_array
@@ -152,13 +149,3 @@ def pin(cell, net, block, point, side):
         route.wire(cell, "met2", (x, block.y0 + PIN // 2), point, width=PIN)
         box = Box(x - PIN // 2, block.y0, x + PIN // 2, block.y0 + PIN)
     cell.add_port(net, "met2", box)
-
-
-def write(gds_folder):
-    path = Path(gds_folder) / f"{NAME}.gds"
-    layout().write_gds(path)
-    return path
-
-
-if __name__ == "__main__":
-    print(write(sys.argv[1] if len(sys.argv) > 1 else "build/gds"))

@@ -24,7 +24,7 @@ Required tools, found on `PATH`:
 | Magic, netgen, KLayout | run by `signoff` |
 | the sky130A process kit in `$PDK_ROOT` | models and rule decks |
 
-Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` package, for the guard-ring check) and pytest, which the two commands install. The registry serves gdstk 1.0.3 and klayout 0.30.14, which are the versions used.
+Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` package, for the guard-ring check) and pytest, which the two commands install. The registry serves gdstk 1.0.3 and klayout 0.30.14, which are the versions used. The datasheet's plot is drawn with matplotlib (`pip install -e ".[doc]"`, 3.11.2 used), which neither command needs.
 
 ## Generators
 
@@ -89,7 +89,7 @@ The configuration adds one binding row of the project's own, the capacitance of 
 
 The figures are from `signoff run signoff/lif_neuron.toml`. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed.
 
-The same run plants two faults in a copy of the project and requires each to be caught. mirror_mis_sized draws MN7 at 0.5/8 in place of 2/4 (`tests/faults/mirror_mis_sized.patch`), which brings Ir down to about 12.5 nA, and rate_linearity then reads 12.2 % to 20.4 % against 3.12 % to 3.62 % without it. guard_ring_missing drops the diffusion of the NMOS island's p+ ring (`tests/faults/guard_ring_missing.patch`), which LVS does not see, and `make check` then fails on all 11 NMOS gates with "no closed p+ guard ring". The manual gives the equations, the chosen values, the bench definitions and the floorplan.
+The same run plants two faults in a copy of the project and requires each to be caught. mirror_mis_sized draws MN7 at 0.5/8 in place of 2/4 (`tests/faults/mirror_mis_sized.patch`), which brings Ir down to about 12.5 nA, and rate_linearity then reads 12.2 % to 20.4 % against 3.12 % to 3.62 % without it. guard_ring_missing drops the diffusion of the NMOS island's p+ ring (`tests/faults/guard_ring_missing.patch`), which LVS does not see, and `make check` then fails on all 11 NMOS gates with "no closed p+ guard ring". The datasheet, doc/lif_neuron.rst, gives the circuit, pins and biases, the figures at every corner and at the crossing runs of `studies/crossings.sh` (outside CI), and the layout. The manual gives the equations, the chosen values, the bench definitions and the floorplan. The block's abstract is `lef/lif_neuron.lef`, which signoff's rebuilt check holds to a fresh build, and `models/lif_neuron.va` is its behavioural model.
 
 ## Checks of the project's own
 
