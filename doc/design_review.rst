@@ -35,26 +35,26 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Precharged match lines read "match", so a combinational any-match gated by evt passes misses to the synapse.
      - The any-match is latched at the end of evaluation and evt gates only the latched value.
-     - The search bench puts evt on every miss key, and the swapped-line fault must fail spec:match_pattern.
-     - not built yet
+     - The search bench (``benches/cam_tag/search.sp``, written by ``sadel.cam.patterns``) puts evt on every miss key, single-bit misses included, and counts a C1 step of 5 mV or more on a miss in ``errors``. On the schematic it counts none. The swapped-line fault waits for the layout.
+     - fixed on the schematic; the fault is not built yet
    * - 1.5
      - moderate
      - The synapse was judged by iout against its resting value, which sits at the simulator's gmin floor.
      - Each event is judged by the change of the C1 node across its own pulse.
-     - The search bench prints the matched step, held against a hand calculation.
-     - not built yet
+     - ``sadel.cam.measure`` judges each event by the C1 step across its own pulse, and ``tests/test_cam_measure.py`` holds the limits on both sides. ``tests/test_cam_circuit.py`` holds the synapse's step for the bench's 20 uA weight and 40 ns pulse within 20 % of the hand value of 1.44 V.
+     - fixed on the schematic
    * - 2.1
      - serious
      - Judging the synapse by the C1 step alone passes a synapse that delivers no current. With a 1 uA weight, a 50 ns pulse and C1 = 0.5 pF the step is 100 mV, and the output PMOS then has Vsg = 0.1 V. An output PMOS left unconnected passes as well.
      - After each matched event the search bench also measures iout and requires a peak of at least 2 nA at every corner. Each miss counts in ``errors``.
-     - ``benches/review/synapse_output_pmos.sp`` (ngspice 45, tt, 27 C, pfet_g5v0d10v5 at W/L = 2/2, Vsd = 2.1 V) gave 2.1 pA at Vsg = 0.1 V, which is the gmin floor, against 1.18 nA at 0.77 V.
-     - not built yet
+     - ``sadel.cam.measure`` counts a matched event whose iout peak is under 2 nA, and ``tests/test_cam_measure.py`` holds 1.9 nA and 2.1 nA on either side. The synapse's C1 falls by about 1.3 V on a match, so the output PMOS carries tens of uA.
+     - fixed on the schematic
    * - 2.2
      - serious
      - A synapse that ignores evt passes the search bench. If the gating AND loses its evt input, the latched any-match holds the input switch on from 70 ns to the next latch window, yet each event is judged only across its own evt pulse.
      - The search bench adds matching searches with evt held low for the whole cycle, starting from a settled synapse node, and counts a node change of 5 mV or more in ``errors``.
-     - Checked by reading the plan's timing. The case needs the tag block, which is not built.
-     - not built yet
+     - The search bench ends with each stored tag searched once more with evt held low after the synapse has settled, and counts a C1 change of 5 mV or more in ``errors``.
+     - fixed on the schematic
    * - 3.1
      - moderate
      - The locked pair_offset and threshold_offset rows take 3 sigma over 30 fixed-seed samples, whose estimate of sigma spreads by about 13 % (one standard deviation). On the input pair, whose 3 sigma by the kit's Pelgrom term is 18 mV against a 20 mV limit, the same 30 seeds gave 10.75 mV on the schematic and 18.52 mV on the extracted netlist, which lists the devices in another order, so the same draws land on other devices. A design at the limit can pass or fail by the draw.

@@ -579,3 +579,81 @@ Guard-ring check
 - the ring's net, traced through the contacts and metals with a via3 on capm joined to metal 4 only, carrying the label of its supply (vss for p+, vdd for n+) and no other.
 
 It prints one line per ring (``ok`` or ``miss`` with the reasons) and one for each gate without a ring of its type, then a verdict. It exits 1 on any miss and 2 for a missing or unreadable file, an unknown cell or a cell without transistors. On the neuron it finds a p+ ring on vss around 11 NMOS gates and an n+ ring on vdd around 10 PMOS gates, dummies included.
+
+CAM tag array
+-------------
+
+``sadel.cam`` holds the 4-word by 8-bit CAM tag block that gates a DPI synapse. ``sadel.cam.circuit`` types out its schematic, ``cells/cam_tag.spice`` (``make layout`` renews it), from the subcircuits below. Every device is a 5 V kit device at 3.3 V. The block has no layout yet, so its figures are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcircuit
+     - Contents
+     - W/L (um)
+   * - ``cam_bit`` (x32)
+     - a latch storing the bit on qb (pull-downs, pull-ups, two access devices on wl), and two compare stacks from the match line: sl over q and slb over qb
+     - 1/0.5, 0.42/0.5, 0.6/0.5, stacks 0.6/0.5
+   * - ``cam_column`` (x8)
+     - bit-line precharge on pch_n, write driver (a 1 pulls bl low through we and wd, a 0 pulls blb low), read inverter from bl to rd, search-line drivers that hold sl and slb low while se is low
+     - precharge 1/0.5, driver 2/0.5, logic 1/0.5 and 2/0.5
+   * - ``cam_row`` (x4)
+     - match-line precharge on pre_n, sense inverter to mlb, keeper from mlb, match output inverter
+     - precharge 1/0.5, keeper 0.42/8
+   * - ``cam_gate``
+     - any-match as a NAND of the four mlb, a latch that passes it while lat is high and holds it after lat falls, and an AND with evt that drives syn_in
+     - 1/0.5 and 2/0.5
+   * - ``dpi_synapse``
+     - input switch (syn_in) under the weight device (vw), a pair from the weight to v1 (gate v1) and to vdd (gate vthr_syn), leak PMOS on vtau, output PMOS from v1 to iout, C1 from v1 to vss
+     - NMOS 2/0.5, leak 2/1, output 2/0.5, C1 one cap_mim_m3_1 of 15.66 um square (499.9 fF)
+
+A key bit of 1 drives sl and of 0 drives slb, so a stored bit that differs opens one stack and discharges the word's match line. The bus pins are spelled ``wl0`` to ``wl3``, ``wd0`` to ``wd7``, ``rd0`` to ``rd7``, ``sd0`` to ``sd7`` and ``match0`` to ``match3``, and the synapse's C1 node is the inner net ``v1``.
+
+One search takes 100 ns. Within a cycle that starts at 0 ns, pre_n and se are low until 40 ns, the key is on sd from 0 ns, lat is high from 70 ns to 95 ns and evt, where the search has an event, from 96 ns to 136 ns. A write cycle precharges the bit lines until 30 ns and raises we from 40 ns to 90 ns and the word's wl from 45 ns to 85 ns. A read cycle precharges until 40 ns and raises wl from 45 ns to 85 ns, and rd is read at 80 ns.
+
+``sadel.cam.patterns`` stores the tags 0x0F, 0xF0, 0x33 and 0xCC, which differ pairwise in four or more bits and hold a 0 and a 1 in every column, and writes both benches from them (``python -m sadel.cam.patterns``). The search bench writes the four tags, then searches each tag with an event, ten idle cycles in which the synapse recovers, the tag's eight single-bit misses with an event each, the all-zero and all-one keys with an event, and each tag once more with evt held low, 86 cycles in all. The memory bench writes and reads back a checkerboard, its inverse, a walking one (word k holds ones in columns k and k + 4) and its complement. ``python -m sadel.cam.measure search|memory`` reads the waveforms that the benches write and prints their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Counted or measured
+   * - ``search.errors``
+     - words whose match at 68 ns disagrees with the expected outcome, plus ``synapse_errors``
+   * - ``search.synapse_errors``
+     - a matched event whose C1 step from 95.5 ns to 140 ns is under half the hand value (1.44 V, from (20 uA - 2 uA) 40 ns / 499.9 fF) or whose iout peak in 96 ns to 200 ns is under 2 nA, a missed event whose step is 5 mV or more, and an evt-low matching search whose C1 moves by 5 mV or more from 90 ns to 140 ns
+   * - ``search.energy_pj``
+     - vdd energy of the larger of the all-zero and all-one searches, each of which misses every word
+   * - ``memory.errors``
+     - bits read back wrong
+   * - ``keeper.keeper_ratio``
+     - one compare stack's current over the keeper's with its gate low, the match line held at vdd/2 (``benches/cam_tag/keeper.sp``)
+
+The benches bias the synapse with a 2/0.5 NMOS diode at 20 uA for vw, a 2/1 PMOS diode at 2 uA for vtau and 1.0 V on vthr_syn, and hold iout at 1.2 V. The keeper ratio is a row of the project's own (at least 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - On the schematic
+   * - match_pattern
+     - 0 errors over 20 samples
+     - 0 in every sample, and 0 at each of the seven corners in the same run (its search bench runs there for search_cycle)
+   * - write_read_pattern
+     - 0 errors over 20 samples
+     - 0 in every sample, and 0 at each of the seven corners (``signoff sim signoff/cam_tag.toml memory --schematic --corner C --samples 0``, outside the sign-off, which runs this row at tt only)
+   * - search_cycle
+     - at most 100 ns
+     - 100 ns
+   * - keeper_ratio
+     - at least 10
+     - 28.16 (fs_hot) to 35.67 (sf_cold)
+   * - search_energy_goal (stretch)
+     - at most 2 pJ
+     - 3.79 pJ (ss_cold) to 4.96 pJ (ff_hot), missed
+   * - search_cycle_goal (stretch)
+     - at most 20 ns
+     - 100 ns, missed
+
+The figures are from ``signoff run signoff/cam_tag.toml`` on the schematic. The smallest matched step was 1.06 V over the samples and 1.12 V over the corners, and the smallest iout peak 1.29 uA (ss_cold). ``tests/test_cam_circuit.py`` holds the synapse's step for one 40 ns pulse within 20 % of the hand value. With seven idle cycles after each match, one sample of 20 recovered too slowly and its first miss event read a C1 rise of 6.4 mV, so the recovery now takes ten idle cycles and the leak device is 2/1 in place of 1/0.5.

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import primitives
+from .cam import circuit as cam_circuit
 from .neuron import layout as neuron_layout, schematic
 
 
@@ -30,6 +31,7 @@ def main(argv=None):
         print(f"{cell.name}: {args.gds / cell.name}.gds {args.spice / cell.name}.spice")
     if args.list:
         print(schematic.NAME)
+        print(cam_circuit.NAME)
         return 0
     neuron = neuron_layout.layout()
     gds = args.gds / f"{neuron.name}.gds"
@@ -38,10 +40,12 @@ def main(argv=None):
         neuron.write_gds(gds)
         neuron.write_lef(lef)
         spice = schematic.write(args.spice)
+        cam = cam_circuit.write(args.spice)
     except OSError as error:
         print(f"python -m sadel layout: {error}", file=sys.stderr)
         return 1
     print(f"{schematic.NAME}: {gds} {spice} {lef}")
+    print(f"{cam_circuit.NAME}: {cam}")
     return 0
 
 

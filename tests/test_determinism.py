@@ -35,7 +35,7 @@ def test_layout_command_is_byte_identical(run_sadel, tmp_path):
         assert result.returncode == 0, result.stderr
 
     expected = sorted([f"gds/{name}.gds" for name in NAMES] + [f"spice/{name}.spice" for name in NAMES]
-                      + ["gds/lif_neuron.gds", "spice/lif_neuron.spice"])
+                      + ["gds/lif_neuron.gds", "spice/lif_neuron.spice", "spice/cam_tag.spice"])
     for run in ("first", "second"):
         folder = tmp_path / run
         written = sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*") if path.is_file())

@@ -265,13 +265,16 @@ def main(argv=None):
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         parser.error("give --dir or set SIGNOFF_DIR")
-    folder = Path(folder)
+    return emit(lambda: MEASURES[args.bench](Path(folder), args))
+
+
+def emit(compute):
+    """Print the figures that `compute()` returns, or its error; returns the exit status."""
     try:
-        figures = MEASURES[args.bench](folder, args)
+        figures = compute()
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

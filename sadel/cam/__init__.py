@@ -1,0 +1,1 @@
+"""The CAM tag array and its DPI synapse."""

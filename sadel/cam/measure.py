@@ -1,0 +1,160 @@
+"""Figures of the CAM tag array's testbenches, read from ngspice wrdata files."""
+
+import bisect
+import os
+import sys
+from pathlib import Path
+
+from ..neuron.measure import MeasurementError, Parser, emit, read_waveform
+from . import patterns
+
+# synapse windows in ns from the start of a search cycle
+STEP_NS = (95.5, 140)
+QUIET_NS = (90, 140)
+PEAK_NS = (96, 200)
+
+MATCHED_STEP_V = patterns.HAND_STEP_V / 2
+IOUT_PEAK_A = 2e-9
+STRAY_STEP_V = 5e-3
+
+# ngspice ends its run on the stop time give or take rounding
+SLACK = 1e-12
+
+
+def seconds(moment_ns):
+    return moment_ns * 1e-9
+
+
+def at(cycle, *offsets):
+    return [seconds(cycle.start + offset) for offset in offsets]
+
+
+def sample(time, values, moment):
+    index = bisect.bisect_left(time, moment)
+    if index == 0:
+        return values[0]
+    if index == len(time):
+        return values[-1]
+    start, stop = time[index - 1], time[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (moment - start) / (stop - start)
+
+
+def span(time, columns, start, stop):
+    """(time, values...) rows from `start` to `stop`, the ends interpolated."""
+    inner = range(bisect.bisect_right(time, start), bisect.bisect_left(time, stop))
+    rows = [(start, *(sample(time, column, start) for column in columns))]
+    rows += [(time[index], *(column[index] for column in columns)) for index in inner]
+    return rows + [(stop, *(sample(time, column, stop) for column in columns))]
+
+
+def peak(time, values, start, stop):
+    return max(abs(value) for _, value in span(time, [values], start, stop))
+
+
+def energy(wave, start, stop):
+    rows = span(wave["time"], [wave["v(vdd)"], wave["i(vmeas)"]], start, stop)
+    return sum((moment - before) * (voltage * current + last_voltage * last_current) / 2
+               for (before, last_voltage, last_current), (moment, voltage, current) in zip(rows, rows[1:]))
+
+
+def step(time, values, start, stop):
+    # rounded to 1 nV, because float residue in the difference of two printed samples
+    # puts an exact 5 mV step just under the limit
+    return round(sample(time, values, start) - sample(time, values, stop), 9)
+
+
+def logic_threshold(wave):
+    supply = wave["v(vdd)"]
+    vdd = sum(supply) / len(supply)
+    if vdd <= 0:
+        raise MeasurementError(f"mean v(vdd) of {wave.path} is {vdd:g} V")
+    return vdd / 2
+
+
+def check_coverage(wave, cycles):
+    time = wave["time"]
+    start, stop = seconds(cycles[0].start), seconds(patterns.stop_ns(cycles))
+    if time[0] > start + SLACK or time[-1] < stop - SLACK:
+        raise MeasurementError(f"{wave.path} runs from {time[0]:g} s to {time[-1]:g} s, "
+                               f"the schedule from {start:g} s to {stop:g} s")
+
+
+def load(folder, name, columns, cycles):
+    wave = read_waveform(folder / f"{name}.txt")
+    missing = [column for column in ["time", *columns] if column not in wave]
+    if missing:
+        raise MeasurementError(f"{wave.path} has no column {' '.join(missing)} (it has {' '.join(wave)})")
+    check_coverage(wave, cycles)
+    return wave
+
+
+def measure_search(folder):
+    cycles = patterns.search_schedule()
+    wave = load(folder, "search", patterns.SEARCH_VECTORS, cycles)
+    time, node, iout = wave["time"], wave["v(xdut.v1)"], wave["i(viout)"]
+    threshold = logic_threshold(wave)
+    word_errors, synapse_errors, steps, peaks, misses = 0, 0, [], [], []
+
+    for cycle in cycles:
+        if cycle.kind != "search":
+            continue
+        for word in range(patterns.WORDS):
+            high = sample(time, wave[f"v(match{word})"], *at(cycle, patterns.MATCH_SAMPLE_NS)) > threshold
+            word_errors += high != (word in cycle.matches)
+
+        if cycle.event and cycle.matches:
+            steps.append(step(time, node, *at(cycle, *STEP_NS)))
+            peaks.append(peak(time, iout, *at(cycle, *PEAK_NS)))
+            synapse_errors += steps[-1] < MATCHED_STEP_V or peaks[-1] < IOUT_PEAK_A
+        elif cycle.event:
+            synapse_errors += abs(step(time, node, *at(cycle, *STEP_NS))) >= STRAY_STEP_V
+        elif cycle.matches:
+            synapse_errors += abs(step(time, node, *at(cycle, *QUIET_NS))) >= STRAY_STEP_V
+
+        if cycle.data in (0, patterns.FULL) and not cycle.matches:
+            misses.append(energy(wave, *at(cycle, 0, patterns.CYCLE_NS)))
+
+    # with the committed tags both extreme keys miss every word, and the larger energy counts
+    if not misses:
+        raise MeasurementError("neither the all-zero nor the all-one key misses every word")
+    return [("errors", word_errors + synapse_errors), ("synapse_errors", synapse_errors),
+            ("matched_step_v", min(steps)), ("iout_peak_na", min(peaks) * 1e9),
+            ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", max(misses) * 1e12)]
+
+
+def measure_memory(folder):
+    cycles = patterns.memory_schedule()
+    wave = load(folder, "memory", patterns.MEMORY_VECTORS, cycles)
+    time = wave["time"]
+    threshold = logic_threshold(wave)
+    errors = 0
+
+    for cycle in cycles:
+        if cycle.kind != "read":
+            continue
+        moment = seconds(cycle.start + patterns.READ_SAMPLE_NS)
+        for bit in range(patterns.BITS):
+            high = sample(time, wave[f"v(rd{bit})"], moment) > threshold
+            errors += high != bool(cycle.data >> bit & 1)
+
+    total = energy(wave, seconds(cycles[0].start), seconds(cycles[-1].start + patterns.CYCLE_NS))
+    return [("errors", errors), ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", total / len(cycles) * 1e12)]
+
+
+MEASURES = {"search": measure_search, "memory": measure_memory}
+
+
+def main(argv=None):
+    parser = Parser(prog="sadel.cam.measure", description=__doc__)
+    parser.add_argument("bench", choices=MEASURES)
+    parser.add_argument("--dir", help="run folder holding the wrdata files (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    return emit(lambda: MEASURES[args.bench](Path(folder)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

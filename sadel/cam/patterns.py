@@ -1,0 +1,220 @@
+"""Stimulus patterns of the CAM tag array and the testbenches written from them."""
+
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .circuit import BITS, PINS, WORDS
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches" / "cam_tag"
+
+FULL = (1 << BITS) - 1
+
+DRIVEN = ([f"wl{word}" for word in range(WORDS)] + [f"wd{bit}" for bit in range(BITS)] + ["we", "pch_n"]
+          + [f"sd{bit}" for bit in range(BITS)] + ["se", "pre_n", "lat", "evt"])
+
+# bit j of a tag or key sits in column j (wd j, rd j, sd j)
+TAGS = (0x0F, 0xF0, 0x33, 0xCC)
+
+MEMORY_PATTERNS = {
+    "checkerboard": (0x55, 0xAA, 0x55, 0xAA),
+    "inverse_checkerboard": (0xAA, 0x55, 0xAA, 0x55),
+    # word k holds ones in columns k and k + 4, so every column stores a lone 1 once
+    "walking_one": tuple(0x11 << word for word in range(WORDS)),
+    "walking_zero": tuple(FULL ^ (0x11 << word) for word in range(WORDS)),
+}
+
+# cycle timing in ns
+CYCLE_NS = 100
+LEAD_NS = 50
+TAIL_NS = 100
+EDGE_NS = 1
+IDLE_CYCLES = 10
+
+WRITE_PRECHARGE_NS = (0, 30)
+WRITE_ENABLE_NS = (40, 90)
+WRITE_LINE_NS = (45, 85)
+READ_PRECHARGE_NS = (0, 40)
+READ_LINE_NS = (45, 85)
+READ_SAMPLE_NS = 80
+SEARCH_PRECHARGE_NS = (0, 40)
+MATCH_SAMPLE_NS = 68
+LATCH_NS = (70, 95)
+EVENT_NS = (96, 136)
+# largest step; the pwl corners set the steps at every edge
+TRAN_STEP = "2n"
+
+# synapse biases
+IW = 20e-6
+ITAU = 2e-6
+
+# C1 is a cap_mim_m3_1 of 15.66 um square at 2.0 fF/um2 over (w + 0.15)(l + 0.15)
+C1 = 2.0e-15 * (15.66 + 0.15) ** 2
+HAND_STEP_V = (IW - ITAU) * (EVENT_NS[1] - EVENT_NS[0]) * 1e-9 / C1
+
+
+@dataclass(frozen=True)
+class Cycle:
+    kind: str
+    word: int = None
+    data: int = None
+    event: bool = False
+    matches: tuple = ()
+    start: int = 0
+
+
+def expected(tags, key):
+    return [word for word, tag in enumerate(tags) if tag == key]
+
+
+def search_keys(tags):
+    keys = []
+    for tag in tags:
+        keys.append((tag, True))
+        keys += [(tag ^ (1 << bit), True) for bit in range(BITS)]
+    keys += [(0, True), (FULL, True)]
+    return keys + [(tag, False) for tag in tags]
+
+
+def search_schedule(tags=TAGS):
+    cycles = [Cycle("write", word=word, data=tag) for word, tag in enumerate(tags)]
+    for key, event in search_keys(tags):
+        matches = tuple(expected(tags, key))
+        cycles.append(Cycle("search", data=key, event=event, matches=matches))
+        if matches and event:
+            cycles += [Cycle("idle")] * IDLE_CYCLES
+    return timed(cycles)
+
+
+def memory_schedule(patterns=MEMORY_PATTERNS):
+    cycles = []
+    for contents in patterns.values():
+        cycles += [Cycle("write", word=word, data=value) for word, value in enumerate(contents)]
+        cycles += [Cycle("read", word=word, data=value) for word, value in enumerate(contents)]
+    return timed(cycles)
+
+
+def timed(cycles):
+    return [replace(cycle, start=LEAD_NS + index * CYCLE_NS) for index, cycle in enumerate(cycles)]
+
+
+def stop_ns(cycles):
+    return cycles[-1].start + CYCLE_NS + TAIL_NS
+
+
+def high_intervals(cycles):
+    """Per driven pin, the (rise, fall) times in ns at which its edges start."""
+    intervals = {pin: [] for pin in DRIVEN}
+
+    def drive(pin, start, window):
+        intervals[pin].append((start + window[0], start + window[1]))
+
+    for cycle in cycles:
+        start = cycle.start
+        if cycle.kind in ("write", "read"):
+            precharge = WRITE_PRECHARGE_NS if cycle.kind == "write" else READ_PRECHARGE_NS
+            drive("pch_n", start, (precharge[1], CYCLE_NS))
+            drive(f"wl{cycle.word}", start, WRITE_LINE_NS if cycle.kind == "write" else READ_LINE_NS)
+        if cycle.kind == "write":
+            drive("we", start, WRITE_ENABLE_NS)
+            for bit in range(BITS):
+                if cycle.data >> bit & 1:
+                    drive(f"wd{bit}", start, (0, CYCLE_NS))
+        if cycle.kind == "search":
+            for pin in ("se", "pre_n"):
+                drive(pin, start, (SEARCH_PRECHARGE_NS[1], CYCLE_NS))
+            for bit in range(BITS):
+                if cycle.data >> bit & 1:
+                    drive(f"sd{bit}", start, (0, CYCLE_NS))
+            drive("lat", start, LATCH_NS)
+            if cycle.event:
+                drive("evt", start, EVENT_NS)
+
+    # a level held over back-to-back cycles is one pulse, not a fall and a rise at the same time
+    for pin, spans in intervals.items():
+        merged = []
+        for rise, fall in sorted(spans):
+            if merged and rise <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(fall, merged[-1][1]))
+            else:
+                merged.append((rise, fall))
+        intervals[pin] = merged
+    return intervals
+
+
+def nanoseconds(moment):
+    return "0" if moment == 0 else f"{moment}n"
+
+
+def source(pin, spans, width=96):
+    if not spans:
+        return [f"v{pin} {pin} 0 dc 0"]
+    points = ["0 0"]
+    for rise, fall in spans:
+        points += [f"{nanoseconds(rise)} 0", f"{nanoseconds(rise + EDGE_NS)} {{vdd}}",
+                   f"{nanoseconds(fall)} {{vdd}}", f"{nanoseconds(fall + EDGE_NS)} 0"]
+    points[-1] += ")"
+    lines = [f"v{pin} {pin} 0 pwl(" + points[0]]
+    for point in points[1:]:
+        if len(lines[-1]) + len(point) + 1 > width:
+            lines.append("+ " + point)
+        else:
+            lines[-1] += " " + point
+    return lines
+
+
+def deck(name, cycles, vectors):
+    pins = ["vddn" if pin == "vdd" else "0" if pin == "vss" else pin for pin in PINS]
+    lines = [f"* cam_tag {name} bench, written by sadel.cam.patterns (python -m sadel.cam.patterns)",
+             f"xdut {' '.join(pins)} cam_tag",
+             "vdd vdd 0 dc {vdd}",
+             "vmeas vdd vddn dc 0",
+             "",
+             "* synapse biases",
+             "xdw vw vw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5",
+             f"iw vdd vw dc {IW * 1e6:g}u",
+             "xdtau vtau vtau vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1",
+             f"itau vtau 0 dc {ITAU * 1e6:g}u",
+             "vthr_syn vthr_syn 0 dc 1.0",
+             "viout iout 0 dc 1.2",
+             "",
+             "* stimulus"]
+    for pin, spans in high_intervals(cycles).items():
+        lines += source(pin, spans)
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              f"tran {TRAN_STEP} {nanoseconds(stop_ns(cycles))}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {name}.txt {' '.join(vectors)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SEARCH_VECTORS = ([f"v(match{word})" for word in range(WORDS)]
+                  + ["v(xdut.v1)", "i(viout)", "i(vmeas)", "v(vdd)"])
+MEMORY_VECTORS = [f"v(rd{bit})" for bit in range(BITS)] + ["i(vmeas)", "v(vdd)"]
+
+
+def search_deck():
+    return deck("search", search_schedule(), SEARCH_VECTORS)
+
+
+def memory_deck():
+    return deck("memory", memory_schedule(), MEMORY_VECTORS)
+
+
+def write(folder=BENCHES):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = [folder / "search.sp", folder / "memory.sp"]
+    for path, text in zip(paths, (search_deck(), memory_deck())):
+        path.write_text(text)
+    return paths
+
+
+if __name__ == "__main__":
+    for path in write(*sys.argv[1:2]):
+        print(path)

@@ -91,6 +91,10 @@ The figures are from `signoff run signoff/lif_neuron.toml`. The stretch rows rat
 
 The same run plants two faults in a copy of the project and requires each to be caught. mirror_mis_sized draws MN7 at 0.5/8 in place of 2/4 (`tests/faults/mirror_mis_sized.patch`), which brings Ir down to about 12.5 nA, and rate_linearity then reads 12.2 % to 20.4 % against 3.12 % to 3.62 % without it. guard_ring_missing drops the diffusion of the NMOS island's p+ ring (`tests/faults/guard_ring_missing.patch`), which LVS does not see, and `make check` then fails on all 11 NMOS gates with "no closed p+ guard ring". The datasheet, doc/lif_neuron.rst, gives the circuit, pins and biases, the figures at every corner and at the crossing runs of `studies/crossings.sh` (outside CI), and the layout. The manual gives the equations, the chosen values, the bench definitions and the floorplan. The block's abstract is `lef/lif_neuron.lef`, which signoff's rebuilt check holds to a fresh build, and `models/lif_neuron.va` is its behavioural model.
 
+## CAM tag array
+
+`signoff/cam_tag.toml` holds the 4-word by 8-bit CAM tag block and its DPI synapse to their specification. `sadel.cam.circuit` types out the schematic `cells/cam_tag.spice`: the 10-transistor NOR bit cell, the column periphery (bit-line precharge, write driver, read inverter, search-line drivers), the row periphery (match-line precharge, sense inverter, keeper, match output), the latch that holds the any-match from the fall of `lat` and gates it with `evt`, and the synapse. `sadel.cam.patterns` writes the search and memory benches in `benches/cam_tag/` from the stored tags and the pattern list, and `python -m sadel.cam.measure search|memory` counts their errors. The layout is not built yet, so each row stands in `signoff/pending` with its figure on the schematic. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
+
 ## Checks of the project's own
 
 `python -m sadel.checks.mim_capacitance NETLIST CELL --stated FF --percent 3` measures the capacitance between two ports of a capacitor subcircuit with ngspice at 1 MHz and the tt models, and exits 1 when it lies outside the stated value's band. The first port is driven and the current is read in the second, so neither plate's capacitance to the substrate counts. A subcircuit of more than two ports needs `--drive NET --sense NET`, and its other ports are held at 0 V. A missing netlist, subcircuit or port, a missing ngspice, a failed or timed-out run and an unreadable or zero result all exit 2. The tests hold both MIM cells and each group of the neuron's array to their stated values within 3 % on the extracted netlists, and the measurement itself to the kit's expression on the schematic netlists within 0.5 %.
