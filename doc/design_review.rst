@@ -47,13 +47,13 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Judging the synapse by the C1 step alone passes a synapse that delivers no current. With a 1 uA weight, a 50 ns pulse and C1 = 0.5 pF the step is 100 mV, and the output PMOS then has Vsg = 0.1 V. An output PMOS left unconnected passes as well.
      - After each matched event the search bench also measures iout and requires a peak of at least 2 nA at every corner. Each miss counts in ``errors``.
-     - ``sadel.cam.measure`` counts a matched event whose iout peak is under 2 nA, and ``tests/test_cam_measure.py`` holds 1.9 nA and 2.1 nA on either side. The synapse's C1 falls by about 1.3 V on a match, so the output PMOS carries tens of uA.
+     - ``sadel.cam.measure`` counts a matched event whose iout peak is under 2 nA, and ``tests/test_cam_measure.py`` holds 1.9 nA and 2.1 nA on either side. The synapse's C1 falls by about 1.3 V on a match, so the output PMOS carries tens of uA. A probe at tt on the schematic with the output PMOS's drain left open read ``errors = 4``, one for each matched event.
      - fixed on the schematic
    * - 2.2
      - serious
      - A synapse that ignores evt passes the search bench. If the gating AND loses its evt input, the latched any-match holds the input switch on from 70 ns to the next latch window, yet each event is judged only across its own evt pulse.
      - The search bench adds matching searches with evt held low for the whole cycle, starting from a settled synapse node, and counts a node change of 5 mV or more in ``errors``.
-     - The search bench ends with each stored tag searched once more with evt held low after the synapse has settled, and counts a C1 change of 5 mV or more in ``errors``.
+     - The search bench ends with each stored tag searched once more with evt held low after the synapse has settled, and counts a C1 change of 5 mV or more in ``errors``. A probe at tt on the schematic with evt tied high inside the gate read ``errors = 30``.
      - fixed on the schematic
    * - 3.1
      - moderate
