@@ -270,6 +270,14 @@ class Cell:
         path.write_text(self.lef(directions))
 
 
+def write_netlist(folder, name, text):
+    """Write a generated netlist to FOLDER/NAME.spice and return its path."""
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def um(x, y):
     return (x / DBU_PER_UM, y / DBU_PER_UM)
 

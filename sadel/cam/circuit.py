@@ -1,7 +1,8 @@
 """The CAM tag block's schematic: bit cells, periphery, the match latch and the DPI synapse."""
 
 import sys
-from pathlib import Path
+
+from ..cell import write_netlist
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -179,10 +180,7 @@ def netlist():
 
 
 def write(folder):
-    path = Path(folder) / f"{NAME}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist())
-    return path
+    return write_netlist(folder, NAME, netlist())
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 """The neuron's schematic netlist, built from the library cells that its layout places."""
 
 import sys
-from pathlib import Path
 
+from ..cell import write_netlist
 from ..devices import mosfet
 from ..diff_pair import diff_pair
 from ..mim_array import mim_array
@@ -74,10 +74,7 @@ def netlist(design=DESIGN):
 
 
 def write(folder):
-    path = Path(folder) / f"{NAME}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist())
-    return path
+    return write_netlist(folder, NAME, netlist())
 
 
 if __name__ == "__main__":
