@@ -23,7 +23,7 @@ def run(path, name):
 
 
 def verdict(output):
-    # the reader's own warnings may come ahead of the check's lines
+    # the verdict is the last line
     found = VERDICT.search(output.splitlines()[-1])
     return found and found.group(1)
 
@@ -52,6 +52,8 @@ def test_garbled_file_is_an_error_on_the_command_line(tmp_path):
     result = run(*cases.garbled(tmp_path))
     assert result.returncode == 2, result.stdout + result.stderr
     assert verdict(result.stdout) == "error"
+    # one line: the reader's own warnings stay out of the output
+    assert len(result.stdout.splitlines()) == 1, result.stdout
 
 
 def test_verdict_line_and_guard_ring_only_on_a_miss(tmp_path):

@@ -34,8 +34,11 @@ def load(path, name):
     if not path.is_file():
         raise CheckError(f"{path} does not exist")
     layout = db.Layout()
+    # the reader's warnings would go to stdout ahead of the verdict; its errors still raise
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
     try:
-        layout.read(str(path))
+        layout.read(str(path), options)
     except RuntimeError as error:
         raise CheckError(f"{path} is not a readable layout: {str(error).splitlines()[0]}") from None
     if not layout.has_cell(name):
