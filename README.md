@@ -20,7 +20,8 @@ Required tools, found on `PATH`:
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. |
-| ngspice 45 | the MIM capacitance check and the neuron's sizing and bench tests |
+| ngspice 45 | the MIM capacitance check and the neuron's and tag array's bench tests |
+| OpenVAF | compiles the neuron's Verilog-A model for its test |
 | Magic, netgen, KLayout | run by `signoff` |
 | the sky130A process kit in `$PDK_ROOT` | models and rule decks |
 
