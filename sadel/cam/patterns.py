@@ -4,7 +4,8 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .circuit import BITS, PINS, WORDS
+from ..tech import mim_capacitance_ff
+from .circuit import BITS, C1_SIDE, PINS, WORDS
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches" / "cam_tag"
 
@@ -48,8 +49,7 @@ TRAN_STEP = "2n"
 IW = 20e-6
 ITAU = 2e-6
 
-# C1 is a cap_mim_m3_1 of 15.66 um square at 2.0 fF/um2 over (w + 0.15)(l + 0.15)
-C1 = 2.0e-15 * (15.66 + 0.15) ** 2
+C1 = mim_capacitance_ff(C1_SIDE, C1_SIDE) * 1e-15
 HAND_STEP_V = (IW - ITAU) * (EVENT_NS[1] - EVENT_NS[0]) * 1e-9 / C1
 
 

@@ -13,7 +13,7 @@ make test
 
 Either command first makes `build/venv` when it is missing and installs the project into it with `pip install -e ".[test]"`. Where `python3 -m venv` fails, python3-venv is installed from apt first, which needs root. Later runs reuse the venv and install again only after `pyproject.toml` changes. `make signoff` fails when a configuration ends in SIGNOFF FAIL or ERROR.
 
-`make check` builds the layouts and runs the project's guard-ring check on every block with transistors (the neuron so far). `.ci/run` runs `make test`, `make signoff` and `make check` on a clean clone, prints the time of each and `signoff/pending`, and fails when any of them fails.
+`make check` builds the layouts and runs the project's guard-ring check on every laid-out block with transistors (the neuron so far). `.ci/run` runs `make test`, `make signoff` and `make check` on a clean clone, prints the time of each and `signoff/pending`, and fails when any of them fails.
 
 Required tools, found on `PATH`:
 
