@@ -30,6 +30,7 @@ signoff: layout
 # every block with transistors
 check: layout
 	$(PYTHON) -m sadel.checks.guard_ring build/gds/lif_neuron.gds lif_neuron
+	$(PYTHON) -m sadel.checks.guard_ring build/gds/cam_tag.gds cam_tag
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q

@@ -3,14 +3,14 @@ import sys
 from pathlib import Path
 
 from . import primitives
-from .cam import circuit as cam_circuit
+from .cam import circuit as cam_circuit, layout as cam_layout
 from .neuron import layout as neuron_layout, schematic
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sadel")
     commands = parser.add_subparsers(dest="command", required=True)
-    layout = commands.add_parser("layout", help="write every signed-off cell's GDS and SPICE, and the neuron's LEF")
+    layout = commands.add_parser("layout", help="write every signed-off cell's GDS and SPICE, and the blocks' LEF")
     layout.add_argument("--gds", default="build/gds", type=Path)
     layout.add_argument("--spice", default="cells", type=Path)
     layout.add_argument("--lef", default="build/lef", type=Path)
@@ -34,18 +34,23 @@ def main(argv=None):
         print(cam_circuit.NAME)
         return 0
     neuron = neuron_layout.layout()
+    cam = cam_layout.layout()
     gds = args.gds / f"{neuron.name}.gds"
     lef = args.lef / f"{neuron.name}.lef"
+    cam_gds = args.gds / f"{cam.name}.gds"
+    cam_lef = args.lef / f"{cam.name}.lef"
     try:
         neuron.write_gds(gds)
         neuron.write_lef(lef)
         spice = schematic.write(args.spice)
-        cam = cam_circuit.write(args.spice)
+        cam.write_gds(cam_gds)
+        cam.write_lef(cam_lef, cam_layout.DIRECTIONS)
+        cam_spice = cam_circuit.write(args.spice)
     except OSError as error:
         print(f"python -m sadel layout: {error}", file=sys.stderr)
         return 1
     print(f"{schematic.NAME}: {gds} {spice} {lef}")
-    print(f"{cam_circuit.NAME}: {cam}")
+    print(f"{cam_circuit.NAME}: {cam_gds} {cam_spice} {cam_lef}")
     return 0
 
 

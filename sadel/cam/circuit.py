@@ -3,6 +3,7 @@
 import sys
 
 from ..cell import write_netlist
+from ..strip import Fet
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -38,11 +39,12 @@ PINS = ([f"wl{word}" for word in range(WORDS)] + [f"wd{bit}" for bit in range(BI
 
 class Subcircuit:
     def __init__(self, name, pins):
-        self.name, self.pins, self.lines = name, pins, []
+        self.name, self.pins, self.lines, self.fets = name, pins, [], []
 
     def fet(self, model, drain, gate, source, size):
         body = "vss" if model == NFET else "vdd"
         w, l = size
+        self.fets.append(Fet(model, drain, gate, source, w, l))
         self.lines.append(f"X{len(self.lines)} {drain} {gate} {source} {body} {model} w={w:g} l={l:g}")
 
     def nmos(self, drain, gate, source, size=LOGIC_N):
