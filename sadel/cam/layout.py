@@ -137,7 +137,7 @@ class Tiles:
         nmos, pmos = self.devices[kind]
         return strip(name, nmos, pmos, tracks, frame=frame, generator=GENERATOR, **options)
 
-    def bit(self, swapped=False):
+    def bit(self):
         lines = [Line(net, COLUMN_LINES[net]) for net in ("bl", "blb", "sl", "slb")]
         return self.draw("bit", "cam_bit", BIT_TRACKS, self.array_frame, width=self.width,
                          full=("ml", "wl"), lines=lines)
