@@ -90,6 +90,7 @@ class Cell:
     pins: list = field(default_factory=list)
     boxes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     generator: str = "sadel"
     info: dict = field(default_factory=dict)
@@ -108,6 +109,12 @@ class Cell:
             raise GeneratorError(f"port {net} must be on a metal layer, not {layer}")
         self.ports.append(Port(net, layer, box))
         self.add_pin(net)
+
+    def add_label(self, net, layer, box):
+        """Name an inner net on its metal without making it a pin, so that a bench can probe it."""
+        if layer not in METALS:
+            raise GeneratorError(f"label {net} must be on a metal layer, not {layer}")
+        self.labels.append(Port(net, layer, box))
 
     def add_pin(self, net):
         """A subcircuit pin; one without a port is tied by the cell that places this one."""
@@ -169,6 +176,11 @@ class Cell:
             centre = um((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2)
             cell.add(gdstk.Label(port.net, centre, layer=number, texttype=PIN_DATATYPE))
             cell.add(gdstk.Label(port.net, centre, layer=number, texttype=LABEL_DATATYPE))
+        for label in self.labels:
+            number, _ = LAYERS[label.layer]
+            box = label.box
+            centre = um((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2)
+            cell.add(gdstk.Label(label.net, centre, layer=number, texttype=LABEL_DATATYPE))
         return cell
 
     def write_gds(self, path):

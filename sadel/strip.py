@@ -217,12 +217,12 @@ def strip(name, nmos, pmos, tracks, frame=None, width=0, full=(), left=(), right
     tile = Box(0, 0, tile_x1, top)
     if drawn.x0 - CLEARANCE - HALF_TAP < 0:
         raise GeneratorError(f"strip {name}: devices reach past the tile's left edge")
-    n_ring = Box(-HALF_TAP, -HALF_TAP, tile_x1 + HALF_TAP, n_inner.y1 + TAP_WIDTH)
-    p_ring = Box(-HALF_TAP, p_inner.y0 - TAP_WIDTH, tile_x1 + HALF_TAP, top + HALF_TAP)
-    draw_ring(cell, n_ring, "p")
-    draw_ring(cell, p_ring, "n")
+    nmos_ring = Box(-HALF_TAP, -HALF_TAP, tile_x1 + HALF_TAP, n_inner.y1 + TAP_WIDTH)
+    pmos_ring = Box(-HALF_TAP, p_inner.y0 - TAP_WIDTH, tile_x1 + HALF_TAP, top + HALF_TAP)
+    draw_ring(cell, nmos_ring, "p")
+    draw_ring(cell, pmos_ring, "n")
     for placed in n_placed + p_placed:
-        placed.strap_rail(cell, n_ring, p_ring)
+        placed.strap_rail(cell, nmos_ring, pmos_ring)
     for tie, ring_y in ties:
         half = R["via"] // 2
         cell.rect("met1", tie.x - half - R["met1_enc_via_one"], ring_y - half - R["met1_enc_via"],
@@ -274,7 +274,7 @@ def strip(name, nmos, pmos, tracks, frame=None, width=0, full=(), left=(), right
     half3 = R["via3"] // 2
     used = []
     for line in lines:
-        if not 0 <= line.x - LINE // 2 and line.x + LINE // 2 <= tile_x1:
+        if not (0 <= line.x - LINE // 2 and line.x + LINE // 2 <= tile_x1):
             raise GeneratorError(f"line {line.net} of strip {name} at {line.x} nm leaves the tile")
         for other in used:
             if abs(other - line.x) < LINE + LINE_SPACE:
@@ -287,13 +287,13 @@ def strip(name, nmos, pmos, tracks, frame=None, width=0, full=(), left=(), right
             cell.rect("via3", line.x - half3, y - half3, line.x + half3, y + half3)
 
     # one high-voltage marker over the whole tile
-    cell.add("hvi", Box(n_ring.x0, n_ring.y0, p_ring.x1, p_ring.y1).grown(R["nwell_enc_mv_ntap"]))
+    cell.add("hvi", Box(nmos_ring.x0, nmos_ring.y0, pmos_ring.x1, pmos_ring.y1).grown(R["nwell_enc_mv_ntap"]))
 
-    cell.add_port("vss", "met1", ring_metal(n_ring)[0])
-    cell.add_port("vdd", "met1", ring_metal(p_ring)[1])
+    cell.add_port("vss", "met1", ring_metal(nmos_ring)[0])
+    cell.add_port("vdd", "met1", ring_metal(pmos_ring)[1])
     for placed in n_placed + p_placed:
         placed.add_instance(cell)
-    cell.info.update(tile=tile, frame=frame, track_y=track_y, n_ring=n_ring, p_ring=p_ring)
+    cell.info.update(tile=tile, frame=frame, track_y=track_y, nmos_ring=nmos_ring, pmos_ring=pmos_ring)
     return cell
 
 
@@ -351,15 +351,15 @@ class Placement:
                           w=self.device.instances[0].params[0][1],
                           l=self.device.instances[0].params[1][1])
 
-    def strap_rail(self, cell, n_ring, p_ring):
+    def strap_rail(self, cell, nmos_ring, pmos_ring):
         if self.fet.source != self.rail():
             return
         bar = self.source_bar
         if self.flip:
-            metal = ring_metal(p_ring)[1]
+            metal = ring_metal(pmos_ring)[1]
             cell.rect("met1", bar.x0, bar.y0, bar.x1, metal.y0 + 5)
         else:
-            metal = ring_metal(n_ring)[0]
+            metal = ring_metal(nmos_ring)[0]
             cell.rect("met1", bar.x0, metal.y1 - 5, bar.x1, bar.y1)
 
 

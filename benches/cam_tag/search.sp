@@ -144,7 +144,7 @@ vevt evt 0 pwl(0 0 546n 0 547n {vdd} 586n {vdd} 587n 0 1646n 0 1647n {vdd} 1686n
 
 .control
 set num_threads=1
-tran 2n 8750n
+tran 5n 8750n
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(match0) v(match1) v(match2) v(match3) v(xdut.v1) i(viout) i(vmeas) v(vdd)

@@ -1,4 +1,4 @@
-"""Render the neuron's layout to a PNG with the KLayout Python module."""
+"""Render a block's layout from its GDS file to a PNG with the KLayout Python module."""
 
 import sys
 
@@ -10,6 +10,9 @@ STYLE = {
     (66, 20): (0xff0000, True), (68, 20): (0x4040ff, True), (69, 20): (0xff00ff, True),
     (70, 20): (0xff8000, False), (71, 20): (0x60d060, False), (89, 44): (0x808080, False),
 }
+WIDTH = 900
+# below the layout, for the scale bar
+MARGIN = 60
 
 
 def main(gds="build/gds/lif_neuron.gds", out="doc/figures/lif_neuron_layout.png"):
@@ -23,8 +26,12 @@ def main(gds="build/gds/lif_neuron.gds", out="doc/figures/lif_neuron_layout.png"
         props.dither_pattern = 5 if filled else 1
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
+
+    # the image takes the block's aspect ratio, so a long block is not lost in black
+    box = view.active_cellview().cell.dbbox()
+    height = round(WIDTH * box.height() / box.width()) + MARGIN
     view.zoom_fit()
-    view.save_image(out, 900, 760)
+    view.save_image(out, WIDTH, height)
     print(out)
 
 

@@ -15,7 +15,7 @@ from .. import route
 from ..cell import Box, Cell, Port
 from ..devices import mim_cap
 from ..guard_ring import METAL_WIDTH
-from ..strip import HALF_TAP, LINE, Frame, Line, TRACK, strip, strip_frame
+from ..strip import LINE, Frame, Line, TRACK, strip, strip_frame
 from ..tech import RULES as R, GeneratorError
 from . import circuit
 
@@ -203,7 +203,6 @@ def layout():
         row_ports.append(put(row_tile, bits * width, y0, flip,
                              {"ml": f"ml{word}", "mlb": f"mlb{word}", "match": f"match{word}"}))
     array_top = words * height
-    row_width = max(tiles.row(word).info["tile"].width for word in range(words))
 
     # column periphery: bit-line strips mirrored under word 0, search-line strips under them
     bitline, search = tiles.bitline(), tiles.search()
@@ -250,10 +249,14 @@ def layout():
     top = cap_ports["top"]
     low, high = sorted((centre_y(v1_track), centre_y(top)))
     cell.rect("met4", v1_x - LINE // 2, low - LINE // 2, v1_x + LINE // 2, high + LINE // 2)
-    cell.rect("met4", v1_x - LINE // 2, centre_y(top) - LINE // 2, top.x0 + 5, centre_y(top) + LINE // 2)
+    v1_wire = cell.rect("met4", v1_x - LINE // 2, centre_y(top) - LINE // 2, top.x0 + 5,
+                        centre_y(top) + LINE // 2)
+    # the search bench reads C1's voltage, and under a planted layout fault only labelled nets
+    # keep their names
+    cell.add_label("v1", "met4", v1_wire)
     cell.rect("met3", v1_track.x0, v1_track.y0, v1_x + TRACK // 2 + 100, v1_track.y1)
     bottom = cap_ports["bottom"]
-    ring = synapse.info["n_ring"].moved(synapse_x, low_b)
+    ring = synapse.info["nmos_ring"].moved(synapse_x, low_b)
     ring_x = synapse_box.x1
     tie_y = route.snap((ring.y0 + ring.y1) // 2)
     if not bottom.y0 + 500 <= tie_y <= bottom.y1 - 500:
@@ -264,7 +267,6 @@ def layout():
     route.via(cell, "met1", "met3", x_tab, tie_y)
 
     # supply straps left of the block, tied to each tile row's rings on metal 1
-    block = cell.bbox()
     vss_x = -STRAP_GAP - STRAP // 2
     vdd_x = vss_x - STRAP_GAP
     rows = []
@@ -273,7 +275,7 @@ def layout():
     rows.append((low_a, True, bitline))
     rows.append((low_b, False, search))
     for y0, flip, tile in rows:
-        for net, ring_key, x in (("vss", "n_ring", vss_x), ("vdd", "p_ring", vdd_x)):
+        for net, ring_key, x in (("vss", "nmos_ring", vss_x), ("vdd", "pmos_ring", vdd_x)):
             ring_box = tile.info[ring_key]
             box = ring_box.flipped().moved(0, y0 + tile.info["tile"].height) if flip \
                 else ring_box.moved(0, y0)
@@ -283,7 +285,7 @@ def layout():
     low = low_b - 2000
     for net, x in (("vss", vss_x), ("vdd", vdd_x)):
         cell.rect("met2", x - STRAP // 2, low, x + STRAP // 2, array_top)
-        pins.append((net, "met2", x, "bottom"))
+        pins.append((net, "met2", x))
 
     # one high-voltage marker over all of it
     cell.add("hvi", cell.layer_bbox("hvi"))
@@ -291,7 +293,7 @@ def layout():
     # pins: word lines and strip-wide controls left, data lines down, matches right, precharge up
     block = cell.bbox()
     for word in range(words):
-        track = first_track(row_ports[word], f"match{word}")
+        track = one_track(row_ports[word], f"match{word}")
         cell.rect("met3", track.x1 - 5, track.y0, block.x1, track.y1)
         cell.add_port(f"match{word}", "met3", Box(block.x1 - PIN, track.y0, block.x1, track.y1))
         y0 = word * height
@@ -313,7 +315,7 @@ def layout():
     x = bits * width + PRE_LINE
     cell.rect("met4", x - LINE // 2, array_top - 5, x + LINE // 2, block.y1)
     cell.add_port("pre_n", "met4", Box(x - LINE // 2, block.y1 - PIN, x + LINE // 2, block.y1))
-    for net, layer, x, _ in pins:
+    for net, layer, x in pins:
         cell.rect(layer, x - STRAP // 2, block.y0, x + STRAP // 2, low + 5)
         cell.add_port(net, layer, Box(x - STRAP // 2, block.y0, x + STRAP // 2, block.y0 + PIN))
     return cell
@@ -326,7 +328,7 @@ def one(ports, net, layer):
     return found[0]
 
 
-def first_track(ports, net):
+def one_track(ports, net):
     return one(ports, net, "met3")
 
 
@@ -336,7 +338,7 @@ def centre_y(box):
 
 def track_at(ports, net, x):
     box = one(ports, net, "met3")
-    if not box.x0 <= x - TRACK // 2 and x + TRACK // 2 <= box.x1:
+    if not (box.x0 <= x - TRACK // 2 and x + TRACK // 2 <= box.x1):
         raise GeneratorError(f"track {net} does not reach x = {x} nm")
     return centre_y(box)
 

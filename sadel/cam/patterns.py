@@ -43,7 +43,7 @@ MATCH_SAMPLE_NS = 68
 LATCH_NS = (70, 95)
 EVENT_NS = (96, 136)
 # largest step; the pwl corners set the steps at every edge
-TRAN_STEP = "2n"
+TRAN_STEP = "5n"
 
 # synapse biases
 IW = 20e-6

@@ -1,0 +1,172 @@
+cam_tag: CAM tag array and DPI synapse
+======================================
+
+``cam_tag`` stores four 8-bit tags in SKY130 5 V devices, drawn from SADEL strips. A search compares a key with all four words at once. When any word matches, the block latches the result at the end of evaluation and passes the next event strobe to a differential-pair-integrator (DPI) synapse, whose output current feeds a neuron's membrane. The block holds 566 transistors and one MIM capacitor.
+
+Circuit
+-------
+
+The bit cell is a 10-transistor NOR cell. A 6-transistor latch stores the bit on qb and its complement on q, and two access transistors join q and qb to bl and blb while wl is high. Two compare stacks of two NMOS run from the word's match line ml to vss, one gated by sl and q, the other by slb and qb. A key bit of 1 against a stored 0 opens the first and a key bit of 0 against a stored 1 opens the second, so a single differing bit discharges the match line.
+
+Each of the eight columns has a bit-line precharge PMOS pair on pch_n, a write driver whose NMOS stacks pull bl low for a 1 on wd and blb low for a 0 while we is high, a read inverter from bl to rd, and search-line drivers. The drivers form sl as se AND sd and slb as se AND NOT sd, so both lines are low while se is low. Each of the four words has a match-line precharge PMOS on pre_n, a sense inverter from ml to mlb, a weak PMOS keeper gated by mlb and an output inverter to match.
+
+A 4-input NAND of mlb0 to mlb3 gives the any-match, which is high while at least one match line is high. A transmission gate passes it into a latch while lat is high, and a second one closes the latch's loop of two inverters while lat is low, so the latch holds the value present at the fall of lat. A NAND and an inverter then AND the held value with evt into syn_in.
+
+In the synapse, syn_in switches an NMOS under the weight NMOS (gate vw), whose current is the tail of an NMOS pair. The pair's v1 side is diode-connected and its other side has its gate on vthr_syn and its drain on vdd. An event pulse discharges C1 (v1 to vss) through the v1 side, the PMOS on vtau recharges it from vdd, and the output PMOS, gated by v1, sources iout.
+
+NMOS are nfet_g5v0d10v5 and PMOS pfet_g5v0d10v5. The sizes are the constants of ``sadel.cam.circuit``.
+
+====================== ============================================ ====== ============= =====
+Constant               Devices                                      Type   W/L (um)      Count
+====================== ============================================ ====== ============= =====
+CELL_PULL_DOWN         bit cell latch pull-downs                    NMOS   1.0/0.5       64
+CELL_PULL_UP           bit cell latch pull-ups                      PMOS   0.42/0.5      64
+CELL_ACCESS            bit cell access transistors                  NMOS   0.6/0.5       64
+COMPARE                compare stacks                               NMOS   0.6/0.5       128
+BIT_LINE_PRECHARGE     bit-line precharge                           PMOS   1.0/0.5       16
+WRITE_DRIVER           write driver stacks                          NMOS   2.0/0.5       32
+MATCH_PRECHARGE        match-line precharge                         PMOS   1.0/0.5       4
+KEEPER                 match-line keeper                            PMOS   0.42/8.0      4
+LOGIC_N                inverters, NAND gates, latch pass gates      NMOS   1.0/0.5       92
+LOGIC_P                inverters, NAND gates, latch pass gates      PMOS   2.0/0.5       92
+SYNAPSE_N              synapse switch, weight and pair              NMOS   2.0/0.5       4
+SYNAPSE_LEAK           synapse leak, gate vtau                      PMOS   2.0/1.0       1
+SYNAPSE_OUT            synapse output, gate v1                      PMOS   2.0/0.5       1
+C1_SIDE                C1, cap_mim_m3_1, 499.9 fF                   MIM    15.66/15.66   1
+====================== ============================================ ====== ============= =====
+
+The keeper's long gate makes it weak. It must be at least ten times weaker than one compare stack at every corner (keeper_ratio), so that a single miss still discharges the line. C1 is the kit's expression C = 2.0 fF/um2 (W + 0.15)(L + 0.15).
+
+Operation
+---------
+
+Every operation takes one cycle of 100 ns. The benches ramp each input over 1 ns from the times below, counted from the start of the cycle, and the edges at 100 ns and later fall in the next cycle.
+
+===== ======================== ======================== ====================================
+Time  Write                    Read                     Search
+===== ======================== ======================== ====================================
+0     wd set, pch_n low        pch_n low                sd set to the key, pre_n and se low
+30    pch_n rises
+40    we rises                 pch_n rises              pre_n and se rise
+45    wl rises                 wl rises
+68                                                      match0 to match3 sampled by the bench
+70                                                      lat rises
+80                             rd sampled by the bench
+85    wl falls                 wl falls
+90    we falls
+95                                                      lat falls
+96                                                      evt rises, on events only
+100   pch_n falls              pch_n falls              pre_n and se fall
+136                                                     evt falls
+===== ======================== ======================== ====================================
+
+A write holds the data on wd0 to wd7 for the whole cycle. The bit lines are precharged until 30 ns, the write driver pulls one line of each column low from 40 ns, and wl opens one word from 45 ns to 85 ns. A read releases the precharged bit lines at 40 ns and opens one word from 45 ns to 85 ns. A stored 1 holds q low, so bl falls and rd rises. The bit lines stay precharged through every search and idle cycle.
+
+A search sets the key on sd0 to sd7 while se and pre_n are low, so sl and slb stay low and every match line is precharged. At 40 ns the key reaches sl and slb, and each word with a differing bit loses its match line. lat is high from 70 ns to 95 ns, late enough for the slowest single-miss line to have fallen, and the latch keeps the any-match until the next search's window. evt follows from 96 ns to 136 ns, after the latch has closed and before the next window opens. While precharged, every match line reads match, so the synapse takes only the latched any-match.
+
+``sadel.cam.patterns`` writes both benches (``python -m sadel.cam.patterns``), with bit j of a tag or key in column j. The search bench writes the tags 0x0F, 0xF0, 0x33 and 0xCC into words 0 to 3. It then searches each tag with an event, followed by ten idle cycles in which the synapse recovers, and the tag's eight single-bit misses with an event each. The all-zero and all-one keys follow with an event, and each tag once more with evt held low. The run takes 86 cycles from 50 ns and ends at 8750 ns. The memory bench writes and reads back a checkerboard (0x55, 0xAA, 0x55, 0xAA), its inverse, a walking one (word k holds ones in columns k and k + 4) and a walking zero, 32 cycles ending at 3350 ns.
+
+``python -m sadel.cam.measure search|memory`` reads the waveforms. The search bench compares match0 to match3 at 68 ns with half of VDD. A matched event must lower v1 by at least 0.720 V from 95.5 ns to 140 ns, half of the hand value (Iw - Itau) 40 ns / C1 = 1.440 V, and must raise iout to a peak of at least 2 nA between 96 ns and 200 ns. An event on a miss, and a matched search with evt low (90 ns to 140 ns), must move v1 by less than 5 mV. errors counts the word and synapse errors together. energy_pj is the larger of the energies that the block draws from vdd in the all-zero and all-one searches, which miss every word, each over its 100 ns. cycle_ns is the schedule's cycle, not a measured delay. The memory bench compares rd0 to rd7 with half of VDD at 80 ns of each read. The keeper bench holds match line 0 at vdd/2 with the keeper's gate low and divides the current of one open compare stack by the keeper's (``benches/cam_tag/keeper.sp``).
+
+Pins and biases
+---------------
+
+================ ========= ==================================================
+Pin              Direction Function
+================ ========= ==================================================
+wl0 to wl3       input     word lines
+wd0 to wd7       input     write data
+we               input     write enable
+pch_n            input     bit-line precharge, active low
+rd0 to rd7       output    read data
+sd0 to sd7       input     search key
+se               input     search enable, holds sl and slb low while low
+pre_n            input     match-line precharge, active low
+lat              input     match latch window, open while high
+evt              input     event strobe, after the latch closes
+match0 to match3 output    per-word match, for test
+vw               input     synapse weight, gate of the weight NMOS
+vtau             input     synapse leak, gate of the leak PMOS
+vthr_syn         input     synapse threshold, gate of the pair's vdd side
+iout             output    synapse current, drain of the output PMOS
+vdd, vss         supply    3.3 V and ground
+================ ========= ==================================================
+
+The block holds no bias source. The benches make vw with a 2/0.5 NMOS diode at 20 uA and vtau with a 2/1 PMOS diode from vdd at 2 uA, put 1.0 V on vthr_syn and hold iout at 1.2 V in place of a membrane.
+
+Specification
+-------------
+
+Every binding row must hold on the extracted netlist at the seven corners of ``signoff/cam_tag.limits.toml``, all at 3.3 V: tt at 27 C, ss at -40 C and 85 C with high R and C, ff at -40 C and 85 C with low R and C, sf at -40 C and fs at 85 C. The two pattern rows must also hold over 20 fixed-seed mismatch samples. keeper_ratio is the project's own row, in ``signoff/cam_tag.toml``. The two goal rows are stretch rows and gate nothing.
+
+====================================== ================ ============ ============ ============
+Row                                    Limit            Worst figure Corner       Run
+====================================== ================ ============ ============ ============
+match_pattern (search.errors)          0 errors         FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
+write_read_pattern (memory.errors)     0 errors         FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
+search_cycle (search.cycle_ns)         at most 100 ns   FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
+keeper_ratio (keeper.keeper_ratio)     at least 10      FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
+search_cycle_goal (search.cycle_ns)    at most 20 ns    FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
+search_energy_goal (search.energy_pj)  at most 2 pJ     FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
+====================================== ================ ============ ============ ============
+
+Layout
+------
+
+.. figure:: figures/cam_tag_layout.png
+
+   The layout, drawn by ``doc/figures/render_layout.py`` from ``build/gds/cam_tag.gds``. The 4 by 8 array fills the upper left with the row periphery on its right. The bit-line and search-line strips stand under the columns, the latch and the synapse continue the lowest row to the right, and C1 stands at the lower right. The four match tracks (orange, metal 3) run to the right edge, and metal 4 lines (green) run down the columns.
+
+The block is 206.57 by 90.875 um (18772.0 um2), as ``sadel.cam.layout.layout().bbox()`` gives it. Every tile is a strip of ``sadel.strip``. Its NMOS stand upright in a p+ ring on vss at the bottom, its PMOS stand upside down in an n+ ring on vdd at the top, and the channel between the rings holds one metal 3 track for each net. The tile's edges run along the middle of its rings' outer sides, so tiles placed side by side or mirrored above each other share a ring side.
+
+The array lies at the origin with word 0 at the bottom and words 1 and 3 mirrored, so words 0 and 1 share an n+ ring side and words 1 and 2 a p+ one. Each word's row periphery abuts the array on the right and carries the match line on. Under each column a mirrored bit-line strip shares word 0's p+ ring, and a search-line strip under it shares the bit-line strip's n+ ring. The latch and the synapse continue the search-line row to the right, and C1 stands 2 um beyond the synapse, its bottom plate tied to the synapse's p+ ring. The p+ rings are thus one vss net on metal 1 and the n+ rings one vdd net, tied at the left edge of each tile row to a vss and a vdd strap on metal 2. One HVI marker covers all the tiles. Above the latch and the synapse lies an area that carries only the match tracks and the mlb lines.
+
+====== ================================================================================================
+Layer  Use
+====== ================================================================================================
+met1   ring metal over the tap rings, gate landings, source straps to the rings, drain-to-source joins
+       within series stacks, the supply ties at the left edge, C1's bottom-plate tie
+met2   device drain bars, vertical stubs from each terminal to its net's track, the vdd and vss straps
+met3   one 0.4 um track for each net in a strip's channel on a 0.8 um pitch, the pins on the left and
+       right edges, C1's bottom plate
+met4   0.4 um lines that cross strips from edge to edge: bl, blb, wd, rd, sd, sl and slb of each
+       column at 2 um to 14 um from its left edge, pre_n, each word's mlb down to the latch, lat, evt,
+       the synapse biases and iout, v1 to C1's top plate, and the pins on the top and bottom edges
+====== ================================================================================================
+
+====== ====== ================================================================================
+Edge   Layer  Pins
+====== ====== ================================================================================
+left   met3   wl0 to wl3, we, pch_n, se
+bottom met4   wd0 to wd7, rd0 to rd7, sd0 to sd7, lat, evt, vw, vtau, vthr_syn, iout
+bottom met2   vdd, vss
+right  met3   match0 to match3
+top    met4   pre_n
+====== ====== ================================================================================
+
+Tile sizes are the pitches at which the tiles are placed, between the middles of their outer ring sides, and C1's is its drawn extent. The bit cell, the bit-line strip and the search-line strip take the widest of their three widths, so the column lines stay straight. The bit cell and the row periphery share one frame of ring and channel heights, and the search-line strip, the latch and the synapse another.
+
+================= ================================= ================= =====
+Tile              Cell                              Size (um)         Count
+================= ================================= ================= =====
+bit cell          ``cam_bit``                       17.525 x 13.85    32
+row periphery     ``cam_row_0`` to ``cam_row_3``    16.415 x 13.85    4
+bit-line strip    ``cam_column_bitline``            17.525 x 14.13    8
+search-line strip ``cam_column_search``             17.525 x 18.93    8
+match latch       ``cam_gate``                      34.725 x 18.93    1
+synapse           ``dpi_synapse``                   8.905 x 18.93     1
+C1                ``cap_mim_m3_1_w15p66_l15p66``    17.14 x 15.94     1
+================= ================================= ================= =====
+
+Views
+-----
+
+========== ============================================ ===================================================
+View       File                                         Built by
+========== ============================================ ===================================================
+schematic  ``cells/cam_tag.spice``                      ``sadel.cam.circuit`` (``make layout``)
+layout     ``build/gds/cam_tag.gds`` (not committed)    ``sadel.cam.layout`` (``make layout``)
+abstract   ``lef/cam_tag.lef``                          ``Cell.write_lef``, held to a fresh build by
+                                                        signoff's rebuilt check
+benches    ``benches/cam_tag/search.sp``, ``memory.sp`` ``sadel.cam.patterns``
+========== ============================================ ===================================================

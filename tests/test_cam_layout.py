@@ -1,0 +1,91 @@
+import re
+from collections import Counter
+
+import pytest
+
+from sadel.cam import circuit, layout
+from sadel.checks.guard_ring import check
+
+BLOCK = layout.layout()
+PARTS = {part.name: part for part in (circuit.bit_cell(), circuit.column(), circuit.row(), circuit.gate(),
+                                      circuit.synapse())}
+RING = re.compile(r"^ok   [pn]\+ ring on (vss|vdd) around (\d+) (NMOS|PMOS) gates")
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def schematic_devices():
+    """(model, w, l) in nm of every device of the block, subcircuits expanded."""
+    devices = Counter()
+    for line in circuit.block().lines:
+        part = PARTS[line.split()[-1]]
+        devices.update((fet.model, nm(fet.w), nm(fet.l)) for fet in part.fets)
+        for text in part.lines:
+            if text.split()[-3] == circuit.MIM:
+                sizes = dict(word.split("=") for word in text.split()[-2:])
+                devices[(circuit.MIM, nm(float(sizes["w"])), nm(float(sizes["l"])))] += 1
+    return devices
+
+
+def test_block_expands_to_its_parts():
+    parts = Counter(line.split()[-1] for line in circuit.block().lines)
+    assert parts == {"cam_bit": 32, "cam_column": 8, "cam_row": 4, "cam_gate": 1, "dpi_synapse": 1}
+
+
+def test_drawn_devices_equal_the_schematic():
+    drawn = Counter((device.model, dict(device.params)["w"], dict(device.params)["l"])
+                    for device in BLOCK.instances)
+    expected = schematic_devices()
+    assert drawn == expected
+    # bit, column, row, latch and synapse counts by hand
+    models = Counter(model for model, _, _ in drawn.elements())
+    assert models == {circuit.NFET: 32 * 8 + 8 * 13 + 4 * 2 + 12 + 4,
+                      circuit.PFET: 32 * 2 + 8 * 11 + 4 * 4 + 12 + 2, circuit.MIM: 1}
+
+
+def test_pins_at_the_block_edge():
+    assert set(BLOCK.pins) == set(circuit.PINS)
+    assert {port.net for port in BLOCK.ports} == set(circuit.PINS)
+    block = BLOCK.bbox()
+    for port in BLOCK.ports:
+        box = port.box
+        assert block.x0 == box.x0 or block.y0 == box.y0 or block.x1 == box.x1 or block.y1 == box.y1, port
+
+
+def test_every_device_in_its_guard_ring(tmp_path):
+    path = tmp_path / f"{BLOCK.name}.gds"
+    BLOCK.write_gds(path)
+    lines, misses = check(path, BLOCK.name)
+    assert misses == 0, "\n".join(lines)
+    gates = Counter()
+    for line in lines:
+        found = RING.match(line)
+        assert found, line
+        gates[found.group(3)] += int(found.group(2))
+    models = Counter(device.model for device in BLOCK.instances)
+    assert gates == {"NMOS": models[circuit.NFET], "PMOS": models[circuit.PFET]}
+
+
+@pytest.fixture(scope="module")
+def tiles():
+    source = layout.Tiles()
+    drawn = {"bit": source.bit(), "bitline": source.bitline(), "search": source.search(),
+             "gate": source.gate(), "synapse": source.synapse()}
+    drawn.update({f"row{word}": source.row(word) for word in range(circuit.WORDS)})
+    return {name: cell.info["tile"] for name, cell in drawn.items()}
+
+
+def test_bit_and_column_tiles_equal_in_width(tiles):
+    assert tiles["bit"].width == tiles["bitline"].width == tiles["search"].width
+
+
+def test_bit_and_row_tiles_equal_in_height(tiles):
+    for word in range(circuit.WORDS):
+        assert tiles[f"row{word}"].height == tiles["bit"].height
+
+
+def test_latch_and_synapse_as_high_as_the_search_tile(tiles):
+    assert tiles["gate"].height == tiles["search"].height
+    assert tiles["synapse"].height == tiles["search"].height
