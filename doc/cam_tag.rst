@@ -99,16 +99,23 @@ Specification
 
 Every binding row must hold on the extracted netlist at the seven corners of ``signoff/cam_tag.limits.toml``, all at 3.3 V: tt at 27 C, ss at -40 C and 85 C with high R and C, ff at -40 C and 85 C with low R and C, sf at -40 C and fs at 85 C. The two pattern rows must also hold over 20 fixed-seed mismatch samples. keeper_ratio is the project's own row, in ``signoff/cam_tag.toml``. The two goal rows are stretch rows and gate nothing.
 
-====================================== ================ ============ ============ ============
-Row                                    Limit            Worst figure Corner       Run
-====================================== ================ ============ ============ ============
-match_pattern (search.errors)          0 errors         FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
-write_read_pattern (memory.errors)     0 errors         FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
-search_cycle (search.cycle_ns)         at most 100 ns   FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
-keeper_ratio (keeper.keeper_ratio)     at least 10      FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
-search_cycle_goal (search.cycle_ns)    at most 20 ns    FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
-search_energy_goal (search.energy_pj)  at most 2 pJ     FIGURE-TBD   FIGURE-TBD   FIGURE-TBD
-====================================== ================ ============ ============ ============
+====================================== ================ ============ =================== ====
+Row                                    Limit            Worst figure Where               Run
+====================================== ================ ============ =================== ====
+match_pattern (search.errors)          0 errors         0            every sample and    A
+                                                                     every corner
+write_read_pattern (memory.errors)     0 errors         0            every sample (A)    A, B
+                                                                     and corner (B)
+search_cycle (search.cycle_ns)         at most 100 ns   100 ns       every corner        A
+keeper_ratio (keeper.keeper_ratio)     at least 10      28.16        fs_hot              A
+search_cycle_goal (search.cycle_ns)    at most 20 ns    100 ns       every corner,       A
+                                                                     missed
+search_energy_goal (search.energy_pj)  at most 2 pJ     12.80 pJ     ff_hot, missed      A
+====================================== ================ ============ =================== ====
+
+Run A is ``signoff run signoff/cam_tag.toml`` at commit b5e5726, which ends in SIGNOFF PASS, on the netlist that Magic extracts from the layout (2470 fF of wiring). Run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` for each of the seven corners on the same netlist, because the sign-off runs the memory bench only over the samples at tt. The smallest matched step of v1 is 1.013 V over the samples (sample 17) and 1.071 V over the corners (ss_cold), against the 0.720 V required. The smallest iout peak is 2.96 uA over the samples and 0.70 uA at ss_cold, against 2 nA. The keeper ratio ranges from 28.16 (fs_hot) to 35.67 (sf_cold). The energy of a search that misses every word ranges from 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot), against 3.79 pJ to 4.96 pJ on the schematic, because the extracted netlist adds 2470 fF of wiring capacitance that the schematic lacks.
+
+The same run plants the swapped-line fault (``tests/faults/search_line_swapped.patch``), which exchanges sl and slb of column 3 where the array meets them. match_pattern then reads 32 to 37 errors over the 20 samples. LVS fails on the patched layout as well, so the search bench probes v1 through a label on its metal 4 wire in the top cell, the one inner net that a faulted layout still names.
 
 Layout
 ------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3) and from the neuron's sizing, benches and layout (cases numbered 4). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4) and from the tag array's layout (cases numbered 5). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,26 +35,26 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Precharged match lines read "match", so a combinational any-match gated by evt passes misses to the synapse.
      - The any-match is latched at the end of evaluation and evt gates only the latched value.
-     - The search bench (``benches/cam_tag/search.sp``, written by ``sadel.cam.patterns``) puts evt on every miss key, single-bit misses included, and counts a C1 step of 5 mV or more on a miss in ``errors``. On the schematic it counts none. The swapped-line fault waits for the layout.
-     - fixed on the schematic; the fault is not built yet
+     - The search bench (``benches/cam_tag/search.sp``, written by ``sadel.cam.patterns``) puts evt on every miss key, single-bit misses included, and counts a C1 step of 5 mV or more on a miss in ``errors``. It counts none on the schematic, and none on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array, and match_pattern then reads 32 to 37 errors over the 20 samples.
+     - fixed
    * - 1.5
      - moderate
      - The synapse was judged by iout against its resting value, which sits at the simulator's gmin floor.
      - Each event is judged by the change of the C1 node across its own pulse.
-     - ``sadel.cam.measure`` judges each event by the C1 step across its own pulse, and ``tests/test_cam_measure.py`` holds the limits on both sides. ``tests/test_cam_circuit.py`` holds the synapse's step for the bench's 20 uA weight and 40 ns pulse within 20 % of the hand value of 1.44 V.
-     - fixed on the schematic
+     - ``sadel.cam.measure`` judges each event by the C1 step across its own pulse, and ``tests/test_cam_measure.py`` holds the limits on both sides. ``tests/test_cam_circuit.py`` holds the synapse's step for the bench's 20 uA weight and 40 ns pulse within 20 % of the hand value of 1.44 V. On the extracted netlist the smallest matched step is 1.013 V over the samples and 1.071 V over the corners, against 0.720 V required (``signoff run signoff/cam_tag.toml`` at commit b5e5726).
+     - fixed
    * - 2.1
      - serious
      - Judging the synapse by the C1 step alone passes a synapse that delivers no current. With a 1 uA weight, a 50 ns pulse and C1 = 0.5 pF the step is 100 mV, and the output PMOS then has Vsg = 0.1 V. An output PMOS left unconnected passes as well.
      - After each matched event the search bench also measures iout and requires a peak of at least 2 nA at every corner. Each miss counts in ``errors``.
-     - ``sadel.cam.measure`` counts a matched event whose iout peak is under 2 nA, and ``tests/test_cam_measure.py`` holds 1.9 nA and 2.1 nA on either side. The synapse's C1 falls by about 1.3 V on a match, so the output PMOS carries tens of uA. A probe at tt on the schematic with the output PMOS's drain left open read ``errors = 4``, one for each matched event.
-     - fixed on the schematic
+     - ``sadel.cam.measure`` counts a matched event whose iout peak is under 2 nA, and ``tests/test_cam_measure.py`` holds 1.9 nA and 2.1 nA on either side. The synapse's C1 falls by about 1.3 V on a match, so the output PMOS carries tens of uA. A probe at tt on the schematic with the output PMOS's drain left open read ``errors = 4``, one for each matched event. On the extracted netlist the smallest iout peak is 2.96 uA over the samples and 0.70 uA at ss_cold (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The probe was run on the schematic only.
+     - fixed
    * - 2.2
      - serious
      - A synapse that ignores evt passes the search bench. If the gating AND loses its evt input, the latched any-match holds the input switch on from 70 ns to the next latch window, yet each event is judged only across its own evt pulse.
      - The search bench adds matching searches with evt held low for the whole cycle, starting from a settled synapse node, and counts a node change of 5 mV or more in ``errors``.
-     - The search bench ends with each stored tag searched once more with evt held low after the synapse has settled, and counts a C1 change of 5 mV or more in ``errors``. A probe at tt on the schematic with evt tied high inside the gate read ``errors = 30``.
-     - fixed on the schematic
+     - The search bench ends with each stored tag searched once more with evt held low after the synapse has settled, and counts a C1 change of 5 mV or more in ``errors``. A probe at tt on the schematic with evt tied high inside the gate read ``errors = 30``. The evt-low searches count no error on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The probe was run on the schematic only.
+     - fixed
    * - 3.1
      - moderate
      - The locked pair_offset and threshold_offset rows take 3 sigma over 30 fixed-seed samples, whose estimate of sigma spreads by about 13 % (one standard deviation). On the input pair, whose 3 sigma by the kit's Pelgrom term is 18 mV against a 20 mV limit, the same 30 seeds gave 10.75 mV on the schematic and 18.52 mV on the extracted netlist, which lists the devices in another order, so the same draws land on other devices. A design at the limit can pass or fail by the draw.
@@ -109,3 +109,33 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - None while the array keeps its dummy ring, which the plan asks for at the edge of every MIM array.
      - ``signoff run signoff/lif_neuron.toml`` (lif_neuron.area_um2).
      - recorded; a stretch row
+   * - 5.1
+     - serious
+     - Under a planted layout fault the extracted netlist no longer matches the schematic, and Magic then names only the nets that carry a label. The search bench reads v1, the synapse's C1 node inside the block, so the swapped-line fault would end in a bench that cannot find its probe rather than in a failed match_pattern.
+     - An inner net that a bench probes is labelled on its own metal in the top cell (``Cell.add_label``), so every extracted netlist of the block names it.
+     - ``sadel.cam.layout`` labels v1 on its metal 4 line to C1's top plate. The fault entry search_line_swapped requires spec:match_pattern to fail, and in ``signoff run signoff/cam_tag.toml`` at commit b5e5726 it failed that row with 32 to 37 errors over the 20 samples, with LVS failing on the patched layout as well.
+     - fixed
+   * - 5.2
+     - moderate
+     - search_cycle reads ``search.cycle_ns``, the bench schedule's cycle of 100 ns, not a measured delay, so the row is met whatever the block's speed.
+     - The pattern rows carry the timing: the bench samples match0 to match3 at 68 ns, 28 ns after sl and slb rise, and lat closes at 95 ns. A block too slow for the 100 ns cycle fails match_pattern, not search_cycle.
+     - match_pattern is 0 on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The single-miss match line's fall time was not measured on its own.
+     - recorded; the row measures no delay
+   * - 5.3
+     - minor
+     - The stretch row search_energy_goal (2 pJ) is missed at 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot) after extraction, against 3.79 pJ to 4.96 pJ on the schematic. Extraction adds 2470 fF of wiring capacitance in all.
+     - None in this release. The locked limit gates nothing, and a smaller figure needs less switched wiring or a lower search-line swing.
+     - ``signoff run signoff/cam_tag.toml`` at commit b5e5726 (search.energy_pj).
+     - recorded; a stretch row
+   * - 5.4
+     - minor
+     - The tag array's spec stage is the longest stage of CI, and the search bench's 2 ns print step set how many time points its transient kept (8197 on the extracted netlist at tt).
+     - The tag benches take a 5 ns print step (``TRAN_STEP`` of ``sadel.cam.patterns``). Every input ramps over 1 ns, and ngspice still steps at each breakpoint and by its own error control.
+     - At tt on the extracted netlist, the 2 ns and 5 ns steps gave a matched step of 1.2314 V and 1.2303 V, an iout peak of 14071 nA and 13994 nA, an energy of 12.273 pJ and 12.359 pJ, 8197 and 5982 time points, and 88 s and 77 s of simulation (``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on each bench, the two run side by side on one thread each while the test suite ran).
+     - changed; figures within 0.7 %, 12 % less time
+   * - 5.5
+     - minor
+     - The bit cell is 17.525 by 13.85 um (242.7 um2) and the block 18772 um2. Each strip gives every net a metal 3 track and every tile its own rings, and the bit cell is widened to the column strips' width so that the column lines run straight.
+     - None; the specification has no area row for the tag block. A denser bit cell would share diffusion and tracks across cells, which strips do not.
+     - ``sadel.cam.layout.layout().bbox()`` and the bit tile's ``tile`` info, read from the layout built at commit b5e5726. ``tests/test_cam_layout.py`` holds the tiles' shared widths and heights, not these sizes.
+     - recorded; no row

@@ -358,6 +358,15 @@ Each group measured between its two nets on the extracted netlist, with the thir
 
 The ratio is low at every corner. Magic gives met4 edges capacitance to the substrate even over a met3 plate, 0.35 fF for an 8 um met4 strip over a 10 um plate against 0.63 fF with no plate, so each unit's strap adds to vmem's total without adding to Cfb.
 
+Strips
+------
+
+``sadel.strip.strip(name, nmos, pmos, tracks, ...)`` draws a tile of logic or analog devices that abuts others of its kind. Its NMOS stand upright in a row inside a p+ ring on vss, its PMOS stand upside down in a row inside an n+ ring on vdd above, and the channel between the two rings holds one horizontal metal 3 track for each net, in the order of ``tracks`` from the bottom up (``None`` leaves a track empty). Each device is a one-finger ``mosfet``. Its gate, its drain and its source reach the net's track on a vertical metal 2 stub with a via2 at the top, and a source on its own ring's rail is strapped to the ring on metal 1 instead. A drain that feeds only the next device's source, as inside a NAND stack, is joined to it on metal 1 and takes no track. The gate's via stands left of each device on its gate bar, and devices follow each other at their diffusion width plus 0.65 um.
+
+The NMOS row is placed first. Each PMOS then takes the first place to the right of the one before it where none of its stubs comes within the metal 2 spacing of another stub, so a track can be entered from both rows at once. A track on vdd or vss is tied to its ring by one more stub at the right end. Metal 4 is kept for ``Line`` objects, lines that run from the tile's bottom edge to its top at a given x and meet the track of their net through a via3, or pass over without it.
+
+The tile's edges run along the middle of its rings' outer sides, and each ring's cuts stop a cut space short of its corners, so two tiles placed side by side, or mirrored above each other, share a ring side with the same cuts. Tiles meant to abut share a ``Frame``, the inside heights of both rings and the track count, and may be widened to a common width. Tracks named in ``full`` run the tile's whole width and meet the same track of the next tile, while ``left`` and ``right`` take a track to one edge. The strip rejects a net without a track, a track that joins nothing, a native device and two lines closer than 0.7 um.
+
 Integrate-and-fire neuron
 -------------------------
 
@@ -583,7 +592,7 @@ It prints one line per ring (``ok`` or ``miss`` with the reasons) and one for ea
 CAM tag array
 -------------
 
-``sadel.cam`` holds the 4-word by 8-bit CAM tag block that gates a DPI synapse. ``sadel.cam.circuit`` types out its schematic, ``cells/cam_tag.spice`` (``make layout`` renews it), from the subcircuits below. Every device is a 5 V kit device at 3.3 V. The block has no layout yet, so its figures are on the schematic.
+``sadel.cam`` holds the 4-word by 8-bit CAM tag block that gates a DPI synapse. ``sadel.cam.circuit`` types out its schematic, ``cells/cam_tag.spice`` (``make layout`` renews it), from the subcircuits below. Every device is a 5 V kit device at 3.3 V. ``sadel.cam.layout`` draws the block from strips (see Strips) into ``build/gds/cam_tag.gds``, and its figures below are on the netlist that Magic extracts from that layout, with the schematic's beside them.
 
 .. list-table::
    :header-rows: 1
@@ -636,24 +645,33 @@ The benches bias the synapse with a 2/0.5 NMOS diode at 20 uA for vw, a 2/1 PMOS
 
    * - Row
      - Limit
+     - Extracted
      - On the schematic
    * - match_pattern
      - 0 errors over 20 samples
+     - 0 in every sample and at each of the seven corners
      - 0 in every sample, and 0 at each of the seven corners in the same run (its search bench runs there for search_cycle)
    * - write_read_pattern
      - 0 errors over 20 samples
+     - 0 in every sample, and 0 at each of the seven corners (run B)
      - 0 in every sample, and 0 at each of the seven corners (``signoff sim signoff/cam_tag.toml memory --schematic --corner C --samples 0``, outside the sign-off, which runs this row at tt only)
    * - search_cycle
      - at most 100 ns
      - 100 ns
+     - 100 ns
    * - keeper_ratio
      - at least 10
      - 28.16 (fs_hot) to 35.67 (sf_cold)
+     - 28.16 (fs_hot) to 35.67 (sf_cold)
    * - search_energy_goal (stretch)
      - at most 2 pJ
+     - 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot), missed
      - 3.79 pJ (ss_cold) to 4.96 pJ (ff_hot), missed
    * - search_cycle_goal (stretch)
      - at most 20 ns
      - 100 ns, missed
+     - 100 ns, missed
 
-The figures are from ``signoff run signoff/cam_tag.toml`` on the schematic. The smallest matched step was 1.06 V over the samples and 1.12 V over the corners, and the smallest iout peak 1.29 uA (ss_cold). ``tests/test_cam_circuit.py`` holds the synapse's step for one 40 ns pulse within 20 % of the hand value. With seven idle cycles after each match, one sample of 20 recovered too slowly and its first miss event read a C1 rise of 6.4 mV, so the recovery now takes ten idle cycles and the leak device is 2/1 in place of 1/0.5.
+The extracted figures are from ``signoff run signoff/cam_tag.toml`` at commit b5e5726 (run A of the datasheet, SIGNOFF PASS), and run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` at each corner on the same netlist. The keeper bench is an operating point, which the extracted wiring capacitance does not move, and its figures agree on both netlists to the digits shown. After extraction the smallest matched step is 1.013 V over the samples and 1.071 V over the corners (ss_cold), and the smallest iout peak 2.96 uA over the samples and 0.70 uA at ss_cold. The schematic's figures are from the same command while the configuration had no layout: the smallest matched step was 1.06 V over the samples and 1.12 V over the corners, and the smallest iout peak 1.29 uA (ss_cold). ``tests/test_cam_circuit.py`` holds the synapse's step for one 40 ns pulse within 20 % of the hand value. With seven idle cycles after each match, one sample of 20 recovered too slowly and its first miss event read a C1 rise of 6.4 mV, so the recovery now takes ten idle cycles and the leak device is 2/1 in place of 1/0.5.
+
+``sadel.cam.layout.layout()`` returns the block as one ``Cell`` of 206.57 by 90.875 um. Its ``Tiles`` draw the strips with shared frames: the bit cell and the row periphery share one, and the search-line strip, the match latch and the synapse another. The bit cell, the bit-line strip and the search-line strip are widened to the widest of the three, 17.525 um, so that each column's seven metal 4 lines (``COLUMN_LINES``, bl at 2 um to slb at 14 um from the column's left edge) run straight from the bit cells down to the pins. ``layout()`` places the tiles, runs each word's mlb down to the latch on metal 4, ties C1's bottom plate to the synapse's p+ ring and its top plate to v1, and labels v1 on its metal 4 line in the top cell, so that the search bench can probe it even in a netlist extracted from a layout that fails LVS. The datasheet (cam_tag: CAM tag array and DPI synapse, section Layout) gives the floorplan, the pins by edge and the tile sizes. The block's abstract is ``lef/cam_tag.lef``, written with the pin directions of ``sadel.cam.layout.DIRECTIONS``, and ``make check`` runs the guard-ring check on the block, which finds seven rings, among them one p+ ring around 114 NMOS gates.

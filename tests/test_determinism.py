@@ -30,12 +30,13 @@ def test_cell_rebuilds_byte_identical(name, tmp_path):
 def test_layout_command_is_byte_identical(run_sadel, tmp_path):
     # the two runs use different hash seeds, so any set order that leaks into a file shows up
     for run, seed in (("first", "1"), ("second", "2")):
-        result = run_sadel("layout", "--gds", tmp_path / run / "gds",
-                           "--spice", tmp_path / run / "spice", hash_seed=seed)
+        result = run_sadel("layout", "--gds", tmp_path / run / "gds", "--spice", tmp_path / run / "spice",
+                           "--lef", tmp_path / run / "lef", hash_seed=seed)
         assert result.returncode == 0, result.stderr
 
     expected = sorted([f"gds/{name}.gds" for name in NAMES] + [f"spice/{name}.spice" for name in NAMES]
-                      + ["gds/lif_neuron.gds", "spice/lif_neuron.spice", "spice/cam_tag.spice"])
+                      + [f"{kind}/{block}.{kind}" for block in ("lif_neuron", "cam_tag")
+                         for kind in ("gds", "spice", "lef")])
     for run in ("first", "second"):
         folder = tmp_path / run
         written = sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*") if path.is_file())

@@ -13,7 +13,7 @@ make test
 
 Either command first makes `build/venv` when it is missing and installs the project into it with `pip install -e ".[test]"`. Where `python3 -m venv` fails, python3-venv is installed from apt first, which needs root. Later runs reuse the venv and install again only after `pyproject.toml` changes. `make signoff` fails when a configuration ends in SIGNOFF FAIL or ERROR.
 
-`make check` builds the layouts and runs the project's guard-ring check on every laid-out block with transistors (the neuron so far). `.ci/run` runs `make test`, `make signoff` and `make check` on a clean clone, prints the time of each and `signoff/pending`, and fails when any of them fails.
+`make check` builds the layouts and runs the project's guard-ring check on every laid-out block with transistors, the neuron and the tag array. `.ci/run` runs `make test`, `make signoff` and `make check` on a clean clone, prints the time of each and `signoff/pending`, and fails when any of them fails.
 
 Required tools, found on `PATH`:
 
@@ -94,7 +94,16 @@ The same run plants two faults in a copy of the project and requires each to be 
 
 ## CAM tag array
 
-`signoff/cam_tag.toml` holds the 4-word by 8-bit CAM tag block and its DPI synapse to their specification. `sadel.cam.circuit` types out the schematic `cells/cam_tag.spice`: the 10-transistor NOR bit cell, the column periphery (bit-line precharge, write driver, read inverter, search-line drivers), the row periphery (match-line precharge, sense inverter, keeper, match output), the latch that holds the any-match from the fall of `lat` and gates it with `evt`, and the synapse. `sadel.cam.patterns` writes the search and memory benches in `benches/cam_tag/` from the stored tags and the pattern list, and `python -m sadel.cam.measure search|memory` counts their errors. The layout is not built yet, so each row stands in `signoff/pending` with its figure on the schematic. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
+`signoff/cam_tag.toml` holds the 4-word by 8-bit CAM tag block and its DPI synapse to their specification. `sadel.cam.circuit` types out the schematic `cells/cam_tag.spice`: the 10-transistor NOR bit cell, the column periphery (bit-line precharge, write driver, read inverter, search-line drivers), the row periphery (match-line precharge, sense inverter, keeper, match output), the latch that holds the any-match from the fall of `lat` and gates it with `evt`, and the synapse. `sadel.cam.patterns` writes the search and memory benches in `benches/cam_tag/` from the stored tags and the pattern list, and `python -m sadel.cam.measure search|memory` counts their errors. `sadel.cam.layout` draws the layout (`build/gds/cam_tag.gds`) from strips of `sadel.strip`, tiles that hold a row of NMOS in a p+ ring, a row of PMOS in an n+ ring and a metal 3 track for each net between them, and abut their neighbours ring to ring. The block is 206.57 by 90.875 um. It is clean in DRC and LVS, and every binding row is met on the extracted netlist at the seven corners and over the pattern rows' 20 mismatch samples.
+
+| Row | Limit | Worst, extracted |
+|---|---|---|
+| match_pattern | 0 errors | 0 at every corner and sample |
+| write_read_pattern | 0 errors | 0 at every sample; 0 at every corner, by `signoff sim` |
+| search_cycle | at most 100 ns | 100 ns, the schedule's cycle |
+| keeper_ratio (the project's own) | at least 10 | 28.16 (fs_hot) |
+
+The figures are from `signoff run signoff/cam_tag.toml` at commit b5e5726, and the memory bench's at the corners from `signoff sim signoff/cam_tag.toml memory --corner C --samples 0`, since the sign-off runs that row at tt only. The stretch rows search_energy_goal (2 pJ, 11.88 pJ to 12.80 pJ) and search_cycle_goal (20 ns) are missed. The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array generator (`tests/faults/search_line_swapped.patch`); match_pattern then reads 32 to 37 errors over the 20 samples, so the fault is caught. The datasheet, doc/cam_tag.rst, gives the operation with its timing, the pins, the figures at every corner and the layout, and the block's abstract is `lef/cam_tag.lef`, which signoff's rebuilt check holds to a fresh build. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
 
 ## Checks of the project's own
 
