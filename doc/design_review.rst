@@ -123,9 +123,9 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - recorded; the row measures no delay
    * - 5.3
      - minor
-     - The stretch row search_energy_goal (2 pJ) is missed at 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot) after extraction, against 3.79 pJ to 4.96 pJ on the schematic. Extraction adds 2470 fF of wiring capacitance in all.
+     - The stretch row search_energy_goal (2 pJ) is missed at 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot) after extraction, against 3.79 pJ to 4.96 pJ on the schematic. Extraction adds 2470 fF of wiring capacitance in all. Summed over the extracted netlist's capacitors that touch them, with a coupling capacitor counted on both its nets, the nets that swing in the all-one search carry about 607 fF: ml 214 fF over the four words, sl 200 fF over the eight columns, mlb 96 fF, the drivers' inner sl nodes 63 fF and match 35 fF. At C VDD^2 that is about 6.6 pJ of the 7.8 pJ to 8.1 pJ that extraction adds.
      - None in this release. The locked limit gates nothing, and a smaller figure needs less switched wiring or a lower search-line swing.
-     - ``signoff run signoff/cam_tag.toml`` at commit b5e5726 (search.energy_pj).
+     - ``signoff run signoff/cam_tag.toml`` at commit b5e5726 (search.energy_pj). The capacitance sums are from the netlist that ``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` extracted at commit e1f1655, from the same layout.
      - recorded; a stretch row
    * - 5.4
      - minor
