@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from .cell import Box, Cell, spread
 from .devices import mosfet, resolve
 from .guard_ring import CLEARANCE, LI_WIDTH, METAL_WIDTH, TAP_WIDTH, ring_boxes
+from .route import snap
 from .tech import GRID, RULES as R, GeneratorError
 
 # metal 2 stubs, metal 3 tracks and metal 4 lines
@@ -71,10 +72,6 @@ class Line:
     net: str
     x: int
     tap: bool = True
-
-
-def snap(value):
-    return value - value % GRID
 
 
 class Stub:
@@ -271,7 +268,6 @@ def strip(name, nmos, pmos, tracks, frame=None, width=0, full=(), left=(), right
         cell.add_port(net, "met3", box)
 
     # metal 4 lines
-    half3 = R["via3"] // 2
     used = []
     for line in lines:
         if not (0 <= line.x - LINE // 2 and line.x + LINE // 2 <= tile_x1):
@@ -284,7 +280,7 @@ def strip(name, nmos, pmos, tracks, frame=None, width=0, full=(), left=(), right
         cell.add_port(line.net, "met4", box)
         if line.tap:
             y = track_of(line.net)
-            cell.rect("via3", line.x - half3, y - half3, line.x + half3, y + half3)
+            via3(cell, line.x, y)
 
     # one high-voltage marker over the whole tile
     cell.add("hvi", Box(nmos_ring.x0, nmos_ring.y0, pmos_ring.x1, pmos_ring.y1).grown(R["nwell_enc_mv_ntap"]))
@@ -298,6 +294,12 @@ def strip(name, nmos, pmos, tracks, frame=None, width=0, full=(), left=(), right
 
 
 TRACK_MIN_LENGTH = 700
+
+
+def via3(cell, x, y):
+    """One via3 cut centred on (x, y); the track and the line around it are its landings."""
+    half = R["via3"] // 2
+    cell.rect("via3", x - half, y - half, x + half, y + half)
 
 
 def ring_metal(outer):

@@ -15,8 +15,8 @@ from .. import route
 from ..cell import Box, Cell, Port
 from ..devices import mim_cap
 from ..guard_ring import METAL_WIDTH
-from ..strip import LINE, Frame, Line, TRACK, strip, strip_frame
-from ..tech import RULES as R, GeneratorError
+from ..strip import LINE, Frame, Line, TRACK, strip, strip_frame, via3
+from ..tech import GeneratorError
 from . import circuit
 
 GENERATOR = "sadel.cam.layout (python -m sadel layout)"
@@ -180,23 +180,23 @@ def layout():
 
     def put(tile, x, y0, flip, nets):
         """Place a tile whose tile box then spans y0 to y0 + its height."""
-        box = tile.info["tile"]
-        dy = y0 + box.height if flip else y0
-        cell.place(tile, x, dy, nets=nets, flip=flip)
-        return [Port(nets.get(port.net, port.net), port.layer,
-                     (port.box.flipped() if flip else port.box).moved(x, dy)) for port in tile.ports]
+        cell.place(tile, x, y0 + tile.info["tile"].height if flip else y0, nets=nets, flip=flip)
+        return [Port(nets.get(port.net, port.net), port.layer, placed(tile, port.box, x, y0, flip))
+                for port in tile.ports]
 
     # the array and the row periphery
-    row_ports = []
+    row_ports, wl_ports = [], []
     for word in range(words):
         flip = word % 2 == 1
         y0 = word * height
         for column in range(bits):
-            put(bit, column * width, y0, flip,
-                {"bl": f"bl{column}", "blb": f"blb{column}", "sl": f"sl{column}",
-                 "slb": f"slb{column}", "ml": f"ml{word}", "wl": f"wl{word}", "q": f"q_{word}_{column}",
-                 "qb": f"qb_{word}_{column}", "c1": f"c1_{word}_{column}",
-                 "c0": f"c0_{word}_{column}"})
+            nets = {"bl": f"bl{column}", "blb": f"blb{column}", "sl": f"sl{column}",
+                    "slb": f"slb{column}", "ml": f"ml{word}", "wl": f"wl{word}",
+                    "q": f"q_{word}_{column}", "qb": f"qb_{word}_{column}",
+                    "c1": f"c1_{word}_{column}", "c0": f"c0_{word}_{column}"}
+            ports = put(bit, column * width, y0, flip, nets)
+            if column == 0:
+                wl_ports.append(one(ports, f"wl{word}", "met3"))
         row_tile = tiles.row(word)
         if row_tile.info["tile"].height != height:
             raise GeneratorError("the row tile and the bit cell differ in height")
@@ -276,9 +276,7 @@ def layout():
     rows.append((low_b, False, search))
     for y0, flip, tile in rows:
         for net, ring_key, x in (("vss", "nmos_ring", vss_x), ("vdd", "pmos_ring", vdd_x)):
-            ring_box = tile.info[ring_key]
-            box = ring_box.flipped().moved(0, y0 + tile.info["tile"].height) if flip \
-                else ring_box.moved(0, y0)
+            box = placed(tile, tile.info[ring_key], 0, y0, flip)
             y = route.snap((box.y0 + box.y1) // 2)
             cell.rect("met1", x - STRAP // 2, y - 200, box.x0 + METAL_WIDTH, y + 200)
             route.via(cell, "met1", "met2", x, y)
@@ -293,11 +291,10 @@ def layout():
     # pins: word lines and strip-wide controls left, data lines down, matches right, precharge up
     block = cell.bbox()
     for word in range(words):
-        track = one_track(row_ports[word], f"match{word}")
+        track = one(row_ports[word], f"match{word}", "met3")
         cell.rect("met3", track.x1 - 5, track.y0, block.x1, track.y1)
         cell.add_port(f"match{word}", "met3", Box(block.x1 - PIN, track.y0, block.x1, track.y1))
-        y0 = word * height
-        wl = [port.box for port in cell_ports_at(bit, word, height) if port.net == "wl"][0]
+        wl = wl_ports[word]
         cell.rect("met3", block.x0, wl.y0, 5, wl.y1)
         cell.add_port(f"wl{word}", "met3", Box(block.x0, wl.y0, block.x0 + PIN, wl.y1))
     for net, ports in (("we", column_ports[0]), ("pch_n", column_ports[0]), ("se", column_ports[0])):
@@ -321,15 +318,16 @@ def layout():
     return cell
 
 
+def placed(tile, box, x, y0, flip):
+    """A box of `tile` where the tile is placed with its tile box from y0 up, mirrored if `flip`."""
+    return box.flipped().moved(x, y0 + tile.info["tile"].height) if flip else box.moved(x, y0)
+
+
 def one(ports, net, layer):
     found = [port.box for port in ports if port.net == net and port.layer == layer]
     if len(found) != 1:
         raise GeneratorError(f"expected one {layer} port {net}, found {len(found)}")
     return found[0]
-
-
-def one_track(ports, net):
-    return one(ports, net, "met3")
 
 
 def centre_y(box):
@@ -343,20 +341,7 @@ def track_at(ports, net, x):
     return centre_y(box)
 
 
-def via3(cell, x, y):
-    half = R["via3"] // 2
-    cell.rect("via3", x - half, y - half, x + half, y + half)
-
-
 def down(cell, net, x, low, block):
     """A metal 4 line from the bottom tile row down to the block's edge, with its pin there."""
     cell.rect("met4", x - LINE // 2, block.y0, x + LINE // 2, low + 5)
     cell.add_port(net, "met4", Box(x - LINE // 2, block.y0, x + LINE // 2, block.y0 + PIN))
-
-
-def cell_ports_at(tile, word, height):
-    flip = word % 2 == 1
-    y0 = word * height
-    dy = y0 + height if flip else y0
-    return [Port(port.net, port.layer, (port.box.flipped() if flip else port.box).moved(0, dy))
-            for port in tile.ports]
