@@ -1,9 +1,12 @@
 import re
 from collections import Counter
 
+import gdstk
 import pytest
 
 from sadel.cam import circuit, layout
+from sadel.cell import Box, Cell
+from sadel.tech import LABEL_DATATYPE, LAYERS, GeneratorError
 from sadel.checks.guard_ring import check
 
 BLOCK = layout.layout()
@@ -89,3 +92,21 @@ def test_bit_and_row_tiles_equal_in_height(tiles):
 def test_latch_and_synapse_as_high_as_the_search_tile(tiles):
     assert tiles["gate"].height == tiles["search"].height
     assert tiles["synapse"].height == tiles["search"].height
+
+
+def test_v1_is_labelled_on_its_metal_4_and_is_no_pin(tmp_path):
+    path = tmp_path / f"{BLOCK.name}.gds"
+    BLOCK.write_gds(path)
+    top = gdstk.read_gds(str(path)).top_level()[0]
+    met4 = LAYERS["met4"][0]
+    labels = [label for label in top.get_labels() if label.text == "v1"]
+    assert [(label.layer, label.texttype) for label in labels] == [(met4, LABEL_DATATYPE)]
+    drawing = top.get_polygons(layer=met4, datatype=LAYERS["met4"][1])
+    assert any(gdstk.inside([labels[0].origin], polygon)[0] for polygon in drawing)
+    assert "v1" not in BLOCK.pins
+
+
+@pytest.mark.parametrize("layer", ["poly", "via3", "nokind"])
+def test_label_off_metal_is_refused(layer):
+    with pytest.raises(GeneratorError, match=f"label n must be on a metal layer, not {layer}"):
+        Cell("labelled").add_label("n", layer, Box(0, 0, 400, 400))
