@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
-import klayout.db as db
 
 from .tech import DBU_PER_UM, GRID, format_size, LABEL_DATATYPE, LAYERS, METALS, PIN_DATATYPE, GeneratorError
 
@@ -260,6 +259,9 @@ class Cell:
 
         The ports are cut out so that no OBS lies over a PIN of the same layer.
         """
+        # imported here because it costs most of the package's import time and memory
+        import klayout.db as db
+
         drawn = db.Region()
         for name, box in self.boxes:
             if name == layer:
