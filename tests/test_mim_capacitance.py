@@ -41,16 +41,19 @@ def run(*command):
 
 
 @pytest.fixture(scope="module")
-def layout():
-    run(sys.executable, "-m", "sadel", "layout")
-    return ROOT / "cells"
+def layout(tmp_path_factory):
+    # built apart from the committed cells/, which a test holds to the generators
+    folder = tmp_path_factory.mktemp("layout")
+    run(sys.executable, "-m", "sadel", "layout", "--gds", folder / "gds", "--spice", folder / "cells",
+        "--lef", folder / "lef")
+    return folder
 
 
 @pytest.fixture(scope="module")
 def extracted(layout, tmp_path_factory):
     # a folder of this run's own, so that no other extraction can write into it
     folder = tmp_path_factory.mktemp("extracted")
-    run("signoff", "extract", "signoff/primitives.toml", *IDS, ARRAY,
+    run("signoff", "extract", "signoff/primitives.toml", "-D", f"gds={layout / 'gds'}", *IDS, ARRAY,
         "--out", folder / "logs", "--to", folder)
     return folder
 
@@ -127,7 +130,7 @@ def test_port_choice_errors(tmp_path, drive, sense, message):
 
 @pytest.mark.parametrize("w, l, cell, hand", UNITS, ids=IDS)
 def test_schematic_matches_kit_expression(layout, tmp_path, w, l, cell, hand):
-    measured = mim_capacitance.measure(layout / f"{cell}.spice", cell, tmp_path / "run")
+    measured = mim_capacitance.measure(layout / "cells" / f"{cell}.spice", cell, tmp_path / "run")
     assert measured == pytest.approx(kit_ff(w, l), rel=0.005)
 
 
@@ -192,12 +195,27 @@ def test_ngspice_exit_status(fake_ngspice, tmp_path):
         mim_capacitance.measure(STUB, "mim_stub", tmp_path / "run")
 
 
+def running(pid):
+    # a killed process that waits to be reaped is gone too
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state not in ("Z", "X")
+
+
 def test_ngspice_timeout(fake_ngspice, tmp_path):
-    fake_ngspice("sleep 30")
-    start = time.monotonic()
+    # the fake and a child of its own both outlive the time-out unless they are killed
+    fake_ngspice(f"sleep 300 & echo $! > {tmp_path}/child\necho $$ > {tmp_path}/parent\nwait")
     with pytest.raises(MeasurementError, match="did not finish"):
         mim_capacitance.measure(STUB, "mim_stub", tmp_path / "run", timeout=1)
-    assert time.monotonic() - start < 10
+    pids = [int((tmp_path / name).read_text()) for name in ("parent", "child")]
+    assert not running(pids[0])
+    for _ in range(100):
+        if not running(pids[1]):
+            break
+        time.sleep(0.05)
+    assert not running(pids[1])
 
 
 def test_command_exit_codes(fake_ngspice, tmp_path):
