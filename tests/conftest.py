@@ -18,3 +18,21 @@ def run_sadel(tmp_path):
         return subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True,
                               text=True, timeout=60)
     return run
+
+
+def write_wave(path, names, rows):
+    """A table as ngspice's wrdata writes it, with a header of column names."""
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f" {value: .10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_module(module, *arguments, signoff_dir=None):
+    """`python -m module` on the working tree, with SIGNOFF_DIR set only when given."""
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    environment["PYTHONPATH"] = str(ROOT)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    command = [sys.executable, "-m", module, *(str(argument) for argument in arguments)]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)

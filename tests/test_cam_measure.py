@@ -1,11 +1,9 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import run_module, write_wave
 from sadel.cam import measure, patterns
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,14 +34,8 @@ MATCHED = searches(event=True, matched=True)
 MISSED = searches(event=True, matched=False)
 QUIET = searches(event=False, matched=True)
 READS = [index for index, cycle in enumerate(MEMORY) if cycle.kind == "read"]
+ALL_ZERO = find(SEARCH, kind="search", data=0)
 ALL_ONE = find(SEARCH, kind="search", data=patterns.FULL)
-
-
-def write_wave(path, names, rows):
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f" {value: .10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def grid(cycles, extra=()):
@@ -155,6 +147,8 @@ def test_perfect_search(tmp_path, capsys):
 
 def test_schedule_has_every_search_kind():
     assert (len(MATCHED), len(MISSED), len(QUIET)) == (4, 34, 4)
+    # the energy tests put the costlier all-miss search first and last
+    assert ALL_ZERO < ALL_ONE
 
 
 @pytest.mark.parametrize("word", [0, 3])
@@ -199,8 +193,9 @@ def test_quiet_match_step(tmp_path, capsys, drop, counted):
 
 
 @pytest.mark.parametrize("peak, counted", [(1.9e-9, 1), (2.1e-9, 0), (-1.9e-9, 1), (-2.1e-9, 0)])
-def test_iout_peak(tmp_path, capsys, peak, counted):
-    values = search_figures(synthetic_search(tmp_path, peaks={MATCHED[1]: peak}), capsys)
+@pytest.mark.parametrize("event", [0, -1], ids=["first", "last"])
+def test_iout_peak(tmp_path, capsys, peak, counted, event):
+    values = search_figures(synthetic_search(tmp_path, peaks={MATCHED[event]: peak}), capsys)
     assert values["synapse_errors"] == values["errors"] == counted
     assert values["iout_peak_na"] == pytest.approx(abs(peak) * 1e9, rel=1e-6)
 
@@ -210,8 +205,10 @@ def test_one_event_counts_once(tmp_path, capsys):
     assert search_figures(folder, capsys)["synapse_errors"] == 1
 
 
-def test_energy_of_the_all_miss_search(tmp_path, capsys):
-    values = search_figures(synthetic_search(tmp_path, currents={ALL_ONE: 2 * SUPPLY_A}), capsys)
+@pytest.mark.parametrize("costly", ["all_zero", "all_one"])
+def test_energy_of_the_all_miss_search(tmp_path, capsys, costly):
+    index = {"all_zero": ALL_ZERO, "all_one": ALL_ONE}[costly]
+    values = search_figures(synthetic_search(tmp_path, currents={index: 2 * SUPPLY_A}), capsys)
     assert values["energy_pj"] == pytest.approx(VDD * 2 * SUPPLY_A * 100e-9 * 1e12, rel=0.02)
 
 
@@ -288,30 +285,25 @@ def test_unknown_bench_fails(tmp_path, capsys):
 
 # command line
 
-def run_module(*arguments, signoff_dir=None):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    environment["PYTHONPATH"] = str(ROOT)
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    command = [sys.executable, "-m", "sadel.cam.measure", *arguments]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+def run_command(*arguments, signoff_dir=None):
+    return run_module("sadel.cam.measure", *arguments, signoff_dir=signoff_dir)
 
 
 def test_command_reads_signoff_dir(tmp_path):
-    result = run_module("memory", signoff_dir=synthetic_memory(tmp_path))
+    result = run_command("memory", signoff_dir=synthetic_memory(tmp_path))
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == MEMORY_NAMES
 
 
 def test_command_without_folder_fails():
-    result = run_module("search")
+    result = run_command("search")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
 
 
 def test_command_failure_leaves_stdout_empty(tmp_path):
-    result = run_module("search", "--dir", str(tmp_path))
+    result = run_command("search", "--dir", str(tmp_path))
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("error: ")

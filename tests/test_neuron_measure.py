@@ -1,11 +1,9 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import run_module, write_wave
 from sadel.neuron import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,19 +14,12 @@ NAMES = ("time", "v(vout)", "v(vmem)", "v(vthr)", "v(vdd)")
 RATE_NAMES = ["rate_2n_khz", "rate_2.5n_khz", "rate_3n_khz", "rate_4n_khz", "deviation_pct", "vmem_min_v"]
 
 
-def write_wave(path, rows, names=NAMES):
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f" {value: .10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def spike_train(period, stop):
-    # vout rises through 1.65 V at 0.05 period into each cycle, vmem rests at -0.1 V
+def spike_train(period, stop, rest=-0.1):
+    # vout rises through 1.65 V at 0.05 period into each cycle, vmem rests at `rest`
     rows = [(0.0, 0.0, -0.5, 1.2, 3.3)]
     start = 1e-6
     while start < stop:
-        for phase, vout, vmem in ((0, 0, -0.1), (0.1, 3.3, 1.3), (0.2, 3.3, 1.3), (0.3, 0, -0.1)):
+        for phase, vout, vmem in ((0, 0, rest), (0.1, 3.3, 1.3), (0.2, 3.3, 1.3), (0.3, 0, rest)):
             rows.append((start + phase * period, vout, vmem, 1.2, 3.3))
         start += period
     return rows
@@ -50,12 +41,7 @@ def membrane_period(plateau_us):
 
 
 def run_measure(*arguments, signoff_dir=None):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    environment["PYTHONPATH"] = str(ROOT)
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    command = [sys.executable, "-m", "sadel.neuron.measure", *(str(argument) for argument in arguments)]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    return run_module("sadel.neuron.measure", *arguments, signoff_dir=signoff_dir)
 
 
 def figures(result):
@@ -65,9 +51,11 @@ def figures(result):
     return {name: float(value) for name, value in pairs}, [name for name, _ in pairs]
 
 
-def rate_set(folder, currents=(2, 2.5, 3, 4)):
+def rate_set(folder, currents=(2, 2.5, 3, 4), rests=None):
+    rests = rests or {}
     for current in currents:
-        write_wave(folder / f"rate_{current}n.txt", spike_train(1 / (current * 1e3), 4e-3))
+        train = spike_train(1 / (current * 1e3), 4e-3, rests.get(current, -0.1))
+        write_wave(folder / f"rate_{current}n.txt", NAMES, train)
 
 
 # rate
@@ -151,14 +139,14 @@ def test_isi_shift_without_interval(isi_with, isi_without):
 # refractory
 
 def test_refractory_period(tmp_path):
-    wave = measure.read_waveform(write_wave(tmp_path / "wave.txt", membrane(3)))
+    wave = measure.read_waveform(write_wave(tmp_path / "wave.txt", NAMES, membrane(3)))
     assert measure.spike_times(wave) == pytest.approx([10.5e-6, 60.5e-6, 110.5e-6], abs=1e-12)
     assert measure.refractory_periods(wave, 0, 1) == pytest.approx([14.1e-6] * 3, abs=1e-12)
     assert measure.refractory_periods(wave, 50e-6, 70e-6) == pytest.approx([14.1e-6], abs=1e-12)
 
 
 def test_refractory_incomplete_is_skipped(tmp_path):
-    wave = measure.read_waveform(write_wave(tmp_path / "wave.txt", membrane(3, cut_us=125)))
+    wave = measure.read_waveform(write_wave(tmp_path / "wave.txt", NAMES, membrane(3, cut_us=125)))
     assert measure.refractory_periods(wave, 0, 1) == pytest.approx([14.1e-6] * 2, abs=1e-12)
 
 
@@ -224,6 +212,14 @@ def test_rate_command(tmp_path):
     assert values["vmem_min_v"] == pytest.approx(-0.1)
 
 
+@pytest.mark.parametrize("current", [2, 4], ids=["first", "last"])
+def test_lowest_membrane_in_one_file(tmp_path, current):
+    rate_set(tmp_path, rests={current: -0.3})
+    values, _ = figures(run_measure("rate", "--currents", "2,2.5,3,4", "--window", "0.2e-3,3.6e-3",
+                                    "--dir", tmp_path))
+    assert values["vmem_min_v"] == pytest.approx(-0.3)
+
+
 def test_rate_command_reads_signoff_dir(tmp_path):
     rate_set(tmp_path)
     result = run_measure("rate", "--currents", "2,2.5,3,4", "--window", "0.2e-3,3.6e-3", signoff_dir=tmp_path)
@@ -231,16 +227,16 @@ def test_rate_command_reads_signoff_dir(tmp_path):
 
 
 def test_ripple_command(tmp_path):
-    write_wave(tmp_path / "ripple_off.txt", spike_train(100e-6, 1.8e-3))
-    write_wave(tmp_path / "ripple_on.txt", spike_train(103e-6, 1.8e-3))
+    write_wave(tmp_path / "ripple_off.txt", NAMES, spike_train(100e-6, 1.8e-3))
+    write_wave(tmp_path / "ripple_on.txt", NAMES, spike_train(103e-6, 1.8e-3))
     values, names = figures(run_measure("ripple", "--window", "0.2e-3,1.6e-3", "--dir", tmp_path))
     assert names == ["isi_us", "isi_ripple_us", "isi_shift_pct"]
     assert [values[name] for name in names] == pytest.approx([100, 103, 3], rel=1e-5)
 
 
 def test_refractory_command(tmp_path):
-    write_wave(tmp_path / "refractory_2n.txt", membrane(3, plateau_us=12))
-    write_wave(tmp_path / "refractory_5n.txt", membrane(3, plateau_us=2))
+    write_wave(tmp_path / "refractory_2n.txt", NAMES, membrane(3, plateau_us=12))
+    write_wave(tmp_path / "refractory_5n.txt", NAMES, membrane(3, plateau_us=2))
     values, names = figures(run_measure("refractory", "--currents", "2,5", "--window", "0,2e-3",
                                         "--dir", tmp_path))
     assert names == ["refractory_2n_us", "refractory_5n_us", "refractory_long_us", "refractory_short_us",
