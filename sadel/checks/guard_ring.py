@@ -184,8 +184,9 @@ def ring_problems(layers, ring, holes, devices):
     for cut, label in ((licon, "licon"), (mcon, "mcon")):
         if cut.is_empty() or not (ring - cut.sized(CONTACT_REACH)).is_empty():
             problems.append(f"guard ring has a stretch over {CONTACT_REACH / 1000:g} um from any {label}")
-    if not (licon - layers["li"]).is_empty() or not (mcon - layers["li"]).is_empty():
-        problems.append("guard ring contacts without li over them")
+    for cut, label in ((licon, "licon"), (mcon, "mcon")):
+        if not (cut - layers["li"]).is_empty():
+            problems.append(f"guard ring {label} without li over it")
     if not (mcon - layers["met1"]).is_empty():
         problems.append("guard ring mcon without metal 1 over it")
     strap = layers["met1"].interacting(mcon)
