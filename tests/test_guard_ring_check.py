@@ -15,6 +15,16 @@ RING = re.compile(r"around (?P<gates>\d+) (NMOS|PMOS) gates, (?P<width>[\d.]+) x
                   r"at \((?P<x>-?[\d.]+), (?P<y>-?[\d.]+)\) um")
 GATE = re.compile(r"gate at \((?P<x>-?[\d.]+), (?P<y>-?[\d.]+)\) um")
 VERDICT = re.compile(r"check: (PASS|FAIL|error)\b")
+# one message to each kind of miss, and none printed by another kind
+MESSAGES = {
+    "licon_reach": "guard ring has a stretch over 1 um from any licon",
+    "mcon_reach": "guard ring has a stretch over 1 um from any mcon",
+    "licon_li": "guard ring licon without li over it",
+    "mcon_li": "guard ring mcon without li over it",
+    "mcon_metal": "guard ring mcon without metal 1 over it",
+    "metal_open": "guard ring's metal 1 is not closed around its devices",
+    "implant": "neither nsdm nor psdm, so no guard ring type",
+}
 
 
 def run(path, name):
@@ -30,6 +40,15 @@ def verdict(output):
 
 def misses_of(lines):
     return [line for line in lines if line.startswith("miss ")]
+
+
+def only_miss(lines, misses, kind):
+    assert misses == 1, lines
+    [line] = lines
+    assert line.startswith("miss ")
+    assert MESSAGES[kind] in line, line
+    for other, message in MESSAGES.items():
+        assert other == kind or message not in line, line
 
 
 # command line
@@ -105,6 +124,46 @@ def test_side_without_licon(tmp_path):
     [line] = lines
     assert line.startswith("miss p+ ring on vss")
     assert "stretch" in line and "licon" in line
+
+
+# the stretches are in nm and stand one grid step either side of the 1 um reach
+
+@pytest.mark.parametrize("layer", ["licon", "mcon"])
+def test_stretch_past_the_reach(tmp_path, layer):
+    lines, misses = check(*cases.stretched(tmp_path, layer, 1005))
+    only_miss(lines, misses, f"{layer}_reach")
+    assert lines[0].startswith("miss p+ ring on vss around 1 NMOS gates")
+
+
+@pytest.mark.parametrize("layer", ["licon", "mcon"])
+def test_stretch_within_the_reach(tmp_path, layer):
+    lines, misses = check(*cases.stretched(tmp_path, layer, 995))
+    assert misses == 0
+    [line] = lines
+    assert line.startswith("ok   p+ ring on vss around 1 NMOS gates")
+    assert "guard ring" not in line
+
+
+@pytest.mark.parametrize("layer", ["licon", "mcon"])
+def test_cut_without_li(tmp_path, layer):
+    lines, misses = check(*cases.bare_cut(tmp_path, layer))
+    only_miss(lines, misses, f"{layer}_li")
+
+
+def test_mcon_without_metal(tmp_path):
+    lines, misses = check(*cases.mcon_without_metal(tmp_path))
+    only_miss(lines, misses, "mcon_metal")
+
+
+def test_metal_cut_by_one_grid_step(tmp_path):
+    lines, misses = check(*cases.metal_slit(tmp_path))
+    only_miss(lines, misses, "metal_open")
+
+
+def test_gate_without_implant(tmp_path):
+    lines, misses = check(*cases.no_implant(tmp_path))
+    only_miss(lines, misses, "implant")
+    assert lines[0].startswith("miss gate at ")
 
 
 def test_wrong_net(tmp_path):
