@@ -153,7 +153,7 @@ Finger rows
 
 Mirrors, pairs and the transistor itself are rows of fingers drawn by ``sadel.row.draw``. A pattern such as ``-ABBA-`` gives each finger a role (its drain and gate nets), and ``-`` marks a dummy. Neighbouring fingers share their source or drain column, so fingers of two different drains meet only at a source column, and ``sadel.row.column_nets`` refuses a pattern that breaks this. Drains are joined on metal 2 tracks over the diffusion, one for each drain net. Gates are joined on one contacted poly bar where every real finger has the same gate, and otherwise each finger has its own contact and each gate net a metal 2 track above. A dummy stands at each end of a composite. Both its columns are on the net of the column that it shares, so it is shorted and carries no current, and its poly runs down to a contact in the source bar.
 
-``sadel.row.common_centroid(counts)`` orders the fingers as a palindrome, so that every side's gates share one centroid. Inside the row the fingers go in pairs that share a drain column. At most one side can have an odd number of pairs, and it takes the middle. Otherwise one side can take both ends as single fingers. Any other count is refused, which in practice means that every side but one needs an even finger count.
+``sadel.row.common_centroid(counts)`` orders the fingers as a palindrome, so that every side's gates share one centroid. Inside the row the fingers go in pairs that share a drain column. At most one side can have an odd number of pairs, and it takes the middle. Otherwise one side can take both ends as single fingers. Any other count is refused, so every side needs an even finger count, and every side but two a multiple of four. An odd count on any side is refused, because two fingers of different drains can meet only at a source column.
 
 Current mirror
 --------------

@@ -83,7 +83,8 @@ def common_centroid(counts):
         return f"{ends}{order}{ends}" if ends else order
     listed = ", ".join(f"{count} of {label}" for label, count in counts.items())
     raise GeneratorError(f"fingers ({listed}) cannot share a centroid: a common-centroid row "
-                         "needs an even finger count on every side but one")
+                         "needs an even finger count on every side, and a multiple of four on "
+                         "every side but two")
 
 
 def interleave(counts):

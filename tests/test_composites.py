@@ -125,6 +125,24 @@ def test_common_centroid_refuses_two_odd_sides(counts):
     assert "even" in refusal(row.common_centroid, counts)
 
 
+@pytest.mark.parametrize("counts", [{"A": 3, "B": 2}, {"A": 2, "B": 3}, {"A": 4, "B": 1}, {"A": 1, "B": 4}])
+def test_common_centroid_refuses_an_odd_count_on_one_side(counts):
+    assert "even finger count on every side," in refusal(row.common_centroid, counts)
+
+
+@pytest.mark.parametrize(("counts", "accepted"), [
+    ({"A": 2, "B": 6, "C": 4}, True), ({"A": 6, "B": 2, "C": 8}, True),
+    ({"A": 2, "B": 6, "C": 6}, False), ({"A": 6, "B": 6, "C": 2}, False),
+])
+def test_common_centroid_takes_two_sides_off_a_multiple_of_four(counts, accepted):
+    if accepted:
+        order = row.common_centroid(counts)
+        assert order == order[::-1]
+        assert {label: order.count(label) for label in counts} == counts
+    else:
+        assert "multiple of four on every side but two" in refusal(row.common_centroid, counts)
+
+
 @pytest.mark.parametrize("pattern", ["ABA", "-A-B-", "---"])
 def test_columns_refuse_a_row_that_cannot_share_columns(pattern):
     roles = {"A": row.Role("d1", "g"), "B": row.Role("d2", "g")}
@@ -155,6 +173,12 @@ def test_mirror_needs_even_input_fingers_at_one_to_one(fingers, accepted):
         mirror(NFET, 1, 1, 1, fingers)
     else:
         assert "even" in refusal(mirror, NFET, 1, 1, 1, fingers)
+
+
+@pytest.mark.parametrize("ratio", [2, 4])
+def test_mirror_refuses_odd_input_fingers_under_even_outputs(ratio):
+    # 3 input fingers and 6 or 12 on the output: the odd count is on one side only
+    assert "even finger count on every side" in refusal(mirror, NFET, 1, 1, ratio, 3)
 
 
 @pytest.mark.parametrize(("ratio", "accepted"), [(31, True), (32, False)])

@@ -31,15 +31,15 @@ Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` packag
 
 | Generator | Draws |
 |---|---|
-| `mosfet(model, w, l, fingers)` | nfet_g5v0d10v5 and pfet_g5v0d10v5 at L 0.5 to 20 um, nfet_03v3_nvt at L 0.5 to 0.9 um, W 0.42 to 100 um a finger |
-| `guard_ring(cell)` | a closed contacted tap ring, p+ in the substrate or n+ in an n-well, tying the cell's body |
-| `mirror(model, w, l, ratio, fingers)` | a current mirror of integer ratios on one common-centroid row with dummies |
-| `diff_pair(model, w, l, fingers, style)` | a common-centroid pair, ABBA on one row or 2x2 on two, with dummies and a shared source |
+| `mosfet(model, w, l, fingers)` | nfet_g5v0d10v5 and pfet_g5v0d10v5 at L 0.5 to 20 um, nfet_03v3_nvt at L 0.5 to 0.9 um, W 0.42 to 100 um a finger, 1 to 64 fingers |
+| `guard_ring(cell)` | a closed contacted tap ring, p+ in the substrate or n+ in an n-well, tying the cell's body; refused where any diffusion lies over 14.915 um from the ring (the latch-up rules LU.2 and LU.3 as Magic applies them) |
+| `mirror(model, w, l, ratio, fingers)` | a current mirror of integer ratios on one common-centroid row with dummies; an even finger count on every side, and a multiple of four on all but two |
+| `diff_pair(model, w, l, fingers, style)` | a common-centroid pair, ABBA on one row or 2x2 on two, with dummies and a shared source; an even finger count a side |
 | `mim_cap(w, l)` | a cap_mim_m3_1 plate of 1 to 30 um a side |
-| `mim_array(groups)` | cap_mim_m3_1 units in named groups about a common centre, in a ring of dummies |
+| `mim_array(groups)` | cap_mim_m3_1 units in named groups about a common centre, in a ring of dummies, up to 256 units in 16 groups |
 | `via_stack(bottom, top)`, `sadel.route` | via stacks, wires and L-shaped routes with the width and spacing rules |
 
-Every size is on the 5 nm grid. A size outside these ranges, off the grid, or an unknown device raises `sadel.GeneratorError` with the parameter and the allowed range in its message. The ranges are those of the kit's model bins.
+Every size is on the 5 nm grid. A size outside these ranges, off the grid, or an unknown device raises `sadel.GeneratorError` with the parameter and the allowed range in its message. The W and L ranges are those of the kit's model bins. The latch-up reach also refuses a large device in a ring: a 5 V transistor of 40 fingers of 28.43/0.5 um is accepted and one of 28.44/0.5 um refused.
 
 ```python
 import sadel
