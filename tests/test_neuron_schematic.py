@@ -44,7 +44,7 @@ def test_committed_schematic_is_fresh():
     assert committed.splitlines()[0].startswith("* lif_neuron, written by sadel.neuron.schematic")
 
 
-def test_pins_follow_the_plan():
+def test_pins_in_the_datasheet_order():
     circuits = subcircuits(schematic.netlist())
     assert circuits["lif_neuron"][0] == ["vmem", "vout", "vthr", "vpb", "vpw", "vrfr", "vdd", "vss"]
 

@@ -39,7 +39,7 @@ PIN = 400
 CAP_GAP = 2000
 
 
-# LEF pin directions, from the pin table of the plan
+# LEF pin directions, as in the datasheet's pin table
 DIRECTIONS = {net: "INPUT" for net in circuit.PINS}
 DIRECTIONS.update({f"rd{bit}": "OUTPUT" for bit in range(circuit.BITS)})
 DIRECTIONS.update({f"match{word}": "OUTPUT" for word in range(circuit.WORDS)})

@@ -15,7 +15,7 @@ GENERATOR = "sadel.neuron.schematic (python -m sadel layout)"
 
 
 def parts(design=DESIGN):
-    """(instance, cell, nets) for every part of the neuron, in the plan's order."""
+    """(instance, cell, nets) for every part of the neuron, amplifier first and capacitors last."""
     sizes = design.devices
     pair = sizes["mp2"]
     mirror_size = sizes["mn1"]
