@@ -34,17 +34,19 @@ def clear(cell, layer, box, allowed=None, joined=()):
     """
     space = SPACING[layer]
     for other_layer, other in cell.boxes:
-        if other_layer != layer or (allowed is not None and other in allowed):
+        if other_layer != layer:
+            continue
+        # distance first: `allowed` is a list that can hold thousands of shapes
+        distance = gap(box, other)
+        if distance >= space or (distance == 0 and allowed is None):
+            continue
+        if allowed is not None and other in allowed:
             continue
         if any(gap(other, shape) == 0 for shape in joined):
             continue
-        distance = gap(box, other)
-        if distance == 0 and allowed is None:
-            continue
-        if distance < space:
-            what = "touches" if distance == 0 else f"is {distance:.0f} nm from"
-            raise GeneratorError(f"{layer} at {box} {what} {other} in {cell.name}, "
-                                 f"which needs {space} nm of space")
+        what = "touches" if distance == 0 else f"is {distance:.0f} nm from"
+        raise GeneratorError(f"{layer} at {box} {what} {other} in {cell.name}, "
+                             f"which needs {space} nm of space")
 
 
 def wire(cell, layer, start, end, width=None, allowed=None):
