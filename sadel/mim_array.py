@@ -16,6 +16,8 @@ NAME = re.compile(r"[a-z][a-z0-9_]*")
 UNITS_MAX = 256
 GROUPS_MAX = 16
 ORDERS_MAX = 24
+# builds in all when no column count is given; each is bounded by the array's size
+ATTEMPTS_MAX = 5 * ORDERS_MAX
 
 # a bottom-plate tab: via3 beside capm and the met3 that encloses it
 TAB = R["capm_to_via3"] + R["via3"] + R["met3_enc_via3"]
@@ -50,6 +52,10 @@ SIDES = {"left": (-1, 0), "right": (1, 0), "bottom": (0, -1), "top": (0, 1)}
 
 class RouteError(GeneratorError):
     """A net that the array's met4 cannot join without crossing another."""
+
+    def __init__(self, reason, hint="try another column count"):
+        super().__init__(f"{reason}; {hint}")
+        self.reason = reason
 
 
 @dataclass(frozen=True)
@@ -190,10 +196,10 @@ def mim_array(groups, w=6.92, l=6.92, dummies=True, dummy_net="vss", columns=Non
     """An array of w by l um cap_mim_m3_1 units in named groups.
 
     `groups` lists dicts with keys name, units, top and bottom (the nets of the
-    plates). The units lie on one pitch in `columns` columns (by default the
-    shape with the fewest empty slots, at most twice as wide as high), inside a
-    ring of dummy units whose plates are both tied to `dummy_net` unless
-    `dummies` is false. Empty slots hold dummy units too.
+    plates). The units lie on one pitch in `columns` columns, inside a ring of
+    dummy units whose plates are both tied to `dummy_net` unless `dummies` is
+    false. Empty slots hold dummy units too. Without `columns` the column counts
+    of shapes() are tried in turn, up to ATTEMPTS_MAX builds in all.
     """
     groups = check_groups(groups)
     w_nm, l_nm = mim_sides(w, l)
@@ -203,34 +209,69 @@ def mim_array(groups, w=6.92, l=6.92, dummies=True, dummy_net="vss", columns=Non
     if not isinstance(dummies, bool):
         raise GeneratorError(f"dummies = {dummies!r} must be True or False")
     total = sum(group.units for group in groups)
-    if columns is None:
-        columns = shape(total)
-    elif not isinstance(columns, int) or isinstance(columns, bool) or not 1 <= columns <= total:
+    if columns is not None and (not isinstance(columns, int) or isinstance(columns, bool)
+                                or not 1 <= columns <= total):
         raise GeneratorError(f"columns = {columns!r} must be an integer from 1 to {total}, "
                              f"the number of units")
-    rows = math.ceil(total / columns)
     if name is None:
         sizes = f"w{format_size(w_nm)}_l{format_size(l_nm)}".replace(".", "p")
         parts = [f"{group.name}{group.units}" for group in groups]
         name = "_".join(["mim_array", *parts, sizes] + ([] if dummies else ["bare"]))
-    first = None
-    orders = itertools.permutations(nets(groups, dummy_net))
-    for order in itertools.islice(orders, ORDERS_MAX):
+    orders = list(itertools.islice(itertools.permutations(nets(groups, dummy_net)), ORDERS_MAX))
+    counts = shapes(total) if columns is None else [columns]
+    tried, first = {}, None
+    for count, order in itertools.islice(itertools.product(counts, orders), ATTEMPTS_MAX):
+        rows = math.ceil(total / count)
         try:
-            return Array(name, groups, w_nm, l_nm, dummies, dummy_net, columns, rows).build(order)
+            return Array(name, groups, w_nm, l_nm, dummies, dummy_net, count, rows).build(order)
         except RouteError as error:
             first = first or error
-    raise first
+            tried[count] = tried.get(count, 0) + 1
+    if columns is not None:
+        raise first
+    raise refusal(tried, len(counts), len(orders), first)
+
+
+def refusal(tried, shapes_count, orders_count, first):
+    """The error once every attempt without `columns` has failed, naming what was tried."""
+    attempts = sum(tried.values())
+    counts = [str(count) for count in tried]
+    listed = counts[0] if len(counts) == 1 else f"{', '.join(counts[:-1])} and {counts[-1]}"
+    done = f"{attempts} attempts over columns = {listed}, up to {orders_count} net orders each"
+    failure = f"with columns = {next(iter(tried))}, the default, {first.reason}"
+    if len(tried) < shapes_count:
+        return RouteError(f"no column count routes these groups on met4 within the limit of "
+                          f"{ATTEMPTS_MAX} attempts ({done}); {failure}",
+                          hint="give columns to try another count")
+    return RouteError(f"no column count routes these groups on met4 ({done}, which is every "
+                      f"count); {failure}", hint="try other unit sizes or groups")
+
+
+def cost(total, columns):
+    """Empty slots, then the difference of columns and rows, then the wider."""
+    rows = math.ceil(total / columns)
+    return columns * rows - total, abs(columns - rows), -columns
+
+
+def candidates(total):
+    return [columns for columns in range(1, total + 1) if columns <= 2 * math.ceil(total / columns)]
 
 
 def shape(total):
     """Columns of the array with the fewest empty slots, no more than twice as wide as high."""
-    def cost(columns):
-        rows = math.ceil(total / columns)
-        return columns * rows - total, abs(columns - rows), -columns
-    candidates = [columns for columns in range(1, total + 1)
-                  if columns <= 2 * math.ceil(total / columns)]
-    return min(candidates, key=cost)
+    return min(candidates(total), key=lambda columns: cost(total, columns))
+
+
+def shapes(total):
+    """Column counts in the order they are tried: shape(total), then the others by the same cost.
+
+    Shapes more than twice as high as wide come last, because a strip of one or
+    two columns has no empty slot but spreads each group far from the centre.
+    """
+    default = shape(total)
+    others = [columns for columns in candidates(total) if columns != default]
+    return [default] + sorted(others, key=lambda columns: (math.ceil(total / columns) > 2 * columns,
+                                                           cost(total, columns)))
 
 
 def nets(groups, dummy_net):
@@ -550,7 +591,7 @@ class Array:
             path, start_tab, end_tab = self.search(net, components[0], set(components[1:]))
             if path is None:
                 raise RouteError(f"net {net} cannot be joined on met4 in this array without "
-                                 f"crossing another net; try another column count")
+                                 f"crossing another net")
             self.commit(net, components[0], path, start_tab, end_tab)
 
     def tabs(self, net, component):
@@ -712,7 +753,7 @@ class Array:
         path, start_tab, _ = self.search(net, component, set())
         if path is None:
             raise RouteError(f"net {net} cannot reach the array's edge on met4 without "
-                             f"crossing another net; try another column count")
+                             f"crossing another net")
         self.commit(net, component, path, start_tab, None)
         x, y = self.point(path[-1])
         half = R["met4_width"] // 2

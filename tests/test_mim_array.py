@@ -1,15 +1,25 @@
+import collections
+import importlib
 import itertools
 import math
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 import pytest
 
 import sadel
 from sadel import primitives
 from sadel.checks import mim_capacitance
-from sadel.mim_array import mim_array
+from sadel.checks.guard_ring import connectivity, load
+from sadel.mim_array import GROUP_KEYS, ORDERS_MAX, Array, RouteError, mim_array, shapes
+
+# sadel.mim_array is the function once the package is imported; the limits live in the module
+GENERATOR = importlib.import_module("sadel.mim_array")
 
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "mim_array_cmem9_cfb1_cr2_w6p92_l6p92"
@@ -19,9 +29,11 @@ NEURON = primitives.NEURON_CAPACITORS
 # gds layer and datatype
 CAPM = (89, 44)
 MET3 = (70, 20)
+MET4 = (71, 20)
 
 GRID_NM = 5
 PLATE_SPACE_UM = 1.2        # capm.2b
+MET3_MARGIN_UM = 0.14       # capm.3, met3 around capm
 
 
 def kit_ff(w, l):
@@ -120,6 +132,41 @@ def centroid_problems(info, where):
     return problems
 
 
+def join_problems(path, name, units, where):
+    """Nets that the extracted layout splits in pieces or shorts to another.
+
+    Each unit's top plate is probed on capm at its centre and its bottom plate
+    on the met3 margin left of capm, and every port label on its metal.
+    """
+    layout, top = load(path, name)
+    netlist, layers, texts = connectivity(layout, top)
+    found, missing = collections.defaultdict(set), set()
+
+    def probe(net, layer, point):
+        piece = netlist.probe_net(layers[layer], db.DPoint(*point))
+        if piece is None:
+            missing.add(net)
+        else:
+            found[net].add(piece.cluster_id)
+
+    for centre, w, _ in units:
+        x, y = centre[0] / 1000, centre[1] / 1000
+        _, top_net, bottom_net = where[centre]
+        probe(top_net, "capm", (x, y))
+        probe(bottom_net, "met3", (x - w / 2 - MET3_MARGIN_UM / 2, y))
+    for metal, net, point in texts:
+        probe(net, metal, (point.x, point.y))
+    problems = [f"{net} has a plate or label on no shape" for net in sorted(missing)]
+    problems += [f"{net} is in {len(pieces)} pieces" for net, pieces in sorted(found.items())
+                 if len(pieces) > 1]
+    owners = collections.defaultdict(set)
+    for net, pieces in found.items():
+        for piece in pieces:
+            owners[piece].add(net)
+    problems += [f"{' and '.join(sorted(nets))} are shorted" for nets in owners.values() if len(nets) > 1]
+    return problems
+
+
 # group map
 
 def test_signed_off_instance_is_built_by_the_library(signed_off):
@@ -183,6 +230,12 @@ def test_no_bottom_plate_is_shared_between_nets(signed_off, tmp_path):
     assert not plate_problems(top, unit_map(signed_off.info))
 
 
+def test_every_net_is_joined(signed_off, tmp_path):
+    top = written(signed_off, tmp_path)
+    path = tmp_path / f"{signed_off.name}.gds"
+    assert not join_problems(path, signed_off.name, capm_rectangles(top), unit_map(signed_off.info))
+
+
 def test_plates_without_dummies(tmp_path):
     cell = mim_array(NEURON, dummies=False)
     assert cell.info["dummies"]["units"] == 0
@@ -232,6 +285,31 @@ def test_check_finds_plates_of_two_nets(signed_off, tmp_path, first, second, sho
     top.add(met3_towards(info, here, there, short_by_um=short_by_um))
     problems = plate_problems(top, unit_map(info))
     assert any(message in problem for problem in problems), problems
+
+
+def without_met4(top):
+    top.filter([MET4])
+
+
+def met4_over_all(top):
+    (x0, y0), (x1, y1) = top.bounding_box()
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), *MET4))
+
+
+# no met4 leaves the ten vmem top plates apart; met4 over the whole array joins every net
+@pytest.mark.parametrize("change, message", [
+    (without_met4, "vmem is in 10 pieces"), (met4_over_all, "vmem and vout and vss are shorted"),
+], ids=["open", "short"])
+def test_check_finds_nets_apart_or_shorted(signed_off, tmp_path, change, message):
+    top = written(signed_off, tmp_path)
+    units = capm_rectangles(top)
+    change(top)
+    path = tmp_path / "changed.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    library.write_gds(path)
+    problems = join_problems(path, signed_off.name, units, unit_map(signed_off.info))
+    assert message in problems, problems
 
 
 @pytest.mark.parametrize("first, second", [("cr", "cmem"), ("cmem", "cr")])
@@ -359,3 +437,124 @@ def test_column_count_at_the_ends():
 def test_dummies_too_small_to_tie():
     message = refusal([group(units=4)], w=1, l=1)
     assert named(message, "w", "l", "dummies=False"), message
+
+
+# column search
+
+def entries(rows):
+    return [dict(zip(GROUP_KEYS, row)) for row in rows]
+
+
+# drawn at random; the default shape of each refuses every net order
+SEARCHED = [
+    pytest.param(13.37, [("a", 11, "n2", "n1"), ("b", 11, "n2", "vss"), ("c", 4, "n3", "vss"),
+                         ("d", 10, "n3", "n2")], 8, id="a11_b11_c4_d10_w13p37"),
+    pytest.param(15.145, [("a", 6, "n3", "n2"), ("b", 11, "n1", "n3"), ("c", 5, "n2", "vss"),
+                          ("d", 5, "n1", "n3")], 7, id="a6_b11_c5_d5_w15p145"),
+    pytest.param(4.545, [("a", 8, "n2", "vss"), ("b", 11, "n2", "n1"), ("c", 7, "n2", "vss"),
+                         ("d", 7, "n1", "n3")], 6, id="a8_b11_c7_d7_w4p545"),
+]
+
+# without dummies, no net order routes on any of the four shapes of 9 units
+UNROUTABLE = entries([("a", 4, "n1", "n2"), ("b", 2, "n3", "n2"), ("c", 1, "n1", "n3"),
+                      ("d", 1, "n3", "vss"), ("e", 1, "n3", "vss")])
+# without dummies, none of the first five of the six shapes of 14 units routes
+CROWDED = entries([("a", 2, "vss", "n3"), ("b", 4, "n2", "vss"), ("c", 4, "vss", "n1"),
+                   ("d", 3, "n3", "vss"), ("e", 1, "n2", "n1")])
+
+
+@pytest.fixture
+def builds(monkeypatch):
+    """Columns and net order of every build that mim_array starts."""
+    started = []
+    build = Array.build
+
+    def counted(self, order):
+        started.append((self.active[0], tuple(order)))
+        return build(self, order)
+
+    monkeypatch.setattr(Array, "build", counted)
+    return started
+
+
+@pytest.mark.parametrize("side, groups, columns", SEARCHED)
+def test_searched_shape_is_built(tmp_path, builds, side, groups, columns):
+    cell = mim_array(entries(groups), w=side, l=side)
+    info = cell.info
+    assert info["active"][0] == columns
+
+    # every net order on the default shape first, then the next shapes in turn
+    total = sum(count for _, count, _, _ in groups)
+    order = shapes(total)
+    assert [count for count, _ in builds[:ORDERS_MAX]] == [order[0]] * ORDERS_MAX
+    tried = list(dict.fromkeys(count for count, _ in builds))
+    assert tried == order[:len(tried)]
+    assert len(builds) <= GENERATOR.ATTEMPTS_MAX
+
+    # every group's units placed on its nets
+    top = written(cell, tmp_path)
+    units = capm_rectangles(top)
+    where = unit_map(info)
+    assert sorted(centre for centre, _, _ in units) == sorted(where)
+    placed = collections.Counter(where[centre][0] for centre, _, _ in units)
+    for name, count, top_net, bottom_net in groups:
+        assert placed[name] == count
+        assert (info["groups"][name]["top"], info["groups"][name]["bottom"]) == (top_net, bottom_net)
+    lines = [tuple(line.split()[1:3]) for line in cell.spice().splitlines() if line.startswith("X")]
+    expected = collections.Counter({("vss", "vss"): info["dummies"]["units"]})
+    for _, count, top_net, bottom_net in groups:
+        expected[(top_net, bottom_net)] += count
+    assert collections.Counter(lines) == expected
+
+    assert not plate_problems(top, where)
+    assert not join_problems(tmp_path / f"{cell.name}.gds", cell.name, units, where)
+
+
+def test_searched_shape_is_byte_identical(tmp_path):
+    side, groups, _ = SEARCHED[1].values
+    script = ("import sys; from pathlib import Path; from sadel.mim_array import mim_array; "
+              "folder = Path(sys.argv[1]); "
+              f"cell = mim_array({entries(groups)!r}, w={side!r}, l={side!r}); "
+              "cell.write_gds(folder / 'array.gds'); cell.write_spice(folder / 'array.spice')")
+    # two hash seeds, so that a set order leaking into the search shows up
+    for run, seed in (("first", "1"), ("second", "2")):
+        environment = dict(os.environ, PYTHONPATH=str(ROOT), PYTHONHASHSEED=seed)
+        result = subprocess.run([sys.executable, "-c", script, tmp_path / run], env=environment,
+                                capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stderr
+    for name in ("array.gds", "array.spice"):
+        assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes()
+
+
+def test_given_column_count_is_tried_alone(builds):
+    with pytest.raises(RouteError) as error:
+        mim_array(UNROUTABLE, dummies=False, columns=4)
+    assert str(error.value).endswith("; try another column count")
+    assert "attempts" not in str(error.value)
+    assert len(builds) == ORDERS_MAX
+    assert {count for count, _ in builds} == {4}
+
+
+def test_refusal_after_every_shape(builds):
+    with pytest.raises(RouteError) as error:
+        mim_array(UNROUTABLE, dummies=False)
+    message = str(error.value)
+    assert shapes(9) == [3, 4, 1, 2]
+    assert len(builds) == 4 * ORDERS_MAX <= GENERATOR.ATTEMPTS_MAX
+    assert len(set(builds)) == len(builds)
+    assert f"({len(builds)} attempts over columns = 3, 4, 1 and 2, up to {ORDERS_MAX} net orders " \
+           f"each, which is every count); with columns = 3, the default, net " in message, message
+    assert message.endswith("; try other unit sizes or groups")
+
+
+# the module's limit and one below it, to show that the count alone stops the search
+@pytest.mark.parametrize("limit", [GENERATOR.ATTEMPTS_MAX, 30])
+def test_refusal_at_the_attempt_limit(monkeypatch, builds, limit):
+    monkeypatch.setattr(GENERATOR, "ATTEMPTS_MAX", limit)
+    with pytest.raises(RouteError) as error:
+        mim_array(CROWDED, dummies=False)
+    message = str(error.value)
+    assert len(shapes(14)) * ORDERS_MAX > limit
+    assert len(builds) == limit
+    assert f"within the limit of {limit} attempts ({limit} attempts over columns = 2" in message, message
+    assert message.endswith("; give columns to try another count")
