@@ -510,6 +510,16 @@ def test_searched_shape_is_built(tmp_path, builds, side, groups, columns):
     assert not join_problems(tmp_path / f"{cell.name}.gds", cell.name, units, where)
 
 
+# a listed miss: the smallest groups are placed first, so an odd group placed late
+# keeps its lone unit far out
+@pytest.mark.xfail(strict=True, reason="groups of an odd count placed after others lie off the centre "
+                                       "by more than their lone unit's nearest slot allows")
+@pytest.mark.parametrize("side, groups, columns", SEARCHED)
+def test_searched_shape_centroids(side, groups, columns):
+    cell = mim_array(entries(groups), w=side, l=side, columns=columns)
+    assert not centroid_problems(cell.info, unit_map(cell.info))
+
+
 def test_searched_shape_is_byte_identical(tmp_path):
     side, groups, _ = SEARCHED[1].values
     script = ("import sys; from pathlib import Path; from sadel.mim_array import mim_array; "
