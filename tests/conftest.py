@@ -8,6 +8,19 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every layout, netlist and LEF that `python -m sadel layout` writes, in a folder of the run's own."""
+    # never into cells/, so that the freshness test can fail; signoff takes -D gds=FOLDER/gds
+    folder = tmp_path_factory.mktemp("built")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "sadel", "layout", "--gds", str(folder / "gds"),
+               "--spice", str(folder / "cells"), "--lef", str(folder / "lef")]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
 @pytest.fixture
 def run_sadel(tmp_path):
     def run(*arguments, hash_seed="0"):

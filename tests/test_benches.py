@@ -79,25 +79,25 @@ def test_one_to_four_mirror_at_equal_drains(tmp_path):
     assert figure(run_deck(tmp_path, "one_to_four", deck), "ratio") == pytest.approx(4, rel=1e-3)
 
 
-def signoff_sim(*arguments):
-    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", *arguments], cwd=ROOT,
-                            capture_output=True, text=True, timeout=900)
+def signoff_sim(folder, *arguments):
+    command = ["signoff", "sim", "signoff/primitives.toml", *arguments, "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 
 
-def test_pair_offset_against_pelgrom():
+def test_pair_offset_against_pelgrom(tmp_path):
     # the kit's 12 mV um between two devices of area A is 12 mV um * sqrt(2 / A); each
     # side is two 2/2 fingers, so A = 8 um2 and sigma = 6.0 mV
     hand = 12 * math.sqrt(2 / (2 * 2 * 2))
-    output = signoff_sim("pair", "--schematic", "--samples", "300")
+    output = signoff_sim(tmp_path, "pair", "--schematic", "--samples", "300")
     match = re.search(r"pair tt mismatch: offset_mv=\S+\(sigma ([0-9.e+-]+)\)", output)
     assert match, output
     assert 0.85 * hand <= float(match.group(1)) <= 1.15 * hand
 
 
-def test_pair_offset_without_mismatch_is_near_zero():
-    output = signoff_sim("pair", "--schematic", "--samples", "0", "--corner", "tt")
+def test_pair_offset_without_mismatch_is_near_zero(tmp_path):
+    output = signoff_sim(tmp_path, "pair", "--schematic", "--samples", "0", "--corner", "tt")
     match = re.search(r"pair tt: offset_mv=([0-9.e+-]+)", output)
     assert match, output
     assert abs(float(match.group(1))) < 0.1

@@ -52,12 +52,9 @@ def test_layout_command_is_byte_identical(run_sadel, tmp_path):
         assert first == second, f"{relative} differs between two runs"
 
 
-def test_committed_netlists_match_the_generators(run_sadel, tmp_path):
-    result = run_sadel("layout", "--gds", tmp_path / "gds", "--spice", tmp_path / "spice", "--lef", tmp_path / "lef")
-    assert result.returncode == 0, result.stderr
-
+def test_committed_netlists_match_the_generators(built):
     committed = {path.name: path.read_text() for path in (ROOT / "cells").glob("*.spice")}
-    written = {path.name: path.read_text() for path in (tmp_path / "spice").glob("*.spice")}
+    written = {path.name: path.read_text() for path in (built / "cells").glob("*.spice")}
     assert sorted(committed) == sorted(written), "cells/ and the generators list different netlists"
     stale = [name for name in sorted(written) if committed[name] != written[name]]
     assert not stale, f"stale in cells/, run make layout: {' '.join(stale)}"

@@ -41,19 +41,10 @@ def run(*command):
 
 
 @pytest.fixture(scope="module")
-def layout(tmp_path_factory):
-    # built apart from the committed cells/, which a test holds to the generators
-    folder = tmp_path_factory.mktemp("layout")
-    run(sys.executable, "-m", "sadel", "layout", "--gds", folder / "gds", "--spice", folder / "cells",
-        "--lef", folder / "lef")
-    return folder
-
-
-@pytest.fixture(scope="module")
-def extracted(layout, tmp_path_factory):
+def extracted(built, tmp_path_factory):
     # a folder of this run's own, so that no other extraction can write into it
     folder = tmp_path_factory.mktemp("extracted")
-    run("signoff", "extract", "signoff/primitives.toml", "-D", f"gds={layout / 'gds'}", *IDS, ARRAY,
+    run("signoff", "extract", "signoff/primitives.toml", "-D", f"gds={built / 'gds'}", *IDS, ARRAY,
         "--out", folder / "logs", "--to", folder)
     return folder
 
@@ -129,8 +120,8 @@ def test_port_choice_errors(tmp_path, drive, sense, message):
 
 
 @pytest.mark.parametrize("w, l, cell, hand", UNITS, ids=IDS)
-def test_schematic_matches_kit_expression(layout, tmp_path, w, l, cell, hand):
-    measured = mim_capacitance.measure(layout / "cells" / f"{cell}.spice", cell, tmp_path / "run")
+def test_schematic_matches_kit_expression(built, tmp_path, w, l, cell, hand):
+    measured = mim_capacitance.measure(built / "cells" / f"{cell}.spice", cell, tmp_path / "run")
     assert measured == pytest.approx(kit_ff(w, l), rel=0.005)
 
 

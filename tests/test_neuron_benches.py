@@ -14,9 +14,9 @@ BENCHES = ROOT / "benches" / "lif_neuron"
 CONFIG = "signoff/lif_neuron.toml"
 
 
-def signoff_sim(bench, *arguments):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", *arguments], cwd=ROOT,
-                            capture_output=True, text=True, timeout=900)
+def signoff_sim(folder, bench, *arguments):
+    command = ["signoff", "sim", CONFIG, bench, "--schematic", *arguments, "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 
@@ -91,8 +91,8 @@ def test_isi_shift_sees_a_threshold_step(tmp_path):
     assert 1 / raised > 1 / base
 
 
-def test_rate_bench_against_sizing():
-    rates = figures(signoff_sim("rate", "--corner", "tt"), "rate")
+def test_rate_bench_against_sizing(tmp_path):
+    rates = figures(signoff_sim(tmp_path, "rate", "--corner", "tt"), "rate")
     for current in range(2, 9):
         assert rates[f"rate_{current}n_khz"] == pytest.approx(
             sizing.rate(DESIGN, current * 1e-9) / 1e3, rel=0.15)
@@ -102,8 +102,8 @@ def test_rate_bench_against_sizing():
     assert -0.1 < rates["vmem_min_v"] < 0
 
 
-def test_refractory_bench_against_sizing():
-    periods = figures(signoff_sim("refractory", "--corner", "tt"), "refractory")
+def test_refractory_bench_against_sizing(tmp_path):
+    periods = figures(signoff_sim(tmp_path, "refractory", "--corner", "tt"), "refractory")
     for current in (2, 5, 10, 20, 50):
         hand = sizing.refractory_as_measured(DESIGN, current * 1e-9, 5e-9) * 1e6
         assert periods[f"refractory_{current}n_us"] == pytest.approx(hand, rel=0.2)
@@ -111,15 +111,15 @@ def test_refractory_bench_against_sizing():
         periods["refractory_2n_us"] / periods["refractory_50n_us"], rel=1e-3)
 
 
-def test_supply_by_hand():
+def test_supply_by_hand(tmp_path):
     # the amplifier's tail, plus Cr and Cfb charged to VDD once a spike
-    current = figures(signoff_sim("supply", "--corner", "tt"), "supply")["ivdd_na"]
+    current = figures(signoff_sim(tmp_path, "supply", "--corner", "tt"), "supply")["ivdd_na"]
     hand = DESIGN.ib + sizing.rate(DESIGN, 5e-9) * (DESIGN.cr + DESIGN.cfb) * DESIGN.vdd
     assert current == pytest.approx(hand * 1e9, rel=0.1)
 
 
-def test_threshold_sigma_against_pelgrom():
-    output = signoff_sim("threshold", "--samples", "30")
+def test_threshold_sigma_against_pelgrom(tmp_path):
+    output = signoff_sim(tmp_path, "threshold", "--samples", "30")
     match = re.search(r"threshold tt mismatch: .*offset_mv=\S+\(sigma ([0-9.e+-]+)\)", output)
     assert match, output
     hand = sizing.offset_sigma(DESIGN) * 1e3

@@ -38,7 +38,7 @@ def osdi(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def extracted(built, tmp_path_factory):
     """Figures of a bench on the extracted transistor level at tt, each bench run once."""
     assert shutil.which("signoff"), "signoff is not on PATH"
     figures = {}
@@ -46,8 +46,9 @@ def extracted(tmp_path_factory):
     def run(bench):
         if bench not in figures:
             folder = tmp_path_factory.mktemp(f"signoff_{bench}")
-            result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(folder)],
-                                    cwd=ROOT, capture_output=True, text=True, timeout=900)
+            command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-D", f"gds={built / 'gds'}",
+                       "--out", str(folder)]
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
             assert result.returncode == 0, result.stdout + result.stderr
             assert "Extracted netlists" in result.stdout, result.stdout
             match = re.search(rf"^{bench} tt: (.*)$", result.stdout, re.M)
