@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4) and from the tag array's layout (cases numbered 5). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Judging the synapse by the C1 step alone passes a synapse that delivers no current. With a 1 uA weight, a 50 ns pulse and C1 = 0.5 pF the step is 100 mV, and the output PMOS then has Vsg = 0.1 V. An output PMOS left unconnected passes as well.
      - After each matched event the search bench also measures iout and requires a peak of at least 2 nA at every corner. Each miss counts in ``errors``.
-     - ``sadel.cam.measure`` counts a matched event whose iout peak is under 2 nA, and ``tests/test_cam_measure.py`` holds 1.9 nA and 2.1 nA on either side. The synapse's C1 falls by about 1.3 V on a match, so the output PMOS carries tens of uA. A probe at tt on the schematic with the output PMOS's drain left open read ``errors = 4``, one for each matched event. On the extracted netlist the smallest iout peak is 2.96 uA over the samples and 0.70 uA at ss_cold (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The probe was run on the schematic only.
+     - ``sadel.cam.measure`` counts a matched event whose iout peak is under 2 nA, and ``tests/test_cam_measure.py`` holds 1.9 nA and 2.1 nA on either side. The synapse's C1 falls by 1.07 V to 1.42 V on a match over the corners, and the output PMOS's iout peak is 14.0 uA at tt and 0.70 uA at ss_cold (``signoff run signoff/cam_tag.toml`` at commit 1ea0628). ``benches/review/synapse_output_pmos.sp`` gives the 2/0.5 output PMOS 18.0 uA at a source-gate voltage of 1.3 V and 2.1 pA at 0.1 V (tt, drain at 1.2 V), the two steps named in this case. A probe at tt on the schematic with the output PMOS's drain left open read ``errors = 4``, one for each matched event. On the extracted netlist the smallest iout peak is 2.96 uA over the samples and 0.70 uA at ss_cold (``signoff run signoff/cam_tag.toml`` at commits b5e5726 and 1ea0628). The probe was run on the schematic only.
      - fixed
    * - 2.2
      - serious
@@ -139,3 +139,81 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - None; the specification has no area row for the tag block. A denser bit cell would share diffusion and tracks across cells, which strips do not.
      - ``sadel.cam.layout.layout().bbox()`` and the bit tile's ``tile`` info, read from the layout built at commit b5e5726. ``tests/test_cam_layout.py`` holds the tiles' shared widths and heights, not these sizes.
      - recorded; no row
+   * - 6.1
+     - serious
+     - The lock gained the synapse's and the array's limits and a new pending list, so the lock check failed every configuration.
+     - ``signoff/dpi_synapse.limits.toml`` and ``signoff/cam_array.limits.toml`` are exact copies of the locked files, and ``signoff/pending`` holds the locked rows.
+     - ``signoff lock`` passes (LOCK PASS), and so does the lock check of ``signoff run`` on all three configurations at commit 1ea0628.
+     - fixed
+   * - 6.2
+     - serious
+     - The capacitance tests ran ``python -m sadel layout`` in the project's root and rewrote the committed cells/, so the schematic's freshness test could not fail when it ran after them. The Verilog-A test read the layout that this build left in build/gds, so it passed only after the capacitance tests.
+     - No test writes into the project. One layout build per test run goes to a temporary folder, and the configurations take the layout folder from their ``gds`` entry of [vars], which the tests set with ``-D``.
+     - ``tests/test_determinism.py`` holds every netlist in cells/ to what the generators write now. In a full ``make test`` on a clean clone of commit f44fbe6 with a line appended to ``cells/nfet_g5v0d10v5_w2_l4_f1.spice`` it failed and named that file, and nothing else failed. A clean clone of commit b357bf6, before the tests built their own layout, failed five Verilog-A cases with no ``build/gds/lif_neuron.gds``.
+     - fixed
+   * - 6.3
+     - moderate
+     - The guard-ring check's 1 um contact reach and five of its branches (mcon reach, li over the cuts, metal 1 over mcon, metal 1 closure, a gate under neither implant) were untested, so changing the reach to 0.5 um or 2 um, or deleting any branch, left every test passing. One message covered a licon and an mcon without li.
+     - A case one grid step each side of every limit, and a message of its own for each kind of miss. A licon and an mcon without li are told apart.
+     - ``tests/test_guard_ring_check.py`` with the cases of ``tests/cases/guard_ring_cases.py``: stretches of 1.005 um (miss) and 0.995 um (ok) from the nearest licon and mcon, a cut without li of each kind, an mcon without metal 1, metal 1 cut by 5 nm and a gate without implant. Each test asserts its own message and the absence of the others. A reach of 0.5 um or 2 um, and the deletion of each branch, each failed at least one of them.
+     - fixed
+   * - 6.4
+     - moderate
+     - Three figures that pick a worst value were tested with the extreme in one place only: the tag array's smallest iout peak (always in the second matched event), its largest all-miss energy (always the later search) and the neuron's lowest vmem (equal in every file). A measure that read only that place would have passed.
+     - Each is tested with the extreme first and last.
+     - ``tests/test_cam_measure.py`` puts the low peak in the first and the last matched event and the costlier energy in the all-zero and the all-one search, and ``tests/test_neuron_measure.py`` the lowest membrane in the first and the last file. A measure that skips the first event, takes the last all-miss search or reads one file only failed them.
+     - fixed
+   * - 6.5
+     - minor
+     - A test held a killed ngspice run to 10 s of wall clock, which a slow machine could miss and a left-over process would pass.
+     - A time-out is judged by the processes it leaves.
+     - ``tests/test_mim_capacitance.py`` starts a fake ngspice that starts a child of its own, and after the time-out requires both processes to be gone.
+     - fixed
+   * - 6.6
+     - minor
+     - ``benches/review/synapse_output_pmos.sp`` was named nowhere and drew the output PMOS at 2/2 in place of the synapse's 2/0.5. Case 2.1 said that the output PMOS carries tens of uA.
+     - The deck draws the real device at the two steps of case 2.1 and is cited there, and case 2.1 gives the measured peaks.
+     - The deck gives 18.0 uA at a source-gate voltage of 1.3 V and 2.1 pA at 0.1 V (tt). ``signoff run signoff/cam_tag.toml`` at commit 1ea0628 gives an iout peak of 14.0 uA at tt and 0.70 uA at ss_cold.
+     - fixed
+   * - 6.7
+     - moderate
+     - ``pyproject.toml`` listed sadel, sadel.checks and sadel.neuron but not sadel.cam, which ``python -m sadel`` imports. Only the editable install hid it.
+     - The build finds every package under sadel.
+     - ``tests/test_package.py`` builds a wheel from a copy of the tree and requires every package of the tree in it. It failed with the old package list.
+     - fixed
+   * - 6.8
+     - moderate
+     - The mirror and the ABBA pair refuse every odd finger count, while their message and the manual said that every side but one needs an even count.
+     - The message and the manual give the rule that the code keeps: an even count on every side, and a multiple of four on every side but two.
+     - ``tests/test_composites.py`` checks the rule against the message with an odd count on one side only, in both orders, in the finger order and in the mirror, and with three sides off a multiple of four. Every count from 1 to 12 on two and three sides follows the stated rule (a one-off enumeration, not kept as a test).
+     - fixed
+   * - 6.9
+     - serious
+     - ``mim_array`` refused three of nine random arrays although other column counts route them, and one of them ran for over 300 s. Wire and via clearance looked up each nearby shape in a list of thousands of allowed shapes, which made a build take about 6 s.
+     - Without ``columns`` the generator tries the default shape and then the other column counts in a fixed order, up to 120 builds in all (``ATTEMPTS_MAX``), before it refuses and names what it tried. The clearance check measures the distance before it looks in the list.
+     - ``tests/test_mim_array.py`` builds all three arrays (8, 7 and 6 columns), checks their groups, plates and joins, and stops a search that cannot route at exactly the limit. ``signoff run`` with ``--only drc,lvs`` on a scratch configuration of the three at commit b357bf6 passed DRC and LVS. The signed-off array and every output of ``python -m sadel layout`` are byte-identical before and after. The groups of odd count in all three arrays lie further from the centre than their lone unit's nearest slot allows; ``test_searched_shape_centroids`` lists them as an expected failure.
+     - fixed; off-centre odd groups listed
+   * - 6.10
+     - minor
+     - The README's generator table gave the W range but not the 64-finger limit or the latch-up reach that refuses a large device in a ring.
+     - The README gives both, with the sizes on either side of the reach.
+     - ``tests/test_ring_size.py`` holds the reach (28.43/0.5 um x 40 accepted, 28.44/0.5 um refused).
+     - fixed
+   * - 6.11
+     - minor
+     - The neuron's and the tag array's measure tests each had their own copy of the waveform writer and the module runner.
+     - One copy of each in ``tests/conftest.py``.
+     - ``duplicates --change`` on the change.
+     - fixed
+   * - 6.12
+     - minor
+     - The README, the neuron's datasheet and the manual named the command behind a figure but not the commit it ran at, and comments and a test name sent the reader to the plan.
+     - Every figure names its run and commit.
+     - ``signoff run`` of the three configurations at commit 1ea0628 (SIGNOFF PASS on each), and the schematic, memory, pair, crossing and model runs that the documents name, repeated at that commit, gave the figures that the README, the neuron's datasheet and the manual state, but for the membrane's lowest point in the manual, now -0.054 V to -0.080 V in place of -0.055 V to -0.074 V.
+     - fixed
+   * - 6.13
+     - minor
+     - ``import sadel`` loaded the KLayout module for the LEF writer alone, 0.46 s and 91 MiB against 0.28 s and 31 MiB without it (best of ten runs of ``/usr/bin/time``, with other runs on the machine).
+     - The KLayout module is imported where the LEF is written.
+     - ``tests/test_package.py`` requires ``import sadel`` to leave klayout.db unloaded and the LEF writer to still work.
+     - fixed

@@ -140,7 +140,7 @@ The block holds no bias source. Each bias pin is the gate line of a current mirr
 Specification
 -------------
 
-Every binding row is met on the netlist that Magic extracts from the layout, with its capacitance, at the five corners of the specification, and the threshold row over 30 fixed-seed mismatch samples at tt. The figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c, SIGNOFF PASS), whose ``spec/table.md`` and ``spec/values.csv`` are the source of the tables below.
+Every binding row is met on the netlist that Magic extracts from the layout, with its capacitance, at the five corners of the specification, and the threshold row over 30 fixed-seed mismatch samples at tt. The figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c, SIGNOFF PASS) at commit 1ea0628, whose ``spec/table.md`` and ``spec/values.csv`` are the source of the tables below.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %
      - 56.70 nA
      - -0.054 V
 
-All corners are at 3.3 V. The rate follows the capacitor corners (plus or minus 14 %) more than the transistor corners, because every bias is a current. On the schematic the worst figures were 56.10 nA, 3.20 %, 25.45 mV, 0.027 % and 15.39 (``signoff run signoff/lif_neuron.toml`` while the configuration had no layout). The extracted wiring adds about 4 % to the membrane's capacitance, 26 fF of it from vmem's metal 2 under the array's vss plates, and 2.8 fF between vmem and vout, which adds 2.8 % to Cfb.
+All corners are at 3.3 V. The rate follows the capacitor corners (plus or minus 14 %) more than the transistor corners, because every bias is a current. On the schematic the worst figures were 56.10 nA, 3.20 %, 25.45 mV, 0.027 % and 15.39 (``signoff sim signoff/lif_neuron.toml supply rate threshold ripple refractory --schematic`` at commit 1ea0628). The extracted wiring adds about 4 % to the membrane's capacitance, 26 fF of it from vmem's metal 2 under the array's vss plates, and 2.8 fF between vmem and vout, which adds 2.8 % to Cfb.
 
 .. figure:: figures/lif_neuron_rate.png
 
@@ -270,7 +270,7 @@ The same run applies two faults to a copy of the project, and each must be caugh
 Crossing runs
 -------------
 
-The specification's corners pair slow transistors with high R and C, fast ones with low, at 3.3 V. Each bench was run once more, without mismatch, at the crossings that the ranges allow, on the extracted netlist, by ``studies/crossings.sh`` (``signoff sim studies/lif_neuron_crossings.toml BENCH --corner ...``, which adds the skewed and crossed corners to the configuration). These runs are outside CI. Every row held at every crossing, so nothing was mended and no row was added to ``signoff/pending``.
+The specification's corners pair slow transistors with high R and C, fast ones with low, at 3.3 V. Each bench was run once more, without mismatch, at the crossings that the ranges allow, on the extracted netlist, by ``studies/crossings.sh`` (``signoff sim studies/lif_neuron_crossings.toml BENCH --corner ...``, which adds the skewed and crossed corners to the configuration) at commit 1ea0628. These runs are outside CI. Every row held at every crossing, so nothing was mended and no row was added to ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +370,7 @@ Behavioural model
 
 ``models/lif_neuron.va`` is a Verilog-A module ``lif_neuron`` with the block's pins, written by hand for tile-level simulation. It integrates the membrane's current on Cmem plus 30 fF of parasitics, couples vout back through Cfb so that the kick comes from the capacitor itself, and compares vmem with vthr through a 1 us first-order lag (the amplifier and first inverter) and a tanh of gain 1000 per volt. While the comparison holds, vout is pulled to vdd through 1 MOhm. Otherwise vout falls at Irfr onto Cr plus 30 fF of wiring. The membrane loses Ir through a switch that follows vout like MN6, passing half of Ir at 0.77 V. Ir and Irfr follow the gate voltages of vpw and vrfr by the subthreshold law of the bench's 2/4 diode at tt and 27 C, I = 100 nA exp((Vg - 0.813 V) / (2.18 UT)), which a fit of the diode at 2, 50 and 100 nA reproduces within 0.2 %. vpb sets nothing in the model.
 
-It is compiled with openvaf and run in ngspice through OSDI (``pre_osdi``, ``.model neuron_va lif_neuron``). ``tests/test_verilog_a.py`` runs it in the rate bench's circuit and compares it with the extracted transistor level at tt (``signoff sim signoff/lif_neuron.toml rate`` and ``refractory``, ``--corner tt``), within 10 %.
+It is compiled with openvaf and run in ngspice through OSDI (``pre_osdi``, ``.model neuron_va lif_neuron``). ``tests/test_verilog_a.py`` runs it in the rate bench's circuit and compares it with the extracted transistor level at tt (``signoff sim signoff/lif_neuron.toml rate`` and ``refractory``, ``--corner tt``), within 10 %. The model's figures below are from its runs in that test's circuit at commit 1ea0628, and the extracted ones from ``signoff run signoff/lif_neuron.toml`` at the same commit.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ SADEL library manual
 
 SADEL draws SKY130 layout in Python with gdstk. Every generator takes sizes in micrometres and returns a ``Cell`` that holds its shapes, its labelled ports and its own SPICE subcircuit, with one device line for each drawn finger or capacitor unit and never a multiplier. Sizes are on the 5 nm grid. A size that the kit cannot model or draw raises ``sadel.GeneratorError``, whose message names the parameter and its allowed range. The same inputs give byte-identical GDS and SPICE.
 
-The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the extracted netlists, unless a row names another run. Areas are bounding boxes of all drawn layers, guard ring included, as that run printed them (``CELL.area_um2``).
+The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6c) at commit 1ea0628 on the extracted netlists, unless a row names another run. Areas are bounding boxes of all drawn layers, guard ring included, as that run printed them (``CELL.area_um2``).
 
 Cells
 -----
@@ -239,7 +239,7 @@ Differential pair
      - 87.556
      - not benched
 
-The offset is the gate difference for equal drain currents at 25 nA a side (``benches/primitives/pair.sp``, drains at 0.6 V and the first gate at 1.2 V). The kit gives a threshold mismatch of 12 mV um times the square root of 2 over the area of one side, 6.0 mV for the 8 um2 a side, so 3 sigma is 18 mV and the stretch row has little margin. Thirty fixed-seed samples spread widely around that value. The same seeds gave 10.75 mV on the schematic. The extracted netlist lists the devices in another order (dummy, A, dummy, B, B, A against the schematic's dummy, A, B, B, A, dummy), so the same draws land on other devices. Three hundred samples on the schematic gave a sigma of 6.14 mV and a 3 sigma of 17.90 mV (``signoff sim signoff/primitives.toml pair --schematic --samples 300``, held within 15 % of the hand value by ``tests/test_benches.py``). Without mismatch the offset is -0.02 mV on the schematic at tt.
+The offset is the gate difference for equal drain currents at 25 nA a side (``benches/primitives/pair.sp``, drains at 0.6 V and the first gate at 1.2 V). The kit gives a threshold mismatch of 12 mV um times the square root of 2 over the area of one side, 6.0 mV for the 8 um2 a side, so 3 sigma is 18 mV and the stretch row has little margin. Thirty fixed-seed samples spread widely around that value. The same seeds gave 10.75 mV on the schematic (``signoff sim signoff/primitives.toml pair --schematic`` at commit 1ea0628). The extracted netlist lists the devices in another order (dummy, A, dummy, B, B, A against the schematic's dummy, A, B, B, A, dummy), so the same draws land on other devices. Three hundred samples on the schematic gave a sigma of 6.14 mV and a 3 sigma of 17.90 mV (``signoff sim signoff/primitives.toml pair --schematic --samples 300`` at commit 1ea0628, held within 15 % of the hand value by ``tests/test_benches.py``). Without mismatch the offset is -0.02 mV on the schematic at tt (the same command with ``--samples 0 --corner tt``).
 
 MIM capacitor
 -------------
@@ -336,7 +336,7 @@ Each group measured between its two nets on the extracted netlist, with the thir
      - 205.87
      - +2.97 %
 
-``benches/primitives/mim.sp`` drives vmem at 1 MHz with vout and vss at 0 V, and takes Cfb from the current into vout and the total from vmem's own current. The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlist, against the stretch row mim_ratio_error of at most 0.5 %.
+``benches/primitives/mim.sp`` drives vmem at 1 MHz with vout and vss at 0 V, and takes Cfb from the current into vout and the total from vmem's own current. The figures below are from ``signoff run signoff/primitives.toml`` at commit 1ea0628 on the extracted netlist, against the stretch row mim_ratio_error of at most 0.5 %.
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +441,7 @@ The paper's form restarts the membrane from Vthr - ΔVmem, with ΔVmem = VDD Cfb
      - 4.931
      - 5.561
 
-In the full form t_high is 3.37 us to 3.59 us and t_refr 15.7 us at 50 nA, and the rate deviates from its fitted line by 3.08 % (2.49 % in the paper's form). The bench row comes from ``signoff sim signoff/lif_neuron.toml rate --schematic``. ``tests/test_neuron_benches.py`` holds the full form's period, t_high and rate to an ngspice run at 5 nA within 15 %, and every step of the rate bench likewise. The paper's form is four times too fast because it leaves out the restart from ground.
+In the full form t_high is 3.37 us to 3.59 us and t_refr 15.7 us at 50 nA, and the rate deviates from its fitted line by 3.08 % (2.49 % in the paper's form). The bench row comes from ``signoff sim signoff/lif_neuron.toml rate --schematic`` at commit 1ea0628. ``tests/test_neuron_benches.py`` holds the full form's period, t_high and rate to an ngspice run at 5 nA within 15 %, and every step of the rate bench likewise. The paper's form is four times too fast because it leaves out the restart from ground.
 
 Schematic
 ~~~~~~~~~
@@ -529,7 +529,7 @@ At 50 nA the measured refractory period is longer than t_refr, because Cfb then 
      - 2488.6 um2
      -
 
-The extracted figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) on Magic's netlist with capacitance, at the five corners, and the schematic's from the same command while the configuration had no layout yet (items ROW/schematic). The threshold offset is the mean plus 3 sigma of 30 samples. Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met, rate_linearity_goal (2 %) is missed at 3.12 % to 3.62 % after extraction (2.78 % to 3.20 % on the schematic), and area_goal (2000 um2) is missed at 2488.6 um2. The deviation comes from the dead time of t_high and t_refr, about 20 us against a t_low of 160 us at 8 nA. The full form gives 2.35 % with one unit of Cr and 1.53 % with none, so the goal needs a shorter refractory period at the nominal Irfr than two units of Cr allow. The threshold offset's 30 samples give a sigma of 7.28 mV against 7.27 mV by the kit's Pelgrom terms (``signoff sim signoff/lif_neuron.toml threshold --schematic``), with a mean of 3.6 mV. The membrane's lowest point is -0.055 V to -0.074 V (``vmem_min_v``). The supply current is the amplifier's 50 nA tail plus about 4 nA of charge on Cr and Cfb at each spike.
+The extracted figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) at commit 1ea0628 on Magic's netlist with capacitance, at the five corners, and the schematic's from ``signoff sim signoff/lif_neuron.toml supply rate threshold ripple refractory --schematic`` at the same commit, which repeats the figures that the sign-off gave while the configuration had no layout yet. The threshold offset is the mean plus 3 sigma of 30 samples. Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met, rate_linearity_goal (2 %) is missed at 3.12 % to 3.62 % after extraction (2.78 % to 3.20 % on the schematic), and area_goal (2000 um2) is missed at 2488.6 um2. The deviation comes from the dead time of t_high and t_refr, about 20 us against a t_low of 160 us at 8 nA. The full form gives 2.35 % with one unit of Cr and 1.53 % with none, so the goal needs a shorter refractory period at the nominal Irfr than two units of Cr allow. The threshold offset's 30 samples give a sigma of 7.28 mV against 7.27 mV by the kit's Pelgrom terms (the schematic run above), with a mean of 3.6 mV. The membrane's lowest point is -0.054 V (ff_hot) to -0.080 V (ss_cold) after extraction (``vmem_min_v``). The supply current is the amplifier's 50 nA tail plus about 4 nA of charge on Cr and Cfb at each spike.
 
 After extraction the rate at 5 nA is 3.462 kHz at tt against 3.618 kHz on the schematic, because the wiring adds about 4 % to the membrane's capacitance. Magic gives vmem 26.0 fF of wiring to vss, mostly from its metal 2 run under the array's vss plates to the pin, and 2.8 fF to vout, which adds 2.8 % to Cfb. The refractory period at 50 nA grows from 20.1 us to 23.3 us with the capacitance that the wiring and the array's bottom plates add to vout.
 
@@ -589,7 +589,7 @@ Guard-ring check
 - metal 1 over the contacts that closes around the ring's gates,
 - the ring's net, traced through the contacts and metals with a via3 on capm joined to metal 4 only, carrying the label of its supply (vss for p+, vdd for n+) and no other.
 
-It prints one line per ring (``ok`` or ``miss`` with the reasons) and one for each gate without a ring of its type, then a verdict. It exits 1 on any miss and 2 for a missing or unreadable file, an unknown cell or a cell without transistors. On the neuron it finds a p+ ring on vss around 11 NMOS gates and an n+ ring on vdd around 10 PMOS gates, dummies included.
+A gate under neither nsdm nor psdm is a miss, since its ring's type is unknown. It prints one line per ring (``ok`` or ``miss`` with the reasons, each kind of miss in words of its own) and one for each gate without a ring of its type, then a verdict. ``tests/test_guard_ring_check.py`` holds the contact reach one grid step either side (a stretch of 1.005 um misses, 0.995 um passes) and each other requirement with a case that breaks it alone. It exits 1 on any miss and 2 for a missing or unreadable file, an unknown cell or a cell without transistors. On the neuron it finds a p+ ring on vss around 11 NMOS gates and an n+ ring on vdd around 10 PMOS gates, dummies included.
 
 CAM tag array
 -------------
@@ -656,7 +656,7 @@ The benches bias the synapse with a 2/0.5 NMOS diode at 20 uA for vw, a 2/1 PMOS
    * - write_read_pattern
      - 0 errors over 20 samples
      - 0 in every sample, and 0 at each of the seven corners (run B)
-     - 0 in every sample, and 0 at each of the seven corners (``signoff sim signoff/cam_tag.toml memory --schematic --corner C --samples 0``, outside the sign-off, which runs this row at tt only)
+     - 0 in every sample, and 0 at each of the seven corners (``signoff sim signoff/cam_tag.toml memory --schematic --corner C --samples 0`` at commit 1ea0628, outside the sign-off, which runs this row at tt only)
    * - search_cycle
      - at most 100 ns
      - 100 ns
@@ -674,6 +674,6 @@ The benches bias the synapse with a 2/0.5 NMOS diode at 20 uA for vw, a 2/1 PMOS
      - 100 ns, missed
      - 100 ns, missed
 
-The extracted figures are from ``signoff run signoff/cam_tag.toml`` at commit b5e5726 (run A of the datasheet, SIGNOFF PASS), and run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` at each corner on the same netlist. The keeper bench is an operating point, which the extracted wiring capacitance does not move, and its figures agree on both netlists to the digits shown. After extraction the smallest matched step is 1.013 V over the samples and 1.071 V over the corners (ss_cold), and the smallest iout peak 2.96 uA over the samples and 0.70 uA at ss_cold. The schematic's figures are from the same command while the configuration had no layout: the smallest matched step was 1.06 V over the samples and 1.12 V over the corners, and the smallest iout peak 1.29 uA (ss_cold). ``tests/test_cam_circuit.py`` holds the synapse's step for one 40 ns pulse within 20 % of the hand value. With seven idle cycles after each match, one sample of 20 recovered too slowly and its first miss event read a C1 rise of 6.4 mV, so the recovery now takes ten idle cycles and the leak device is 2/1 in place of 1/0.5.
+The extracted figures are from ``signoff run signoff/cam_tag.toml`` at commit b5e5726 (run A of the datasheet, SIGNOFF PASS), and run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` at each corner on the same netlist. The keeper bench is an operating point, which the extracted wiring capacitance does not move, and its figures agree on both netlists to the digits shown. After extraction the smallest matched step is 1.013 V over the samples and 1.071 V over the corners (ss_cold), and the smallest iout peak 2.96 uA over the samples and 0.70 uA at ss_cold. The schematic's figures are from ``signoff sim signoff/cam_tag.toml search --schematic`` at commit 1ea0628, which repeats those that the sign-off gave while the configuration had no layout: the smallest matched step was 1.06 V over the samples and 1.12 V over the corners, and the smallest iout peak 1.29 uA (ss_cold). ``tests/test_cam_circuit.py`` holds the synapse's step for one 40 ns pulse within 20 % of the hand value. With seven idle cycles after each match, one sample of 20 recovered too slowly and its first miss event read a C1 rise of 6.4 mV, so the recovery now takes ten idle cycles and the leak device is 2/1 in place of 1/0.5.
 
 ``sadel.cam.layout.layout()`` returns the block as one ``Cell`` of 206.57 by 90.875 um. Its ``Tiles`` draw the strips with shared frames: the bit cell and the row periphery share one, and the search-line strip, the match latch and the synapse another. The bit cell, the bit-line strip and the search-line strip are widened to the widest of the three, 17.525 um, so that each column's seven metal 4 lines (``COLUMN_LINES``, bl at 2 um to slb at 14 um from the column's left edge) run straight from the bit cells down to the pins. ``layout()`` places the tiles, runs each word's mlb down to the latch on metal 4, ties C1's bottom plate to the synapse's p+ ring and its top plate to v1, and labels v1 on its metal 4 line in the top cell, so that the search bench can probe it even in a netlist extracted from a layout that fails LVS. The datasheet (cam_tag: CAM tag array and DPI synapse, section Layout) gives the floorplan, the pins by edge and the tile sizes. The block's abstract is ``lef/cam_tag.lef``, written with the pin directions of ``sadel.cam.layout.DIRECTIONS``, and ``make check`` runs the guard-ring check on the block, which finds seven rings, among them one p+ ring around 114 NMOS gates.

@@ -73,7 +73,7 @@ The library manual, doc/sadel.rst, gives each generator's parameters, ports and 
 
 Sizes are W/L per finger in um, times the finger count. A cell's name spells its size, for example nfet_g5v0d10v5_w2_l1_f4 and cap_mim_m3_1_w6p92_l6p92.
 
-The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The benches in benches/primitives/ measure the stretch rows of the locked limits on the extracted netlists. The mirror's ratio error is 0.79 % at its worst corner (ff_hot, limit 2 %), the pair's offset is 18.52 mV at 3 sigma over 30 samples (limit 20 mV), and the array's Cfb / (Cfb + Cmem) is 0.402 % from a tenth at its worst corner (ff_cold, limit 0.5 %), all from `signoff run signoff/primitives.toml`.
+The configuration adds one binding row of the project's own, the capacitance of the 0.1 pF unit from its extracted netlist (97 fF to 103 fF, at tt only because the capacitor corners move it by 14 %), so that the specification check has a measured row. The benches in benches/primitives/ measure the stretch rows of the locked limits on the extracted netlists. The mirror's ratio error is 0.79 % at its worst corner (ff_hot, limit 2 %), the pair's offset is 18.52 mV at 3 sigma over 30 samples (limit 20 mV), and the array's Cfb / (Cfb + Cmem) is 0.402 % from a tenth at its worst corner (ff_cold, limit 0.5 %), all from `signoff run signoff/primitives.toml` at commit 1ea0628.
 
 ## Integrate-and-fire neuron
 
@@ -88,7 +88,7 @@ The configuration adds one binding row of the project's own, the capacitance of 
 | refractory_range | at least 10 | 15.02 (ss_cold) |
 | area | at most 4000 um2 | 2488.6 um2 |
 
-The figures are from `signoff run signoff/lif_neuron.toml`. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed.
+The figures are from `signoff run signoff/lif_neuron.toml` at commit 1ea0628. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed.
 
 The same run plants two faults in a copy of the project and requires each to be caught. mirror_mis_sized draws MN7 at 0.5/8 in place of 2/4 (`tests/faults/mirror_mis_sized.patch`), which brings Ir down to about 12.5 nA, and rate_linearity then reads 12.2 % to 20.4 % against 3.12 % to 3.62 % without it. guard_ring_missing drops the diffusion of the NMOS island's p+ ring (`tests/faults/guard_ring_missing.patch`), which LVS does not see, and `make check` then fails on all 11 NMOS gates with "no closed p+ guard ring". The datasheet, doc/lif_neuron.rst, gives the circuit, pins and biases, the figures at every corner and at the crossing runs of `studies/crossings.sh` (outside CI), and the layout. The manual gives the equations, the chosen values, the bench definitions and the floorplan. The block's abstract is `lef/lif_neuron.lef`, which signoff's rebuilt check holds to a fresh build, and `models/lif_neuron.va` is its behavioural model.
 
@@ -103,7 +103,7 @@ The same run plants two faults in a copy of the project and requires each to be 
 | search_cycle | at most 100 ns | 100 ns, the schedule's cycle |
 | keeper_ratio (the project's own) | at least 10 | 28.16 (fs_hot) |
 
-The figures are from `signoff run signoff/cam_tag.toml` at commit b5e5726, and the memory bench's at the corners from `signoff sim signoff/cam_tag.toml memory --corner C --samples 0`, since the sign-off runs that row at tt only. The stretch rows search_energy_goal (2 pJ, 11.88 pJ to 12.80 pJ) and search_cycle_goal (20 ns) are missed. The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array generator (`tests/faults/search_line_swapped.patch`); match_pattern then reads 32 to 37 errors over the 20 samples, so the fault is caught. The datasheet, doc/cam_tag.rst, gives the operation with its timing, the pins, the figures at every corner and the layout, and the block's abstract is `lef/cam_tag.lef`, which signoff's rebuilt check holds to a fresh build. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
+The figures are from `signoff run signoff/cam_tag.toml` at commit 1ea0628 (the same as at commit b5e5726), and the memory bench's at the corners from `signoff sim signoff/cam_tag.toml memory --corner C --samples 0` at the same commit, since the sign-off runs that row at tt only. The stretch rows search_energy_goal (2 pJ, 11.88 pJ to 12.80 pJ) and search_cycle_goal (20 ns) are missed. The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array generator (`tests/faults/search_line_swapped.patch`); match_pattern then reads 32 to 37 errors over the 20 samples, so the fault is caught. The datasheet, doc/cam_tag.rst, gives the operation with its timing, the pins, the figures at every corner and the layout, and the block's abstract is `lef/cam_tag.lef`, which signoff's rebuilt check holds to a fresh build. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
 
 ## Checks of the project's own
 
