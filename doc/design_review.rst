@@ -219,7 +219,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - fixed
    * - 6.14
      - serious
-     - On this machine ``.ci/run`` on a clean clone of commit 1eacb4a, pinned to two cores with an empty HOME, passed but took 93.5 min against the 60 min allowed: tests 419 s, sign-off 5182 s (tag array spec 3099 s and its fault 1728 s, neuron spec 186 s and faults 129 s, primitives spec 34 s) and the guard-ring check 8 s. The last landed run took 36.7 min on another machine (tag array spec 1172 s and fault 648 s). Nothing in the benches changed between them. The tag array's search deck at tt, copied from this run, took 138 s on one free core here against 77 s recorded there, and the neuron's and the primitives' spec stages took 2.3 and 2.8 times as long.
+     - On this machine ``.ci/run`` on a clean clone of commit 1eacb4a, pinned to two cores with an empty HOME, passed but took 93.5 min against the 60 min allowed: tests 419 s, sign-off 5182 s (tag array spec 3099 s and its fault 1728 s, neuron spec 186 s and faults 129 s, primitives spec 34 s) and the guard-ring check 8 s. The run recorded when the tag array landed took 36.7 min (tag array spec 1172 s and fault 648 s), and no bench has changed since. The tag array's search deck at tt, copied from this run, took 138 s on one free core here against the 77 s recorded then, and the neuron's and the primitives' spec stages took 2.3 and 2.8 times as long as then.
      - The tag array's benches run a shorter schedule, as far as every row still holds at every corner and sample, so that the whole stays within 60 min on the slower machine too.
      - ``.ci/run`` stage times, printed by each run.
      - open; the schedule is shortened with the tag array's own repairs
