@@ -13,10 +13,8 @@ def built(tmp_path_factory):
     """Every layout, netlist and LEF that `python -m sadel layout` writes, in a folder of the run's own."""
     # never into cells/, so that the freshness test can fail; signoff takes -D gds=FOLDER/gds
     folder = tmp_path_factory.mktemp("built")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    command = [sys.executable, "-m", "sadel", "layout", "--gds", str(folder / "gds"),
-               "--spice", str(folder / "cells"), "--lef", str(folder / "lef")]
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    result = run_module("sadel", "layout", "--gds", folder / "gds", "--spice", folder / "cells",
+                        "--lef", folder / "lef", timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 
@@ -41,11 +39,11 @@ def write_wave(path, names, rows):
     return path
 
 
-def run_module(module, *arguments, signoff_dir=None):
+def run_module(module, *arguments, signoff_dir=None, timeout=60):
     """`python -m module` on the working tree, with SIGNOFF_DIR set only when given."""
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     environment["PYTHONPATH"] = str(ROOT)
     if signoff_dir is not None:
         environment["SIGNOFF_DIR"] = str(signoff_dir)
     command = [sys.executable, "-m", module, *(str(argument) for argument in arguments)]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=timeout)

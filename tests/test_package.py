@@ -19,7 +19,15 @@ def test_import_leaves_klayout_unloaded():
 
 def test_lef_still_loads_klayout():
     from sadel import mosfet
-    assert "OBS" in mosfet("nfet_g5v0d10v5", 2, 4).lef()
+    from sadel.cell import lef_um
+
+    # the obstructions are the one part of the LEF that KLayout computes
+    cell = mosfet("nfet_g5v0d10v5", 2, 4)
+    boxes = cell.obstruction("met1")
+    assert boxes
+    obstructions = cell.lef().split("  OBS\n", 1)[1]
+    for box in boxes:
+        assert f"RECT {' '.join(lef_um(value) for value in box)} ;" in obstructions
 
 
 def test_wheel_holds_every_package(tmp_path):
