@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 import re
 import subprocess
 from pathlib import Path
@@ -51,18 +52,6 @@ def run_neuron(folder, name, vthr=1.2, stop="1.6m", step="0.5u"):
     return measure.read_waveform(folder / f"{name}.txt")
 
 
-def t_high(wave, spike):
-    """From the membrane's peak after `spike` to its fall through vthr."""
-    time, vmem, vthr = wave["time"], wave["v(vmem)"], wave["v(vthr)"]
-    window = [index for index, moment in enumerate(time) if spike - 5e-6 <= moment <= spike + 20e-6]
-    peak = max(window, key=vmem.__getitem__)
-    for index in range(peak + 1, len(time)):
-        if vmem[index] < vthr[index]:
-            before, after = vmem[index - 1] - vthr[index - 1], vmem[index] - vthr[index]
-            return time[index - 1] + before / (before - after) * (time[index] - time[index - 1]) - time[peak]
-    raise AssertionError("the membrane never fell through vthr")
-
-
 def test_sizing_against_ngspice_at_5na(tmp_path):
     wave = run_neuron(tmp_path, "nominal")
     spikes = measure.spike_times(wave)
@@ -70,7 +59,9 @@ def test_sizing_against_ngspice_at_5na(tmp_path):
     frequency = measure.rate(spikes, 0, 1.6e-3)
     assert frequency == pytest.approx(sizing.rate(DESIGN, 5e-9), rel=0.15)
     assert 1 / frequency == pytest.approx(sizing.period(DESIGN, 5e-9), rel=0.15)
-    assert t_high(wave, spikes[1]) == pytest.approx(sizing.t_high(DESIGN, 5e-9), rel=0.15)
+    highs = measure.high_times(wave, 0, 1.6e-3)
+    assert len(highs) == len(spikes)
+    assert highs[1] == pytest.approx(sizing.t_high(DESIGN, 5e-9), rel=0.15)
 
 
 def test_bench_step_has_converged(tmp_path):
@@ -109,6 +100,21 @@ def test_refractory_bench_against_sizing(tmp_path):
         assert periods[f"refractory_{current}n_us"] == pytest.approx(hand, rel=0.2)
     assert periods["range_ratio"] == pytest.approx(
         periods["refractory_2n_us"] / periods["refractory_50n_us"], rel=1e-3)
+    # vout falls at Irfr into Cr and Cfb, while MN6 holds the membrane
+    for current in (2, 50):
+        hand = current * 1e-9 / (DESIGN.cr + DESIGN.cfb) * 1e-3
+        assert periods[f"fall_{current}n_mv_per_us"] == pytest.approx(hand, rel=0.15)
+
+
+def test_pulse_bench_against_sizing(tmp_path):
+    values = figures(signoff_sim(tmp_path, "pulse", "--corner", "tt"), "pulse")
+    for current in (50, 100, 200):
+        hand = sizing.t_high(replace(DESIGN, ir=current * 1e-9), 5e-9) * 1e6
+        assert values[f"t_high_{current}n_us"] == pytest.approx(hand, rel=0.15)
+        # vout then falls from vdd to vdd / 2 at Irfr into Cr and Cfb
+        fall = (DESIGN.cr + DESIGN.cfb) * DESIGN.vdd / 2 / DESIGN.irfr * 1e6
+        assert values[f"width_{current}n_us"] == pytest.approx(hand + fall, rel=0.15)
+    assert values["t_high_ratio"] == pytest.approx(values["t_high_100n_us"] / values["t_high_full_us"], rel=1e-4)
 
 
 def test_supply_by_hand(tmp_path):

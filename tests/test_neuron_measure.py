@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from conftest import run_module, write_wave
-from sadel.neuron import measure
+from sadel.neuron import measure, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -38,6 +38,15 @@ def membrane(cycles, plateau_us=12.0, cut_us=None):
 def membrane_period(plateau_us):
     plateau_end = 18 + plateau_us
     return (plateau_end + 0.01 * (40 - plateau_end) - 16) * 1e-6
+
+
+def pulse(cycles, high_us, width_us, offset_us=0.0):
+    # 50 us cycles: vout rises through 1.65 V at 10.5 us and falls through it `width_us` later,
+    # vmem peaks at 1.6 V at 11 us and falls through vthr `high_us` later
+    points = [(0, 0.5, 0), (10, 1.3, 0), (11, 1.6, 3.3), (11 + high_us, 1.2, 3.3),
+              (10 + width_us, 0.0, 3.3), (11 + width_us, -0.1, 0), (40, 0.4, 0)]
+    return [((offset_us + 50 * cycle + moment) * 1e-6, vout, vmem, 1.2, 3.3)
+            for cycle in range(cycles) for moment, vmem, vout in points]
 
 
 def run_measure(*arguments, signoff_dir=None):
@@ -166,6 +175,29 @@ def test_range_ratio_missing_step():
         measure.range_ratio({2: [], 5: None})
 
 
+# pulse and fall
+
+@pytest.mark.parametrize("high_us, width_us", [(3.5, 14.0), (1.25, 6.0)])
+def test_high_time_and_width(tmp_path, high_us, width_us):
+    wave = measure.read_waveform(write_wave(tmp_path / "wave.txt", NAMES, pulse(4, high_us, width_us)))
+    assert measure.high_times(wave, 0, 1) == pytest.approx([high_us * 1e-6] * 4, abs=1e-12)
+    assert measure.pulse_widths(wave, 0, 1) == pytest.approx([width_us * 1e-6] * 4, abs=1e-12)
+    assert measure.high_times(wave, 50e-6, 70e-6) == pytest.approx([high_us * 1e-6], abs=1e-12)
+
+
+def test_unfinished_pulse_is_skipped(tmp_path):
+    rows = [row for row in pulse(2, 3.5, 14.0) if row[0] <= 63e-6]
+    wave = measure.read_waveform(write_wave(tmp_path / "wave.txt", NAMES, rows))
+    assert measure.high_times(wave, 0, 1) == pytest.approx([3.5e-6], abs=1e-12)
+    assert measure.pulse_widths(wave, 0, 1) == pytest.approx([14e-6], abs=1e-12)
+
+
+def test_fall_rate(tmp_path):
+    # vout falls 3.3 V in 1 us, so 3300 mV/us between two thirds and one third of vdd
+    wave = measure.read_waveform(write_wave(tmp_path / "wave.txt", NAMES, pulse(2, 3.5, 14.0)))
+    assert measure.fall_rates(wave, 0, 1) == pytest.approx([3.3e6] * 2, rel=1e-9)
+
+
 # waveform files
 
 GOOD = " time v(vout) v(vmem) v(vthr) v(vdd)\n 0 0 0 1.2 3.3\n 1e-9 0 1e-3 1.2 3.3\n"
@@ -239,10 +271,10 @@ def test_refractory_command(tmp_path):
     write_wave(tmp_path / "refractory_5n.txt", NAMES, membrane(3, plateau_us=2))
     values, names = figures(run_measure("refractory", "--currents", "2,5", "--window", "0,2e-3",
                                         "--dir", tmp_path))
-    assert names == ["refractory_2n_us", "refractory_5n_us", "refractory_long_us", "refractory_short_us",
-                     "range_ratio"]
+    assert names == ["refractory_2n_us", "refractory_5n_us", "fall_2n_mv_per_us", "fall_5n_mv_per_us",
+                     "refractory_long_us", "refractory_short_us", "range_ratio"]
     long, short = membrane_period(12) * 1e6, membrane_period(2) * 1e6
-    expected = [long, short, long, short, long / short]
+    expected = [long, short, 3300, 3300, long, short, long / short]
     assert [values[name] for name in names] == pytest.approx(expected, rel=1e-5)
 
 
@@ -255,6 +287,81 @@ def test_rate_command_fails(tmp_path, case):
         shutil.copy(GARBLED, tmp_path / "rate_3n.txt")
     folder = [] if case == "no_dir" else ["--dir", tmp_path]
     result = run_measure("rate", "--currents", "2,2.5,3,4", "--window", "0.2e-3,3.6e-3", *folder)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr
+
+
+# pulse and rest commands
+
+FULL_US = sizing.t_high(sizing.DESIGN, 5e-9) * 1e6
+
+
+def pulse_set(folder, highs=None, currents=(50, 100, 200)):
+    highs = highs or {}
+    for current in currents:
+        high = highs.get(current, FULL_US * 100 / current)
+        write_wave(folder / f"pulse_{current}n.txt", NAMES, pulse(12, high, high + 10, offset_us=100))
+
+
+def run_pulse(folder, currents="50,100,200"):
+    return run_measure("pulse", "--currents", currents, "--iinj", "5", "--window", "0.2e-3,0.7e-3",
+                       "--dir", folder)
+
+
+def test_pulse_command(tmp_path):
+    pulse_set(tmp_path)
+    values, names = figures(run_pulse(tmp_path))
+    assert names == ["t_high_50n_us", "width_50n_us", "t_high_100n_us", "width_100n_us", "t_high_200n_us",
+                     "width_200n_us", "t_high_full_us", "t_high_ratio"]
+    for current in (50, 100, 200):
+        assert values[f"t_high_{current}n_us"] == pytest.approx(FULL_US * 100 / current, rel=1e-5)
+        assert values[f"width_{current}n_us"] == pytest.approx(FULL_US * 100 / current + 10, rel=1e-5)
+    assert values["t_high_full_us"] == pytest.approx(FULL_US, rel=1e-5)
+    assert values["t_high_ratio"] == pytest.approx(1, rel=1e-5)
+
+
+@pytest.mark.parametrize("ratio", [0.7499, 1.2501])
+def test_pulse_ratio_just_past_the_row(tmp_path, ratio):
+    pulse_set(tmp_path, highs={100: FULL_US * ratio, 50: FULL_US, 200: FULL_US})
+    values, _ = figures(run_pulse(tmp_path))
+    assert values["t_high_ratio"] == pytest.approx(ratio, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_spike", "no_nominal"])
+def test_pulse_command_fails(tmp_path, case):
+    pulse_set(tmp_path, currents=(50, 100, 200, 400))
+    currents = "50,100,200"
+    if case == "missing":
+        (tmp_path / "pulse_200n.txt").unlink()
+    elif case == "garbled":
+        shutil.copy(GARBLED, tmp_path / "pulse_100n.txt")
+    elif case == "no_spike":
+        write_wave(tmp_path / "pulse_50n.txt", NAMES, [(0, 0, 0, 1.2, 3.3), (1e-3, 0, 0.5, 1.2, 3.3)])
+    else:
+        currents = "50,200,400"
+    result = run_pulse(tmp_path, currents)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr
+
+
+@pytest.mark.parametrize("edge_ms, spikes", [(0.4999, 0), (0.5001, 1), (1.9999, 1), (2.0001, 0)])
+def test_rest_command(tmp_path, edge_ms, spikes):
+    # one spike whose vout edge falls at `edge_ms`
+    rows = [(0, 0, 0, 1.2, 3.3), (edge_ms * 1e-3 - 0.5e-6, 0, 0, 1.2, 3.3),
+            (edge_ms * 1e-3 + 0.5e-6, 3.3, 1.4, 1.2, 3.3), (2.1e-3, 3.3, 1.4, 1.2, 3.3)]
+    write_wave(tmp_path / "rest.txt", NAMES, rows)
+    values, names = figures(run_measure("rest", "--window", "0.5e-3,2e-3", "--dir", tmp_path))
+    assert names == ["spikes"]
+    assert values["spikes"] == spikes
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_rest_command_fails(tmp_path, case):
+    if case == "garbled":
+        shutil.copy(GARBLED, tmp_path / "rest.txt")
+    result = run_measure("rest", "--window", "0.5e-3,2e-3", "--dir", tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr

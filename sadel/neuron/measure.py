@@ -171,6 +171,62 @@ def refractory_periods(wave, start, stop):
     return periods
 
 
+def spike_ends(wave):
+    """(spike, end) pairs, end being where v(vout) next falls through half the mean of v(vdd)."""
+    time, vout = wave["time"], wave["v(vout)"]
+    supply = wave["v(vdd)"]
+    half = sum(supply) / len(supply) / 2
+    pairs = []
+    for spike in spike_times(wave):
+        end = first_crossing(time, vout, half, spike, rising=False)
+        if end is not None:
+            pairs.append((spike, end))
+    return pairs
+
+
+def high_times(wave, start, stop):
+    """t_high in seconds of the spikes whose v(vout) edge lies in [start, stop].
+
+    t_high runs from the membrane's peak after the spike's edge to its fall through
+    v(vthr). A spike whose membrane has not fallen by the end of the data is skipped.
+    """
+    time, vmem = wave["time"], wave["v(vmem)"]
+    margin = [membrane - threshold for membrane, threshold in zip(vmem, wave["v(vthr)"])]
+    periods = []
+    for spike in spike_times(wave):
+        if not start <= spike <= stop:
+            continue
+        fall = first_crossing(time, margin, 0.0, spike, rising=False)
+        if fall is None:
+            continue
+        samples = range(bisect.bisect_left(time, spike), bisect.bisect_right(time, fall))
+        peak = max(samples, key=vmem.__getitem__, default=None)
+        if peak is not None:
+            periods.append(fall - time[peak])
+    return periods
+
+
+def pulse_widths(wave, start, stop):
+    """Time that v(vout) stays above half of v(vdd), for the spikes whose edge lies in [start, stop]."""
+    return [end - spike for spike, end in spike_ends(wave) if start <= spike <= stop]
+
+
+def fall_rates(wave, start, stop):
+    """Slope in V/s of v(vout)'s fall from two thirds to one third of v(vdd), per spike in [start, stop]."""
+    time, vout = wave["time"], wave["v(vout)"]
+    supply = wave["v(vdd)"]
+    vdd = sum(supply) / len(supply)
+    slopes = []
+    for spike in spike_times(wave):
+        if not start <= spike <= stop:
+            continue
+        upper = first_crossing(time, vout, 2 * vdd / 3, spike, rising=False)
+        lower = first_crossing(time, vout, vdd / 3, spike, rising=False) if upper is not None else None
+        if lower is not None and lower > upper:
+            slopes.append(vdd / 3 / (lower - upper))
+    return slopes
+
+
 def mean_period(periods):
     return sum(periods) / len(periods) if periods else None
 
@@ -221,11 +277,42 @@ def measure_refractory(folder, args):
     ratio, longest, shortest = range_ratio(steps)
     figures = [(f"refractory_{label}n_us", mean_period(periods) * 1e6)
                for label, periods in steps.items() if periods]
+    for label, _ in args.currents:
+        slopes = fall_rates(read_waveform(folder / f"refractory_{label}n.txt"), *args.window)
+        if slopes:
+            figures.append((f"fall_{label}n_mv_per_us", sum(slopes) / len(slopes) * 1e-3))
     return figures + [("refractory_long_us", longest * 1e6), ("refractory_short_us", shortest * 1e6),
                       ("range_ratio", ratio)]
 
 
-MEASURES = {"rate": measure_rate, "ripple": measure_ripple, "refractory": measure_refractory}
+def measure_rest(folder, args):
+    spikes = spike_times(read_waveform(folder / "rest.txt"))
+    start, stop = args.window
+    return [("spikes", sum(start <= spike <= stop for spike in spikes))]
+
+
+def measure_pulse(folder, args):
+    from .sizing import DESIGN, t_high
+    figures, nominal = [], None
+    ir_na = DESIGN.ir * 1e9
+    for label, current in args.currents:
+        wave = read_waveform(folder / f"pulse_{label}n.txt")
+        highs, widths = high_times(wave, *args.window), pulse_widths(wave, *args.window)
+        if not highs or not widths:
+            raise MeasurementError(f"{wave.path} has no whole spike between {args.window[0]:g} s "
+                                   f"and {args.window[1]:g} s")
+        figures += [(f"t_high_{label}n_us", mean_period(highs) * 1e6),
+                    (f"width_{label}n_us", mean_period(widths) * 1e6)]
+        if math.isclose(current, ir_na):
+            nominal = mean_period(highs)
+    if nominal is None:
+        raise MeasurementError(f"no step is at the sizing module's Ir of {ir_na:g} nA")
+    full = t_high(DESIGN, args.iinj * 1e-9)
+    return figures + [("t_high_full_us", full * 1e6), ("t_high_ratio", nominal / full)]
+
+
+MEASURES = {"rate": measure_rate, "ripple": measure_ripple, "refractory": measure_refractory,
+            "rest": measure_rest, "pulse": measure_pulse}
 
 
 def parse_currents(text):
@@ -233,6 +320,13 @@ def parse_currents(text):
     if not all(0 < to_float(label) < math.inf for label in labels):
         raise argparse.ArgumentTypeError(f"{text!r} is not a list of positive currents in nA")
     return [(label, float(label)) for label in labels]
+
+
+def positive(text):
+    value = to_float(text)
+    if not 0 < value < math.inf:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
 
 
 def parse_window(text):
@@ -257,9 +351,11 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True)
     for name in MEASURES:
         bench = benches.add_parser(name, parents=[common])
-        if name != "ripple":
+        if name not in ("ripple", "rest"):
             bench.add_argument("--currents", type=parse_currents, required=True, metavar="N,N,...",
                                help="steps in nA, as written in the file names")
+        if name == "pulse":
+            bench.add_argument("--iinj", type=positive, required=True, metavar="N", help="input current in nA")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
