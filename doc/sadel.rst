@@ -25,8 +25,10 @@ Cells
      - the generator's records (device, finger pattern, gate boxes, ring, capacitance)
    * - ``write_gds(path)``, ``write_spice(path)``
      - the layout with pin shapes and labels on datatypes 16 and 5, and the netlist, whose first line names its generator
+   * - ``obstruct(layer, box)``, ``write_lef(path, directions)``
+     - an area to obstruct on a metal beyond what is drawn there, and the LEF abstract, whose OBS covers every drawn metal and obstructed area with holes filled, less the ports
 
-``Cell.place(other, dx, dy, nets, ports, flip)`` copies another cell's shapes and devices, renaming nets and, with ``flip``, mirroring it about the x axis first.
+``Cell.place(other, dx, dy, nets, ports, flip)`` copies another cell's shapes, obstructions and devices, renaming nets and, with ``flip``, mirroring it about the x axis first.
 
 Transistors
 -----------

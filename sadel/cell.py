@@ -90,6 +90,7 @@ class Cell:
     boxes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    obstructions: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     generator: str = "sadel"
     info: dict = field(default_factory=dict)
@@ -114,6 +115,13 @@ class Cell:
         if layer not in METALS:
             raise GeneratorError(f"label {net} must be on a metal layer, not {layer}")
         self.labels.append(Port(net, layer, box))
+
+    def obstruct(self, layer, box):
+        """Obstruct `box` on `layer` in the LEF, over whatever is drawn there."""
+        if layer not in METALS:
+            raise GeneratorError(f"obstruction on {layer} must be on a metal layer")
+        self.obstructions.append((layer, box))
+        return box
 
     def add_pin(self, net):
         """A subcircuit pin; one without a port is tied by the cell that places this one."""
@@ -152,6 +160,8 @@ class Cell:
 
         for layer, box in other.boxes:
             self.boxes.append((layer, put(box)))
+        for layer, box in other.obstructions:
+            self.obstructions.append((layer, put(box)))
         for instance in other.instances:
             renamed = tuple(nets.get(net, net) for net in instance.nets)
             self.instances.append(Instance(instance.model, renamed, instance.params))
@@ -210,6 +220,9 @@ class Cell:
             raise GeneratorError(f"cell {self.name} has no ports")
         directions = directions or {}
         block = self.bbox()
+        for layer, box in self.obstructions:
+            if box.union(block) != block:
+                raise GeneratorError(f"obstruction on {layer} at {box} reaches outside cell {self.name}")
 
         def rect(corners, indent):
             return f"{' ' * indent}RECT {' '.join(lef_um(value) for value in corners)} ;"
@@ -255,22 +268,22 @@ class Cell:
         return "\n".join(lines) + "\n"
 
     def obstruction(self, layer):
-        """Rectangles over every shape of `layer` with holes filled, less the ports on it.
+        """Rectangles over every shape and obstruction of `layer` with holes filled, less its ports.
 
         The ports are cut out so that no OBS lies over a PIN of the same layer.
         """
         # imported here because it costs most of the package's import time and memory
         import klayout.db as db
 
-        drawn = db.Region()
-        for name, box in self.boxes:
+        shapes = db.Region()
+        for name, box in self.boxes + self.obstructions:
             if name == layer:
-                drawn.insert(db.Box(*corners(box)))
+                shapes.insert(db.Box(*corners(box)))
         ports = db.Region()
         for port in self.ports:
             if port.layer == layer:
                 ports.insert(db.Box(*corners(port.box)))
-        covered = drawn.merged().hulls() - ports
+        covered = shapes.merged().hulls() - ports
         pieces = covered.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
         boxes = []
         for polygon in pieces.each():

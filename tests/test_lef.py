@@ -1,9 +1,11 @@
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from sadel.cell import Box, Cell
+from sadel.cell import LEF_LAYERS, Box, Cell
 from sadel.neuron import layout, schematic
+from sadel.tech import LAYERS, GeneratorError
 
 COMMITTED = Path(__file__).resolve().parents[1] / "lef" / "lif_neuron.lef"
 
@@ -66,6 +68,63 @@ def test_every_schematic_pin_once_on_metal_2_at_its_port(neuron):
         assert Box(x0 + dx, y0 + dy, x1 + dx, y1 + dy) == port.box.moved(dx, dy)
 
 
+def built_views(built):
+    """The neuron's built GDS and the shapes of its built LEF."""
+    gds = db.Layout()
+    gds.read(str(built / "gds" / "lif_neuron.gds"))
+    _, _, shapes = read((built / "lef" / "lif_neuron.lef").read_text())
+    return gds, shapes
+
+
+def drawn(gds, name):
+    return db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*LAYERS[name]))).merged()
+
+
+def lef_region(shapes, layer, owners):
+    region = db.Region()
+    for owner in owners:
+        for name, corners in shapes[owner]:
+            if name == layer:
+                region.insert(db.Box(*corners))
+    return region.merged()
+
+
+def test_every_drawn_metal_is_obstructed_or_a_pin(built):
+    gds, shapes = built_views(built)
+    for name, layer in LEF_LAYERS.items():
+        metal = drawn(gds, name)
+        assert not metal.is_empty(), f"nothing drawn on {name}"
+        uncovered = metal - lef_region(shapes, layer, shapes)
+        assert uncovered.is_empty(), f"{layer} drawn but open in the LEF at {uncovered.bbox()}"
+
+
+def test_metal_4_obstructed_over_the_whole_array(built):
+    _, shapes = built_views(built)
+    array = layout.mim_array(layout.DESIGN.capacitor_groups(), w=layout.DESIGN.unit_side,
+                             l=layout.DESIGN.unit_side, dummy_net="vss").bbox()
+    footprint = db.Region(db.Box(array.x0, array.y0, array.x1, array.y1))
+    uncovered = footprint - lef_region(shapes, "met4", ["OBS"])
+    assert uncovered.is_empty(), f"met4 open over {uncovered.area() / 1e6:.3f} um2 of the array"
+
+
+def test_metal_2_obstructed_over_both_islands(built):
+    gds, shapes = built_views(built)
+
+    # an island is the hull of its guard ring, with the n-well for the pmos one
+    islands = (drawn(gds, "tap") + drawn(gds, "nwell")).merged().hulls().merged()
+    assert islands.count() == 2
+    uncovered = islands - lef_region(shapes, "met2", ["OBS"])
+    assert uncovered.is_empty(), f"met2 open over {uncovered.area() / 1e6:.3f} um2 of the islands"
+
+
+def test_pins_are_clear_of_obstructions(built):
+    _, shapes = built_views(built)
+    for net in schematic.PINS:
+        for layer in {name for name, _ in shapes[net]}:
+            overlap = lef_region(shapes, layer, [net]) & lef_region(shapes, layer, ["OBS"])
+            assert overlap.is_empty(), f"OBS on {layer} over pin {net}"
+
+
 def test_small_cell_gives_the_expected_text():
     cell = Cell("pad", generator="test")
     cell.rect("met1", 0, 0, 1000, 200)
@@ -105,6 +164,20 @@ END pad
 
 END LIBRARY
 """
+
+
+def test_declared_obstructions_join_the_drawn_shapes_but_spare_the_ports():
+    part = Cell("part")
+    part.rect("met2", 0, 0, 1000, 200)
+    part.obstruct("met2", Box(0, 0, 1000, 1000))
+    cell = Cell("pad")
+    cell.place(part, 100, 0)
+    cell.add_port("a", "met2", Box(100, 0, 400, 200))
+    assert cell.obstruction("met2") == [(100, 200, 400, 1000), (400, 0, 1100, 1000)]
+
+    cell.obstruct("met2", Box(0, 0, 1200, 1000))
+    with pytest.raises(GeneratorError, match="outside"):
+        cell.lef()
 
 
 def test_two_writes_give_identical_bytes(neuron, tmp_path):

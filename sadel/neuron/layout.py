@@ -84,6 +84,11 @@ def layout(design=DESIGN):
     cell.place(nmos, nmos_dx, nmos_dy)
     cell.place(pmos, pmos_dx, pmos_dy)
 
+    # routes kept off the vmem plates on metal 4 and out of the islands on metal 2
+    cell.obstruct("met4", edge)
+    cell.obstruct("met2", lower_box)
+    cell.obstruct("met2", upper_box)
+
     channel(cell, lower, lower_box, upper, upper_box, channel_low)
 
     # the array's ports taken down to metal 2 outside its plates
