@@ -343,7 +343,7 @@ Layout
 
 The block is 54.52 by 45.65 um (2488.6 um2). The PMOS island holds the pair along its bottom and MP1, MP4, MP5 and MP6 above it, in one n-well and an n+ ring on vdd. The NMOS island holds the mirror along its bottom and MN7, MN6, MN3, MN4 and MN5 above it, in a p+ ring on vss. Both use metal 1 and metal 2 only, and metal 3 and metal 4 belong to the array. The pins are on metal 2 at the block's edge: vmem, vss, vpw, vrfr, vthr, vpb and vdd on the left, vout at the bottom. DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches 51 devices (21 transistors and 30 capacitor units, dummies included) and 8 pins, and the guard-ring check finds both rings closed, contacted and on their supplies.
 
-The abstract obstructs metal 4 over the whole capacitor array and metal 2 over both islands, so that a router passes neither over the vmem plates nor through the islands. Every other metal is obstructed where it is drawn, and the pins are left out of the obstructions.
+The abstract obstructs metal 3 and metal 4 over the whole capacitor array and metal 2 over both islands, so that a router passes neither over nor between the plates, nor through the islands. Every other metal is obstructed where it is drawn, and the pins are left out of the obstructions.
 
 Views
 -----

@@ -106,47 +106,8 @@ MACRO lif_neuron
     LAYER met3 ;
       RECT -3.890 0.275 -3.150 0.605 ;
       RECT -3.890 16.285 -3.150 16.615 ;
-      RECT -0.400 0.050 7.060 0.360 ;
-      RECT -0.400 0.360 43.160 0.830 ;
-      RECT -0.400 8.710 50.620 9.490 ;
-      RECT -0.400 17.370 50.620 18.150 ;
-      RECT -0.400 26.030 50.620 26.810 ;
-      RECT -0.400 34.690 50.620 35.470 ;
-      RECT -0.140 -0.140 7.060 0.050 ;
-      RECT -0.140 0.830 50.360 7.060 ;
-      RECT -0.140 8.520 50.360 8.710 ;
-      RECT -0.140 9.490 50.360 15.720 ;
-      RECT -0.140 17.180 50.360 17.370 ;
-      RECT -0.140 18.150 50.360 24.380 ;
-      RECT -0.140 25.840 50.360 26.030 ;
-      RECT -0.140 26.810 50.360 33.040 ;
-      RECT -0.140 34.500 50.360 34.690 ;
-      RECT -0.140 35.470 43.160 41.200 ;
-      RECT -0.140 41.200 7.060 41.700 ;
-      RECT 0.360 7.060 49.860 8.520 ;
-      RECT 0.360 15.720 49.860 17.180 ;
-      RECT 0.360 24.380 49.860 25.840 ;
-      RECT 0.360 33.040 49.860 34.500 ;
-      RECT 8.520 -0.140 15.720 0.360 ;
-      RECT 8.520 41.200 15.720 41.700 ;
-      RECT 8.710 -0.400 9.490 -0.140 ;
-      RECT 8.710 41.700 9.490 41.960 ;
-      RECT 17.180 -0.140 24.380 0.360 ;
-      RECT 17.180 41.200 24.380 41.700 ;
-      RECT 17.370 -0.400 18.150 -0.140 ;
-      RECT 17.370 41.700 18.150 41.960 ;
+      RECT -1.020 -1.020 50.625 41.965 ;
       RECT 24.740 -3.685 25.480 -3.355 ;
-      RECT 25.840 -0.140 33.040 0.360 ;
-      RECT 25.840 41.200 33.040 41.700 ;
-      RECT 26.030 -0.400 26.810 -0.140 ;
-      RECT 26.030 41.700 26.810 41.960 ;
-      RECT 34.500 -0.140 41.700 0.360 ;
-      RECT 34.500 41.200 41.700 41.700 ;
-      RECT 34.690 -0.400 35.470 -0.140 ;
-      RECT 34.690 41.700 35.470 41.960 ;
-      RECT 43.160 -0.140 50.360 0.050 ;
-      RECT 43.160 0.050 50.620 0.830 ;
-      RECT 43.160 35.470 50.360 41.700 ;
     LAYER met4 ;
       RECT -3.890 0.275 -3.150 0.290 ;
       RECT -3.890 0.290 -1.020 0.590 ;

@@ -84,7 +84,8 @@ def layout(design=DESIGN):
     cell.place(nmos, nmos_dx, nmos_dy)
     cell.place(pmos, pmos_dx, pmos_dy)
 
-    # routes kept off the vmem plates on metal 4 and out of the islands on metal 2
+    # routes kept off the array's plates on metal 3 and 4 and out of the islands on metal 2
+    cell.obstruct("met3", edge)
     cell.obstruct("met4", edge)
     cell.obstruct("met2", lower_box)
     cell.obstruct("met2", upper_box)
