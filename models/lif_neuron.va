@@ -29,12 +29,19 @@ module lif_neuron(vmem, vout, vthr, vpb, vpw, vrfr, vdd, vss);
     parameter real vref = 0.813;
     parameter real n = 2.18 from (0:inf);
 
-    real nut, ir, irfr, firing, switch;
+    // mp1 and mp4, the pmos 2/4 diode fitted the same way; it leaves weak
+    // inversion by 50 nA, so its law carries on into moderate inversion
+    parameter real iref_pmos = 150.6e-9 from (0:inf);
+    parameter real vref_pmos = 1.041;
+    parameter real n_pmos = 1.791 from (0:inf);
+
+    real nut, ir, irfr, ib, firing, switch;
 
     analog begin
         nut = n * $vt;
         ir = iref * limexp((V(vpw, vss) - vref) / nut);
         irfr = iref * limexp((V(vrfr, vss) - vref) / nut);
+        ib = iref_pmos * pow(ln(1 + limexp((V(vdd, vpb) - vref_pmos) / (2 * n_pmos * $vt))), 2);
 
         // amplifier
         I(sensed, vss) <+ V(sensed, vmem) + ddt(delay * V(sensed, vss));
@@ -50,5 +57,11 @@ module lif_neuron(vmem, vout, vthr, vpb, vpw, vrfr, vdd, vss);
         I(vout, vss) <+ ddt((cr + cout_parasitic) * V(vout, vss));
         I(vdd, vout) <+ firing * V(vdd, vout) / rpullup;
         I(vout, vss) <+ (1 - firing) * irfr * (1 - limexp(-V(vout, vss) / nut));
+
+        // supply
+        I(vdd, vss) <+ ib;
+        // aout rises only to about 2.5 V, which leaves mp5 partly on, so mp4's
+        // current crosses the first inverter for as long as the spike lasts
+        I(vdd, vss) <+ firing * ib;
     end
 endmodule

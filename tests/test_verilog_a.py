@@ -15,15 +15,19 @@ BENCHES = ROOT / "benches" / "lif_neuron"
 CONFIG = "signoff/lif_neuron.toml"
 DUT = "xdut vmem vout vthr vpb vpw vrfr vddn 0 lif_neuron\n"
 PARAMETERS = ".param irfr=50n iinj=2n\n"
+BIAS = "ipb vpb 0 dc 50n\n"
+
+
+def bench_stop(name):
+    deck = (BENCHES / f"{name}.sp").read_text()
+    return re.search(r"^\s*tran 0\.5u (\S+)$", deck, re.M).group(1)
 
 
 def bench_settings(name):
     """Stop time of the bench's tran and the window its post step measures over."""
-    deck = (BENCHES / f"{name}.sp").read_text()
-    stop = re.search(r"^\s*tran 0\.5u (\S+)$", deck, re.M).group(1)
     benches = {bench["name"]: bench for bench in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
     window = re.search(r"--window (\S+)", benches[name]["post"]).group(1)
-    return stop, measure.parse_window(window)
+    return bench_stop(name), measure.parse_window(window)
 
 
 @pytest.fixture(scope="module")
@@ -59,12 +63,13 @@ def extracted(built, tmp_path_factory):
     return run
 
 
-def run_model(folder, osdi, name, iinj, irfr, stop):
+def run_model(folder, osdi, name, iinj, irfr, stop, ipb=50, measures=""):
     """The rate bench's circuit around the compiled model, its waveforms read back."""
     circuit = (BENCHES / "rate.sp").read_text().split(".control")[0].split("\n", 1)[1]
-    assert DUT in circuit and PARAMETERS in circuit
+    assert DUT in circuit and PARAMETERS in circuit and BIAS in circuit
     circuit = circuit.replace(DUT, "nneuron vmem vout vthr vpb vpw vrfr vddn 0 neuron_va\n")
     circuit = circuit.replace(PARAMETERS, f".param irfr={irfr}n iinj={iinj}n\n")
+    circuit = circuit.replace(BIAS, f"ipb vpb 0 dc {ipb}n\n")
     deck = folder / f"{name}.sp"
     deck.write_text(
         f"* lif_neuron verilog-a model at Iinj = {iinj} nA, Irfr = {irfr} nA\n"
@@ -79,11 +84,21 @@ def run_model(folder, osdi, name, iinj, irfr, stop):
         "set wr_singlescale\n"
         "set wr_vecnames\n"
         f"tran 0.5u {stop}\n"
+        f"{measures}"
         f"wrdata {name}.txt v(vout) v(vmem) v(vthr) v(vdd)\n"
         ".endc\n"
         ".end\n")
     run_ngspice(deck, 300)
     return measure.read_waveform(folder / f"{name}.txt")
+
+
+def model_supply(folder, osdi, name, ipb=50):
+    """The supply bench's figure on the model in nA, taken by the bench's own measure lines."""
+    deck = (BENCHES / "supply.sp").read_text()
+    measures = re.search(r"^\s*tran 0\.5u \S+\n(.*?)^\.endc", deck, re.M | re.S).group(1)
+    run_model(folder, osdi, name, 5, 50, bench_stop("supply"), ipb, measures)
+    log = (folder / f"{name}.log").read_text()
+    return float(re.search(r"^ivdd_na = (\S+)$", log, re.M).group(1))
 
 
 @pytest.mark.parametrize("current", [2, 5, 8])
@@ -102,3 +117,14 @@ def test_refractory_against_extracted(tmp_path, osdi, extracted, current):
     assert periods, "no refractory period completed in the window"
     period = measure.mean_period(periods) * 1e6
     assert period == pytest.approx(extracted("refractory")[f"refractory_{current}n_us"], rel=0.1)
+
+
+def test_supply_against_extracted(tmp_path, osdi, extracted):
+    supply = model_supply(tmp_path, osdi, "supply")
+    assert supply == pytest.approx(extracted("supply")["ivdd_na"], rel=0.1)
+
+
+def test_supply_follows_vpb(tmp_path, osdi):
+    # MP1 mirrors the vpb diode one to one, so the supply rises by about the added bias current
+    supply = {current: model_supply(tmp_path, osdi, f"supply_{current}n", current) for current in (50, 100)}
+    assert supply[100] - supply[50] == pytest.approx(50, rel=0.1)
