@@ -368,9 +368,11 @@ Views
 Behavioural model
 -----------------
 
-``models/lif_neuron.va`` is a Verilog-A module ``lif_neuron`` with the block's pins, written by hand for tile-level simulation. It integrates the membrane's current on Cmem plus 30 fF of parasitics, couples vout back through Cfb so that the kick comes from the capacitor itself, and compares vmem with vthr through a 1 us first-order lag (the amplifier and first inverter) and a tanh of gain 1000 per volt. While the comparison holds, vout is pulled to vdd through 1 MOhm. Otherwise vout falls at Irfr onto Cr plus 30 fF of wiring. The membrane loses Ir through a switch that follows vout like MN6, passing half of Ir at 0.77 V. Ir and Irfr follow the gate voltages of vpw and vrfr by the subthreshold law of the bench's 2/4 diode at tt and 27 C, I = 100 nA exp((Vg - 0.813 V) / (2.18 UT)), which a fit of the diode at 2, 50 and 100 nA reproduces within 0.2 %. vpb sets nothing in the model.
+``models/lif_neuron.va`` is a Verilog-A module ``lif_neuron`` with the block's pins, written by hand for tile-level simulation. It integrates the membrane's current on Cmem plus 30 fF of parasitics, couples vout back through Cfb so that the kick comes from the capacitor itself, and compares vmem with vthr through a 1 us first-order lag (the amplifier and first inverter) and a tanh of gain 1000 per volt. While the comparison holds, vout is pulled to vdd through 1 MOhm. Otherwise vout falls at Irfr onto Cr plus 30 fF of wiring. The membrane loses Ir through a switch that follows vout like MN6, passing half of Ir at 0.77 V. Ir and Irfr follow the gate voltages of vpw and vrfr by the subthreshold law of the bench's 2/4 diode at tt and 27 C, I = 100 nA exp((Vg - 0.813 V) / (2.18 UT)), which a fit of the diode at 2, 50 and 100 nA reproduces within 0.2 %.
 
-It is compiled with openvaf and run in ngspice through OSDI (``pre_osdi``, ``.model neuron_va lif_neuron``). ``tests/test_verilog_a.py`` runs it in the rate bench's circuit and compares it with the extracted transistor level at tt (``signoff sim signoff/lif_neuron.toml rate`` and ``refractory``, ``--corner tt``), within 10 %. The model's figures below are from its runs in that test's circuit at commit 1ea0628, and the extracted ones from ``signoff run signoff/lif_neuron.toml`` at the same commit.
+The model draws the block's supply current from vdd to vss. MP1's tail flows whenever the model is biased. MP4's current flows only while the spike lasts, because aout then rises to about 2.5 V and leaves MP5 partly on, so the current crosses the first inverter. Between spikes MN3 is off and node a rests at vdd. Vout's charge is drawn through the pull-up. Both currents follow V(vdd, vpb) by the bench's PMOS 2/4 diode at tt and 27 C, fitted at the same currents. That diode leaves weak inversion by 50 nA, where the exponential law is 6.4 % low, so its law carries on into moderate inversion, I = 150.6 nA ln²(1 + exp((Vsg - 1.041 V) / (2 x 1.791 UT))) (parameters iref_pmos, vref_pmos and n_pmos). It reproduces the three points within 0.03 % and the diode from 2 nA to 100 nA within 2.5 %.
+
+It is compiled with openvaf and run in ngspice through OSDI (``pre_osdi``, ``.model neuron_va lif_neuron``). ``tests/test_verilog_a.py`` runs it in the rate bench's circuit and compares it with the extracted transistor level at tt (``signoff sim signoff/lif_neuron.toml rate``, ``refractory`` and ``supply``, ``--corner tt``), within 10 %. The supply is taken by the supply bench's own measure lines. The model's figures below are from that test's run at commit 59701fd, and the extracted ones from ``signoff run signoff/lif_neuron.toml`` at commit 1ea0628, which the test's extracted runs at 59701fd repeat.
 
 .. list-table::
    :header-rows: 1
@@ -392,12 +394,18 @@ It is compiled with openvaf and run in ngspice through OSDI (``pre_osdi``, ``.mo
      - 5.293 kHz
      - +2.5 %
    * - refractory at Irfr = 2 nA
-     - 368.7 us
+     - 368.8 us
      - 368.1 us
      - +0.2 %
    * - refractory at Irfr = 50 nA
-     - 22.19 us
+     - 22.25 us
      - 23.26 us
-     - -4.6 %
+     - -4.3 %
+   * - supply at Iinj = 5 nA
+     - 54.51 nA
+     - 55.67 nA
+     - -2.1 %
 
-The model holds only at tt and 27 C, and it does not model the supply current, the threshold offset or the ripple.
+With 100 nA in place of 50 nA into the vpb diode the model draws 105.32 nA, 50.81 nA more, and the test holds this rise to the added 50 nA within 10 %.
+
+The model holds only at tt and 27 C, and it does not model the threshold offset or the ripple.
