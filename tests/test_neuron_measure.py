@@ -40,12 +40,12 @@ def membrane_period(plateau_us):
     return (plateau_end + 0.01 * (40 - plateau_end) - 16) * 1e-6
 
 
-def pulse(cycles, high_us, width_us, offset_us=0.0):
-    # 50 us cycles: vout rises through 1.65 V at 10.5 us and falls through it `width_us` later,
+def pulse(cycles, high_us, width_us, offset_us=0.0, vdd=3.3):
+    # 50 us cycles: vout rises through vdd / 2 at 10.5 us and falls through it `width_us` later,
     # vmem peaks at 1.6 V at 11 us and falls through vthr `high_us` later
-    points = [(0, 0.5, 0), (10, 1.3, 0), (11, 1.6, 3.3), (11 + high_us, 1.2, 3.3),
-              (10 + width_us, 0.0, 3.3), (11 + width_us, -0.1, 0), (40, 0.4, 0)]
-    return [((offset_us + 50 * cycle + moment) * 1e-6, vout, vmem, 1.2, 3.3)
+    points = [(0, 0.5, 0), (10, 1.3, 0), (11, 1.6, vdd), (11 + high_us, 1.2, vdd),
+              (10 + width_us, 0.0, vdd), (11 + width_us, -0.1, 0), (40, 0.4, 0)]
+    return [((offset_us + 50 * cycle + moment) * 1e-6, vout, vmem, 1.2, vdd)
             for cycle in range(cycles) for moment, vmem, vout in points]
 
 
@@ -297,11 +297,11 @@ def test_rate_command_fails(tmp_path, case):
 FULL_US = sizing.t_high(sizing.DESIGN, 5e-9) * 1e6
 
 
-def pulse_set(folder, highs=None, currents=(50, 100, 200)):
+def pulse_set(folder, highs=None, currents=(50, 100, 200), vdd=3.3):
     highs = highs or {}
     for current in currents:
         high = highs.get(current, FULL_US * 100 / current)
-        write_wave(folder / f"pulse_{current}n.txt", NAMES, pulse(12, high, high + 10, offset_us=100))
+        write_wave(folder / f"pulse_{current}n.txt", NAMES, pulse(12, high, high + 10, offset_us=100, vdd=vdd))
 
 
 def run_pulse(folder, currents="50,100,200"):
@@ -319,6 +319,14 @@ def test_pulse_command(tmp_path):
         assert values[f"width_{current}n_us"] == pytest.approx(FULL_US * 100 / current + 10, rel=1e-5)
     assert values["t_high_full_us"] == pytest.approx(FULL_US, rel=1e-5)
     assert values["t_high_ratio"] == pytest.approx(1, rel=1e-5)
+
+
+def test_pulse_full_form_follows_the_supply(tmp_path):
+    # 3.6 V lifts the feedback step, and with it t_high, by 3.6 / 3.3
+    pulse_set(tmp_path, vdd=3.6)
+    values, _ = figures(run_pulse(tmp_path))
+    assert values["t_high_full_us"] == pytest.approx(FULL_US * 3.6 / 3.3, rel=1e-5)
+    assert values["t_high_ratio"] == pytest.approx(3.3 / 3.6, rel=1e-5)
 
 
 @pytest.mark.parametrize("ratio", [0.7499, 1.2501])

@@ -292,6 +292,8 @@ def measure_rest(folder, args):
 
 
 def measure_pulse(folder, args):
+    from dataclasses import replace
+
     from .sizing import DESIGN, t_high
     figures, nominal = [], None
     ir_na = DESIGN.ir * 1e9
@@ -305,9 +307,12 @@ def measure_pulse(folder, args):
                     (f"width_{label}n_us", mean_period(widths) * 1e6)]
         if math.isclose(current, ir_na):
             nominal = mean_period(highs)
+            supply = wave["v(vdd)"]
+            vdd = sum(supply) / len(supply)
     if nominal is None:
         raise MeasurementError(f"no step is at the sizing module's Ir of {ir_na:g} nA")
-    full = t_high(DESIGN, args.iinj * 1e-9)
+    # the full form at the supply of the run, since the feedback step scales with it
+    full = t_high(replace(DESIGN, vdd=vdd), args.iinj * 1e-9)
     return figures + [("t_high_full_us", full * 1e6), ("t_high_ratio", nominal / full)]
 
 
