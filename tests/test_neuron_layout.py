@@ -1,6 +1,34 @@
+import json
+import os
+import subprocess
+import sys
 from collections import Counter
 
+import pytest
+
+from sadel import route
 from sadel.neuron import layout, schematic
+from sadel.tech import GeneratorError
+
+from conftest import ROOT
+
+# the nominal counts, the faults cmem_halved and cr_halved, and others whose
+# arrays put the ports on other edges
+COUNTS = [
+    pytest.param([], id="nominal"),
+    pytest.param(["cmem_units=4"], id="cmem4"),
+    pytest.param(["cr_units=1"], id="cr1"),
+    pytest.param(["cmem_units=8"], id="cmem8"),
+    pytest.param(["cmem_units=12"], id="cmem12"),
+    pytest.param(["cr_units=3"], id="cr3"),
+]
+
+BUILD = ("import sys; from dataclasses import replace; from pathlib import Path; "
+         "from sadel.cell import write_netlist; from sadel.neuron import layout, schematic; "
+         "folder, counts = Path(sys.argv[1]), dict(item.split('=') for item in sys.argv[2:]); "
+         "design = replace(layout.DESIGN, **{key: int(value) for key, value in counts.items()}); "
+         "layout.layout(design).write_gds(folder / f'{schematic.NAME}.gds'); "
+         "write_netlist(folder, schematic.NAME, schematic.netlist(design))")
 
 
 def test_layout_devices_equal_the_schematic():
@@ -43,3 +71,29 @@ def test_layout_is_byte_identical(tmp_path):
     for run in ("first", "second"):
         layout.layout().write_gds(tmp_path / run / "lif_neuron.gds")
     assert (tmp_path / "first" / "lif_neuron.gds").read_bytes() == (tmp_path / "second" / "lif_neuron.gds").read_bytes()
+
+
+@pytest.mark.parametrize("counts", COUNTS)
+def test_layout_matches_its_schematic(tmp_path, counts):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-c", BUILD, tmp_path, *counts], env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+
+    report = tmp_path / "signoff"
+    result = subprocess.run(["signoff", "run", "signoff/lif_neuron.toml", "--only", "lvs", "-j", "1",
+                             "--out", report, "-D", f"gds={tmp_path}", "-D", f"netlists={tmp_path}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert (report / "report.json").exists(), result.stdout + result.stderr
+    lvs = json.loads((report / "report.json").read_text())["checks"]["lvs"]
+    assert lvs["status"] == "pass", " ".join(item["text"] for item in lvs["items"])
+
+
+def test_a_route_that_would_short_is_refused():
+    cell = layout.layout()
+    vmem, vss = (next(port for port in cell.ports if port.net == net) for net in ("vmem", "vss"))
+    wiring = layout.Wiring(cell)
+    wiring.claim("vmem", "met2", vmem.box)
+    x, y = route.centre(vmem.box)
+    with pytest.raises(GeneratorError, match="the vmem route would short"):
+        wiring.wire("vmem", "met2", (x, y), (x, route.centre(vss.box)[1]), width=layout.PIN)
