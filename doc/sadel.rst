@@ -291,13 +291,13 @@ MIM arrays
      - vss
    * - ``columns``
      - 1 to the number of units
-     - the shape with the fewest empty slots, at most twice as wide as high, then the others in turn
+     - the shape with the fewest empty slots, at most twice as wide as high or as high as wide, then the others in turn
 
 Units are placed in pairs that mirror each other through the array's centre, the smallest group first and nearest the centre, so a group of an even count has its centroid on the centre. A group of an odd count also takes one slot alone: the centre slot where both sides of the array are odd, else the mate that an earlier odd group left, else one slot of the nearest pair. Its centroid then lies off the centre by that slot's distance over its count.
 
 Every active unit's top plate is strapped on one met4 row of via3 through its centre. Neighbours whose top plates share a net are bridged across the gap, and the other joins and each net's way to the array's edge are routed on met4 along the gaps and across dummies. A step along a unit's centre line over a bottom plate of another net costs the router three times one along a gap, because Magic's extraction couples met4 to met3 there even through capm. A bottom plate reaches met4 through two via3 beside a corner of its capm, so a net that is the top plate of one group and the bottom plate of another is joined inside the array. Same-net plates merge across each gap on two 1 um strips set in from its ends, so that met4 crossing the middle of a gap sees no bottom plate. The array uses met3 and met4 only and can lie over transistors wired on met1 and met2.
 
-The nets are joined one at a time, and an attempt fails where a net cannot be joined without crossing another. Up to 24 orders of the nets are tried on each column count. A given ``columns`` is tried alone, and its first failure raises ``GeneratorError``. Without it the default shape is tried first, then the other column counts that keep the array no more than twice as wide as high, ordered by empty slots and then by the difference of columns and rows, with shapes more than twice as high as wide last. The search ends at the first array that routes or after 120 attempts in all (``ATTEMPTS_MAX``), and its ``GeneratorError`` names the column counts tried and the default shape's first failure. Each attempt is bounded by the array's size, so the count bounds the whole search.
+The nets are joined one at a time, and an attempt fails where a net cannot be joined without crossing another. Up to 24 orders of the nets are tried on each column count. A given ``columns`` is tried alone, and its first failure raises ``GeneratorError``. Without it every column count that keeps the array no more than twice as wide as high is tried, ordered by empty slots and then by the difference of columns and rows, with shapes more than twice as high as wide last. The first of them is the default shape. A strip of one or two columns has no empty slot, but it spreads each group far from the centre and its ring holds more dummies (seven active units take 27 slots with their ring in one column, 24 in four), so it is never the default. The search ends at the first array that routes or after 120 attempts in all (``ATTEMPTS_MAX``), and its ``GeneratorError`` names the column counts tried and the default shape's first failure. Each attempt is bounded by the array's size, so the count bounds the whole search.
 
 .. list-table::
    :header-rows: 1

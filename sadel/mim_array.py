@@ -257,21 +257,23 @@ def candidates(total):
     return [columns for columns in range(1, total + 1) if columns <= 2 * math.ceil(total / columns)]
 
 
+def tall(total, columns):
+    return math.ceil(total / columns) > 2 * columns
+
+
 def shape(total):
-    """Columns of the array with the fewest empty slots, no more than twice as wide as high."""
-    return min(candidates(total), key=lambda columns: cost(total, columns))
+    """Columns of the array with the fewest empty slots, no more than twice as wide as high
+    or twice as high as wide."""
+    return shapes(total)[0]
 
 
 def shapes(total):
-    """Column counts in the order they are tried: shape(total), then the others by the same cost.
+    """Column counts in the order they are tried, by cost, shapes more than twice as high as wide last.
 
-    Shapes more than twice as high as wide come last, because a strip of one or
-    two columns has no empty slot but spreads each group far from the centre.
+    A strip of one or two columns has no empty slot but spreads each group far
+    from the centre, and its dummy ring holds more units than a squarer array's.
     """
-    default = shape(total)
-    others = [columns for columns in candidates(total) if columns != default]
-    return [default] + sorted(others, key=lambda columns: (math.ceil(total / columns) > 2 * columns,
-                                                           cost(total, columns)))
+    return sorted(candidates(total), key=lambda columns: (tall(total, columns), cost(total, columns)))
 
 
 def nets(groups, dummy_net):

@@ -449,8 +449,8 @@ def entries(rows):
 SEARCHED = [
     pytest.param(13.37, [("a", 11, "n2", "n1"), ("b", 11, "n2", "vss"), ("c", 4, "n3", "vss"),
                          ("d", 10, "n3", "n2")], 8, id="a11_b11_c4_d10_w13p37"),
-    pytest.param(15.145, [("a", 6, "n3", "n2"), ("b", 11, "n1", "n3"), ("c", 5, "n2", "vss"),
-                          ("d", 5, "n1", "n3")], 7, id="a6_b11_c5_d5_w15p145"),
+    pytest.param(11.83, [("a", 7, "vss", "n1"), ("b", 6, "n2", "vss"), ("c", 11, "n2", "n3"),
+                         ("d", 2, "n1", "vss")], 6, id="a7_b6_c11_d2_w11p83"),
     pytest.param(4.545, [("a", 8, "n2", "vss"), ("b", 11, "n2", "n1"), ("c", 7, "n2", "vss"),
                          ("d", 7, "n1", "n3")], 6, id="a8_b11_c7_d7_w4p545"),
 ]
@@ -566,5 +566,5 @@ def test_refusal_at_the_attempt_limit(monkeypatch, builds, limit):
     message = str(error.value)
     assert len(shapes(14)) * ORDERS_MAX > limit
     assert len(builds) == limit
-    assert f"within the limit of {limit} attempts ({limit} attempts over columns = 2" in message, message
+    assert f"within the limit of {limit} attempts ({limit} attempts over columns = 5" in message, message
     assert message.endswith("; give columns to try another count")
