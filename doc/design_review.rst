@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - ``mim_array`` refused three of nine random arrays although other column counts route them, and one of them ran for over 300 s. Wire and via clearance looked up each nearby shape in a list of thousands of allowed shapes, which made a build take about 6 s.
      - Without ``columns`` the generator tries the default shape and then the other column counts in a fixed order, up to 120 builds in all (``ATTEMPTS_MAX``), before it refuses and names what it tried. The clearance check measures the distance before it looks in the list.
-     - ``tests/test_mim_array.py`` builds all three arrays (8, 7 and 6 columns), checks their groups, plates and joins, and stops a search that cannot route at exactly the limit. ``signoff run`` with ``--only drc,lvs`` on a scratch configuration of the three at commit b357bf6 passed DRC and LVS. The signed-off array and every output of ``python -m sadel layout`` are byte-identical before and after. The groups of odd count in all three arrays lie further from the centre than their lone unit's nearest slot allows; ``test_searched_shape_centroids`` lists them as an expected failure.
+     - ``tests/test_mim_array.py`` builds all three arrays (8, 7 and 6 columns), checks their groups, plates and joins, and stops a search that cannot route at exactly the limit. ``signoff run`` with ``--only drc,lvs`` on a scratch configuration of the three at commit b357bf6 passed DRC and LVS. The signed-off array and every output of ``python -m sadel layout`` are byte-identical before and after. The groups of odd count in all three arrays lie further from the centre than their lone unit's nearest slot allows; ``test_searched_shape_centroids`` lists them as an expected failure. Since the default shape stopped being a strip (case 7.10), the 7-column array routes on its default, which ``test_drawn_shape_routes_on_its_default`` holds, and a fourth array drawn the same way (26 units at 11.83 um, routed on 6 columns after its default of 7 refuses every net order) takes its place in the search tests. The centroid miss lists all four.
      - fixed; off-centre odd groups listed
    * - 6.10
      - minor
@@ -221,5 +221,65 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - On this machine ``.ci/run`` on a clean clone of commit 1eacb4a, pinned to two cores with an empty HOME, passed but took 93.5 min against the 60 min allowed: tests 419 s, sign-off 5182 s (tag array spec 3099 s and its fault 1728 s, neuron spec 186 s and faults 129 s, primitives spec 34 s) and the guard-ring check 8 s. The run recorded when the tag array landed took 36.7 min (tag array spec 1172 s and fault 648 s), and no bench has changed since. The tag array's search deck at tt, copied from this run, took 138 s on one free core here against the 77 s recorded then, and the neuron's and the primitives' spec stages took 2.3 and 2.8 times as long as then.
      - The tag array's benches run a shorter schedule, as far as every row still holds at every corner and sample, so that the whole stays within 60 min on the slower machine too.
-     - ``.ci/run`` stage times, printed by each run.
-     - open; the schedule is shortened with the tag array's own repairs
+     - ``.ci/run`` stage times, printed by each run. The project's CI passed on commit 76dce9f in 1949 s (32.5 min).
+     - within the hour on the CI machine; open on this one until the schedule is shortened with the tag array's own repairs
+   * - 7.1
+     - serious
+     - A 10 nA leak into vmem (a probe on the extracted netlist) raised the rate to 7.46 kHz to 10.30 kHz over Iinj = 2 nA to 8 nA, five times the datasheet at 2 nA, while the linearity row, whose fit has a free intercept, read 0.46 %. No row held the rate itself.
+     - The rate at Iinj = 5 nA is held between 2.8 kHz and 4.2 kHz (rate_5na), and the neuron must not fire between 0.5 ms and 2 ms at Iinj = 0 (silent_at_rest), each at every corner on the extracted netlist.
+     - The same probe (10 nA into vmem from 2 us, in copies of the rate, rest and pulse benches, ``signoff sim signoff/lif_neuron.toml rate rest pulse --corner tt`` on a copy of commit e4b98ac) gave 7.49 kHz to 10.35 kHz, missing rate_5na at 8.98 kHz and silent_at_rest at 10 spikes.
+     - fixed
+   * - 7.2
+     - serious
+     - Cmem at half its units (a mutant at 4.5 units) gave 2.57, 5.99 and 8.97 kHz at 2, 5 and 8 nA, and no row saw it.
+     - rate_5na, as in 7.1.
+     - The fault cmem_halved draws the array's Cmem group at 4 units and must fail spec:rate_5na. ``signoff run signoff/lif_neuron.toml`` at commit fa78f72 caught it at every corner, 5.23 kHz to 6.91 kHz against 3.02 kHz to 3.98 kHz without it.
+     - fixed
+   * - 7.3
+     - moderate
+     - Cmem at twice its units (18) gave 1.12, 2.77 and 4.38 kHz, and the membrane no longer reset below ground. No row saw it.
+     - rate_5na, as in 7.1.
+     - The schematic with Cmem at 18 units (``signoff sim signoff/lif_neuron.toml rate pulse --schematic`` on a copy of commit e4b98ac) missed rate_5na at three of the five corners, 2.39 kHz to 3.25 kHz. No fault is kept for it, since cmem_halved guards the same row.
+     - fixed
+   * - 7.4
+     - serious
+     - Cr at half its units (1) shortened the refractory period by 35 %, to 204.6 us at 2 nA and 13.7 us at 50 nA, and refractory_range, a ratio that Cr scales at both ends, did not see it.
+     - The refractory period is held between 17 us and 30 us at Irfr = 50 nA (refractory_50na) and between 280 us and 480 us at 2 nA (refractory_2na).
+     - The fault cr_halved draws Cr at 1 unit and must fail spec:refractory_50na. ``signoff run signoff/lif_neuron.toml`` at commit fa78f72 caught it at ff_cold and ff_hot (15.49 us and 15.80 us). At tt it read 17.29 us, just inside the row, against 23.26 us without it.
+     - fixed
+   * - 7.5
+     - moderate
+     - MN7 drawn as a native device shortened the spike at 5 nA from 12.4 us to 10.1 us. No row held t_high or the pulse width, which vpw sets.
+     - t_high at the nominal Ir and Iinj = 5 nA is held within 25 % of the sizing module's full form (t_high_sizing), and the pulse bench gives t_high and the width at Ir = 50, 100 and 200 nA for the datasheet.
+     - The schematic with MN7 as nfet_05v0_nvt 2/4 (``signoff sim signoff/lif_neuron.toml pulse rate --schematic`` on a copy of commit e4b98ac) gave t_high of 6 ns to 23 ns, a ratio of 0.002 to 0.006, at four corners, and no whole spike in the window at ff_hot, so t_high_sizing fails at every corner.
+     - fixed
+   * - 7.6
+     - moderate
+     - The LEF obstructed metal 4 only where it was drawn, 70.6 of about 2100 um2 over the array, so a router could pass over the vmem plates, and it left metal 2 open over the islands.
+     - The LEF obstructs metal 3 and metal 4 over the whole array and metal 2 over both islands.
+     - ``tests/test_lef.py`` holds every drawn metal shape under an obstruction or a pin, the array's footprint obstructed on metal 4 and both islands on metal 2. The last two failed on the old LEF.
+     - fixed
+   * - 7.7
+     - minor
+     - The Verilog-A model drew 3.82 nA from vdd at 5 nA against 55.63 nA extracted, and vpb changed nothing.
+     - The model draws the amplifier's tail and MP4's branch from the vpb current by the 2/4 PMOS diode law.
+     - ``tests/test_verilog_a.py`` holds the model's supply at 5 nA within 10 % of the extracted tt figure (54.51 nA against 55.67 nA) and its rise with the vpb current. Both failed on the old model.
+     - fixed
+   * - 7.8
+     - moderate
+     - The crossing runs left out slow transistors at -40 C and 3.0 V and fast ones at 85 C and 3.6 V.
+     - ``studies/crossings.sh`` runs both.
+     - ``studies/crossings.sh`` at commit 17c59f0: every row, the project's own included, held at all nine crossings. At ss, -40 C and 3.0 V the range read 14.14, and at ff, 85 C and 3.6 V the deviation read 3.88 %.
+     - fixed
+   * - 7.9
+     - serious
+     - Building the faults cmem_halved and cr_halved showed that the neuron's layout took the array's ports from the edges where the nominal array puts them. With 7 or 11 units the array's vmem port lay on its right edge, and the vmem run on metal 4 crossed the whole array, shorting vmem to vout and vss while DRC stayed clean.
+     - Each port leaves the array from the edge it lies on and, where that is not the edge where its net comes down, rides a metal 3 ring of its own around the block. Every wire of the block's own routing may touch only its own net's shapes, so a route that would short raises ``GeneratorError``.
+     - ``tests/test_neuron_layout.py`` builds the neuron with the nominal counts and with Cmem at 4, 8 and 12 and Cr at 1 and 3 units, and runs signoff's LVS on each. The five variants failed with shorts on the old layout, and all six match now, with DRC clean. The nominal GDS, netlist and LEF are byte-identical.
+     - fixed
+   * - 7.10
+     - moderate
+     - ``mim_array`` took as its default shape the one with the fewest empty slots, limited in width only, so every prime count from 3 up defaulted to a strip of one column, whose dummy ring costs more area (7 units take 27 slots in one column against 24 in four) and spreads each group from the centre.
+     - Shapes more than twice as high as wide come after every other shape, and the default is the first shape tried.
+     - ``tests/test_mim_array.py`` holds the order of shapes. The library's and the neuron's arrays, and every committed netlist, are unchanged.
+     - fixed

@@ -88,6 +88,41 @@ The circuit follows the full form of the sizing module (``python -m sadel.neuron
 
 At Iinj = 5 nA and nominal biases the full form gives t_low = 259 us, t_high = 3.47 us, t_refr = 15.7 us and 3.60 kHz.
 
+Pulse width
+~~~~~~~~~~~
+
+Ir sets the spike's width, as in the reference paper's section 3.1.1, where the width falls as Vpw rises. The pulse bench (``benches/lif_neuron/pulse.sp``) steps the current into the vpw diode at Iinj = 5 nA. t_high runs from the membrane's peak to its fall through vthr, and the width is the time that vout stays above VDD / 2. The width is t_high plus vout's fall from VDD to VDD / 2 at Irfr (10.8 us at 50 nA in the tt run, 9.9 us for (Cr + Cfb) VDD / 2 Irfr), so it changes less than t_high does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ir
+     - t_high, tt
+     - t_high, five corners
+     - Full form
+     - Width, tt
+     - Width, five corners
+   * - 50 nA
+     - 7.65 us
+     - 6.61 us to 8.74 us
+     - 7.33 us
+     - 19.53 us
+     - 17.18 us to 22.05 us
+   * - 100 nA
+     - 3.60 us
+     - 3.09 us to 4.12 us
+     - 3.47 us
+     - 14.37 us
+     - 12.73 us to 16.10 us
+   * - 200 nA
+     - 1.73 us
+     - 1.47 us to 1.99 us
+     - 1.69 us
+     - 12.39 us
+     - 11.04 us to 13.81 us
+
+At Irfr = 2 nA, vout falls at 6.12 mV/us at tt (5.41 mV/us to 6.98 mV/us over the corners, measured from two thirds to one third of VDD), against 6.67 mV/us for Irfr / (Cr + Cfb). It takes about 0.5 ms to cross the whole supply, so vout must drive a Schmitt-trigger input before it reaches logic or a synapse. A plain CMOS input would sit near its trip point for tens of microseconds, draw crowbar current there and toggle on noise.
+
 Pins and biases
 ---------------
 
@@ -140,7 +175,7 @@ The block holds no bias source. Each bias pin is the gate line of a current mirr
 Specification
 -------------
 
-Every binding row is met on the netlist that Magic extracts from the layout, with its capacitance, at the five corners of the specification, and the threshold row over 30 fixed-seed mismatch samples at tt. The figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c, SIGNOFF PASS) at commit 1ea0628, whose ``spec/table.md`` and ``spec/values.csv`` are the source of the tables below.
+Every binding row is met on the netlist that Magic extracts from the layout, with its capacitance, at the five corners of the specification, and the threshold row over 30 fixed-seed mismatch samples at tt. The figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c, SIGNOFF PASS) at commit fa78f72, whose ``spec/table.md`` and ``spec/values.csv`` are the source of the tables below. They are the same as at commit 1ea0628, before the project's own rows were added.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +215,44 @@ Every binding row is met on the netlist that Magic extracts from the layout, wit
      - 2488.6 um2
      - layout
      -
+
+The project adds rows of its own in ``signoff/lif_neuron.toml``, which bound what the locked rows leave free: the rate itself, which the linearity row's free intercept does not hold, the refractory period at each end of its range, and t_high, which vpw sets. They hold at the same corners on the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range over the corners
+   * - rate_5na: rate at Iinj = 5 nA
+     - 2.8 kHz to 4.2 kHz
+     - 3.982 kHz
+     - ff_hot
+     - 3.024 kHz to 3.982 kHz
+   * - silent_at_rest: spikes between 0.5 ms and 2 ms at Iinj = 0
+     - none
+     - 0
+     - every corner
+     - 0
+   * - refractory_50na: refractory period at Irfr = 50 nA
+     - 17 us to 30 us
+     - 20.62 us
+     - ff_cold
+     - 20.62 us to 26.13 us
+   * - refractory_2na: refractory period at Irfr = 2 nA
+     - 280 us to 480 us
+     - 316.4 us
+     - ff_cold
+     - 316.4 us to 422.7 us
+   * - t_high_sizing: t_high at Ir = 100 nA and Iinj = 5 nA over the sizing module's full form at the run's supply
+     - 0.75 to 1.25
+     - 1.188
+     - ss_cold
+     - 0.891 to 1.188
+
+The rate's band is 3.5 kHz and 20 %, of which the capacitor corners take 14 %. t_high is close to Cfb VDD / (Ir - Iinj), so it follows Cfb, which the capacitor corners move by 14 %, and reads high at the slow corners (high C) and low at the fast ones.
 
 Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met. rate_linearity_goal (2 %) is missed at 3.12 % to 3.62 %, because the dead time of t_high and t_refr (about 20 us) is an eighth of t_low at 8 nA, and the full form still gives 2.35 % with Cr cut to one unit. area_goal (2000 um2) is missed at 2488.6 um2, because the capacitor array alone, which both islands lie under, is 2220 um2 with its ring of dummies.
 
@@ -246,7 +319,7 @@ The threshold offset's 30 samples give a mean of 4.95 mV and a sigma of 7.35 mV 
 Planted faults
 ~~~~~~~~~~~~~~
 
-The same run applies two faults to a copy of the project, and each must be caught.
+The same run applies four faults to a copy of the project, and each must be caught. cr_halved is caught at the fast corners only. Its period at 50 nA reads 17.29 us at tt, just inside the row.
 
 .. list-table::
    :header-rows: 1
@@ -266,11 +339,21 @@ The same run applies two faults to a copy of the project, and each must be caugh
      - ``make check`` (the guard-ring check)
      - 11 NMOS gates without a closed p+ guard ring
      - both rings ok
+   * - cmem_halved
+     - the array's Cmem group at 4 units in place of 9
+     - spec:rate_5na
+     - 5.23 kHz to 6.91 kHz, outside at every corner (ff_hot worst)
+     - 3.02 kHz to 3.98 kHz
+   * - cr_halved
+     - Cr at 1 unit in place of 2
+     - spec:refractory_50na
+     - 15.49 us to 19.29 us, outside at ff_cold and ff_hot (ff_cold worst)
+     - 20.62 us to 26.13 us
 
 Crossing runs
 -------------
 
-The specification's corners pair slow transistors with high R and C, fast ones with low, at 3.3 V. Each bench was run once more, without mismatch, at the crossings that the ranges allow, on the extracted netlist, by ``studies/crossings.sh`` (``signoff sim studies/lif_neuron_crossings.toml BENCH --corner ...``, which adds the skewed and crossed corners to the configuration) at commit 1ea0628. These runs are outside CI. Every row held at every crossing, so nothing was mended and no row was added to ``signoff/pending``.
+The specification's corners pair slow transistors with high R and C, fast ones with low, at 3.3 V. Each bench was run once more, without mismatch, at the crossings that the ranges allow, on the extracted netlist, by ``studies/crossings.sh`` (``signoff sim studies/lif_neuron_crossings.toml BENCH --corner ...``, which adds the skewed and crossed corners to the configuration) at commit 17c59f0. These runs are outside CI. Every row, the project's own included, held at every crossing, and the neuron fired no spike at rest at any of them, so nothing was mended and no row was added to ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -282,13 +365,26 @@ The specification's corners pair slow transistors with high R and C, fast ones w
      - Ripple shift
      - Range
      - Refractory at 2 nA, 50 nA
+     - Rate at 5 nA
+     - t_high over full form
    * - ss, -40 C, high R and C, 3.3 V (ss_cold)
      - 54.80 nA
      - 3.12 %
-     - 4.51 mV
+     - 4.50 mV
      - 0.012 %
      - 15.02
-     - 387.4 us, 25.79 us
+     - 387.4 us, 25.80 us
+     - 3.024 kHz
+     - 1.188
+   * - ss, -40 C, high R and C, 3.0 V
+     - 53.89 nA
+     - 2.76 %
+     - 4.95 mV
+     - 0.030 %
+     - 14.14
+     - 332.1 us, 23.48 us
+     - 3.050 kHz
+     - 1.187
    * - ff, 85 C, low R and C, 3.0 V
      - 55.66 nA
      - 3.30 %
@@ -296,13 +392,26 @@ The specification's corners pair slow transistors with high R and C, fast ones w
      - 0.030 %
      - 15.87
      - 301.8 us, 19.01 us
+     - 4.016 kHz
+     - 0.893
+   * - ff, 85 C, low R and C, 3.6 V
+     - 57.39 nA
+     - 3.88 %
+     - 8.91 mV
+     - 0.031 %
+     - 17.04
+     - 387.1 us, 22.72 us
+     - 3.950 kHz
+     - 0.888
    * - ss, 85 C, high R and C, 3.6 V
      - 56.87 nA
      - 3.65 %
      - 7.41 mV
      - 0.047 %
-     - 16.74
+     - 16.73
      - 477.8 us, 28.55 us
+     - 3.021 kHz
+     - 1.172
    * - sf, -40 C, typical R and C, 3.3 V
      - 54.33 nA
      - 3.27 %
@@ -310,6 +419,8 @@ The specification's corners pair slow transistors with high R and C, fast ones w
      - 0.044 %
      - 15.85
      - 365.9 us, 23.09 us
+     - 3.464 kHz
+     - 1.037
    * - fs, 85 C, typical R and C, 3.3 V
      - 56.53 nA
      - 3.37 %
@@ -317,6 +428,8 @@ The specification's corners pair slow transistors with high R and C, fast ones w
      - 0.012 %
      - 15.72
      - 367.9 us, 23.41 us
+     - 3.457 kHz
+     - 1.031
    * - ss, 27 C, low R and C, 3.3 V
      - 55.54 nA
      - 3.41 %
@@ -324,6 +437,8 @@ The specification's corners pair slow transistors with high R and C, fast ones w
      - 0.045 %
      - 15.41
      - 319.1 us, 20.70 us
+     - 3.952 kHz
+     - 0.907
    * - ff, 27 C, high R and C, 3.3 V
      - 55.97 nA
      - 3.34 %
@@ -331,8 +446,10 @@ The specification's corners pair slow transistors with high R and C, fast ones w
      - 0.038 %
      - 16.22
      - 423.0 us, 26.08 us
+     - 3.051 kHz
+     - 1.177
 
-The skewed corners take the tag array's temperatures (sf at -40 C, fs at 85 C). The worst deviation, 3.65 %, is at ss, 85 C and 3.6 V, where the refractory period is longest. Against the threshold row's 40 mV, the largest systematic offset (9.77 mV) leaves 30 mV for 3 sigma of mismatch, which the tt samples put at 22 mV.
+The skewed corners take the tag array's temperatures (sf at -40 C, fs at 85 C). The worst deviation, 3.88 %, is at ff, 85 C and 3.6 V, and the smallest range, 14.14, at ss, -40 C and 3.0 V, where the lower supply shortens the long refractory period more than the short one. The refractory period at 2 nA comes closest to its bound at ss, 85 C and 3.6 V (477.8 us against 480 us), because the higher supply lengthens vout's fall. t_high is compared with the full form at the supply of each run. Against the full form at 3.3 V, the first run of the script (commit e4b98ac, before the form took the run's supply) read 1.279 at ss, 85 C and 3.6 V. Against the threshold row's 40 mV, the largest systematic offset (9.77 mV) leaves 30 mV for 3 sigma of mismatch, which the tt samples put at 22 mV.
 
 Layout
 ------

@@ -493,9 +493,15 @@ The decks in ``benches/lif_neuron/`` bias the block as its tile will. A diode of
      - ``isi_us``, ``isi_ripple_us``, ``isi_shift_pct``
    * - refractory
      - Iinj = 5 nA, Irfr = 2, 5, 10, 20 and 50 nA, 2 ms each
-     - ``refractory_<n>n_us``, ``refractory_long_us``, ``refractory_short_us``, ``range_ratio``
+     - ``refractory_<n>n_us``, ``fall_<n>n_mv_per_us``, ``refractory_long_us``, ``refractory_short_us``, ``range_ratio``
+   * - pulse
+     - Iinj = 5 nA, Ir = 50, 100 and 200 nA, 0.7 ms each
+     - ``t_high_<n>n_us``, ``width_<n>n_us``, ``t_high_full_us``, ``t_high_ratio``
+   * - rest
+     - Iinj = 0, 2 ms
+     - ``spikes``, the spikes between 0.5 ms and 2 ms
 
-The rate, ripple and refractory decks write their waveforms with ``wrdata``, and ``python -m sadel.neuron.measure`` computes their figures as the benches' post step. A spike is a rise of vout through half of VDD, counted again only after vout has fallen below a quarter of VDD. The rate in a window counts the whole intervals between its first and last spike over their span, so it is not quantised by the window's length, and a window with fewer than two spikes gives 0. The rate window is 0.2 ms to 3.6 ms, and the interval of the ripple bench is the inverse of the same rate over 0.2 ms to 1.6 ms. ``deviation_pct`` is the largest ``|f - fit| / fit`` over the seven steps, fit being the least-squares line with free intercept, and a step with a rate of 0 makes it 100 %. A refractory period runs from the spike end, where vmem falls back through Vthr, to the membrane leaving reset, where it rises 5 mV above its lowest point before the next spike. Each step's figure is the mean over its spikes between 0.1 ms and 2 ms, and a step without one makes ``range_ratio`` 0. A missing or garbled waveform file stops the measurement with exit status 1 and no figures, so the row fails. ``tests/test_neuron_measure.py`` holds each measure to hand values, at both sides of each limit and in both orders.
+The rate, ripple, refractory, pulse and rest decks write their waveforms with ``wrdata``, and ``python -m sadel.neuron.measure`` computes their figures as the benches' post step. A spike is a rise of vout through half of VDD, counted again only after vout has fallen below a quarter of VDD. The rate in a window counts the whole intervals between its first and last spike over their span, so it is not quantised by the window's length, and a window with fewer than two spikes gives 0. The rate window is 0.2 ms to 3.6 ms, and the interval of the ripple bench is the inverse of the same rate over 0.2 ms to 1.6 ms. ``deviation_pct`` is the largest ``|f - fit| / fit`` over the seven steps, fit being the least-squares line with free intercept, and a step with a rate of 0 makes it 100 %. A refractory period runs from the spike end, where vmem falls back through Vthr, to the membrane leaving reset, where it rises 5 mV above its lowest point before the next spike. Each step's figure is the mean over its spikes between 0.1 ms and 2 ms, and a step without one makes ``range_ratio`` 0. ``fall_<n>n_mv_per_us`` is vout's mean slope from two thirds to one third of VDD over the same spikes. At 2 nA it is Irfr / (Cr + Cfb), 6.70 mV/us on the schematic at tt against 6.67 mV/us, which ``tests/test_neuron_benches.py`` holds within 15 %. At 50 nA the schematic reads 196 mV/us against 167 mV/us by the same expression, while MN4 carries 49.9 nA (an ngspice run of the schematic at tt with a 0 V source under MN4, not kept): vout then falls while MN7 still discharges the membrane from Vthr, and the load that this leaves on vout has not been worked out by hand. In the pulse bench, t_high runs from the membrane's highest point after the spike's edge to its fall through Vthr, and the width is the time that vout stays above half of VDD, each the mean over the spikes between 0.2 ms and 0.7 ms. ``t_high_ratio`` divides t_high at the sizing module's Ir by the full form at the mean supply of that run, and a step without a whole spike stops the measurement. A missing or garbled waveform file stops the measurement with exit status 1 and no figures, so the row fails. ``tests/test_neuron_measure.py`` holds each measure to hand values, at both sides of each limit and in both orders.
 
 At 50 nA the measured refractory period is longer than t_refr, because Cfb then couples more current out of the membrane than Iinj brings in, and the membrane goes on falling until vout reaches ground. ``sizing.refractory_as_measured`` adds that tail and the 5 mV rise. At 2 nA the bench reads 16 % under the formula because MN4 at a high drain voltage carries more than its diode, so the range is 16.4 at tt against 25 by the formula. The test holds all five steps within 20 % of ``refractory_as_measured``.
 
@@ -530,10 +536,30 @@ At 50 nA the measured refractory period is longer than t_refr, because Cfb then 
      - at most 4000 um2
      - 2488.6 um2
      -
+   * - rate_5na (own)
+     - 2.8 kHz to 4.2 kHz
+     - 3.982 kHz (ff_hot), 3.024 kHz (ss_cold)
+     - 4.190 kHz (ff_hot), 3.144 kHz (ss_cold)
+   * - silent_at_rest (own)
+     - no spike
+     - 0
+     - 0
+   * - refractory_50na (own)
+     - 17 us to 30 us
+     - 20.62 us (ff_cold)
+     - 17.50 us (ff_cold)
+   * - refractory_2na (own)
+     - 280 us to 480 us
+     - 316.4 us (ff_cold)
+     - 278.5 us (ff_cold), outside
+   * - t_high_sizing (own)
+     - 0.75 to 1.25
+     - 1.188 (ss_cold)
+     - 1.145 (ss_hot)
 
-The extracted figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) at commit 1ea0628 on Magic's netlist with capacitance, at the five corners, and the schematic's from ``signoff sim signoff/lif_neuron.toml supply rate threshold ripple refractory --schematic`` at the same commit, which repeats the figures that the sign-off gave while the configuration had no layout yet. The threshold offset is the mean plus 3 sigma of 30 samples. Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met, rate_linearity_goal (2 %) is missed at 3.12 % to 3.62 % after extraction (2.78 % to 3.20 % on the schematic), and area_goal (2000 um2) is missed at 2488.6 um2. The deviation comes from the dead time of t_high and t_refr, about 20 us against a t_low of 160 us at 8 nA. The full form gives 2.35 % with one unit of Cr and 1.53 % with none, so the goal needs a shorter refractory period at the nominal Irfr than two units of Cr allow. The threshold offset's 30 samples give a sigma of 7.28 mV against 7.27 mV by the kit's Pelgrom terms (the schematic run above), with a mean of 3.6 mV. The membrane's lowest point is -0.054 V (ff_hot) to -0.080 V (ss_cold) after extraction (``vmem_min_v``). The supply current is the amplifier's 50 nA tail plus about 4 nA of charge on Cr and Cfb at each spike.
+The extracted figures are from ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) at commit fa78f72 on Magic's netlist with capacitance, at the five corners (the locked rows read the same as at commit 1ea0628), and the schematic's from ``signoff sim signoff/lif_neuron.toml supply rate threshold ripple refractory --schematic`` at commit 1ea0628 (the own rows' from ``signoff sim signoff/lif_neuron.toml rate refractory pulse rest --schematic`` at commit fa78f72), which repeats the figures that the sign-off gave while the configuration had no layout yet. The threshold offset is the mean plus 3 sigma of 30 samples. Of the stretch rows, supply_current_goal (100 nA) and ripple_isi_shift_goal (1 %) are met, rate_linearity_goal (2 %) is missed at 3.12 % to 3.62 % after extraction (2.78 % to 3.20 % on the schematic), and area_goal (2000 um2) is missed at 2488.6 um2. The deviation comes from the dead time of t_high and t_refr, about 20 us against a t_low of 160 us at 8 nA. The full form gives 2.35 % with one unit of Cr and 1.53 % with none, so the goal needs a shorter refractory period at the nominal Irfr than two units of Cr allow. The threshold offset's 30 samples give a sigma of 7.28 mV against 7.27 mV by the kit's Pelgrom terms (the schematic run above), with a mean of 3.6 mV. The membrane's lowest point is -0.054 V (ff_hot) to -0.080 V (ss_cold) after extraction (``vmem_min_v``). The supply current is the amplifier's 50 nA tail plus about 4 nA of charge on Cr and Cfb at each spike.
 
-After extraction the rate at 5 nA is 3.462 kHz at tt against 3.618 kHz on the schematic, because the wiring adds about 4 % to the membrane's capacitance. Magic gives vmem 26.0 fF of wiring to vss, mostly from its metal 2 run under the array's vss plates to the pin, and 2.8 fF to vout, which adds 2.8 % to Cfb. The refractory period at 50 nA grows from 20.1 us to 23.3 us with the capacitance that the wiring and the array's bottom plates add to vout.
+After extraction the rate at 5 nA is 3.462 kHz at tt against 3.618 kHz on the schematic, because the wiring adds about 4 % to the membrane's capacitance. Magic gives vmem 26.0 fF of wiring to vss, mostly from its metal 2 run under the array's vss plates to the pin, and 2.8 fF to vout, which adds 2.8 % to Cfb. The refractory period at 50 nA grows from 20.1 us to 23.3 us with the capacitance that the wiring and the array's bottom plates add to vout. The own rows are signed off on the extracted netlist only. On the schematic, which lacks that capacitance on vout, the refractory period at 2 nA falls to 278.5 us at ff_cold, under the row's 280 us.
 
 Layout
 ~~~~~~

@@ -454,6 +454,11 @@ SEARCHED = [
     pytest.param(4.545, [("a", 8, "n2", "vss"), ("b", 11, "n2", "n1"), ("c", 7, "n2", "vss"),
                          ("d", 7, "n1", "n3")], 6, id="a8_b11_c7_d7_w4p545"),
 ]
+# drawn with the others, it needed a search while strips came first and now routes on its default
+DRAWN_ON_DEFAULT = [
+    pytest.param(15.145, [("a", 6, "n3", "n2"), ("b", 11, "n1", "n3"), ("c", 5, "n2", "vss"),
+                          ("d", 5, "n1", "n3")], 7, id="a6_b11_c5_d5_w15p145"),
+]
 
 # without dummies, no net order routes on any of the four shapes of 9 units
 UNROUTABLE = entries([("a", 4, "n1", "n2"), ("b", 2, "n3", "n2"), ("c", 1, "n1", "n3"),
@@ -514,10 +519,18 @@ def test_searched_shape_is_built(tmp_path, builds, side, groups, columns):
 # keeps its lone unit far out
 @pytest.mark.xfail(strict=True, reason="groups of an odd count placed after others lie off the centre "
                                        "by more than their lone unit's nearest slot allows")
-@pytest.mark.parametrize("side, groups, columns", SEARCHED)
+@pytest.mark.parametrize("side, groups, columns", SEARCHED + DRAWN_ON_DEFAULT)
 def test_searched_shape_centroids(side, groups, columns):
     cell = mim_array(entries(groups), w=side, l=side, columns=columns)
     assert not centroid_problems(cell.info, unit_map(cell.info))
+
+
+@pytest.mark.parametrize("side, groups, columns", DRAWN_ON_DEFAULT)
+def test_drawn_shape_routes_on_its_default(builds, side, groups, columns):
+    total = sum(count for _, count, _, _ in groups)
+    cell = mim_array(entries(groups), w=side, l=side)
+    assert cell.info["active"][0] == columns == shapes(total)[0]
+    assert {count for count, _ in builds} == {columns}
 
 
 def test_searched_shape_is_byte_identical(tmp_path):

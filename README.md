@@ -87,10 +87,15 @@ The configuration adds one binding row of the project's own, the capacitance of 
 | ripple_isi_shift | at most 5 % | 0.055 % (ss_hot) |
 | refractory_range | at least 10 | 15.02 (ss_cold) |
 | area | at most 4000 um2 | 2488.6 um2 |
+| rate_5na (own) | 2.8 kHz to 4.2 kHz | 3.98 kHz (ff_hot), 3.02 kHz (ss_cold) |
+| silent_at_rest (own) | no spike at Iinj = 0 | 0 |
+| refractory_50na (own) | 17 us to 30 us | 20.62 us (ff_cold) |
+| refractory_2na (own) | 280 us to 480 us | 316.4 us (ff_cold) |
+| t_high_sizing (own) | 0.75 to 1.25 of the full form | 1.188 (ss_cold) |
 
-The figures are from `signoff run signoff/lif_neuron.toml` at commit 1ea0628. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed.
+The rows marked own are the project's, in `signoff/lif_neuron.toml`, and hold the rate, the refractory period at both ends and t_high, which the locked rows leave free. The figures are from `signoff run signoff/lif_neuron.toml` at commit fa78f72. The stretch rows rate_linearity_goal (2 %) and area_goal (2000 um2) are missed.
 
-The same run plants two faults in a copy of the project and requires each to be caught. mirror_mis_sized draws MN7 at 0.5/8 in place of 2/4 (`tests/faults/mirror_mis_sized.patch`), which brings Ir down to about 12.5 nA, and rate_linearity then reads 12.2 % to 20.4 % against 3.12 % to 3.62 % without it. guard_ring_missing drops the diffusion of the NMOS island's p+ ring (`tests/faults/guard_ring_missing.patch`), which LVS does not see, and `make check` then fails on all 11 NMOS gates with "no closed p+ guard ring". The datasheet, doc/lif_neuron.rst, gives the circuit, pins and biases, the figures at every corner and at the crossing runs of `studies/crossings.sh` (outside CI), and the layout. The manual gives the equations, the chosen values, the bench definitions and the floorplan. The block's abstract is `lef/lif_neuron.lef`, which signoff's rebuilt check holds to a fresh build, and `models/lif_neuron.va` is its behavioural model.
+The same run plants four faults in a copy of the project and requires each to be caught. cmem_halved draws the array's Cmem group at 4 units, and rate_5na then reads 5.23 kHz to 6.91 kHz. cr_halved draws Cr at 1 unit, and refractory_50na reads 15.49 us at ff_cold. mirror_mis_sized draws MN7 at 0.5/8 in place of 2/4 (`tests/faults/mirror_mis_sized.patch`), which brings Ir down to about 12.5 nA, and rate_linearity then reads 12.2 % to 20.4 % against 3.12 % to 3.62 % without it. guard_ring_missing drops the diffusion of the NMOS island's p+ ring (`tests/faults/guard_ring_missing.patch`), which LVS does not see, and `make check` then fails on all 11 NMOS gates with "no closed p+ guard ring". The datasheet, doc/lif_neuron.rst, gives the circuit, pins and biases, the figures at every corner and at the crossing runs of `studies/crossings.sh` (outside CI), and the layout. The manual gives the equations, the chosen values, the bench definitions and the floorplan. The block's abstract is `lef/lif_neuron.lef`, which signoff's rebuilt check holds to a fresh build, and `models/lif_neuron.va` is its behavioural model.
 
 ## CAM tag array
 
