@@ -98,13 +98,14 @@ def test_every_drawn_metal_is_obstructed_or_a_pin(built):
         assert uncovered.is_empty(), f"{layer} drawn but open in the LEF at {uncovered.bbox()}"
 
 
-def test_metal_4_obstructed_over_the_whole_array(built):
+@pytest.mark.parametrize("layer", ["met3", "met4"])
+def test_plate_metals_obstructed_over_the_whole_array(built, layer):
     _, shapes = built_views(built)
     array = layout.mim_array(layout.DESIGN.capacitor_groups(), w=layout.DESIGN.unit_side,
                              l=layout.DESIGN.unit_side, dummy_net="vss").bbox()
     footprint = db.Region(db.Box(array.x0, array.y0, array.x1, array.y1))
-    uncovered = footprint - lef_region(shapes, "met4", ["OBS"])
-    assert uncovered.is_empty(), f"met4 open over {uncovered.area() / 1e6:.3f} um2 of the array"
+    uncovered = footprint - lef_region(shapes, layer, ["OBS"])
+    assert uncovered.is_empty(), f"{layer} open over {uncovered.area() / 1e6:.3f} um2 of the array"
 
 
 def test_metal_2_obstructed_over_both_islands(built):
