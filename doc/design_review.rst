@@ -257,7 +257,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - moderate
      - The LEF obstructed metal 4 only where it was drawn, 70.6 of about 2100 um2 over the array, so a router could pass over the vmem plates, and it left metal 2 open over the islands.
      - The LEF obstructs metal 3 and metal 4 over the whole array and metal 2 over both islands.
-     - ``tests/test_lef.py`` holds every drawn metal shape under an obstruction or a pin, the array's footprint obstructed on metal 4 and both islands on metal 2. The last two failed on the old LEF.
+     - ``tests/test_lef.py`` holds every drawn metal shape under an obstruction or a pin, the array's footprint obstructed on metal 3 and metal 4 and both islands on metal 2. The footprint and island cases failed on the old LEF.
      - fixed
    * - 7.7
      - minor
