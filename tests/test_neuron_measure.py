@@ -365,10 +365,13 @@ def test_rest_command(tmp_path, edge_ms, spikes):
     assert values["spikes"] == spikes
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled"])
+@pytest.mark.parametrize("case", ["missing", "garbled", "short"])
 def test_rest_command_fails(tmp_path, case):
     if case == "garbled":
         shutil.copy(GARBLED, tmp_path / "rest.txt")
+    elif case == "short":
+        # a quiet run that stopped at 1.999 ms
+        write_wave(tmp_path / "rest.txt", NAMES, [(0, 0, 0, 1.2, 3.3), (1.999e-3, 0, 0.1, 1.2, 3.3)])
     result = run_measure("rest", "--window", "0.5e-3,2e-3", "--dir", tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""

@@ -95,12 +95,18 @@ def first_crossing(time, values, level, after, rising):
     return None
 
 
-def spike_times(wave):
-    """Rising edges of v(vout) through half the mean of v(vdd), re-armed below a quarter of it."""
+def supply_level(wave):
+    """The mean of v(vdd), which must be positive."""
     supply = wave["v(vdd)"]
     vdd = sum(supply) / len(supply)
     if vdd <= 0:
         raise MeasurementError(f"mean v(vdd) of {getattr(wave, 'path', 'the waveform')} is {vdd:g} V")
+    return vdd
+
+
+def spike_times(wave):
+    """Rising edges of v(vout) through half the mean of v(vdd), re-armed below a quarter of it."""
+    vdd = supply_level(wave)
     return rising_edges(wave["time"], wave["v(vout)"], vdd / 2, vdd / 4)
 
 
@@ -171,17 +177,6 @@ def refractory_periods(wave, start, stop):
     return periods
 
 
-def spike_ends(wave):
-    """(spike, end) pairs, end being where v(vout) next falls through half the mean of v(vdd)."""
-    time, vout = wave["time"], wave["v(vout)"]
-    supply = wave["v(vdd)"]
-    half = sum(supply) / len(supply) / 2
-    pairs = []
-    for spike in spike_times(wave):
-        end = first_crossing(time, vout, half, spike, rising=False)
-        if end is not None:
-            pairs.append((spike, end))
-    return pairs
 
 
 def high_times(wave, start, stop):
@@ -208,14 +203,20 @@ def high_times(wave, start, stop):
 
 def pulse_widths(wave, start, stop):
     """Time that v(vout) stays above half of v(vdd), for the spikes whose edge lies in [start, stop]."""
-    return [end - spike for spike, end in spike_ends(wave) if start <= spike <= stop]
+    time, vout = wave["time"], wave["v(vout)"]
+    half = supply_level(wave) / 2
+    widths = []
+    for spike in spike_times(wave):
+        end = first_crossing(time, vout, half, spike, rising=False) if start <= spike <= stop else None
+        if end is not None:
+            widths.append(end - spike)
+    return widths
 
 
 def fall_rates(wave, start, stop):
     """Slope in V/s of v(vout)'s fall from two thirds to one third of v(vdd), per spike in [start, stop]."""
     time, vout = wave["time"], wave["v(vout)"]
-    supply = wave["v(vdd)"]
-    vdd = sum(supply) / len(supply)
+    vdd = supply_level(wave)
     slopes = []
     for spike in spike_times(wave):
         if not start <= spike <= stop:
@@ -286,9 +287,12 @@ def measure_refractory(folder, args):
 
 
 def measure_rest(folder, args):
-    spikes = spike_times(read_waveform(folder / "rest.txt"))
+    wave = read_waveform(folder / "rest.txt")
     start, stop = args.window
-    return [("spikes", sum(start <= spike <= stop for spike in spikes))]
+    # a run that ended early would count no spike where it never looked
+    if wave["time"][-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"{wave.path} ends at {wave['time'][-1]:g} s, before the window's {stop:g} s")
+    return [("spikes", sum(start <= spike <= stop for spike in spike_times(wave)))]
 
 
 def measure_pulse(folder, args):
@@ -306,9 +310,7 @@ def measure_pulse(folder, args):
         figures += [(f"t_high_{label}n_us", mean_period(highs) * 1e6),
                     (f"width_{label}n_us", mean_period(widths) * 1e6)]
         if math.isclose(current, ir_na):
-            nominal = mean_period(highs)
-            supply = wave["v(vdd)"]
-            vdd = sum(supply) / len(supply)
+            nominal, vdd = mean_period(highs), supply_level(wave)
     if nominal is None:
         raise MeasurementError(f"no step is at the sizing module's Ir of {ir_na:g} nA")
     # the full form at the supply of the run, since the feedback step scales with it
