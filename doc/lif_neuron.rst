@@ -121,7 +121,7 @@ Ir sets the spike's width, as in the reference paper's section 3.1.1, where the 
      - 12.39 us
      - 11.04 us to 13.81 us
 
-At Irfr = 2 nA, vout falls at 6.12 mV/us at tt (5.41 mV/us to 6.98 mV/us over the corners, measured from two thirds to one third of VDD), against 6.67 mV/us for Irfr / (Cr + Cfb). It takes about 0.5 ms to cross the whole supply, so vout must drive a Schmitt-trigger input before it reaches logic or a synapse. A plain CMOS input would sit near its trip point for tens of microseconds, draw crowbar current there and toggle on noise.
+At Irfr = 2 nA, vout falls at 6.12 mV/us at tt (5.41 mV/us to 6.98 mV/us over the corners, measured from two thirds to one third of VDD), against 6.67 mV/us for Irfr / (Cr + Cfb). It takes about 0.5 ms to cross the whole supply, so vout must drive a Schmitt-trigger input before it reaches logic or a synapse. A plain CMOS input would sit near its trip point for tens of microseconds (a band of 0.2 V takes about 33 us at 6 mV/us, by hand), draw crowbar current there and toggle on noise.
 
 Pins and biases
 ---------------

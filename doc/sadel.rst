@@ -584,7 +584,7 @@ The islands face each other across the channel with their ports for vmem, n1, ao
 
 The area is the array's and its via stacks', since both islands lie under it. The array alone is 2220 um2, 865 um2 of it without its ring of dummies, so the 2000 um2 goal cannot be met with the dummy ring.
 
-With other capacitor counts a port can lie on another edge, and it then runs round the array and the islands on a metal 3 ring of its own, 1.5 um further out for each such net, to where it comes down. Cmem of 1 to 20 units and Cr of 1 to 6 build clean in DRC and LVS, and ``layout(design)`` raises ``GeneratorError`` for a count whose routes would touch another net rather than draw a short.
+With other capacitor counts a port can lie on another edge, and it then runs round the array and the islands on a metal 3 ring of its own, 1.5 um further out for each such net, to where it comes down. Cmem of 1 to 20 units and Cr of 1 to 6 build clean in DRC and LVS (``signoff run signoff/lif_neuron.toml --only drc,lvs`` on each count built into a folder of its own, at commit eb763af, a one-off sweep of which ``tests/test_neuron_layout.py`` keeps six counts for LVS), and ``layout(design)`` raises ``GeneratorError`` for a count whose routes would touch another net rather than draw a short.
 
 Planted faults
 ~~~~~~~~~~~~~~

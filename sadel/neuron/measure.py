@@ -296,6 +296,7 @@ def measure_rest(folder, args):
 
 
 def measure_pulse(folder, args):
+    # imported here because the sizing module imports this one
     from dataclasses import replace
 
     from .sizing import DESIGN, t_high
