@@ -34,8 +34,11 @@ MATCHED = searches(event=True, matched=True)
 MISSED = searches(event=True, matched=False)
 QUIET = searches(event=False, matched=True)
 READS = [index for index, cycle in enumerate(MEMORY) if cycle.kind == "read"]
-ALL_ZERO = find(SEARCH, kind="search", data=0)
+# the all-one search after an all-zero one, and the all-zero search after it
 ALL_ONE = find(SEARCH, kind="search", data=patterns.FULL)
+ALL_ZERO = ALL_ONE + 1
+# the first all-zero search follows a single-bit miss
+FIRST_ALL_ZERO = find(SEARCH, kind="search", data=0)
 
 
 def grid(cycles, extra=()):
@@ -146,9 +149,11 @@ def test_perfect_search(tmp_path, capsys):
 
 
 def test_schedule_has_every_search_kind():
-    assert (len(MATCHED), len(MISSED), len(QUIET)) == (4, 34, 4)
+    assert (len(MATCHED), len(MISSED), len(QUIET)) == (8, 67, 8)
     # the energy tests put the costlier all-miss search first and last
-    assert ALL_ZERO < ALL_ONE
+    assert SEARCH[ALL_ONE - 1].data == SEARCH[ALL_ZERO].data == 0
+    assert FIRST_ALL_ZERO == ALL_ONE - 1
+    assert SEARCH[FIRST_ALL_ZERO - 1].data not in (0, patterns.FULL)
 
 
 @pytest.mark.parametrize("word", [0, 3])
@@ -212,8 +217,10 @@ def test_energy_of_the_all_miss_search(tmp_path, capsys, costly):
     assert values["energy_pj"] == pytest.approx(VDD * 2 * SUPPLY_A * 100e-9 * 1e12, rel=0.02)
 
 
-def test_energy_ignores_other_cycles(tmp_path, capsys):
-    values = search_figures(synthetic_search(tmp_path, currents={MATCHED[0]: 10 * SUPPLY_A}), capsys)
+@pytest.mark.parametrize("other", ["matched", "first_all_zero"])
+def test_energy_ignores_other_cycles(tmp_path, capsys, other):
+    index = {"matched": MATCHED[0], "first_all_zero": FIRST_ALL_ZERO}[other]
+    values = search_figures(synthetic_search(tmp_path, currents={index: 10 * SUPPLY_A}), capsys)
     assert values["energy_pj"] == pytest.approx(VDD * SUPPLY_A * 100e-9 * 1e12, rel=1e-6)
 
 

@@ -87,23 +87,54 @@ def test_every_column_misses_in_both_senses():
 
 # search schedule
 
+COMPLEMENTS = tuple(FULL ^ tag for tag in TAGS)
+
+
 def test_search_schedule_counts():
     cycles = patterns.search_schedule()
     kinds = [cycle.kind for cycle in cycles]
-    assert kinds.count("write") == 4
-    assert kinds.count("search") == 4 + 32 + 2 + 4
-    assert kinds.count("idle") == patterns.IDLE_CYCLES * 4
+    assert kinds.count("write") == 8
+    assert kinds.count("search") == (4 + 32 + 3 + 4) + (4 + 32 + 4)
+    assert kinds.count("idle") == patterns.IDLE_CYCLES * 8
     assert kinds[:4] == ["write"] * 4
     assert [(cycle.word, cycle.data) for cycle in cycles[:4]] == list(enumerate(TAGS))
+    second = kinds.index("write", 4)
+    assert kinds[second:second + 4] == ["write"] * 4
+    assert [(cycle.word, cycle.data) for cycle in cycles[second:second + 4]] == list(enumerate(COMPLEMENTS))
 
 
 def test_search_keys_in_order():
     searches = [(cycle.data, cycle.event) for cycle in patterns.search_schedule() if cycle.kind == "search"]
     expected = []
-    for tag in TAGS:
-        expected += [(tag, True)] + [(tag ^ 1 << bit, True) for bit in range(BITS)]
-    expected += [(0, True), (FULL, True)] + [(tag, False) for tag in TAGS]
+    for stored in (TAGS, COMPLEMENTS):
+        for tag in stored:
+            expected += [(tag, True)] + [(tag ^ 1 << bit, True) for bit in range(BITS)]
+        if stored is TAGS:
+            expected += [(0, True), (FULL, True), (0, True)]
+        expected += [(tag, False) for tag in stored]
     assert searches == expected
+
+
+def test_every_compare_stack_alone_misses_a_search():
+    every = {(word, bit, value) for word in range(WORDS) for bit in range(BITS) for value in (0, 1)}
+    assert patterns.lone_stacks(patterns.search_schedule()) == every
+
+
+def test_tags_alone_leave_one_stack_of_each_cell():
+    # the first pass alone stores one value in each cell, as the schedule once did
+    cycles = patterns.search_schedule()
+    first = cycles[:[cycle.kind for cycle in cycles].index("write", 4)]
+    found = patterns.lone_stacks(first)
+    assert len(found) == WORDS * BITS
+    assert {(word, bit) for word, bit, _ in found} == {(word, bit) for word in range(WORDS) for bit in range(BITS)}
+
+
+def test_lone_stacks_need_a_single_bit_difference():
+    cycles = [patterns.Cycle("write", word=word, data=0) for word in range(WORDS)]
+    cycles += [patterns.Cycle("search", data=0b11), patterns.Cycle("search", data=0)]
+    assert patterns.lone_stacks(cycles) == set()
+    cycles.append(patterns.Cycle("search", data=0b100))
+    assert patterns.lone_stacks(cycles) == {(word, 2, 0) for word in range(WORDS)}
 
 
 def test_idle_cycles_follow_every_evented_match():
@@ -119,9 +150,8 @@ def test_idle_cycles_follow_every_evented_match():
 
 
 def test_search_matches_come_from_the_model():
-    for cycle in patterns.search_schedule():
-        if cycle.kind == "search":
-            assert list(cycle.matches) == patterns.expected(TAGS, cycle.data)
+    for cycle, memory in patterns.stored_at_searches(patterns.search_schedule()):
+        assert list(cycle.matches) == patterns.expected(memory, cycle.data)
 
 
 @pytest.mark.parametrize("schedule", [patterns.search_schedule, patterns.memory_schedule])

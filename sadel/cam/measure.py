@@ -93,9 +93,9 @@ def measure_search(folder):
     wave = load(folder, "search", patterns.SEARCH_VECTORS, cycles)
     time, node, iout = wave["time"], wave["v(xdut.v1)"], wave["i(viout)"]
     threshold = logic_threshold(wave)
-    word_errors, synapse_errors, steps, peaks, misses = 0, 0, [], [], []
+    word_errors, synapse_errors, steps, peaks, misses = 0, 0, [], [], {}
 
-    for cycle in cycles:
+    for index, cycle in enumerate(cycles):
         if cycle.kind != "search":
             continue
         for word in range(patterns.WORDS):
@@ -111,15 +111,18 @@ def measure_search(folder):
         elif cycle.matches:
             synapse_errors += abs(step(time, node, *at(cycle, *QUIET_NS))) >= STRAY_STEP_V
 
-        if cycle.data in (0, patterns.FULL) and not cycle.matches:
-            misses.append(energy(wave, *at(cycle, 0, patterns.CYCLE_NS)))
+        # an extreme key right after the other one swings every search line
+        previous = cycles[index - 1] if index else None
+        if (previous is not None and previous.kind == "search" and not cycle.matches
+                and {previous.data, cycle.data} == {0, patterns.FULL}):
+            misses[cycle.data] = energy(wave, *at(cycle, 0, patterns.CYCLE_NS))
 
-    # with the committed tags both extreme keys miss every word, and the larger energy counts
-    if not misses:
-        raise MeasurementError("neither the all-zero nor the all-one key misses every word")
+    if len(misses) != 2:
+        raise MeasurementError("the schedule lacks the all-zero search after an all-one search "
+                               "or the all-one search after an all-zero one, each missing every word")
     return [("errors", word_errors + synapse_errors), ("synapse_errors", synapse_errors),
             ("matched_step_v", min(steps)), ("iout_peak_na", min(peaks) * 1e9),
-            ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", max(misses) * 1e12)]
+            ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", max(misses.values()) * 1e12)]
 
 
 def measure_memory(folder):

@@ -10,6 +10,9 @@ from .circuit import BITS, C1_SIDE, PINS, WORDS
 BENCHES = Path(__file__).resolve().parents[2] / "benches" / "cam_tag"
 
 FULL = (1 << BITS) - 1
+# both keys miss every word; each follows the other once, so the energy figure sees
+# the all-zero search after an all-one search and the all-one search after an all-zero one
+EXTREME_KEYS = (0, FULL, 0)
 
 DRIVEN = ([f"wl{word}" for word in range(WORDS)] + [f"wd{bit}" for bit in range(BITS)] + ["we", "pch_n"]
           + [f"sd{bit}" for bit in range(BITS)] + ["se", "pre_n", "lat", "evt"])
@@ -67,23 +70,55 @@ def expected(tags, key):
     return [word for word, tag in enumerate(tags) if tag == key]
 
 
-def search_keys(tags):
+def complements(tags):
+    return tuple(FULL ^ tag for tag in tags)
+
+
+def search_keys(tags, extremes=True):
     keys = []
     for tag in tags:
         keys.append((tag, True))
         keys += [(tag ^ (1 << bit), True) for bit in range(BITS)]
-    keys += [(0, True), (FULL, True)]
+    if extremes:
+        keys += [(key, True) for key in EXTREME_KEYS]
     return keys + [(tag, False) for tag in tags]
 
 
 def search_schedule(tags=TAGS):
-    cycles = [Cycle("write", word=word, data=tag) for word, tag in enumerate(tags)]
-    for key, event in search_keys(tags):
-        matches = tuple(expected(tags, key))
-        cycles.append(Cycle("search", data=key, event=event, matches=matches))
-        if matches and event:
-            cycles += [Cycle("idle")] * IDLE_CYCLES
+    """The tags' searches, then the same with the complements written, so that every
+    cell stores both values and each of its compare stacks alone misses a search."""
+    cycles = []
+    for stored, extremes in ((tags, True), (complements(tags), False)):
+        cycles += [Cycle("write", word=word, data=tag) for word, tag in enumerate(stored)]
+        for key, event in search_keys(stored, extremes):
+            matches = tuple(expected(stored, key))
+            cycles.append(Cycle("search", data=key, event=event, matches=matches))
+            if matches and event:
+                cycles += [Cycle("idle")] * IDLE_CYCLES
     return timed(cycles)
+
+
+def stored_at_searches(cycles):
+    """(search cycle, the words' contents then) for every search of a schedule."""
+    memory = [None] * WORDS
+    for cycle in cycles:
+        if cycle.kind == "write":
+            memory[cycle.word] = cycle.data
+        elif cycle.kind == "search":
+            yield cycle, tuple(memory)
+
+
+def lone_stacks(cycles):
+    """(word, bit, stored bit) of every compare stack that is the only one conducting
+    on its match line in some search: the key differs from the word in that bit alone."""
+    found = set()
+    for cycle, memory in stored_at_searches(cycles):
+        for word, value in enumerate(memory):
+            difference = value ^ cycle.data if value is not None else 0
+            if difference and difference & (difference - 1) == 0:
+                bit = difference.bit_length() - 1
+                found.add((word, bit, value >> bit & 1))
+    return found
 
 
 def memory_schedule(patterns=MEMORY_PATTERNS):
