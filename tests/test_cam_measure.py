@@ -1,4 +1,5 @@
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,11 +14,19 @@ VDD = 3.3
 DROP_V = 1.3
 PEAK_A = 40e-9
 SUPPLY_A = 100e-6
-SEARCH_NAMES = ["errors", "synapse_errors", "matched_step_v", "iout_peak_na", "cycle_ns", "energy_pj"]
+SEARCH_NAMES = ["errors", "synapse_errors", "matched_step_v", "iout_peak_na", "cycle_ns", "precharge_ns",
+                "evaluate_ns", "time_ns", "energy_pj"]
 MEMORY_NAMES = ["errors", "cycle_ns", "energy_pj"]
+# the all-miss searches carry a strobe
+EXTREME_NS = patterns.EVENT_NS[1]
+# a missing word's match output falls this long after se, and its line recharges to 90 %
+# this long after pre_n falls
+EVALUATE_NS = 3.0
+PRECHARGE_NS = 2.7
 
 SEARCH = patterns.search_schedule()
 MEMORY = patterns.memory_schedule()
+LEVELS = patterns.high_intervals(SEARCH)
 
 
 def find(cycles, **fields):
@@ -30,9 +39,19 @@ def searches(event, matched):
             if cycle.kind == "search" and cycle.event == event and bool(cycle.matches) == matched]
 
 
+def single_misses():
+    """(cycle, word) of every word that misses a search in one bit."""
+    found = []
+    for cycle, memory in patterns.stored_at_searches(SEARCH):
+        index = SEARCH.index(cycle)
+        found += [(index, word) for word in range(patterns.WORDS) if bin(memory[word] ^ cycle.data).count("1") == 1]
+    return found
+
+
 MATCHED = searches(event=True, matched=True)
 MISSED = searches(event=True, matched=False)
 QUIET = searches(event=False, matched=True)
+SINGLE_MISSES = single_misses()
 READS = [index for index, cycle in enumerate(MEMORY) if cycle.kind == "read"]
 # the all-one search after an all-zero one, and the all-zero search after it
 ALL_ONE = find(SEARCH, kind="search", data=patterns.FULL)
@@ -48,52 +67,95 @@ def grid(cycles, extra=()):
 
 
 def cycle_at(cycles, moment):
-    index = (moment - patterns.LEAD_NS) // patterns.CYCLE_NS
-    if moment < patterns.LEAD_NS or index >= len(cycles):
-        return None, None
-    return int(index), moment - cycles[int(index)].start
+    for index, cycle in enumerate(cycles):
+        if cycle.start <= moment < cycle.start + cycle.length:
+            return index, moment - cycle.start
+    return None, None
 
 
-def pulse(offset):
-    """C1's dip for one event: down over the event, held to 140 ns, back up by 440 ns."""
-    if offset < 96 or offset >= 440:
-        return 0.0
-    if offset < 136:
-        return (offset - 96) / 40
-    if offset < 140:
-        return 1.0
-    return 1 - (offset - 140) / 300
-
-
-def spike(offset):
-    if 96 <= offset < 116:
-        return (offset - 96) / 20
-    if 116 <= offset < 160:
-        return 1 - (offset - 116) / 44
+def level(pin, moment):
+    for rise, fall in LEVELS[pin]:
+        if rise <= moment <= fall + patterns.EDGE_NS:
+            return VDD * min(1, moment - rise, fall + patterns.EDGE_NS - moment)
     return 0.0
 
 
-def synthetic_search(folder, flips=(), drops=None, peaks=None, currents=None, names=None, stop_ns=None):
-    """search.txt as a working block would write it, with `flips` as (cycle, word) match levels inverted."""
+def ramp(moment, start, length):
+    return min(1.0, max(0.0, (moment - start) / length))
+
+
+def line(index, word, moment, evaluate, precharge):
+    """A missing word's line: down from se's mid-point plus the evaluate time, back up from
+    pre_n's fall to 90 % in the precharge time."""
+    cycle = SEARCH[index]
+    fall = cycle.start + patterns.SEARCH_PRECHARGE_NS[1] + 0.5 + evaluate.get((index, word), EVALUATE_NS)
+    rise = cycle.start + patterns.SEARCH_CYCLE_NS + 0.5
+    return VDD * (1 - ramp(moment, fall - 0.5, 1) + ramp(moment, rise, precharge.get((index, word), PRECHARGE_NS) / 0.9))
+
+
+def missing(index, word):
+    cycle = SEARCH[index]
+    return cycle.kind == "search" and word not in cycle.matches
+
+
+def pulse(offset):
+    """C1's dip for one event: down over the strobe, held 4 ns, back up over 300 ns."""
+    start, stop = patterns.EVENT_NS
+    if offset < start or offset >= stop + 304:
+        return 0.0
+    if offset < stop:
+        return (offset - start) / (stop - start)
+    if offset < stop + 4:
+        return 1.0
+    return 1 - (offset - stop - 4) / 300
+
+
+def stray(offset):
+    """C1's dip where no strobe is: down over the latch's opening, and staying there."""
+    return ramp(offset, patterns.LATCH_NS[0] - 4, 8)
+
+
+def spike(offset):
+    start = patterns.EVENT_NS[0]
+    if start <= offset < start + 20:
+        return (offset - start) / 20
+    if start + 20 <= offset < start + 64:
+        return 1 - (offset - start - 20) / 44
+    return 0.0
+
+
+def synthetic_search(folder, flips=(), drops=None, peaks=None, currents=None, names=None, stop_ns=None,
+                     evaluate=None, precharge=None, flat=()):
+    """search.txt as a working block would write it, with `flips` as (cycle, word) match levels
+    inverted, `evaluate` and `precharge` as (cycle, word) times in ns, and the `flat` columns at 0."""
     drops = {**{index: DROP_V for index in MATCHED}, **(drops or {})}
     peaks = {**{index: PEAK_A for index in MATCHED}, **(peaks or {})}
-    currents = currents or {}
+    currents, evaluate, precharge = currents or {}, evaluate or {}, precharge or {}
+    misses = [(index, word) for index in range(len(SEARCH)) for word in range(patterns.WORDS)
+              if missing(index, word)]
+    extra = [patterns.EVENT_NS[0] - 0.5, patterns.SEARCH_CYCLE_NS + 0.5]
+    extra += [patterns.SEARCH_CYCLE_NS + 0.5 + time / 0.9 for time in {PRECHARGE_NS, *precharge.values()}]
+    extra += [patterns.SEARCH_PRECHARGE_NS[1] + time + shift for time in {EVALUATE_NS, *evaluate.values()}
+              for shift in (0, 1)]
     rows = []
-    for moment in grid(SEARCH, extra=[95.5]):
+    for moment in grid(SEARCH, extra=extra):
         if stop_ns is not None and moment > stop_ns:
             break
-        index, offset = cycle_at(SEARCH, moment)
-        cycle = SEARCH[index] if index is not None else None
-        matches = []
-        for word in range(patterns.WORDS):
-            high = not (cycle and cycle.kind == "search" and offset >= 40) or word in cycle.matches
-            matches.append(VDD if high != ((index, word) in flips) else 0.0)
-        node = VDD - sum(drop * pulse(moment - SEARCH[number].start) for number, drop in drops.items())
+        index, _ = cycle_at(SEARCH, moment)
+        lines = [VDD] * patterns.WORDS
+        for number, word in misses:
+            if SEARCH[number].start <= moment < SEARCH[number].start + patterns.SEARCH_CYCLE_NS + 10:
+                lines[word] = min(lines[word], line(number, word, moment, evaluate, precharge))
+        matches = [VDD - value if (index, word) in flips else value for word, value in enumerate(lines)]
+        node = VDD - sum(drop * (pulse if SEARCH[number].event else stray)(moment - SEARCH[number].start)
+                         for number, drop in drops.items())
         iout = sum(peak * spike(moment - SEARCH[number].start) for number, peak in peaks.items())
-        rows.append([moment * 1e-9, *matches, node, iout, currents.get(index, SUPPLY_A), VDD])
+        rows.append([moment * 1e-9, *matches, *lines, level("pre_n", moment), level("se", moment), node, iout,
+                     currents.get(index, SUPPLY_A), VDD])
     names = names or ["time", *patterns.SEARCH_VECTORS]
     columns = [["time", *patterns.SEARCH_VECTORS].index(name) for name in names]
-    write_wave(folder / "search.txt", names, [[row[column] for column in columns] for row in rows])
+    table = [[0.0 if name in flat else row[column] for name, column in zip(names, columns)] for row in rows]
+    write_wave(folder / "search.txt", names, table)
     return folder
 
 
@@ -144,23 +206,28 @@ def test_perfect_search(tmp_path, capsys):
     assert values["errors"] == values["synapse_errors"] == 0
     assert values["matched_step_v"] == pytest.approx(DROP_V, abs=1e-6)
     assert values["iout_peak_na"] == pytest.approx(PEAK_A * 1e9, rel=1e-6)
-    assert values["cycle_ns"] == 100
-    assert values["energy_pj"] == pytest.approx(VDD * SUPPLY_A * 100e-9 * 1e12, rel=1e-6)
+    assert values["cycle_ns"] == 20
+    assert values["precharge_ns"] == pytest.approx(PRECHARGE_NS, abs=1e-6)
+    assert values["evaluate_ns"] == pytest.approx(EVALUATE_NS, abs=1e-6)
+    assert values["time_ns"] == pytest.approx(PRECHARGE_NS + EVALUATE_NS, abs=1e-6)
+    assert values["energy_pj"] == pytest.approx(VDD * SUPPLY_A * EXTREME_NS * 1e-9 * 1e12, rel=1e-6)
 
 
 def test_schedule_has_every_search_kind():
-    assert (len(MATCHED), len(MISSED), len(QUIET)) == (8, 67, 8)
+    assert (len(MATCHED), len(MISSED), len(QUIET)) == (4, 7, 8)
+    assert len(SINGLE_MISSES) == 64
     # the energy tests put the costlier all-miss search first and last
     assert SEARCH[ALL_ONE - 1].data == SEARCH[ALL_ZERO].data == 0
     assert FIRST_ALL_ZERO == ALL_ONE - 1
     assert SEARCH[FIRST_ALL_ZERO - 1].data not in (0, patterns.FULL)
+    assert SEARCH[ALL_ONE].length == SEARCH[ALL_ZERO].length == EXTREME_NS
 
 
 @pytest.mark.parametrize("word", [0, 3])
 @pytest.mark.parametrize("case", ["stray", "missing"])
 def test_one_wrong_word(tmp_path, capsys, word, case):
     if case == "stray":
-        index = find(SEARCH, kind="search", data=patterns.TAGS[word] ^ 0x10)
+        index = find(SEARCH, kind="search", data=patterns.TAGS[word] ^ 0x10, event=False)
     else:
         index = find(SEARCH, kind="search", data=patterns.TAGS[word], event=True)
     assert (word in SEARCH[index].matches) == (case == "missing")
@@ -186,7 +253,7 @@ def test_matched_step(tmp_path, capsys, margin, counted, event):
 
 @pytest.mark.parametrize("drop, counted", [(5.0e-3, 1), (4.9e-3, 0), (-5.0e-3, 1), (-4.9e-3, 0)])
 def test_missed_event_step(tmp_path, capsys, drop, counted):
-    index = find(SEARCH, kind="search", data=patterns.TAGS[2] ^ 0x01)
+    index = find(SEARCH, kind="search", data=patterns.TAGS[2] ^ 0x01, event=True)
     values = search_figures(synthetic_search(tmp_path, drops={index: drop}), capsys)
     assert values["synapse_errors"] == values["errors"] == counted
 
@@ -214,14 +281,74 @@ def test_one_event_counts_once(tmp_path, capsys):
 def test_energy_of_the_all_miss_search(tmp_path, capsys, costly):
     index = {"all_zero": ALL_ZERO, "all_one": ALL_ONE}[costly]
     values = search_figures(synthetic_search(tmp_path, currents={index: 2 * SUPPLY_A}), capsys)
-    assert values["energy_pj"] == pytest.approx(VDD * 2 * SUPPLY_A * 100e-9 * 1e12, rel=0.02)
+    assert values["energy_pj"] == pytest.approx(VDD * 2 * SUPPLY_A * EXTREME_NS * 1e-9 * 1e12, rel=0.02)
 
 
 @pytest.mark.parametrize("other", ["matched", "first_all_zero"])
 def test_energy_ignores_other_cycles(tmp_path, capsys, other):
-    index = {"matched": MATCHED[0], "first_all_zero": FIRST_ALL_ZERO}[other]
+    # the first matched search follows the all-zero one, and a point on the boundary belongs to both
+    index = {"matched": MATCHED[1], "first_all_zero": FIRST_ALL_ZERO}[other]
     values = search_figures(synthetic_search(tmp_path, currents={index: 10 * SUPPLY_A}), capsys)
-    assert values["energy_pj"] == pytest.approx(VDD * SUPPLY_A * 100e-9 * 1e12, rel=1e-6)
+    assert values["energy_pj"] == pytest.approx(VDD * SUPPLY_A * EXTREME_NS * 1e-9 * 1e12, rel=1e-6)
+
+
+# search time
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_slowest_evaluate_is_taken(tmp_path, capsys, order):
+    slow, other = (SINGLE_MISSES[0], SINGLE_MISSES[-1])[::1 if order == "first" else -1]
+    folder = synthetic_search(tmp_path, evaluate={slow: 5.0, other: 4.0})
+    values = search_figures(folder, capsys)
+    assert values["evaluate_ns"] == pytest.approx(5.0, abs=1e-6)
+    assert values["time_ns"] == pytest.approx(PRECHARGE_NS + 5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_slowest_precharge_is_taken(tmp_path, capsys, order):
+    early, late = SINGLE_MISSES[0], SINGLE_MISSES[-2]
+    slow, other = (early, late) if order == "first" else (late, early)
+    values = search_figures(synthetic_search(tmp_path, precharge={slow: 4.5, other: 3.6}), capsys)
+    assert values["precharge_ns"] == pytest.approx(4.5, abs=1e-6)
+
+
+def test_evaluate_ignores_a_many_bit_miss(tmp_path, capsys):
+    index = find(SEARCH, kind="search", data=patterns.FULL)
+    values = search_figures(synthetic_search(tmp_path, evaluate={(index, 0): 9.0}), capsys)
+    assert values["evaluate_ns"] == pytest.approx(EVALUATE_NS, abs=1e-6)
+
+
+def test_time_just_past_the_window(tmp_path, capsys):
+    # the own row holds precharge plus evaluate under the time from se to the match sample
+    window = patterns.MATCH_SAMPLE_NS - patterns.SEARCH_PRECHARGE_NS[1]
+    evaluate = window - PRECHARGE_NS + 0.01
+    values = search_figures(synthetic_search(tmp_path, evaluate={SINGLE_MISSES[3]: evaluate}), capsys)
+    assert values["time_ns"] == pytest.approx(window + 0.01, abs=1e-6)
+
+
+def test_output_that_never_falls_counts_to_the_cycle_end(tmp_path, capsys):
+    values = search_figures(synthetic_search(tmp_path, evaluate={SINGLE_MISSES[5]: 30.0}), capsys)
+    assert values["errors"] == 1
+    assert values["evaluate_ns"] == pytest.approx(patterns.SEARCH_CYCLE_NS - patterns.SEARCH_PRECHARGE_NS[1] - 0.5,
+                                                  abs=1e-6)
+
+
+def test_line_that_never_recharges_counts_to_the_cycle_end(tmp_path, capsys):
+    index, word = SINGLE_MISSES[6]
+    assert SEARCH[index + 1].length == patterns.SEARCH_CYCLE_NS
+    values = search_figures(synthetic_search(tmp_path, precharge={(index, word): 40.0}), capsys)
+    assert values["precharge_ns"] == pytest.approx(patterns.SEARCH_CYCLE_NS - 0.5, abs=1e-6)
+
+
+def test_search_row_window_follows_the_schedule():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "cam_tag.toml").read_text())["spec"]}
+    assert rows["search_time"]["figure"] == "search.time_ns"
+    assert rows["search_time"]["max"] == patterns.MATCH_SAMPLE_NS - patterns.SEARCH_PRECHARGE_NS[1]
+
+
+@pytest.mark.parametrize("column, message", [("v(pre_n)", "no precharge"), ("v(se)", "se does not rise")])
+def test_flat_control_fails(tmp_path, capsys, column, message):
+    folder = synthetic_search(tmp_path, flat=[column])
+    assert message in failure("search", "--dir", folder, capsys=capsys)
 
 
 # memory
@@ -260,7 +387,7 @@ def test_row_cut_short_fails(tmp_path, capsys):
     assert "fields" in failure("search", "--dir", tmp_path, capsys=capsys)
 
 
-@pytest.mark.parametrize("column", ["i(viout)", "v(match3)", "v(vdd)"])
+@pytest.mark.parametrize("column", ["i(viout)", "v(match3)", "v(xdut.ml2)", "v(pre_n)", "v(se)", "v(vdd)"])
 def test_missing_column_fails(tmp_path, capsys, column):
     names = [name for name in ["time", *patterns.SEARCH_VECTORS] if name != column]
     assert column in failure("search", "--dir", synthetic_search(tmp_path, names=names), capsys=capsys)

@@ -94,24 +94,26 @@ def test_search_schedule_counts():
     cycles = patterns.search_schedule()
     kinds = [cycle.kind for cycle in cycles]
     assert kinds.count("write") == 8
-    assert kinds.count("search") == (4 + 32 + 3 + 4) + (4 + 32 + 4)
-    assert kinds.count("idle") == patterns.IDLE_CYCLES * 8
+    assert kinds.count("search") == (4 + 32) + (4 + 32 + 3 + 4)
+    assert kinds.count("idle") == 3
     assert kinds[:4] == ["write"] * 4
-    assert [(cycle.word, cycle.data) for cycle in cycles[:4]] == list(enumerate(TAGS))
+    assert [(cycle.word, cycle.data) for cycle in cycles[:4]] == list(enumerate(COMPLEMENTS))
     second = kinds.index("write", 4)
     assert kinds[second:second + 4] == ["write"] * 4
-    assert [(cycle.word, cycle.data) for cycle in cycles[second:second + 4]] == list(enumerate(COMPLEMENTS))
+    assert [(cycle.word, cycle.data) for cycle in cycles[second:second + 4]] == list(enumerate(TAGS))
 
 
 def test_search_keys_in_order():
-    searches = [(cycle.data, cycle.event) for cycle in patterns.search_schedule() if cycle.kind == "search"]
+    searches = [(cycle.data, cycle.event, cycle.latch) for cycle in patterns.search_schedule()
+                if cycle.kind == "search"]
     expected = []
-    for stored in (TAGS, COMPLEMENTS):
-        for tag in stored:
-            expected += [(tag, True)] + [(tag ^ 1 << bit, True) for bit in range(BITS)]
-        if stored is TAGS:
-            expected += [(0, True), (FULL, True), (0, True)]
-        expected += [(tag, False) for tag in stored]
+    for tag in COMPLEMENTS:
+        expected += [(tag, False, False)] + [(tag ^ 1 << bit, False, False) for bit in range(BITS)]
+    for tag in TAGS:
+        expected += [(tag, False, True), (tag ^ 1, True, True)]
+        expected += [(tag ^ 1 << bit, False, False) for bit in range(1, BITS)]
+    expected += [(0, True, True), (FULL, True, True), (0, True, True)]
+    expected += [(tag, True, True) for tag in TAGS]
     assert searches == expected
 
 
@@ -121,10 +123,10 @@ def test_every_compare_stack_alone_misses_a_search():
 
 
 def test_tags_alone_leave_one_stack_of_each_cell():
-    # the first pass alone stores one value in each cell, as the schedule once did
+    # the tags' searches alone store one value in each cell, as the schedule once did
     cycles = patterns.search_schedule()
-    first = cycles[:[cycle.kind for cycle in cycles].index("write", 4)]
-    found = patterns.lone_stacks(first)
+    second = [cycle.kind for cycle in cycles].index("write", 4)
+    found = patterns.lone_stacks(cycles[second:])
     assert len(found) == WORDS * BITS
     assert {(word, bit) for word, bit, _ in found} == {(word, bit) for word in range(WORDS) for bit in range(BITS)}
 
@@ -137,16 +139,29 @@ def test_lone_stacks_need_a_single_bit_difference():
     assert patterns.lone_stacks(cycles) == {(word, 2, 0) for word in range(WORDS)}
 
 
-def test_idle_cycles_follow_every_evented_match():
+def test_recovery_between_matched_events_only():
     cycles = patterns.search_schedule()
-    for index, cycle in enumerate(cycles):
-        evented_match = cycle.kind == "search" and cycle.event and cycle.matches
-        following = [later.kind for later in cycles[index + 1:index + 1 + patterns.IDLE_CYCLES]]
-        if evented_match:
-            assert following == ["idle"] * patterns.IDLE_CYCLES
-            assert cycles[index + 1 + patterns.IDLE_CYCLES].kind != "idle"
-        elif cycle.kind != "idle":
-            assert following[:1] != ["idle"], index
+    matched = [index for index, cycle in enumerate(cycles) if cycle.event and cycle.matches]
+    idle = [index for index, cycle in enumerate(cycles) if cycle.kind == "idle"]
+    assert len(matched) == WORDS
+    assert idle == [index + 1 for index in matched[:-1]]
+    assert matched[-1] == len(cycles) - 1
+    assert all(cycles[index].length == patterns.RECOVERY_NS for index in idle)
+
+
+def test_strobes_after_every_other_check():
+    # C1 rests through every other check, so the matched strobes come last
+    cycles = patterns.search_schedule()
+    first = next(index for index, cycle in enumerate(cycles) if cycle.event and cycle.matches)
+    assert all(cycle.kind in ("search", "idle") and (cycle.kind == "idle" or cycle.matches)
+               for cycle in cycles[first:])
+
+
+def test_a_strobe_follows_the_first_miss_after_each_match():
+    searches = [cycle for cycle in patterns.search_schedule() if cycle.kind == "search" and cycle.latch]
+    for before, cycle in zip(searches, searches[1:]):
+        if before.matches and not before.event:
+            assert cycle.event and not cycle.matches
 
 
 def test_search_matches_come_from_the_model():
@@ -157,8 +172,17 @@ def test_search_matches_come_from_the_model():
 @pytest.mark.parametrize("schedule", [patterns.search_schedule, patterns.memory_schedule])
 def test_cycles_are_back_to_back(schedule):
     cycles = schedule()
-    assert [cycle.start for cycle in cycles] == [50 + 100 * index for index in range(len(cycles))]
-    assert patterns.stop_ns(cycles) == cycles[-1].start + 200
+    assert cycles[0].start == 50
+    for before, cycle in zip(cycles, cycles[1:]):
+        assert cycle.start == before.start + before.length
+    assert patterns.stop_ns(cycles) == cycles[-1].start + cycles[-1].length + 70
+
+
+def test_cycle_lengths():
+    lengths = {(cycle.kind, cycle.event) for cycle in patterns.search_schedule()}
+    assert {(kind, event, patterns.Cycle(kind, event=event).length) for kind, event in lengths} == {
+        ("write", False, 100), ("search", False, 20), ("search", True, 60), ("idle", False, 500)}
+    assert {cycle.length for cycle in patterns.memory_schedule()} == {100}
 
 
 # memory schedule
@@ -202,8 +226,9 @@ def test_write_rewrites_both_decks(tmp_path):
 
 
 @pytest.mark.parametrize("name, schedule, vectors", [
-    ("search", patterns.search_schedule, "v(match0) v(match1) v(match2) v(match3) v(xdut.v1) i(viout) "
-                                         "i(vmeas) v(vdd)"),
+    ("search", patterns.search_schedule, "v(match0) v(match1) v(match2) v(match3) v(xdut.ml0) v(xdut.ml1) "
+                                         "v(xdut.ml2) v(xdut.ml3) v(pre_n) v(se) v(xdut.v1) i(viout) i(vmeas) "
+                                         "v(vdd)"),
     ("memory", patterns.memory_schedule, "v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7) "
                                          "i(vmeas) v(vdd)"),
 ])
@@ -248,16 +273,19 @@ def test_search_stimulus_follows_the_schedule():
             assert [at(f"wd{bit}", start + 65) for bit in range(BITS)] == [cycle.data >> bit & 1
                                                                             for bit in range(BITS)]
             continue
-        assert at("pch_n", start + 68) == at("we", start + 68) == 0
-        assert all(at(f"wl{word}", start + 68) == 0 for word in range(WORDS))
+        assert at("pch_n", start + 10) == at("we", start + 10) == 0
+        assert all(at(f"wl{word}", start + 10) == 0 for word in range(WORDS))
         searching = cycle.kind == "search"
-        assert (at("se", start + 20), at("pre_n", start + 20)) == (0, 0)
-        assert (at("se", start + 68), at("pre_n", start + 68)) == (searching, searching)
-        assert (at("lat", start + 69), at("lat", start + 80), at("lat", start + 97)) == (0, searching, 0)
-        assert at("evt", start + 116) == (searching and cycle.event)
-        assert at("evt", start + 95) == at("evt", start + 138) == 0
+        assert (at("se", start + 5), at("pre_n", start + 5)) == (0, 0)
+        assert (at("se", start + 17), at("pre_n", start + 17)) == (searching, searching)
+        assert (at("se", start + 21), at("pre_n", start + 21)) == (0, 0)
+        latch = searching and cycle.latch
+        assert (at("lat", start + 11), at("lat", start + 15), at("lat", start + 19.5)) == (0, latch, 0)
+        assert at("evt", start + 10) == at("evt", start + 19) == 0
+        if searching and cycle.event:
+            assert (at("evt", start + 40), at("evt", start + 61)) == (1, 0)
         key = cycle.data if searching else 0
-        assert [at(f"sd{bit}", start + 68) for bit in range(BITS)] == [key >> bit & 1 for bit in range(BITS)]
+        assert [at(f"sd{bit}", start + 10) for bit in range(BITS)] == [key >> bit & 1 for bit in range(BITS)]
 
 
 def test_memory_stimulus_follows_the_schedule():

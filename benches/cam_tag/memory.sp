@@ -92,7 +92,7 @@ vevt evt 0 dc 0
 
 .control
 set num_threads=1
-tran 5n 3350n
+tran 5n 3320n
 set wr_singlescale
 set wr_vecnames
 wrdata memory.txt v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7) i(vmeas) v(vdd)

@@ -9,9 +9,12 @@ from ..neuron.measure import MeasurementError, Parser, emit, read_waveform
 from . import patterns
 
 # synapse windows in ns from the start of a search cycle
-STEP_NS = (95.5, 140)
-QUIET_NS = (90, 140)
-PEAK_NS = (96, 200)
+STEP_NS = (patterns.EVENT_NS[0] - 0.5, patterns.EVENT_NS[1] + 4)
+QUIET_NS = (patterns.SEARCH_PRECHARGE_NS[1], patterns.SEARCH_CYCLE_NS)
+PEAK_NS = (patterns.EVENT_NS[0], patterns.EVENT_NS[1] + 64)
+
+# a match line is precharged at this share of the supply
+PRECHARGED = 0.9
 
 MATCHED_STEP_V = patterns.HAND_STEP_V / 2
 IOUT_PEAK_A = 2e-9
@@ -51,6 +54,22 @@ def peak(time, values, start, stop):
     return max(abs(value) for _, value in span(time, [values], start, stop))
 
 
+def crossings(time, values, level, rising):
+    """Moments at which `values` passes `level` upwards (or downwards), interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            found.append(time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before))
+    return found
+
+
+def first_after(moments, start, stop):
+    """The first of the sorted `moments` from `start` on, or `stop` if none comes before it."""
+    index = bisect.bisect_left(moments, start)
+    return moments[index] if index < len(moments) and moments[index] < stop else stop
+
+
 def energy(wave, start, stop):
     rows = span(wave["time"], [wave["v(vdd)"], wave["i(vmeas)"]], start, stop)
     return sum((moment - before) * (voltage * current + last_voltage * last_current) / 2
@@ -88,16 +107,50 @@ def load(folder, name, columns, cycles):
     return wave
 
 
+def search_times(wave, cycles, threshold):
+    """The largest precharge time and the largest evaluate time of the schedule, in s.
+
+    Precharge runs from pre_n falling through vdd/2 to a line that was below vdd/2 reaching
+    90 % of vdd; evaluate from se rising through vdd/2 to the match output of a word that
+    misses in one bit falling through vdd/2. A line that does not get there within its cycle
+    counts until the cycle's end."""
+    time = wave["time"]
+    pre_falls = crossings(time, wave["v(pre_n)"], threshold, rising=False)
+    se_rises = crossings(time, wave["v(se)"], threshold, rising=True)
+    lines = {word: crossings(time, wave[f"v(xdut.ml{word})"], 2 * PRECHARGED * threshold, rising=True)
+             for word in range(patterns.WORDS)}
+    outputs = {word: crossings(time, wave[f"v(match{word})"], threshold, rising=False)
+               for word in range(patterns.WORDS)}
+    precharge, evaluate = [], []
+
+    for cycle, memory in patterns.stored_at_searches(cycles):
+        start, stop = at(cycle, 0, cycle.length)
+        se_rise = first_after(se_rises, start, stop)
+        if se_rise == stop:
+            raise MeasurementError(f"se does not rise in the search at {start:g} s")
+        # before the first search pre_n has been low from the start
+        falls = pre_falls[:bisect.bisect_left(pre_falls, se_rise)]
+
+        for word in range(patterns.WORDS):
+            if falls and sample(time, wave[f"v(xdut.ml{word})"], falls[-1]) < threshold:
+                precharge.append(first_after(lines[word], falls[-1], stop) - falls[-1])
+            if bin(memory[word] ^ cycle.data).count("1") == 1:
+                evaluate.append(first_after(outputs[word], se_rise, stop) - se_rise)
+
+    if not precharge or not evaluate:
+        raise MeasurementError("the schedule has no precharge of a low line or no single-bit miss")
+    return max(precharge), max(evaluate)
+
+
 def measure_search(folder):
     cycles = patterns.search_schedule()
     wave = load(folder, "search", patterns.SEARCH_VECTORS, cycles)
     time, node, iout = wave["time"], wave["v(xdut.v1)"], wave["i(viout)"]
     threshold = logic_threshold(wave)
     word_errors, synapse_errors, steps, peaks, misses = 0, 0, [], [], {}
+    searches = [cycle for cycle in cycles if cycle.kind == "search"]
 
-    for index, cycle in enumerate(cycles):
-        if cycle.kind != "search":
-            continue
+    for index, cycle in enumerate(searches):
         for word in range(patterns.WORDS):
             high = sample(time, wave[f"v(match{word})"], *at(cycle, patterns.MATCH_SAMPLE_NS)) > threshold
             word_errors += high != (word in cycle.matches)
@@ -112,17 +165,22 @@ def measure_search(folder):
             synapse_errors += abs(step(time, node, *at(cycle, *QUIET_NS))) >= STRAY_STEP_V
 
         # an extreme key right after the other one swings every search line
-        previous = cycles[index - 1] if index else None
-        if (previous is not None and previous.kind == "search" and not cycle.matches
+        previous = searches[index - 1] if index else None
+        if (previous is not None and previous.start + previous.length == cycle.start and not cycle.matches
                 and {previous.data, cycle.data} == {0, patterns.FULL}):
-            misses[cycle.data] = energy(wave, *at(cycle, 0, patterns.CYCLE_NS))
+            misses[cycle.data] = energy(wave, *at(cycle, 0, cycle.length))
 
     if len(misses) != 2:
         raise MeasurementError("the schedule lacks the all-zero search after an all-one search "
                                "or the all-one search after an all-zero one, each missing every word")
+    if not steps:
+        raise MeasurementError("the schedule has no matched event")
+    precharge, evaluate = search_times(wave, cycles, threshold)
     return [("errors", word_errors + synapse_errors), ("synapse_errors", synapse_errors),
             ("matched_step_v", min(steps)), ("iout_peak_na", min(peaks) * 1e9),
-            ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", max(misses.values()) * 1e12)]
+            ("cycle_ns", patterns.SEARCH_CYCLE_NS), ("precharge_ns", precharge * 1e9),
+            ("evaluate_ns", evaluate * 1e9), ("time_ns", (precharge + evaluate) * 1e9),
+            ("energy_pj", max(misses.values()) * 1e12)]
 
 
 def measure_memory(folder):

@@ -28,12 +28,12 @@ MEMORY_PATTERNS = {
     "walking_zero": tuple(FULL ^ (0x11 << word) for word in range(WORDS)),
 }
 
-# cycle timing in ns
+# write and read cycles, in ns from the cycle's start
 CYCLE_NS = 100
 LEAD_NS = 50
-TAIL_NS = 100
+# past the last strobe's windows
+TAIL_NS = 70
 EDGE_NS = 1
-IDLE_CYCLES = 10
 
 WRITE_PRECHARGE_NS = (0, 30)
 WRITE_ENABLE_NS = (40, 90)
@@ -41,10 +41,15 @@ WRITE_LINE_NS = (45, 85)
 READ_PRECHARGE_NS = (0, 40)
 READ_LINE_NS = (45, 85)
 READ_SAMPLE_NS = 80
-SEARCH_PRECHARGE_NS = (0, 40)
-MATCH_SAMPLE_NS = 68
-LATCH_NS = (70, 95)
-EVENT_NS = (96, 136)
+
+# search cycles: precharge while se is low, evaluate, latch, then the strobe if evented
+SEARCH_CYCLE_NS = 20
+SEARCH_PRECHARGE_NS = (0, 6)
+MATCH_SAMPLE_NS = 17
+LATCH_NS = (12, 18)
+EVENT_NS = (20, 60)
+# C1 recovers between matched events
+RECOVERY_NS = 500
 # largest step; the pwl corners set the steps at every edge
 TRAN_STEP = "5n"
 
@@ -62,8 +67,17 @@ class Cycle:
     word: int = None
     data: int = None
     event: bool = False
+    latch: bool = True
     matches: tuple = ()
     start: int = 0
+
+    @property
+    def length(self):
+        if self.kind == "idle":
+            return RECOVERY_NS
+        if self.kind != "search":
+            return CYCLE_NS
+        return EVENT_NS[1] if self.event else SEARCH_CYCLE_NS
 
 
 def expected(tags, key):
@@ -74,27 +88,42 @@ def complements(tags):
     return tuple(FULL ^ tag for tag in tags)
 
 
-def search_keys(tags, extremes=True):
-    keys = []
-    for tag in tags:
-        keys.append((tag, True))
-        keys += [(tag ^ (1 << bit), True) for bit in range(BITS)]
-    if extremes:
-        keys += [(key, True) for key in EXTREME_KEYS]
-    return keys + [(tag, False) for tag in tags]
+def writes(stored):
+    return [Cycle("write", word=word, data=value) for word, value in enumerate(stored)]
+
+
+def search(stored, key, event=False, latch=True):
+    return Cycle("search", data=key, event=event, latch=latch, matches=tuple(expected(stored, key)))
+
+
+def single_misses(tag):
+    return [tag ^ 1 << bit for bit in range(BITS)]
 
 
 def search_schedule(tags=TAGS):
-    """The tags' searches, then the same with the complements written, so that every
-    cell stores both values and each of its compare stacks alone misses a search."""
-    cycles = []
-    for stored, extremes in ((tags, True), (complements(tags), False)):
-        cycles += [Cycle("write", word=word, data=tag) for word, tag in enumerate(stored)]
-        for key, event in search_keys(stored, extremes):
-            matches = tuple(expected(stored, key))
-            cycles.append(Cycle("search", data=key, event=event, matches=matches))
-            if matches and event:
-                cycles += [Cycle("idle")] * IDLE_CYCLES
+    """Every search of the complements, then of the tags. With the complements written
+    every cell holds the other value, so that each compare stack alone misses a search.
+
+    The latch opens where the synapse is checked: on each tag's match without a strobe,
+    on the miss after it with a strobe, so that the latch must let go of the match, and
+    on the all-zero and all-one keys with strobes. Other searches look at the match lines
+    only. The matched strobes come last, with C1's recovery between them, so that C1
+    rests through every other check."""
+    stored = complements(tags)
+    cycles = writes(stored)
+    for tag in stored:
+        cycles += [search(stored, key, latch=False) for key in [tag, *single_misses(tag)]]
+
+    cycles += writes(tags)
+    for tag in tags:
+        first, *others = single_misses(tag)
+        cycles += [search(tags, tag), search(tags, first, event=True)]
+        cycles += [search(tags, key, latch=False) for key in others]
+    cycles += [search(tags, key, event=True) for key in EXTREME_KEYS]
+    for tag in tags:
+        if tag != tags[0]:
+            cycles.append(Cycle("idle"))
+        cycles.append(search(tags, tag, event=True))
     return timed(cycles)
 
 
@@ -130,11 +159,15 @@ def memory_schedule(patterns=MEMORY_PATTERNS):
 
 
 def timed(cycles):
-    return [replace(cycle, start=LEAD_NS + index * CYCLE_NS) for index, cycle in enumerate(cycles)]
+    placed, start = [], LEAD_NS
+    for cycle in cycles:
+        placed.append(replace(cycle, start=start))
+        start += cycle.length
+    return placed
 
 
 def stop_ns(cycles):
-    return cycles[-1].start + CYCLE_NS + TAIL_NS
+    return cycles[-1].start + cycles[-1].length + TAIL_NS
 
 
 def high_intervals(cycles):
@@ -157,11 +190,12 @@ def high_intervals(cycles):
                     drive(f"wd{bit}", start, (0, CYCLE_NS))
         if cycle.kind == "search":
             for pin in ("se", "pre_n"):
-                drive(pin, start, (SEARCH_PRECHARGE_NS[1], CYCLE_NS))
+                drive(pin, start, (SEARCH_PRECHARGE_NS[1], SEARCH_CYCLE_NS))
             for bit in range(BITS):
                 if cycle.data >> bit & 1:
-                    drive(f"sd{bit}", start, (0, CYCLE_NS))
-            drive("lat", start, LATCH_NS)
+                    drive(f"sd{bit}", start, (0, cycle.length))
+            if cycle.latch:
+                drive("lat", start, LATCH_NS)
             if cycle.event:
                 drive("evt", start, EVENT_NS)
 
@@ -228,8 +262,8 @@ def deck(name, cycles, vectors):
     return "\n".join(lines) + "\n"
 
 
-SEARCH_VECTORS = ([f"v(match{word})" for word in range(WORDS)]
-                  + ["v(xdut.v1)", "i(viout)", "i(vmeas)", "v(vdd)"])
+SEARCH_VECTORS = ([f"v(match{word})" for word in range(WORDS)] + [f"v(xdut.ml{word})" for word in range(WORDS)]
+                  + ["v(pre_n)", "v(se)", "v(xdut.v1)", "i(viout)", "i(vmeas)", "v(vdd)"])
 MEMORY_VECTORS = [f"v(rd{bit})" for bit in range(BITS)] + ["i(vmeas)", "v(vdd)"]
 
 
