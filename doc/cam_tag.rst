@@ -40,33 +40,41 @@ The keeper's long gate makes it weak. It must be at least ten times weaker than 
 Operation
 ---------
 
-Every operation takes one cycle of 100 ns. The benches ramp each input over 1 ns from the times below, counted from the start of the cycle, and the edges at 100 ns and later fall in the next cycle.
+A write or a read takes one cycle of 100 ns and a search one of 20 ns. The benches ramp each input over 1 ns from the times below, counted from the start of the cycle, and an edge at the cycle's length falls in the next cycle.
 
-===== ======================== ======================== ====================================
-Time  Write                    Read                     Search
-===== ======================== ======================== ====================================
-0     wd set, pch_n low        pch_n low                sd set to the key, pre_n and se low
+===== ======================== ========================
+Time  Write                    Read
+===== ======================== ========================
+0     wd set, pch_n low        pch_n low
 30    pch_n rises
-40    we rises                 pch_n rises              pre_n and se rise
+40    we rises                 pch_n rises
 45    wl rises                 wl rises
-68                                                      match0 to match3 sampled by the bench
-70                                                      lat rises
 80                             rd sampled by the bench
 85    wl falls                 wl falls
 90    we falls
-95                                                      lat falls
-96                                                      evt rises, on events only
-100   pch_n falls              pch_n falls              pre_n and se fall
-136                                                     evt falls
-===== ======================== ======================== ====================================
+100   pch_n falls              pch_n falls
+===== ======================== ========================
 
-A write holds the data on wd0 to wd7 for the whole cycle. The bit lines are precharged until 30 ns, the write driver pulls one line of each column low from 40 ns, and wl opens one word from 45 ns to 85 ns. A read releases the precharged bit lines at 40 ns and opens one word from 45 ns to 85 ns. A stored 1 holds q low, so bl falls and rd rises. The bit lines stay precharged through every search and idle cycle.
+A write holds the data on wd0 to wd7 for the whole cycle. The bit lines are precharged until 30 ns, the write driver pulls one line of each column low from 40 ns, and wl opens one word from 45 ns to 85 ns. A read releases the precharged bit lines at 40 ns and opens one word from 45 ns to 85 ns. A stored 1 holds q low, so bl falls and rd rises. The bit lines stay precharged through every search.
 
-A search sets the key on sd0 to sd7 while se and pre_n are low, so sl and slb stay low and every match line is precharged. At 40 ns the key reaches sl and slb, and each word with a differing bit loses its match line. lat is high from 70 ns to 95 ns, late enough for the slowest single-miss line to have fallen, and the latch keeps the any-match until the next search's window. evt follows from 96 ns to 136 ns, after the latch has closed and before the next window opens. While precharged, every match line reads match, so the synapse takes only the latched any-match.
+===== ===============================================
+Time  Search
+===== ===============================================
+0     sd set to the key, pre_n and se low
+6     pre_n and se rise
+12    lat rises, where the synapse is checked
+17    match0 to match3 sampled by the bench
+18    lat falls
+20    pre_n and se fall, the next cycle begins
+20    evt rises, on evented searches, whose cycle then lasts 60 ns
+60    evt falls
+===== ===============================================
 
-``sadel.cam.patterns`` writes both benches (``python -m sadel.cam.patterns``), with bit j of a tag or key in column j. The search bench writes the tags 0x0F, 0xF0, 0x33 and 0xCC into words 0 to 3. It then searches each tag with an event, followed by ten idle cycles in which the synapse recovers, and the tag's eight single-bit misses with an event each. The all-zero and all-one keys follow with an event, and each tag once more with evt held low. The run takes 86 cycles from 50 ns and ends at 8750 ns. The memory bench writes and reads back a checkerboard (0x55, 0xAA, 0x55, 0xAA), its inverse, a walking one (word k holds ones in columns k and k + 4) and a walking zero, 32 cycles ending at 3350 ns.
+A search sets the key on sd0 to sd7 while se and pre_n are low, so sl and slb stay low and every match line is precharged. At 6 ns the key reaches sl and slb, and each word with a differing bit loses its match line. lat is high from 12 ns to 18 ns, after the slowest single-miss line has fallen, and the latch keeps the any-match until the latch opens again. evt follows from 20 ns to 60 ns, after the latch has closed, while the match lines are precharged again, and an evented search lasts until evt has fallen. While precharged, every match line reads match, so the synapse takes only the latched any-match.
 
-``python -m sadel.cam.measure search|memory`` reads the waveforms. The search bench compares match0 to match3 at 68 ns with half of VDD. A matched event must lower v1 by at least 0.720 V from 95.5 ns to 140 ns, half of the hand value (Iw - Itau) 40 ns / C1 = 1.440 V, and must raise iout to a peak of at least 2 nA between 96 ns and 200 ns. An event on a miss, and a matched search with evt low (90 ns to 140 ns), must move v1 by less than 5 mV. errors counts the word and synapse errors together. energy_pj is the larger of the energies that the block draws from vdd in the all-zero and all-one searches, which miss every word, each over its 100 ns. cycle_ns is the schedule's cycle, not a measured delay. The memory bench compares rd0 to rd7 with half of VDD at 80 ns of each read. The keeper bench holds match line 0 at vdd/2 with the keeper's gate low and divides the current of one open compare stack by the keeper's (``benches/cam_tag/keeper.sp``).
+``sadel.cam.patterns`` writes both benches (``python -m sadel.cam.patterns``), with bit j of a tag or key in column j. The search bench runs the pattern list twice. It first writes the complements of the tags into words 0 to 3 and searches each with its eight single-bit misses, looking at the match lines only. It then writes the tags 0x0F, 0xF0, 0x33 and 0xCC and searches each tag with evt low and the latch open, its first single-bit miss with an event, which the latch must not pass on, and its seven other misses with the latch shut. The all-zero, all-one and all-zero keys follow with events. The four matched events come last, with 500 ns between them in which C1 recovers, so that C1 rests through every other check. Every cell thus holds both values in turn, and each of its two compare stacks is the only path to vss in at least one single-bit miss (``sadel.cam.patterns.lone_stacks``, held by ``tests/test_cam_patterns.py``). The run takes 90 cycles from 50 ns and ends at 4440 ns. The memory bench writes and reads back a checkerboard (0x55, 0xAA, 0x55, 0xAA), its inverse, a walking one (word k holds ones in columns k and k + 4) and a walking zero, 32 cycles ending at 3320 ns.
+
+``python -m sadel.cam.measure search|memory`` reads the waveforms. The search bench compares match0 to match3 at 17 ns with half of VDD. A matched event must lower v1 by at least 0.720 V from 19.5 ns to 64 ns, half of the hand value (Iw - Itau) 40 ns / C1 = 1.440 V, and must raise iout to a peak of at least 2 nA between 20 ns and 124 ns. An event on a miss, and a matched search with evt low (6 ns to 20 ns), must move v1 by less than 5 mV. errors counts the word and synapse errors together. precharge_ns is the longest time from pre_n falling through half of VDD to a match line that was below half of VDD reaching 90 % of VDD, and evaluate_ns the longest from se rising through half of VDD to the match output of a word that misses in one bit falling through half of VDD. time_ns is their sum, which must stay under the 11 ns from se to the sampling of the match outputs. A line that does not get there within its cycle counts until the cycle's end. energy_pj is the larger of the energies that the block draws from vdd in the all-one search after the all-zero one and in the all-zero search after the all-one one, each of which misses every word, over its 60 ns. cycle_ns is the schedule's search cycle, not a measured delay. The memory bench compares rd0 to rd7 with half of VDD at 80 ns of each read. The keeper bench holds match line 0 at vdd/2 with the keeper's gate low and divides the current of one open compare stack by the keeper's (``benches/cam_tag/keeper.sp``).
 
 Pins and biases
 ---------------

@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# the tag array's shortest benches once at each crossing that the specification's ranges
+# allow, on the extracted netlist, outside CI; prints one line per bench and crossing
+set -euo pipefail
+cd "$(dirname "$0")/.."
+config=studies/cam_tag_crossings.toml
+jobs=${JOBS:-2}
+
+crossings=(
+    "ss_cold --at vdd=3.0"
+    "ss_cold --at vdd=3.6"
+    "ff_hot --at vdd=3.0"
+    "ff_hot --at vdd=3.6"
+    "sf_cold --at vdd=3.0"
+    "fs_hot --at vdd=3.0"
+    "ss_low_rc"
+    "ff_high_rc"
+)
+
+# a missed row makes signoff sim exit 1; the runs go on and the script exits 1 at the end
+status=0
+for crossing in "${crossings[@]}"; do
+    # shellcheck disable=SC2086
+    output=$(signoff sim "$config" search memory keeper --corner $crossing --samples 0 -j "$jobs") || status=1
+    for bench in search memory keeper; do
+        grep -E "^$bench " <<<"$output" || { echo "$bench $crossing: no figures"; status=1; }
+    done
+    grep -E "^row " <<<"$output" || true
+done
+exit "$status"
