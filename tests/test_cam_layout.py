@@ -2,12 +2,13 @@ import re
 from collections import Counter
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from sadel.cam import circuit, layout
 from sadel.cell import Box, Cell
 from sadel.tech import LABEL_DATATYPE, LAYERS, GeneratorError
-from sadel.checks.guard_ring import check
+from sadel.checks.guard_ring import check, connectivity, load
 
 BLOCK = layout.layout()
 PARTS = {part.name: part for part in (circuit.bit_cell(), circuit.column(), circuit.row(), circuit.gate(),
@@ -104,6 +105,52 @@ def test_v1_is_labelled_on_its_metal_4_and_is_no_pin(tmp_path):
     drawing = top.get_polygons(layer=met4, datatype=LAYERS["met4"][1])
     assert any(gdstk.inside([labels[0].origin], polygon)[0] for polygon in drawing)
     assert "v1" not in BLOCK.pins
+
+
+def test_match_and_bit_lines_are_labelled_on_their_own_nets(tmp_path):
+    path = tmp_path / f"{BLOCK.name}.gds"
+    BLOCK.write_gds(path)
+    gds, top = load(path, BLOCK.name)
+    netlist, layers, texts = connectivity(gds, top)
+
+    def piece(layer, x, y):
+        """The conductor at (x, y) in nm."""
+        net = netlist.probe_net(layers[layer], db.DPoint(x / 1000, y / 1000))
+        assert net is not None, f"nothing on {layer} at ({x}, {y}) nm"
+        return net.cluster_id
+
+    def centre(layer, box):
+        return piece(layer, (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2)
+
+    # each line where the bit cells meet it: a word's match line in every column, a bit line in
+    # every word
+    bit = layout.Tiles().bit()
+    width, height = bit.info["tile"].width, bit.info["tile"].height
+    tracks = {(port.net, port.layer): port.box for port in bit.ports}
+    expected = {}
+    for word in range(circuit.WORDS):
+        for column in range(circuit.BITS):
+            for net, layer in (("ml", "met3"), ("bl", "met4"), ("blb", "met4")):
+                name = f"ml{word}" if net == "ml" else f"{net}{column}"
+                box = layout.placed(bit, tracks[(net, layer)], column * width, word * height, word % 2 == 1)
+                expected.setdefault(name, set()).add(centre(layer, box))
+
+    labelled = {}
+    for name, pieces in expected.items():
+        assert len(pieces) == 1, f"{name} is in {len(pieces)} pieces"
+        found = [(metal, point) for metal, text, point in texts if text == name]
+        assert len(found) == 1, f"{name} is labelled {len(found)} times"
+        metal, point = found[0]
+        assert metal == ("met3" if name.startswith("ml") else "met4"), name
+        labelled[name] = piece(metal, round(point.x * 1000), round(point.y * 1000))
+        assert {labelled[name]} == pieces, f"{name} is labelled off its own net"
+
+    # no two lines shorted, and none to a pin
+    pins = {centre(port.layer, port.box) for port in BLOCK.ports}
+    assert len(set(labelled.values())) == len(labelled)
+    assert not pins & set(labelled.values())
+    assert {label.net for label in BLOCK.labels} == set(labelled) | {"v1"}
+    assert not set(labelled) & set(BLOCK.pins)
 
 
 @pytest.mark.parametrize("layer", ["poly", "via3", "nokind"])

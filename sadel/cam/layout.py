@@ -216,6 +216,14 @@ def layout():
         column_ports.append(put(bitline, column * width, low_a, True, nets)
                             + put(search, column * width, low_b, False, nets))
 
+    # the benches probe the match and bit lines, and under a planted layout fault only nets
+    # labelled in the top cell keep their names
+    for word in range(words):
+        cell.add_label(f"ml{word}", "met3", one(row_ports[word], f"ml{word}", "met3"))
+    for column in range(bits):
+        for net in (f"bl{column}", f"blb{column}"):
+            cell.add_label(net, "met4", one(column_ports[column], net, "met4"))
+
     # the match latch and the synapse after the search-line strips
     gate, synapse = tiles.gate(), tiles.synapse()
     gate_x = bits * width
