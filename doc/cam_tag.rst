@@ -115,7 +115,9 @@ search_energy_goal (search.energy_pj)  at most 2 pJ     12.80 pJ     ff_hot, mis
 
 Run A is ``signoff run signoff/cam_tag.toml`` at commit b5e5726, which ends in SIGNOFF PASS, on the netlist that Magic extracts from the layout (2470 fF of wiring). Run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` for each of the seven corners on the same netlist, because the sign-off runs the memory bench only over the samples at tt. The smallest matched step of v1 is 1.013 V over the samples (sample 17) and 1.071 V over the corners (ss_cold), against the 0.720 V required. The smallest iout peak is 2.96 uA over the samples and 0.70 uA at ss_cold, against 2 nA. The keeper ratio ranges from 28.16 (fs_hot) to 35.67 (sf_cold). The energy of a search that misses every word ranges from 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot), against 3.79 pJ to 4.96 pJ on the schematic, because the extracted netlist adds 2470 fF of wiring capacitance that the schematic lacks.
 
-The same run plants the swapped-line fault (``tests/faults/search_line_swapped.patch``), which exchanges sl and slb of column 3 where the array meets them. match_pattern then reads 32 to 37 errors over the 20 samples. LVS fails on the patched layout as well, so the search bench probes v1 through a label on its metal 4 wire in the top cell, the one inner net that a faulted layout still names.
+The same run plants the swapped-line fault (``tests/faults/search_line_swapped.patch``), which exchanges sl and slb of column 3 where the array meets them. match_pattern then reads 32 to 37 errors over the 20 samples. LVS fails on the patched layout as well, and a netlist that LVS has not matched keeps only the names of the nets labelled in the top cell. Labels name v1 on its metal 4 wire to C1 (probed by the search bench), the match lines ml0 to ml3 on their metal 3 tracks in the row periphery, and the bit lines bl0 to bl7 and blb0 to blb7 on their metal 4 lines in the bit-line strips.
+
+A second fault, compare_stack_open (``tests/faults/compare_stack_open.patch``), leaves out the via2 that joins the drain of the sl-side compare stack (ml/sl/c1) of word 0, bit 0 to its match line. Word 0 then reads a match for key 0xF1 against its stored 0xF0, and the event of that search steps v1 by 1.23 V. ``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on the patched layout reads 6 errors: the false match, its step of v1, and the recovery of v1 over the next four searches. Without the fault it reads 0.
 
 Layout
 ------
