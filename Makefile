@@ -33,7 +33,7 @@ check: layout
 	$(PYTHON) -m sadel.checks.guard_ring build/gds/cam_tag.gds cam_tag
 
 test: $(INSTALLED)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 clean:
 	rm -rf build

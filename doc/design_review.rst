@@ -283,3 +283,39 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - Shapes more than twice as high as wide come after every other shape, and the default is the first shape tried.
      - ``tests/test_mim_array.py`` holds the order of shapes. The library's and the neuron's arrays, and every committed netlist, are unchanged.
      - fixed
+   * - 8.1
+     - serious
+     - Each word of the search bench kept one tag, so every cell stored one value and only one of its two compare stacks could ever discharge the line. With the drain of word 0's sl-side stack in column 0 left open, the search bench read no error (a mutant of the schematic at tt), while the slb-side stack opened read 6.
+     - The search bench first writes the tags' complements and runs their searches and single-bit misses, then the tags', so that every compare stack of every cell is the only conducting path of at least one searched miss.
+     - ``tests/test_cam_patterns.py`` derives from the schedule, cell by cell, the stacks that a single-bit miss leaves alone, and requires all 64 (the tags' searches alone give 32). The fault compare_stack_open leaves out the via2 from that stack's drain to ml0 and must fail spec:match_pattern. On a patched copy of commit e77a1b0, ``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` read 1 error (word 0 matched key 0xF1 against its 0xF0) and search_time 15.93 ns, since the line never fell. ml0 to ml3, bl0 to bl7 and blb0 to blb7 are labelled in the top cell, so the faulted netlist keeps the names that the benches probe.
+     - fixed
+   * - 8.2
+     - moderate
+     - search_cycle read the schedule's 100 ns and measured no delay. On the extracted netlist at ss_hot, evaluation took 3.19 ns and precharge 2.90 ns, and a 20 ns schedule ran every search without an error.
+     - The search bench prints search.time_ns, the largest precharge time (pre_n through vdd/2 to a line that was below vdd/2 reaching 90 % of vdd) plus the largest evaluate time (se through vdd/2 to the match output of a word that misses in one bit through vdd/2). The row search_time holds it under the 11 ns from se to the sampling of the match outputs. The search cycle is 20 ns.
+     - ``signoff sim signoff/cam_tag.toml search --samples 0`` at commit e77a1b0: time_ns 4.01 ns (ff_cold) to 6.22 ns (ss_hot, 2.91 ns precharge and 3.31 ns evaluate), and 5.03 ns to 5.11 ns over the 20 samples at tt (the same command with ``--corner tt``). search_cycle_goal (20 ns) is met. ``tests/test_cam_benches.py`` holds both times on the schematic within 1 % of ngspice's own trig and targ measures of the same run, and ``tests/test_cam_measure.py`` the largest of each in both orders and a line that never gets there.
+     - fixed
+   * - 8.3
+     - moderate
+     - The energy figure took the all-zero search after a single-bit miss of 0x4C and the all-one search after it. A second deck read 13.71 pJ at tt against the 12.36 pJ reported.
+     - energy_pj is the larger of the all-one search after the all-zero one and the all-zero search after the all-one one, and the measure fails when the schedule lacks either.
+     - ``signoff sim signoff/cam_tag.toml search --samples 0`` at commit e77a1b0: 13.67 pJ at tt, 12.82 pJ (ss_cold) to 14.23 pJ (ff_hot) over the corners. ``tests/test_cam_measure.py`` puts the costlier search in either place.
+     - fixed; search_energy_goal still missed
+   * - 8.4
+     - moderate
+     - The memory row ran at tt only, over the samples, and the match row likewise, so neither pattern held at the other six corners in every run.
+     - The rows match_pattern_corners (search.errors) and write_read_pattern_corners (memory.errors), each at most 0, run at the seven corners without samples.
+     - ``signoff sim signoff/cam_tag.toml search --samples 0`` at commit e77a1b0: 0 errors at every corner.
+     - fixed
+   * - 8.5
+     - moderate
+     - The synapse pair's vthr_syn side with its drain open read no search error (step 1.2854 V against 1.2851 V), because at the bench's 20 uA the pair runs in strong inversion and that side never conducts.
+     - None in this release. The synapse's own sign-off (the second release) replaces this synapse in the neuron tile.
+     - ``tests/test_cam_benches.py`` runs the search bench on the schematic at tt with that drain open and requires an error. It stays a strict expected failure, a listed miss.
+     - listed miss
+   * - 8.6
+     - moderate
+     - The tag array's crossings were never run, yet the pending row for crossings had been dropped.
+     - ``studies/cam_tag_crossings.sh`` runs the search, memory and keeper benches on the extracted netlist at ss -40 C and ff 85 C at 3.0 V and 3.6 V, sf -40 C and fs 85 C at 3.0 V, and ss with low R and C and ff with high R and C at 27 C.
+     - See the datasheet's crossing table.
+     - see the datasheet

@@ -5,6 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 config=studies/cam_tag_crossings.toml
 jobs=${JOBS:-2}
+read -r -a benches <<<"${BENCHES:-search memory keeper}"
 
 crossings=(
     "ss_cold --at vdd=3.0"
@@ -21,8 +22,8 @@ crossings=(
 status=0
 for crossing in "${crossings[@]}"; do
     # shellcheck disable=SC2086
-    output=$(signoff sim "$config" search memory keeper --corner $crossing --samples 0 -j "$jobs") || status=1
-    for bench in search memory keeper; do
+    output=$(signoff sim "$config" "${benches[@]}" --corner $crossing --samples 0 -j "$jobs") || status=1
+    for bench in "${benches[@]}"; do
         grep -E "^$bench " <<<"$output" || { echo "$bench $crossing: no figures"; status=1; }
     done
     grep -E "^row " <<<"$output" || true

@@ -25,7 +25,7 @@ Required tools, found on `PATH`:
 | Magic, netgen, KLayout | run by `signoff` |
 | the sky130A process kit in `$PDK_ROOT` | models and rule decks |
 
-Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` package, for the guard-ring check) and pytest, which the two commands install. The registry serves gdstk 1.0.3 and klayout 0.30.14, which are the versions used. The datasheet's plot is drawn with matplotlib (`pip install -e ".[doc]"`, 3.11.2 used), which neither command needs.
+Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` package, for the guard-ring check), pytest and pytest-xdist, which spreads `make test` over the cores, all of which the two commands install. The registry serves gdstk 1.0.3 and klayout 0.30.14, which are the versions used. The datasheet's plot is drawn with matplotlib (`pip install -e ".[doc]"`, 3.11.2 used), which neither command needs.
 
 ## Generators
 
