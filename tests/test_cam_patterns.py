@@ -234,6 +234,24 @@ def test_every_input_is_driven_once(deck):
         assert corners[0] == (0, 0) and corners[-1][1] == 0, pin
 
 
+@pytest.mark.parametrize("deck", [patterns.search_deck, patterns.memory_deck])
+def test_write_data_reaches_the_block_through_two_inverters(deck):
+    lines = deck().splitlines()
+    instance = lines[1].split()[1:-1]
+    fets = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("xbuf"):
+            fets.setdefault((fields[1], fields[2]), set()).add((fields[3], fields[5], *fields[6:]))
+    for bit in range(BITS):
+        assert instance[patterns.PINS.index(f"wd{bit}")] == f"wd{bit}_buf"
+        for node_in, node_out in [(f"wd{bit}", f"wd{bit}_n"), (f"wd{bit}_n", f"wd{bit}_buf")]:
+            assert fets.pop((node_out, node_in)) == {
+                ("0", "sky130_fd_pr__nfet_g5v0d10v5", "w=1", "l=0.5"),
+                ("vdd", "sky130_fd_pr__pfet_g5v0d10v5", "w=2", "l=0.5")}
+    assert not fets
+
+
 def test_search_stimulus_follows_the_schedule():
     _, at = probe(patterns.search_deck())
     assert all(at(pin, 25) == 0 for pin in patterns.DRIVEN)

@@ -14,6 +14,9 @@ FULL = (1 << BITS) - 1
 # the all-zero search after an all-one search and the all-one search after an all-zero one
 EXTREME_KEYS = (0, FULL, 0)
 
+# the pin that each buffered source reaches through write_data_buffers
+BUFFERED = {f"wd{bit}": f"wd{bit}_buf" for bit in range(BITS)}
+
 DRIVEN = ([f"wl{word}" for word in range(WORDS)] + [f"wd{bit}" for bit in range(BITS)] + ["we", "pch_n"]
           + [f"sd{bit}" for bit in range(BITS)] + ["se", "pre_n", "lat", "evt"])
 
@@ -198,8 +201,20 @@ def source(pin, spans, width=96):
     return lines
 
 
+def write_data_buffers():
+    """Two inverters of logic size from each wd source to its pin, so that the column's
+    write inverter and drivers see a gate's drive, not an ideal source."""
+    lines = ["* write data buffers"]
+    for bit in range(BITS):
+        stages = [(f"wd{bit}", f"wd{bit}_n"), (f"wd{bit}_n", BUFFERED[f"wd{bit}"])]
+        for stage, (node_in, node_out) in enumerate(stages):
+            lines += [f"xbuf{bit}n{stage} {node_out} {node_in} 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5",
+                      f"xbuf{bit}p{stage} {node_out} {node_in} vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5"]
+    return lines
+
+
 def deck(name, cycles, vectors):
-    pins = ["vddn" if pin == "vdd" else "0" if pin == "vss" else pin for pin in PINS]
+    pins = ["vddn" if pin == "vdd" else "0" if pin == "vss" else BUFFERED.get(pin, pin) for pin in PINS]
     lines = [f"* cam_tag {name} bench, written by sadel.cam.patterns (python -m sadel.cam.patterns)",
              f"xdut {' '.join(pins)} cam_tag",
              "vdd vdd 0 dc {vdd}",
@@ -212,6 +227,8 @@ def deck(name, cycles, vectors):
              f"itau vtau 0 dc {ITAU * 1e6:g}u",
              "vthr_syn vthr_syn 0 dc 1.0",
              "viout iout 0 dc 1.2",
+             "",
+             *write_data_buffers(),
              "",
              "* stimulus"]
     for pin, spans in high_intervals(cycles).items():
