@@ -1,4 +1,6 @@
+import bisect
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,7 +16,15 @@ DROP_V = 1.3
 PEAK_A = 40e-9
 SUPPLY_A = 100e-6
 SEARCH_NAMES = ["errors", "synapse_errors", "matched_step_v", "iout_peak_na", "cycle_ns", "energy_pj"]
-MEMORY_NAMES = ["errors", "cycle_ns", "energy_pj"]
+MEMORY_NAMES = ["errors", "cycle_ns", "energy_pj", "read_swing_v", "read_disturb_v", "write_time_ns"]
+DISTURB_V = 0.2
+WRITE_NS = 0.6
+# half the time over which a synthetic cell's nodes swap
+RAMP_NS = 0.25
+# wl crosses vdd/2 half way up its 1 ns edge
+OPENED_NS = patterns.WRITE_LINE_NS[0] + 0.5
+
+ROWS = {row["figure"]: row for row in tomllib.loads((ROOT / "signoff" / "cam_tag.toml").read_text())["spec"]}
 
 SEARCH = patterns.search_schedule()
 MEMORY = patterns.memory_schedule()
@@ -34,6 +44,7 @@ MATCHED = searches(event=True, matched=True)
 MISSED = searches(event=True, matched=False)
 QUIET = searches(event=False, matched=True)
 READS = [index for index, cycle in enumerate(MEMORY) if cycle.kind == "read"]
+WRITES = [index for index, cycle in enumerate(MEMORY) if cycle.kind == "write"]
 # the all-one search after an all-zero one, and the all-zero search after it
 ALL_ONE = find(SEARCH, kind="search", data=patterns.FULL)
 ALL_ZERO = ALL_ONE + 1
@@ -97,18 +108,85 @@ def synthetic_search(folder, flips=(), drops=None, peaks=None, currents=None, na
     return folder
 
 
-def synthetic_memory(folder, flips=()):
+def edge(offset, rise, fall):
+    """0 to 1 over the ns from `rise`, back to 0 over the ns from `fall`."""
+    return max(0.0, min(1.0, offset - rise, fall + 1 - offset))
+
+
+def crossings(delays):
+    """Per cell, (crossing in ns, value) of each write that reaches it. A delay of None leaves the cell as it was."""
+    found = {cell: [] for cell in patterns.CELLS}
+    for index in WRITES:
+        cycle = MEMORY[index]
+        for bit in range(patterns.BITS):
+            delay = delays.get((index, bit), WRITE_NS)
+            if delay is not None:
+                found[cycle.word, bit].append((cycle.start + OPENED_NS + delay, cycle.data >> bit & 1))
+    return found
+
+
+def levels(value):
+    return (0.0, VDD) if value else (VDD, 0.0)
+
+
+def storage(changes, moment):
+    """(q, qb) at `moment`. They swap linearly over 2 RAMP_NS around each crossing, from 0 V before the first."""
+    index = bisect.bisect_left(changes, (moment + RAMP_NS,))
+    if index == 0:
+        return 0.0, 0.0
+    crossing, value = changes[index - 1]
+    before = levels(changes[index - 2][1]) if index > 1 else (0.0, 0.0)
+    share = min(1.0, (moment - crossing + RAMP_NS) / (2 * RAMP_NS))
+    return tuple(old + (new - old) * share for old, new in zip(before, levels(value)))
+
+
+def synthetic_memory(folder, flips=(), swings=None, disturbs=None, delays=None, stalls=(), names=None,
+                     held_low=None):
+    """memory.txt as a working array would write it.
+
+    flips are (read, bit) of rd levels inverted, swings and disturbs set the split of the
+    bit lines and the bump of the low node for a (read, bit), delays the crossing after wl
+    for a (write, bit), stalls the (write, bit) whose nodes cross but stay below vdd/2
+    until wl has closed, and the word line `held_low` never rises."""
+    swings, disturbs, changes = swings or {}, disturbs or {}, crossings(delays or {})
+    # the corners of every piecewise-linear trace below
+    moments = {0, patterns.stop_ns(MEMORY)}
+    moments |= {cycle.start + offset for cycle in MEMORY for offset in (0, 45, 46, 47, 49, 50, 60, 80, 85, 86)}
+    moments |= {moment + step for moment, _ in sum(changes.values(), []) for step in (-RAMP_NS, 0, RAMP_NS)}
     rows = []
-    for moment in grid(MEMORY):
+    for moment in sorted(moments):
         index, offset = cycle_at(MEMORY, moment)
         cycle = MEMORY[index] if index is not None else None
-        bits = []
+        reading = cycle is not None and cycle.kind == "read"
+        values = {"time": moment * 1e-9, "i(vmeas)": SUPPLY_A, "v(vdd)": VDD}
+        for word in range(patterns.WORDS):
+            if cycle is not None and cycle.word == word != held_low:
+                window = patterns.WRITE_LINE_NS if cycle.kind == "write" else patterns.READ_LINE_NS
+                values[f"v(wl{word})"] = VDD * edge(offset, *window)
+            else:
+                values[f"v(wl{word})"] = 0.0
         for bit in range(patterns.BITS):
-            high = bool(cycle and cycle.kind == "read" and offset >= 50 and cycle.data >> bit & 1)
-            bits.append(VDD if high != ((index, bit) in flips) else 0.0)
-        rows.append([moment * 1e-9, *bits, SUPPLY_A, VDD])
-    write_wave(folder / "memory.txt", ["time", *patterns.MEMORY_VECTORS], rows)
+            high = reading and offset >= 50 and cycle.data >> bit & 1
+            values[f"v(rd{bit})"] = VDD if high != ((index, bit) in flips) else 0.0
+            drop = swings.get((index, bit), VDD) * edge(offset, 46, 1e9) if reading else 0.0
+            one = reading and cycle.data >> bit & 1
+            values[f"v(xdut.bl{bit})"], values[f"v(xdut.blb{bit})"] = (VDD - drop, VDD) if one else (VDD, VDD - drop)
+        for word, bit in patterns.CELLS:
+            q, qb = storage(changes[word, bit], moment)
+            if (index, bit) in stalls and cycle.word == word and OPENED_NS + WRITE_NS + RAMP_NS <= offset <= 86:
+                q, qb = (0.35, 0.45) if cycle.data >> bit & 1 else (0.45, 0.35)
+            if reading and cycle.word == word:
+                bump = disturbs.get((index, bit), DISTURB_V) * max(0.0, min((offset - 46) / 4, (60 - offset) / 10))
+                q, qb = (q + bump, qb) if cycle.data >> bit & 1 else (q, qb + bump)
+            values[f"v(xdut.xbit_{word}_{bit}.q)"], values[f"v(xdut.xbit_{word}_{bit}.qb)"] = q, qb
+        rows.append(values)
+    names = names or ["time", *patterns.MEMORY_VECTORS]
+    write_wave(folder / "memory.txt", names, [[values[name] for name in names] for values in rows])
     return folder
+
+
+def memory_figures(folder, capsys):
+    return figures("memory", "--dir", folder, capsys=capsys)[0]
 
 
 def run(*arguments, capsys):
@@ -226,12 +304,103 @@ def test_energy_ignores_other_cycles(tmp_path, capsys, other):
 
 # memory
 
+def flipping_writes():
+    """(write, bit) of every cell that a write flips, after the first pattern has set it."""
+    stored, found = [None] * patterns.WORDS, []
+    for index in WRITES:
+        cycle = MEMORY[index]
+        before, stored[cycle.word] = stored[cycle.word], cycle.data
+        if before is not None:
+            found += [(index, bit) for bit in range(patterns.BITS) if (before ^ cycle.data) >> bit & 1]
+    return found
+
+
+FLIPPING = flipping_writes()
+
+
+def limit(figure):
+    row = ROWS[f"memory.{figure}"]
+    return row.get("min", row.get("max"))
+
+
 def test_perfect_memory(tmp_path, capsys):
     values, names = figures("memory", "--dir", synthetic_memory(tmp_path), capsys=capsys)
     assert names == MEMORY_NAMES
     assert values["errors"] == 0
     assert values["cycle_ns"] == 100
     assert values["energy_pj"] == pytest.approx(VDD * SUPPLY_A * 100e-9 * 1e12, rel=1e-6)
+    assert values["read_swing_v"] == pytest.approx(VDD, abs=1e-6)
+    assert values["read_disturb_v"] == pytest.approx(DISTURB_V, abs=1e-6)
+    assert values["write_time_ns"] == pytest.approx(WRITE_NS, abs=1e-6)
+
+
+def test_memory_schedule_flips_every_cell_both_ways():
+    assert {(MEMORY[index].word, bit, MEMORY[index].data >> bit & 1) for index, bit in FLIPPING} == \
+        {(word, bit, value) for word, bit in patterns.CELLS for value in (0, 1)}
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_read_swing_limit(tmp_path, capsys, past):
+    swing = limit("read_swing_v") + (-1e-3 if past else 1e-3)
+    values = memory_figures(synthetic_memory(tmp_path, swings={(READS[5], 3): swing}), capsys)
+    assert values["read_swing_v"] == pytest.approx(swing, abs=1e-6)
+    assert (values["read_swing_v"] < limit("read_swing_v")) == past
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_read_disturb_limit(tmp_path, capsys, past):
+    rise = limit("read_disturb_v") + (1e-3 if past else -1e-3)
+    values = memory_figures(synthetic_memory(tmp_path, disturbs={(READS[9], 6): rise}), capsys)
+    assert values["read_disturb_v"] == pytest.approx(rise, abs=1e-6)
+    assert (values["read_disturb_v"] > limit("read_disturb_v")) == past
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_write_time_limit(tmp_path, capsys, past):
+    # the limit is the word line's pulse, and a cell still crossing as wl closes is unwritten
+    delay = limit("write_time_ns") + (0.1 if past else -0.1)
+    values = memory_figures(synthetic_memory(tmp_path, delays={FLIPPING[7]: delay}), capsys)
+    expected = patterns.CYCLE_NS - OPENED_NS if past else delay
+    assert values["write_time_ns"] == pytest.approx(expected, abs=1e-6)
+    assert (values["write_time_ns"] > limit("write_time_ns")) == past
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.4), (0.4, 0.5)])
+def test_read_swing_takes_the_least(tmp_path, capsys, order):
+    swings = {(READS[0], 0): 3.0, (READS[0], 7): 3.0 - order[0], (READS[-1], 2): 3.0 - order[1]}
+    values = memory_figures(synthetic_memory(tmp_path, swings=swings), capsys)
+    assert values["read_swing_v"] == pytest.approx(3.0 - max(order), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.4), (0.4, 0.5)])
+def test_read_disturb_takes_the_greatest(tmp_path, capsys, order):
+    disturbs = {(READS[1], 1): order[0], (READS[-2], 4): order[1]}
+    values = memory_figures(synthetic_memory(tmp_path, disturbs=disturbs), capsys)
+    assert values["read_disturb_v"] == pytest.approx(max(order), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(3.0, 2.0), (2.0, 3.0)])
+def test_write_time_takes_the_greatest(tmp_path, capsys, order):
+    delays = {FLIPPING[0]: order[0], FLIPPING[-1]: order[1]}
+    values = memory_figures(synthetic_memory(tmp_path, delays=delays), capsys)
+    assert values["write_time_ns"] == pytest.approx(max(order), abs=1e-6)
+
+
+def test_unwritten_cell_reads_the_rest_of_its_cycle(tmp_path, capsys):
+    values = memory_figures(synthetic_memory(tmp_path, delays={FLIPPING[3]: None}), capsys)
+    assert values["write_time_ns"] == pytest.approx(patterns.CYCLE_NS - OPENED_NS, abs=1e-6)
+
+
+def test_cell_resolved_after_wl_closes_is_unwritten(tmp_path, capsys):
+    # as with both bit lines pulled low: the nodes cross at once but stay low until wl falls
+    values = memory_figures(synthetic_memory(tmp_path, stalls={FLIPPING[20]}), capsys)
+    assert values["write_time_ns"] == pytest.approx(patterns.CYCLE_NS - OPENED_NS, abs=1e-6)
+
+
+def test_first_writes_are_not_timed(tmp_path, capsys):
+    # the cells hold no known value before the first pattern
+    values = memory_figures(synthetic_memory(tmp_path, delays={(WRITES[0], 0): 30.0}), capsys)
+    assert values["write_time_ns"] == pytest.approx(WRITE_NS, abs=1e-6)
 
 
 @pytest.mark.parametrize("read, bit", [(0, 0), (0, 7), (-1, 0), (-1, 7)])
@@ -269,6 +438,33 @@ def test_missing_column_fails(tmp_path, capsys, column):
 @pytest.mark.parametrize("bench", ["search", "memory"])
 def test_missing_file_fails(tmp_path, capsys, bench):
     assert f"{bench}.txt" in failure(bench, "--dir", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.xbit_3_7.qb)", "v(xdut.blb7)", "v(wl3)"])
+def test_missing_memory_column_fails(tmp_path, capsys, column):
+    names = [name for name in ["time", *patterns.MEMORY_VECTORS] if name != column]
+    assert column in failure("memory", "--dir", synthetic_memory(tmp_path, names=names), capsys=capsys)
+
+
+def test_garbled_memory_fails(tmp_path, capsys):
+    path = synthetic_memory(tmp_path) / "memory.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e+00", "e+0O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert "not a finite number" in failure("memory", "--dir", tmp_path, capsys=capsys)
+
+
+def test_word_line_that_never_opens_fails(tmp_path, capsys):
+    assert "wl2" in failure("memory", "--dir", synthetic_memory(tmp_path, held_low=2), capsys=capsys)
+
+
+def test_extracted_names_are_read(tmp_path, capsys):
+    # the sign-off renames xdut.xbit_1_2.q to xdut.xbit_1_2_q on the extracted netlist
+    path = synthetic_memory(tmp_path, disturbs={(READS[2], 5): 0.3}) / "memory.txt"
+    header, rest = path.read_text().split("\n", 1)
+    path.write_text(" ".join(measure.flattened(name) for name in header.split()) + "\n" + rest)
+    assert "xbit_0_0_q" in path.read_text().split("\n", 1)[0]
+    assert memory_figures(tmp_path, capsys)["read_disturb_v"] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_short_run_fails(tmp_path, capsys):

@@ -205,7 +205,10 @@ def test_write_rewrites_both_decks(tmp_path):
     ("search", patterns.search_schedule, "v(match0) v(match1) v(match2) v(match3) v(xdut.v1) i(viout) "
                                          "i(vmeas) v(vdd)"),
     ("memory", patterns.memory_schedule, "v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7) "
-                                         "i(vmeas) v(vdd)"),
+                                         "i(vmeas) v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) "
+                                         + " ".join(f"v(xdut.bl{bit}) v(xdut.blb{bit})" for bit in range(BITS)) + " "
+                                         + " ".join(f"v(xdut.xbit_{word}_{bit}.q) v(xdut.xbit_{word}_{bit}.qb)"
+                                                    for word in range(WORDS) for bit in range(BITS))),
 ])
 def test_deck_frame(name, schedule, vectors):
     lines = getattr(patterns, f"{name}_deck")().splitlines()

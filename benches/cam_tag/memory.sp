@@ -129,6 +129,6 @@ set num_threads=1
 tran 5n 3350n
 set wr_singlescale
 set wr_vecnames
-wrdata memory.txt v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7) i(vmeas) v(vdd)
+wrdata memory.txt v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7) i(vmeas) v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7) v(xdut.xbit_0_0.q) v(xdut.xbit_0_0.qb) v(xdut.xbit_0_1.q) v(xdut.xbit_0_1.qb) v(xdut.xbit_0_2.q) v(xdut.xbit_0_2.qb) v(xdut.xbit_0_3.q) v(xdut.xbit_0_3.qb) v(xdut.xbit_0_4.q) v(xdut.xbit_0_4.qb) v(xdut.xbit_0_5.q) v(xdut.xbit_0_5.qb) v(xdut.xbit_0_6.q) v(xdut.xbit_0_6.qb) v(xdut.xbit_0_7.q) v(xdut.xbit_0_7.qb) v(xdut.xbit_1_0.q) v(xdut.xbit_1_0.qb) v(xdut.xbit_1_1.q) v(xdut.xbit_1_1.qb) v(xdut.xbit_1_2.q) v(xdut.xbit_1_2.qb) v(xdut.xbit_1_3.q) v(xdut.xbit_1_3.qb) v(xdut.xbit_1_4.q) v(xdut.xbit_1_4.qb) v(xdut.xbit_1_5.q) v(xdut.xbit_1_5.qb) v(xdut.xbit_1_6.q) v(xdut.xbit_1_6.qb) v(xdut.xbit_1_7.q) v(xdut.xbit_1_7.qb) v(xdut.xbit_2_0.q) v(xdut.xbit_2_0.qb) v(xdut.xbit_2_1.q) v(xdut.xbit_2_1.qb) v(xdut.xbit_2_2.q) v(xdut.xbit_2_2.qb) v(xdut.xbit_2_3.q) v(xdut.xbit_2_3.qb) v(xdut.xbit_2_4.q) v(xdut.xbit_2_4.qb) v(xdut.xbit_2_5.q) v(xdut.xbit_2_5.qb) v(xdut.xbit_2_6.q) v(xdut.xbit_2_6.qb) v(xdut.xbit_2_7.q) v(xdut.xbit_2_7.qb) v(xdut.xbit_3_0.q) v(xdut.xbit_3_0.qb) v(xdut.xbit_3_1.q) v(xdut.xbit_3_1.qb) v(xdut.xbit_3_2.q) v(xdut.xbit_3_2.qb) v(xdut.xbit_3_3.q) v(xdut.xbit_3_3.qb) v(xdut.xbit_3_4.q) v(xdut.xbit_3_4.qb) v(xdut.xbit_3_5.q) v(xdut.xbit_3_5.qb) v(xdut.xbit_3_6.q) v(xdut.xbit_3_6.qb) v(xdut.xbit_3_7.q) v(xdut.xbit_3_7.qb)
 .endc
 .end

@@ -79,8 +79,17 @@ def check_coverage(wave, cycles):
                                f"the schedule from {start:g} s to {stop:g} s")
 
 
+def flattened(name):
+    """The name that the sign-off gives a probe inside the extracted block (xdut.xbit_0_0_q)."""
+    head, found, tail = name.partition("xdut.")
+    return head + found + tail.replace(".", "_")
+
+
 def load(folder, name, columns, cycles):
     wave = read_waveform(folder / f"{name}.txt")
+    for column in columns:
+        if column not in wave and flattened(column) in wave:
+            wave[column] = wave[flattened(column)]
     missing = [column for column in ["time", *columns] if column not in wave]
     if missing:
         raise MeasurementError(f"{wave.path} has no column {' '.join(missing)} (it has {' '.join(wave)})")
@@ -125,23 +134,100 @@ def measure_search(folder):
             ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", max(misses.values()) * 1e12)]
 
 
+def reached(time, values, level, start, stop):
+    """First moment from `start` to `stop` at which `values` stands at `level` or above, or None."""
+    rows = span(time, [values], start, stop)
+    if rows[0][1] >= level:
+        return start
+    for (before, low), (moment, value) in zip(rows, rows[1:]):
+        if value >= level:
+            return before + (level - low) / (value - low) * (moment - before)
+    return None
+
+
+def settled(time, values, start, stop):
+    """The moment from which `values` stays at 0 or above until `stop`, or None if it ends below."""
+    rows = span(time, [values], start, stop)
+    moment = start if rows[0][1] >= 0 else None
+    for (before, low), (now, value) in zip(rows, rows[1:]):
+        if value < 0:
+            moment = None
+        elif low < 0:
+            moment = before + low / (low - value) * (now - before)
+    return moment
+
+
+def nodes(wave, word, bit, value):
+    """(the node that holds 0, the node that holds 1) of a cell storing `value`, q low for a 1."""
+    q, qb = (wave[f"v(xdut.xbit_{word}_{bit}.{node})"] for node in ("q", "qb"))
+    return (q, qb) if value else (qb, q)
+
+
+def write_times(wave, cycles, threshold):
+    """wl through vdd/2 to the crossing of q and qb, in ns, for every cell that a write flips.
+
+    A cell is written once its nodes stand on their new sides of vdd/2 for the rest of the
+    cycle. One not written before wl falls back through vdd/2 reads the rest of its cycle."""
+    time = wave["time"]
+    memory, times = [None] * patterns.WORDS, []
+    for cycle in cycles:
+        if cycle.kind != "write":
+            continue
+        before, memory[cycle.word] = memory[cycle.word], cycle.data
+        if before is None:
+            continue
+        start, falling, stop = at(cycle, 0, patterns.WRITE_LINE_NS[1], patterns.CYCLE_NS)
+        line = wave[f"v(wl{cycle.word})"]
+        opened = reached(time, line, threshold, start, stop)
+        closed = reached(time, [-level for level in line], -threshold, falling, stop)
+        if opened is None or closed is None:
+            raise MeasurementError(f"wl{cycle.word} does not pass vdd/2 both ways in the write at {cycle.start} ns")
+        for bit in range(patterns.BITS):
+            value = cycle.data >> bit & 1
+            if value == before >> bit & 1:
+                continue
+            low, high = nodes(wave, cycle.word, bit, value)
+            apart = [min(one - threshold, threshold - zero) for zero, one in zip(low, high)]
+            written = settled(time, apart, opened, stop)
+            if written is None or written > closed:
+                times.append((stop - opened) * 1e9)
+                continue
+            difference = [one - zero for zero, one in zip(low, high)]
+            times.append((settled(time, difference, opened, stop) - opened) * 1e9)
+    if not times:
+        raise MeasurementError("the memory schedule has no write that flips a cell")
+    return times
+
+
 def measure_memory(folder):
     cycles = patterns.memory_schedule()
     wave = load(folder, "memory", patterns.MEMORY_VECTORS, cycles)
     time = wave["time"]
     threshold = logic_threshold(wave)
-    errors = 0
+    errors, swings, rises = 0, [], []
 
     for cycle in cycles:
         if cycle.kind != "read":
             continue
         moment = seconds(cycle.start + patterns.READ_SAMPLE_NS)
+        window = at(cycle, patterns.READ_LINE_NS[0], patterns.READ_LINE_NS[1] + patterns.EDGE_NS)
         for bit in range(patterns.BITS):
+            value = cycle.data >> bit & 1
             high = sample(time, wave[f"v(rd{bit})"], moment) > threshold
-            errors += high != bool(cycle.data >> bit & 1)
+            errors += high != bool(value)
+
+            lines = [sample(time, wave[f"v(xdut.{line}{bit})"], moment) for line in ("bl", "blb")]
+            swings.append(abs(lines[0] - lines[1]))
+
+            # the rise over the level before wl opens
+            low, _ = nodes(wave, cycle.word, bit, value)
+            rows = span(time, [low], *window)
+            rises.append(max(level for _, level in rows) - rows[0][1])
 
     total = energy(wave, seconds(cycles[0].start), seconds(cycles[-1].start + patterns.CYCLE_NS))
-    return [("errors", errors), ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", total / len(cycles) * 1e12)]
+    return [("errors", errors), ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", total / len(cycles) * 1e12),
+            ("read_swing_v", min(swings)), ("read_disturb_v", max(rises)),
+            ("write_time_ns", max(write_times(wave, cycles, threshold)))]
 
 
 MEASURES = {"search": measure_search, "memory": measure_memory}

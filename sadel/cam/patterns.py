@@ -247,7 +247,11 @@ def deck(name, cycles, vectors):
 
 SEARCH_VECTORS = ([f"v(match{word})" for word in range(WORDS)]
                   + ["v(xdut.v1)", "i(viout)", "i(vmeas)", "v(vdd)"])
-MEMORY_VECTORS = [f"v(rd{bit})" for bit in range(BITS)] + ["i(vmeas)", "v(vdd)"]
+CELLS = [(word, bit) for word in range(WORDS) for bit in range(BITS)]
+MEMORY_VECTORS = ([f"v(rd{bit})" for bit in range(BITS)] + ["i(vmeas)", "v(vdd)"]
+                  + [f"v(wl{word})" for word in range(WORDS)]
+                  + [f"v(xdut.{line}{bit})" for bit in range(BITS) for line in ("bl", "blb")]
+                  + [f"v(xdut.xbit_{word}_{bit}.{node})" for word, bit in CELLS for node in ("q", "qb")])
 
 
 def search_deck():
