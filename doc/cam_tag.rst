@@ -64,9 +64,9 @@ A write holds the data on wd0 to wd7 for the whole cycle. The bit lines are prec
 
 A search sets the key on sd0 to sd7 while se and pre_n are low, so sl and slb stay low and every match line is precharged. At 40 ns the key reaches sl and slb, and each word with a differing bit loses its match line. lat is high from 70 ns to 95 ns, late enough for the slowest single-miss line to have fallen, and the latch keeps the any-match until the next search's window. evt follows from 96 ns to 136 ns, after the latch has closed and before the next window opens. While precharged, every match line reads match, so the synapse takes only the latched any-match.
 
-``sadel.cam.patterns`` writes both benches (``python -m sadel.cam.patterns``), with bit j of a tag or key in column j. The search bench writes the tags 0x0F, 0xF0, 0x33 and 0xCC into words 0 to 3. It then searches each tag with an event, followed by ten idle cycles in which the synapse recovers, and the tag's eight single-bit misses with an event each. The all-zero and all-one keys follow with an event, and each tag once more with evt held low. The run takes 86 cycles from 50 ns and ends at 8750 ns. The memory bench writes and reads back a checkerboard (0x55, 0xAA, 0x55, 0xAA), its inverse, a walking one (word k holds ones in columns k and k + 4) and a walking zero, 32 cycles ending at 3350 ns.
+``sadel.cam.patterns`` writes both benches (``python -m sadel.cam.patterns``), with bit j of a tag or key in column j. The search bench writes the tags 0x0F, 0xF0, 0x33 and 0xCC into words 0 to 3. It then searches each tag with an event, followed by ten idle cycles in which the synapse recovers, and the tag's eight single-bit misses with an event each. The all-zero and all-one keys follow with an event, and each tag once more with evt held low. The run takes 86 cycles from 50 ns and ends at 8750 ns. The memory bench writes and reads back a checkerboard (0x55, 0xAA, 0x55, 0xAA), its inverse, a walking one (word k holds ones in columns k and k + 4) and a walking zero, 32 cycles ending at 3350 ns. After the first pattern every later write flips each cell at least once to 1 and once to 0. In both benches each wd pin is driven from its source through two inverters of the logic size (1/0.5 NMOS, 2/0.5 PMOS), so that the column's write inverter and drivers see a gate's drive and not an ideal source. The buffers take their supply ahead of the measured one.
 
-``python -m sadel.cam.measure search|memory`` reads the waveforms. The search bench compares match0 to match3 at 68 ns with half of VDD. A matched event must lower v1 by at least 0.720 V from 95.5 ns to 140 ns, half of the hand value (Iw - Itau) 40 ns / C1 = 1.440 V, and must raise iout to a peak of at least 2 nA between 96 ns and 200 ns. An event on a miss, and a matched search with evt low (90 ns to 140 ns), must move v1 by less than 5 mV. errors counts the word and synapse errors together. energy_pj is the larger of the energies that the block draws from vdd in the all-zero and all-one searches, which miss every word, each over its 100 ns. cycle_ns is the schedule's cycle, not a measured delay. The memory bench compares rd0 to rd7 with half of VDD at 80 ns of each read. The keeper bench holds match line 0 at vdd/2 with the keeper's gate low and divides the current of one open compare stack by the keeper's (``benches/cam_tag/keeper.sp``).
+``python -m sadel.cam.measure search|memory`` reads the waveforms. The search bench compares match0 to match3 at 68 ns with half of VDD. A matched event must lower v1 by at least 0.720 V from 95.5 ns to 140 ns, half of the hand value (Iw - Itau) 40 ns / C1 = 1.440 V, and must raise iout to a peak of at least 2 nA between 96 ns and 200 ns. An event on a miss, and a matched search with evt low (90 ns to 140 ns), must move v1 by less than 5 mV. errors counts the word and synapse errors together. energy_pj is the larger of the energies that the block draws from vdd in the all-zero and all-one searches, which miss every word, each over its 100 ns. cycle_ns is the schedule's cycle, not a measured delay. The memory bench compares rd0 to rd7 with half of VDD at 80 ns of each read. At the same instant read_swing_v takes the difference of bl and blb in every column, the least over all reads. read_disturb_v is the largest rise of a storage node holding 0 in the word being read (q for a 1, qb for a 0), from 45 ns to 86 ns above its level at 45 ns. write_time_ns runs from wl's rise through vdd/2 to the crossing of q and qb, the largest over the cells that a write flips once the first pattern has set them. A cell counts as written once its nodes stand on their new sides of vdd/2 for the rest of the cycle. A cell not written before wl falls back through vdd/2 reads the rest of its cycle, 54.5 ns. The bench probes the cells as xdut.xbit_W_B.q and .qb, which the sign-off renames xdut.xbit_W_B_q on the extracted netlist, and the script reads either name. The keeper bench holds match line 0 at vdd/2 with the keeper's gate low and divides the current of one open compare stack by the keeper's (``benches/cam_tag/keeper.sp``).
 
 Pins and biases
 ---------------
@@ -97,7 +97,7 @@ The block holds no bias source. The benches make vw with a 2/0.5 NMOS diode at 2
 Specification
 -------------
 
-Every binding row must hold on the extracted netlist at the seven corners of ``signoff/cam_tag.limits.toml``, all at 3.3 V: tt at 27 C, ss at -40 C and 85 C with high R and C, ff at -40 C and 85 C with low R and C, sf at -40 C and fs at 85 C. The two pattern rows must also hold over 20 fixed-seed mismatch samples. keeper_ratio is the project's own row, in ``signoff/cam_tag.toml``. The two goal rows are stretch rows and gate nothing.
+Every binding row must hold on the extracted netlist at the seven corners of ``signoff/cam_tag.limits.toml``, all at 3.3 V: tt at 27 C, ss at -40 C and 85 C with high R and C, ff at -40 C and 85 C with low R and C, sf at -40 C and fs at 85 C. The two pattern rows must also hold over 20 fixed-seed mismatch samples. keeper_ratio and the three memory rows (read_swing, read_disturb, write_time) are the project's own rows, in ``signoff/cam_tag.toml``. The two goal rows are stretch rows and gate nothing.
 
 ====================================== ================ ============ =================== ====
 Row                                    Limit            Worst figure Where               Run
@@ -108,6 +108,9 @@ write_read_pattern (memory.errors)     0 errors         0            every sampl
                                                                      and corner (B)
 search_cycle (search.cycle_ns)         at most 100 ns   100 ns       every corner        A
 keeper_ratio (keeper.keeper_ratio)     at least 10      28.16        fs_hot              A
+read_swing (memory.read_swing_v)       at least 2.21 V  2.822 V      ss_cold             C
+read_disturb (memory.read_disturb_v)   at most 0.65 V   0.398 V      ff_hot              C
+write_time (memory.write_time_ns)      at most 40 ns    0.632 ns     fs_hot              C
 search_cycle_goal (search.cycle_ns)    at most 20 ns    100 ns       every corner,       A
                                                                      missed
 search_energy_goal (search.energy_pj)  at most 2 pJ     12.80 pJ     ff_hot, missed      A
@@ -115,7 +118,54 @@ search_energy_goal (search.energy_pj)  at most 2 pJ     12.80 pJ     ff_hot, mis
 
 Run A is ``signoff run signoff/cam_tag.toml`` at commit b5e5726, which ends in SIGNOFF PASS, on the netlist that Magic extracts from the layout (2470 fF of wiring). Run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` for each of the seven corners on the same netlist, because the sign-off runs the memory bench only over the samples at tt. The smallest matched step of v1 is 1.013 V over the samples (sample 17) and 1.071 V over the corners (ss_cold), against the 0.720 V required. The smallest iout peak is 2.96 uA over the samples and 0.70 uA at ss_cold, against 2 nA. The keeper ratio ranges from 28.16 (fs_hot) to 35.67 (sf_cold). The energy of a search that misses every word ranges from 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot), against 3.79 pJ to 4.96 pJ on the schematic, because the extracted netlist adds 2470 fF of wiring capacitance that the schematic lacks.
 
-The same run plants the swapped-line fault (``tests/faults/search_line_swapped.patch``), which exchanges sl and slb of column 3 where the array meets them. match_pattern then reads 32 to 37 errors over the 20 samples. LVS fails on the patched layout as well, so the search bench probes v1 through a label on its metal 4 wire in the top cell, the one inner net that a faulted layout still names.
+Run C is ``signoff sim signoff/cam_tag.toml memory --samples 0 -j 2`` at commit 48d4d42 on the extracted netlist, which meets every memory row at the seven corners with no bit read wrong.
+
+======= ============= =============== ============== =========
+Corner  read_swing_v  read_disturb_v  write_time_ns  energy_pj
+======= ============= =============== ============== =========
+tt      2.822         0.369           0.531          9.12
+ss_cold 2.822         0.328           0.526          8.24
+ss_hot  2.842         0.382           0.620          9.05
+ff_cold 2.826         0.336           0.471          8.50
+ff_hot  2.825         0.398           0.526          9.26
+sf_cold 2.839         0.333           0.452          5.63
+fs_hot  2.830         0.384           0.632          14.95
+======= ============= =============== ============== =========
+
+Run A also plants the swapped-line fault (``tests/faults/search_line_swapped.patch``), which exchanges sl and slb of column 3 where the array meets them. match_pattern then reads 32 to 37 errors over the 20 samples. LVS fails on the patched layout as well, so the search bench probes v1 through a label on its metal 4 wire in the top cell, the one inner net that a faulted layout still names.
+
+Memory rows
+~~~~~~~~~~~
+
+The column reads bl alone, through an inverter of 1/0.5 NMOS and 2/0.5 PMOS. Its input-low level, where its gain is -1, is lowest at sf_cold (1.09 V), so a line that must read low has to fall to 1.09 V while its partner stays at VDD. read_swing therefore requires a split of at least 3.3 V - 1.09 V = 2.21 V, and requires it of both lines, whichever the stored value discharges. By hand, the line on the side of the stored 0 is discharged by the access and pull-down NMOS in series, 148 uA at tt with the line at vdd/2. The line carries 23.7 fF of wiring in the extraction and 7.4 fF of device capacitance (four access drains, the precharge and write-driver drains and the read inverter's gates), 31.1 fF in all. It falls by VDD in C V / I = 0.69 ns, well inside the 34.5 ns from wl's rise to the sample. The other line floats once pch_n has risen and follows its partner down through their 5.35 fF of coupling, by 3.3 V x 5.35 fF / 31.1 fF = 0.57 V. The split is thus 2.73 V by hand against 2.82 V at tt in run C.
+
+A read must leave the stored value and its noise margin intact. The node holding 0 must therefore stay below the threshold of the pull-down NMOS that it drives, so that the node holding 1 is not pulled down at all. The threshold of the 1/0.5 NMOS, taken at 0.1 uA per square and a 50 mV drain voltage, is lowest at ff_hot (0.65 V), which is the read_disturb limit. It lies well under the latch's trip point (1.09 V at sf_cold), and the margin between them covers the cell's mismatch, which the memory rows do not sample. By hand, with the bit line held at VDD, the access NMOS in saturation and the pull-down in its linear region carry one current, (k_a/2)(VDD - dV - Vt)^2 = k_d ((VDD - Vt) dV - dV^2/2). The cell ratio k_d/k_a = (1/0.5)/(0.6/0.5) = 1.67 and the model's Vt of 0.84 V at tt give dV = 0.52 V, and the kit's model gives 0.42 V at DC. The bit line falls within the first nanosecond of the read, before the node reaches that level, and run C measures 0.37 V at tt.
+
+wl is high for 40 ns between its vdd/2 points (45.5 ns to 85.5 ns), and write_time must not exceed that pulse. Once q and qb have crossed and stand on their new sides of vdd/2, the latch completes the write by itself after wl falls. By hand, the node being pulled low carries 13.7 fF (9.35 fF of wiring on q of cell 0_0 and 4.36 fF of device capacitance). At vdd/2 the access NMOS draws 139 uA from it against 58 uA from the pull-up at tt, so the node falls by VDD/2 in 13.7 fF x 1.65 V / 81 uA = 0.28 ns once wl is fully high, 0.5 ns after the figure starts. The hand value thus lies between 0.28 ns and 0.78 ns, and run C measures 0.53 ns at tt.
+
+Four changes to the design were each applied once, at tt, to a scratch copy of the netlist to check that the memory rows see them. None is kept as a fault. Each ran on the schematic edited by hand and on the extracted netlist of the layout edited by hand. The latter ran as a schematic with the probes renamed as the sign-off renames them, and unchanged it gives the figures of run C. The two changes that pass at tt also ran at the other six corners on the same edited netlist.
+
+==== ========================================= ================ =========================== ===================
+Case Change                                    Schematic, tt    Extracted                   Caught by
+==== ========================================= ================ =========================== ===================
+a    bit-line precharge of column 3 removed    swing 2.32 V     swing 2.24 V at tt, 2.10 V  read_swing at
+                                                                at ss_cold, 2.18 V at       ss_cold and fs_hot
+                                                                fs_hot
+b    q access NMOS of cell 1_2 widened from    disturb 0.27 V   disturb 0.63 V at tt, 0.72  read_disturb at
+     0.6 to 2.4 um                                              V at ss_hot and fs_hot      ss_hot and fs_hot
+c    q pull-down NMOS of cell 2_5 narrowed     disturb 0.25 V   disturb 0.71 V at tt        read_disturb
+     from 1 to 0.42 um
+d    column 0's write-data inverter with gate  8 errors, write  0 errors, write time 54.5   write_time, and
+     and drain swapped                         time 54.5 ns     ns at tt                    write_read_pattern
+                                                                                            on the schematic
+==== ========================================= ================ =========================== ===================
+
+The swapped inverter of case d leaves wdb floating and drives wd against the bench's buffer, so a write of 1 pulls both bit lines of column 0 low. The cell's nodes cross at once but stay below vdd/2 until wl falls, and write_time reads the cell as unwritten. The extracted cells then settle to the written value, so no bit reads wrong there.
+
+The sign-off misses these changes where listed:
+
+* Cases a and b at tt. Without precharge, the access NMOS of the cell holding 1 charges its bit line to VDD less a threshold (2.24 V at tt), which still splits the pair by more than the read inverter needs. The threshold is higher at ss_cold and fs_hot, where read_swing fails. The 2.4 um access NMOS of case b raises the static disturb to 1.13 V by hand, but the bit line discharges within a nanosecond, so the node peaks at 0.63 V at tt and exceeds the limit only at the hot corners with slow NMOS.
+* Cases a, b and c on the schematic at tt. The schematic's bit lines carry neither wiring nor junction capacitance, so they discharge in a fraction of a nanosecond and leave little disturb, and the cell alone charges an unprecharged line. The sign-off judges the extracted netlist.
 
 Layout
 ------
