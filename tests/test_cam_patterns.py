@@ -230,7 +230,10 @@ def test_write_rewrites_both_decks(tmp_path):
                                          "v(xdut.ml2) v(xdut.ml3) v(pre_n) v(se) v(xdut.v1) i(viout) i(vmeas) "
                                          "v(vdd)"),
     ("memory", patterns.memory_schedule, "v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7) "
-                                         "i(vmeas) v(vdd)"),
+                                         "i(vmeas) v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) "
+                                         + " ".join(f"v(xdut.bl{bit}) v(xdut.blb{bit})" for bit in range(BITS)) + " "
+                                         + " ".join(f"v(xdut.xbit_{word}_{bit}.q) v(xdut.xbit_{word}_{bit}.qb)"
+                                                    for word in range(WORDS) for bit in range(BITS))),
 ])
 def test_deck_frame(name, schedule, vectors):
     lines = getattr(patterns, f"{name}_deck")().splitlines()
@@ -257,6 +260,24 @@ def test_every_input_is_driven_once(deck):
         moments = [moment for moment, _ in corners]
         assert moments == sorted(set(moments)), f"{pin} corners do not increase"
         assert corners[0] == (0, 0) and corners[-1][1] == 0, pin
+
+
+@pytest.mark.parametrize("deck", [patterns.search_deck, patterns.memory_deck])
+def test_write_data_reaches_the_block_through_two_inverters(deck):
+    lines = deck().splitlines()
+    instance = lines[1].split()[1:-1]
+    fets = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("xbuf"):
+            fets.setdefault((fields[1], fields[2]), set()).add((fields[3], fields[5], *fields[6:]))
+    for bit in range(BITS):
+        assert instance[patterns.PINS.index(f"wd{bit}")] == f"wd{bit}_buf"
+        for node_in, node_out in [(f"wd{bit}", f"wd{bit}_n"), (f"wd{bit}_n", f"wd{bit}_buf")]:
+            assert fets.pop((node_out, node_in)) == {
+                ("0", "sky130_fd_pr__nfet_g5v0d10v5", "w=1", "l=0.5"),
+                ("vdd", "sky130_fd_pr__pfet_g5v0d10v5", "w=2", "l=0.5")}
+    assert not fets
 
 
 def test_search_stimulus_follows_the_schedule():
