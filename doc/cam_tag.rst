@@ -105,26 +105,28 @@ The block holds no bias source. The benches make vw with a 2/0.5 NMOS diode at 2
 Specification
 -------------
 
-Every binding row must hold on the extracted netlist at the seven corners of ``signoff/cam_tag.limits.toml``, all at 3.3 V: tt at 27 C, ss at -40 C and 85 C with high R and C, ff at -40 C and 85 C with low R and C, sf at -40 C and fs at 85 C. The two pattern rows must also hold over 20 fixed-seed mismatch samples. keeper_ratio and the three memory rows (read_swing, read_disturb, write_time) are the project's own rows, in ``signoff/cam_tag.toml``. The two goal rows are stretch rows and gate nothing.
+Every binding row must hold on the extracted netlist at the seven corners of ``signoff/cam_tag.limits.toml``, all at 3.3 V: tt at 27 C, ss at -40 C and 85 C with high R and C, ff at -40 C and 85 C with low R and C, sf at -40 C and fs at 85 C. The two locked pattern rows must also hold over 20 fixed-seed mismatch samples at tt. The rows keeper_ratio, match_pattern_corners, write_read_pattern_corners, search_time, read_swing, read_disturb and write_time are the project's own, in ``signoff/cam_tag.toml``, and run at the seven corners without samples. The two goal rows are stretch rows and gate nothing.
 
-====================================== ================ ============ =================== ====
-Row                                    Limit            Worst figure Where               Run
-====================================== ================ ============ =================== ====
-match_pattern (search.errors)          0 errors         0            every sample and    A
-                                                                     every corner
-write_read_pattern (memory.errors)     0 errors         0            every sample (A)    A, B
-                                                                     and corner (B)
-search_cycle (search.cycle_ns)         at most 100 ns   100 ns       every corner        A
-keeper_ratio (keeper.keeper_ratio)     at least 10      28.16        fs_hot              A
-read_swing (memory.read_swing_v)       at least 2.21 V  2.822 V      ss_cold             C
-read_disturb (memory.read_disturb_v)   at most 0.65 V   0.398 V      ff_hot              C
-write_time (memory.write_time_ns)      at most 40 ns    0.632 ns     fs_hot              C
-search_cycle_goal (search.cycle_ns)    at most 20 ns    100 ns       every corner,       A
-                                                                     missed
-search_energy_goal (search.energy_pj)  at most 2 pJ     12.80 pJ     ff_hot, missed      A
-====================================== ================ ============ =================== ====
+=========================================== ================ ============ =================== ======
+Row                                         Limit            Worst figure Where               Run
+=========================================== ================ ============ =================== ======
+match_pattern (search.errors)               0 errors         0            every sample        E
+match_pattern_corners (search.errors)       0 errors         0            every corner        D
+write_read_pattern (memory.errors)          0 errors         0            every sample        A
+write_read_pattern_corners (memory.errors)  0 errors         0            every corner        C
+search_cycle (search.cycle_ns)              at most 100 ns   20 ns        every corner        D
+search_time (search.time_ns)                at most 11 ns    6.22 ns      ss_hot              D
+keeper_ratio (keeper.keeper_ratio)          at least 10      28.16        fs_hot              A
+read_swing (memory.read_swing_v)            at least 2.21 V  2.822 V      ss_cold             C
+read_disturb (memory.read_disturb_v)        at most 0.65 V   0.398 V      ff_hot              C
+write_time (memory.write_time_ns)           at most 40 ns    0.632 ns     fs_hot              C
+search_cycle_goal (search.cycle_ns)         at most 20 ns    20 ns        every corner, met   D
+search_energy_goal (search.energy_pj)       at most 2 pJ     14.23 pJ     ff_hot, missed      D
+=========================================== ================ ============ =================== ======
 
-Run A is ``signoff run signoff/cam_tag.toml`` at commit b5e5726, which ends in SIGNOFF PASS, on the netlist that Magic extracts from the layout (2470 fF of wiring). Run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` for each of the seven corners on the same netlist, because the sign-off runs the memory bench only over the samples at tt. The smallest matched step of v1 is 1.013 V over the samples (sample 17) and 1.071 V over the corners (ss_cold), against the 0.720 V required. The smallest iout peak is 2.96 uA over the samples and 0.70 uA at ss_cold, against 2 nA. The keeper ratio ranges from 28.16 (fs_hot) to 35.67 (sf_cold). The energy of a search that misses every word ranges from 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot), against 3.79 pJ to 4.96 pJ on the schematic, because the extracted netlist adds 2470 fF of wiring capacitance that the schematic lacks.
+Run A is ``signoff run signoff/cam_tag.toml`` at commit b5e5726, which ended in SIGNOFF PASS on the netlist that Magic extracts from the layout (2470 fF of wiring), with the earlier 100 ns schedule. The keeper bench has not changed since and the layout only by its labels, but the memory bench has since gained the wd buffers, so run A's samples of write_read_pattern are of the earlier memory bench. Run D is ``signoff sim signoff/cam_tag.toml search --samples 0 -j 4`` and run E the same with ``--corner tt`` over the 20 samples, both at commit e77a1b0, before the wd buffers were added to the search bench. The full sign-off of this schedule is the one that ``.ci/run`` makes.
+
+In run D the smallest matched step of v1 is 1.072 V (ss_cold), against the 0.720 V required, and the smallest iout peak 0.73 uA (ss_cold), against 2 nA. search.time_ns ranges from 4.01 ns (ff_cold) to 6.22 ns (ss_hot, of which 2.91 ns precharge and 3.31 ns evaluate). The energy of a search that misses every word ranges from 12.82 pJ (ss_cold) to 14.23 pJ (ff_hot), and is 13.67 pJ at tt, against 4.91 pJ on the schematic at tt, because the extracted netlist adds the wiring capacitance that the schematic lacks. In run E the smallest step is 1.014 V, the smallest iout peak 2.99 uA, search.time_ns at most 5.11 ns, and the energy 13.35 pJ to 13.78 pJ. The keeper ratio ranges from 28.16 (fs_hot) to 35.67 (sf_cold) in run A.
 
 Run C is ``signoff sim signoff/cam_tag.toml memory --samples 0 -j 2`` at commit 48d4d42 on the extracted netlist, which meets every memory row at the seven corners with no bit read wrong.
 
@@ -173,9 +175,14 @@ The sign-off misses these changes where listed:
 * Cases a and b at tt. Without precharge, the access NMOS of the cell holding 1 charges its bit line to VDD less a threshold (2.24 V at tt), which still splits the pair by more than the read inverter needs. The threshold is higher at ss_cold and fs_hot, where read_swing fails. The 2.4 um access NMOS of case b raises the static disturb to 1.13 V by hand, but the bit line discharges within a nanosecond, so the node peaks at 0.63 V at tt and exceeds the limit only at the hot corners with slow NMOS.
 * Cases a, b and c on the schematic at tt. The schematic's bit lines carry neither wiring nor junction capacitance, so they discharge in a fraction of a nanosecond and leave little disturb, and the cell alone charges an unprecharged line. The sign-off judges the extracted netlist.
 
-The same run plants the swapped-line fault (``tests/faults/search_line_swapped.patch``), which exchanges sl and slb of column 3 where the array meets them. match_pattern then reads 32 to 37 errors over the 20 samples. LVS fails on the patched layout as well, and a netlist that LVS has not matched keeps only the names of the nets labelled in the top cell. Labels name v1 on its metal 4 wire to C1 (probed by the search bench), the match lines ml0 to ml3 on their metal 3 tracks in the row periphery, and the bit lines bl0 to bl7 and blb0 to blb7 on their metal 4 lines in the bit-line strips.
+Faults
+~~~~~~
 
-A second fault, compare_stack_open (``tests/faults/compare_stack_open.patch``), leaves out the via2 that joins the drain of the sl-side compare stack (ml/sl/c1) of word 0, bit 0 to its match line. Word 0 then reads a match for key 0xF1 against its stored 0xF0, and the event of that search steps v1 by 1.23 V. ``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on the patched layout reads 6 errors: the false match, its step of v1, and the recovery of v1 over the next four searches. Without the fault it reads 0.
+Two planted faults must each fail match_pattern. search_line_swapped (``tests/faults/search_line_swapped.patch``) exchanges sl and slb of column 3 where the array meets them, and read 32 to 37 errors over the 20 samples in run A. compare_stack_open (``tests/faults/compare_stack_open.patch``) leaves out the via2 that joins the drain of the sl-side compare stack (ml/sl/c1) of word 0, bit 0 to its match line. Word 0 then reads a match for key 0xF1 against its stored 0xF0, a search of the complements in which that stack alone should discharge ml0. ``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on a patched copy of commit e77a1b0 read 1 error, and search_time read 15.93 ns, because the line never fell. LVS fails on both patched layouts as well, and a netlist that LVS has not matched keeps only the names of the nets labelled in the top cell. Labels name v1 on its metal 4 wire to C1, the match lines ml0 to ml3 on their metal 3 tracks in the row periphery, and the bit lines bl0 to bl7 and blb0 to blb7 on their metal 4 lines in the bit-line strips.
+
+The synapse pair's vthr_syn side with its drain open reads no error, because at the bench's 20 uA the pair runs in strong inversion and that side never conducts. ``tests/test_cam_benches.py`` keeps this case as a listed miss (a strict expected failure) until the synapse's own sign-off replaces this synapse in the neuron tile.
+
+CROSSINGS_PLACEHOLDER
 
 Layout
 ------
