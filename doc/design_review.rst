@@ -35,7 +35,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Precharged match lines read "match", so a combinational any-match gated by evt passes misses to the synapse.
      - The any-match is latched at the end of evaluation and evt gates only the latched value.
-     - The search bench (``benches/cam_tag/search.sp``, written by ``sadel.cam.patterns``) puts evt on every miss key, single-bit misses included, and counts a C1 step of 5 mV or more on a miss in ``errors``. It counts none on the schematic, and none on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array, and match_pattern then reads 32 to 37 errors over the 20 samples.
+     - The search bench (``benches/cam_tag/search.sp``, written by ``sadel.cam.patterns``) counts a C1 step of 5 mV or more on a miss with an event in ``errors``. Until commit e77a1b0 it put evt on every miss key, single-bit misses included, and counted none on the schematic, and none on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array, and match_pattern then reads 32 to 37 errors over the 20 samples. On the 20 ns schedule evt is high from 20 ns to 60 ns, while the match lines are precharged, on seven misses: the first single-bit miss after each tag's match, so that the latch must let go of the match, and the all-zero, all-one and all-zero keys. ``signoff sim signoff/cam_tag.toml search`` at commit e77a1b0 counts no error at the seven corners and over the 20 samples at tt (runs D and E of the datasheet).
      - fixed
    * - 1.5
      - moderate
@@ -51,9 +51,9 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - fixed
    * - 2.2
      - serious
-     - A synapse that ignores evt passes the search bench. If the gating AND loses its evt input, the latched any-match holds the input switch on from 70 ns to the next latch window, yet each event is judged only across its own evt pulse.
+     - A synapse that ignores evt passes the search bench. If the gating AND loses its evt input, the latched any-match holds the input switch on from 70 ns to the next latch window of the 100 ns schedule, yet each event is judged only across its own evt pulse.
      - The search bench adds matching searches with evt held low for the whole cycle, starting from a settled synapse node, and counts a node change of 5 mV or more in ``errors``.
-     - The search bench ends with each stored tag searched once more with evt held low after the synapse has settled, and counts a C1 change of 5 mV or more in ``errors``. A probe at tt on the schematic with evt tied high inside the gate read ``errors = 30``. The evt-low searches count no error on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The probe was run on the schematic only.
+     - Until commit e77a1b0 the search bench ended with each stored tag searched once more with evt held low after the synapse had settled, and counted a C1 change of 5 mV or more in ``errors``. On that bench a probe at tt on the schematic with evt tied high inside the gate read ``errors = 30``, and the evt-low searches counted no error on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). On the 20 ns schedule every matching search without an event counts a C1 change of 5 mV or more from 6 ns to 20 ns, among them each tag searched with evt low and the latch open, and C1 rests through them because the matched events come last. They count no error at the seven corners and over the 20 samples at tt (``signoff sim signoff/cam_tag.toml search`` at commit e77a1b0, runs D and E of the datasheet). The probe was run on the earlier bench, on the schematic only.
      - fixed
    * - 3.1
      - moderate
@@ -113,14 +113,14 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Under a planted layout fault the extracted netlist no longer matches the schematic, and Magic then names only the nets that carry a label. The search bench reads v1, the synapse's C1 node inside the block, so the swapped-line fault would end in a bench that cannot find its probe rather than in a failed match_pattern.
      - An inner net that a bench probes is labelled on its own metal in the top cell (``Cell.add_label``), so every extracted netlist of the block names it.
-     - ``sadel.cam.layout`` labels v1 on its metal 4 line to C1's top plate. The fault entry search_line_swapped requires spec:match_pattern to fail, and in ``signoff run signoff/cam_tag.toml`` at commit b5e5726 it failed that row with 32 to 37 errors over the 20 samples, with LVS failing on the patched layout as well.
+     - ``sadel.cam.layout`` labels v1 on its metal 4 line to C1's top plate. The fault entry search_line_swapped requires spec:match_pattern to fail, and in ``signoff run signoff/cam_tag.toml`` at commit b5e5726 it failed that row with 32 to 37 errors over the 20 samples, with LVS failing on the patched layout as well. Since commit 268a473 the top cell also labels ml0 to ml3, which the search bench probes for its times, and bl0 to bl7 and blb0 to blb7, which the memory bench probes for its read swing. The second fault, compare_stack_open, fails LVS too and read 1 error at tt on a patched copy of commit e77a1b0 (case 8.1).
      - fixed
    * - 5.2
      - moderate
      - search_cycle reads ``search.cycle_ns``, the bench schedule's cycle of 100 ns, not a measured delay, so the row is met whatever the block's speed.
-     - The pattern rows carry the timing: the bench samples match0 to match3 at 68 ns, 28 ns after sl and slb rise, and lat closes at 95 ns. A block too slow for the 100 ns cycle fails match_pattern, not search_cycle.
-     - match_pattern is 0 on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The single-miss match line's fall time was not measured on its own.
-     - recorded; the row measures no delay
+     - The pattern rows carry the timing. In the 100 ns schedule the bench samples match0 to match3 at 68 ns, 28 ns after sl and slb rise, and lat closes at 95 ns, so a block too slow for the cycle fails match_pattern, not search_cycle. Since the 20 ns schedule the row search_time holds the measured delay (case 8.2).
+     - match_pattern is 0 on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The single-miss match line's fall time was not measured on its own. Since commit e77a1b0 it is, as search.evaluate_ns (case 8.2).
+     - recorded; the row measures no delay, and search_time does (case 8.2)
    * - 5.3
      - minor
      - The stretch row search_energy_goal (2 pJ) is missed at 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot) after extraction, against 3.79 pJ to 4.96 pJ on the schematic. Extraction adds 2470 fF of wiring capacitance in all. Summed over the extracted netlist's capacitors that touch them, with a coupling capacitor counted on both its nets, the nets that swing in the all-one search carry about 607 fF: ml 214 fF over the four words, sl 200 fF over the eight columns, mlb 96 fF, the drivers' inner sl nodes 63 fF and match 35 fF. At C VDD^2 that is about 6.6 pJ of the 7.8 pJ to 8.1 pJ that extraction adds.
@@ -130,8 +130,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
    * - 5.4
      - minor
      - The tag array's spec stage is the longest stage of CI, and the search bench's 2 ns print step set how many time points its transient kept (8197 on the extracted netlist at tt).
-     - The tag benches take a 5 ns print step (``TRAN_STEP`` of ``sadel.cam.patterns``). Every input ramps over 1 ns, and ngspice still steps at each breakpoint and by its own error control.
-     - At tt on the extracted netlist, the 2 ns and 5 ns steps gave a matched step of 1.2314 V and 1.2303 V, an iout peak of 14071 nA and 13994 nA, an energy of 12.273 pJ and 12.359 pJ, 8197 and 5982 time points, and 88 s and 77 s of simulation (``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on each bench, the two run side by side on one thread each while the test suite ran).
+     - The tag benches take a 5 ns print step (``TRAN_STEP`` of ``sadel.cam.patterns``). Every input ramps over 1 ns, and ngspice still steps at each breakpoint and by its own error control. The 20 ns schedule keeps the 5 ns step (case 6.14).
+     - On the 100 ns schedule at tt on the extracted netlist, the 2 ns and 5 ns steps gave a matched step of 1.2314 V and 1.2303 V, an iout peak of 14071 nA and 13994 nA, an energy of 12.273 pJ and 12.359 pJ, 8197 and 5982 time points, and 88 s and 77 s of simulation (``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on each bench, the two run side by side on one thread each while the test suite ran).
      - changed; figures within 0.7 %, 12 % less time
    * - 5.5
      - minor
@@ -221,8 +221,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - On this machine ``.ci/run`` on a clean clone of commit 1eacb4a, pinned to two cores with an empty HOME, passed but took 93.5 min against the 60 min allowed: tests 419 s, sign-off 5182 s (tag array spec 3099 s and its fault 1728 s, neuron spec 186 s and faults 129 s, primitives spec 34 s) and the guard-ring check 8 s. The run recorded when the tag array landed took 36.7 min (tag array spec 1172 s and fault 648 s), and no bench has changed since. The tag array's search deck at tt, copied from this run, took 138 s on one free core here against the 77 s recorded then, and the neuron's and the primitives' spec stages took 2.3 and 2.8 times as long as then.
      - The tag array's benches run a shorter schedule, as far as every row still holds at every corner and sample, so that the whole stays within 60 min on the slower machine too.
-     - ``.ci/run`` stage times, printed by each run. The project's CI passed on commit 76dce9f in 1949 s (32.5 min).
-     - within the hour on the CI machine; open on this one until the schedule is shortened with the tag array's own repairs
+     - ``.ci/run`` stage times, printed by each run. The project's CI passed on commit 76dce9f in 1949 s (32.5 min). The schedule is now shortened to a 20 ns search cycle (case 8.2). The search bench runs 4440 ns against 8750 ns, and its deck keeps about 6400 time points at tt on the extracted netlist, against 5982 before the complements' searches were added (case 5.4). The time of ``.ci/run`` on this machine with the shorter schedule is given in the closing note of the tag array's repairs.
+     - within the hour on the CI machine; schedule shortened (case 8.2), and the time on this machine is in the closing note of the repairs
    * - 7.1
      - serious
      - A 10 nA leak into vmem (a probe on the extracted netlist) raised the rate to 7.46 kHz to 10.30 kHz over Iinj = 2 nA to 8 nA, five times the datasheet at 2 nA, while the linearity row, whose fit has a free intercept, read 0.46 %. No row held the rate itself.

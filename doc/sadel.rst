@@ -624,7 +624,7 @@ A gate under neither nsdm nor psdm is a miss, since its ring's type is unknown. 
 CAM tag array
 -------------
 
-``sadel.cam`` holds the 4-word by 8-bit CAM tag block that gates a DPI synapse. ``sadel.cam.circuit`` types out its schematic, ``cells/cam_tag.spice`` (``make layout`` renews it), from the subcircuits below. Every device is a 5 V kit device at 3.3 V. ``sadel.cam.layout`` draws the block from strips (see Strips) into ``build/gds/cam_tag.gds``, and its figures below are on the netlist that Magic extracts from that layout, with the schematic's beside them.
+``sadel.cam`` holds the 4-word by 8-bit CAM tag block that gates a DPI synapse. ``sadel.cam.circuit`` types out its schematic, ``cells/cam_tag.spice`` (``make layout`` renews it), from the subcircuits below. Every device is a 5 V kit device at 3.3 V. ``sadel.cam.layout`` draws the block from strips (see Strips) into ``build/gds/cam_tag.gds``, and its figures below are on the netlist that Magic extracts from that layout.
 
 .. list-table::
    :header-rows: 1
@@ -650,9 +650,9 @@ CAM tag array
 
 A key bit of 1 drives sl and of 0 drives slb, so a stored bit that differs opens one stack and discharges the word's match line. The bus pins are spelled ``wl0`` to ``wl3``, ``wd0`` to ``wd7``, ``rd0`` to ``rd7``, ``sd0`` to ``sd7`` and ``match0`` to ``match3``, and the synapse's C1 node is the inner net ``v1``.
 
-One search takes 100 ns. Within a cycle that starts at 0 ns, pre_n and se are low until 40 ns, the key is on sd from 0 ns, lat is high from 70 ns to 95 ns and evt, where the search has an event, from 96 ns to 136 ns. A write cycle precharges the bit lines until 30 ns and raises we from 40 ns to 90 ns and the word's wl from 45 ns to 85 ns. A read cycle precharges until 40 ns and raises wl from 45 ns to 85 ns, and rd is read at 80 ns.
+A search takes one cycle of 20 ns and a write or a read one of 100 ns, and every input ramps over 1 ns. Within a search cycle that starts at 0 ns, the key is on sd from 0 ns, pre_n and se are low until 6 ns, lat is high from 12 ns to 18 ns and the bench samples match0 to match3 at 17 ns. A search with an event raises evt from 20 ns to 60 ns, while the match lines precharge again, and its cycle then lasts 60 ns. A write cycle precharges the bit lines until 30 ns and raises we from 40 ns to 90 ns and the word's wl from 45 ns to 85 ns. A read cycle precharges until 40 ns and raises wl from 45 ns to 85 ns, and rd is read at 80 ns.
 
-``sadel.cam.patterns`` stores the tags 0x0F, 0xF0, 0x33 and 0xCC, which differ pairwise in four or more bits and hold a 0 and a 1 in every column, and writes both benches from them (``python -m sadel.cam.patterns``). The search bench writes the four tags, then searches each tag with an event, ten idle cycles in which the synapse recovers, the tag's eight single-bit misses with an event each, the all-zero and all-one keys with an event, and each tag once more with evt held low, 86 cycles in all. The memory bench writes and reads back a checkerboard, its inverse, a walking one (word k holds ones in columns k and k + 4) and its complement. ``python -m sadel.cam.measure search|memory`` reads the waveforms that the benches write and prints their figures.
+``sadel.cam.patterns`` stores the tags 0x0F, 0xF0, 0x33 and 0xCC, which differ pairwise in four or more bits and hold a 0 and a 1 in every column, and writes both benches from them (``python -m sadel.cam.patterns``). The search bench first writes the tags' complements and searches each complement and its eight single-bit misses with the latch shut, looking at the match lines only. It then writes the tags and searches each tag with evt low and the latch open, its first single-bit miss with an event, which the latch must not pass on, and its seven other misses with the latch shut. The all-zero, all-one and all-zero keys follow with events. The four matched events come last, with 500 ns between them in which C1 recovers, so C1 rests through every other check. Seven misses thus carry an event: the first after each tag's match and the three extreme keys. Every cell holds both values in turn, and each of its two compare stacks is the only path to vss in at least one single-bit miss (``sadel.cam.patterns.lone_stacks``, held by ``tests/test_cam_patterns.py``). The run takes 90 cycles from 50 ns and ends at 4440 ns. The memory bench writes and reads back a checkerboard, its inverse, a walking one (word k holds ones in columns k and k + 4) and a walking zero, 32 cycles ending at 3320 ns. In both benches each wd pin is driven through two inverters of the logic size (1/0.5 NMOS, 2/0.5 PMOS), so that the column's write inverter and drivers see a gate's drive and not an ideal source. ``python -m sadel.cam.measure search|memory`` reads the waveforms that the benches write and prints their figures.
 
 .. list-table::
    :header-rows: 1
@@ -660,17 +660,31 @@ One search takes 100 ns. Within a cycle that starts at 0 ns, pre_n and se are lo
    * - Figure
      - Counted or measured
    * - ``search.errors``
-     - words whose match at 68 ns disagrees with the expected outcome, plus ``synapse_errors``
+     - words whose match output at 17 ns, compared with vdd/2, disagrees with the expected outcome, plus ``synapse_errors``
    * - ``search.synapse_errors``
-     - a matched event whose C1 step from 95.5 ns to 140 ns is under half the hand value (1.44 V, from (20 uA - 2 uA) 40 ns / 499.9 fF) or whose iout peak in 96 ns to 200 ns is under 2 nA, a missed event whose step is 5 mV or more, and an evt-low matching search whose C1 moves by 5 mV or more from 90 ns to 140 ns
+     - a matched event whose C1 step from 19.5 ns to 64 ns is under half the hand value (1.44 V, from (20 uA - 2 uA) 40 ns / 499.9 fF) or whose iout peak from 20 ns to 124 ns is under 2 nA, an event on a miss whose step is 5 mV or more, and a matching search without an event whose C1 moves by 5 mV or more from 6 ns to 20 ns
+   * - ``search.precharge_ns``
+     - the longest time from pre_n falling through vdd/2 to a match line that was below vdd/2 reaching 90 % of vdd
+   * - ``search.evaluate_ns``
+     - the longest time from se rising through vdd/2 to the match output of a word that misses in one bit falling through vdd/2
+   * - ``search.time_ns``
+     - ``precharge_ns`` plus ``evaluate_ns``, where a line that does not get there within its cycle counts until the cycle's end
    * - ``search.energy_pj``
-     - vdd energy of the larger of the all-zero and all-one searches, each of which misses every word
+     - vdd energy over its 60 ns cycle of the larger of the all-one search after the all-zero one and the all-zero search after the all-one one, each of which misses every word
+   * - ``search.cycle_ns``
+     - the schedule's search cycle, not a measured delay
    * - ``memory.errors``
-     - bits read back wrong
+     - bits read back wrong at 80 ns of each read
+   * - ``memory.read_swing_v``
+     - the least difference of bl and blb at 80 ns, over every read and column
+   * - ``memory.read_disturb_v``
+     - the largest rise of a storage node holding 0 in the word being read (q for a 1, qb for a 0), from 45 ns to 86 ns above its level at 45 ns
+   * - ``memory.write_time_ns``
+     - wl rising through vdd/2 to the crossing of q and qb, the largest over the cells that a write flips once the first pattern has set them, and the rest of the cycle (54.5 ns) for a cell not written before wl falls back through vdd/2
    * - ``keeper.keeper_ratio``
      - one compare stack's current over the keeper's with its gate low, the match line held at vdd/2 (``benches/cam_tag/keeper.sp``)
 
-The benches bias the synapse with a 2/0.5 NMOS diode at 20 uA for vw, a 2/1 PMOS diode at 2 uA for vtau and 1.0 V on vthr_syn, and hold iout at 1.2 V. The keeper ratio is a row of the project's own (at least 10).
+The benches bias the synapse with a 2/0.5 NMOS diode at 20 uA for vw, a 2/1 PMOS diode at 2 uA for vtau and 1.0 V on vthr_syn, and hold iout at 1.2 V. The rows marked own are the project's, in ``signoff/cam_tag.toml``, and run at the seven corners without mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -678,32 +692,60 @@ The benches bias the synapse with a 2/0.5 NMOS diode at 20 uA for vw, a 2/1 PMOS
    * - Row
      - Limit
      - Extracted
-     - On the schematic
+     - Run
    * - match_pattern
      - 0 errors over 20 samples
-     - 0 in every sample and at each of the seven corners
-     - 0 in every sample, and 0 at each of the seven corners in the same run (its search bench runs there for search_cycle)
+     - 0 in every sample
+     - E
+   * - match_pattern_corners (own)
+     - 0 errors
+     - 0 at each of the seven corners
+     - D
    * - write_read_pattern
      - 0 errors over 20 samples
-     - 0 in every sample, and 0 at each of the seven corners (run B)
-     - 0 in every sample, and 0 at each of the seven corners (``signoff sim signoff/cam_tag.toml memory --schematic --corner C --samples 0`` at commit 1ea0628, outside the sign-off, which runs this row at tt only)
+     - 0 in every sample
+     - A
+   * - write_read_pattern_corners (own)
+     - 0 errors
+     - 0 at each of the seven corners
+     - C
    * - search_cycle
      - at most 100 ns
-     - 100 ns
-     - 100 ns
-   * - keeper_ratio
+     - 20 ns
+     - D
+   * - search_time (own)
+     - at most 11 ns
+     - 4.01 ns (ff_cold) to 6.22 ns (ss_hot)
+     - D
+   * - keeper_ratio (own)
      - at least 10
      - 28.16 (fs_hot) to 35.67 (sf_cold)
-     - 28.16 (fs_hot) to 35.67 (sf_cold)
+     - A
+   * - read_swing (own)
+     - at least 2.21 V
+     - 2.822 V (ss_cold)
+     - C
+   * - read_disturb (own)
+     - at most 0.65 V
+     - 0.398 V (ff_hot)
+     - C
+   * - write_time (own)
+     - at most 40 ns
+     - 0.632 ns (fs_hot)
+     - C
    * - search_energy_goal (stretch)
      - at most 2 pJ
-     - 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot), missed
-     - 3.79 pJ (ss_cold) to 4.96 pJ (ff_hot), missed
+     - 12.82 pJ (ss_cold) to 14.23 pJ (ff_hot), missed
+     - D
    * - search_cycle_goal (stretch)
      - at most 20 ns
-     - 100 ns, missed
-     - 100 ns, missed
+     - 20 ns, met
+     - D
 
-The extracted figures are from ``signoff run signoff/cam_tag.toml`` at commit b5e5726 (run A of the datasheet, SIGNOFF PASS), and run B is ``signoff sim signoff/cam_tag.toml memory --corner C --samples 0`` at each corner on the same netlist. The keeper bench is an operating point, which the extracted wiring capacitance does not move, and its figures agree on both netlists to the digits shown. After extraction the smallest matched step is 1.013 V over the samples and 1.071 V over the corners (ss_cold), and the smallest iout peak 2.96 uA over the samples and 0.70 uA at ss_cold. The schematic's figures are from ``signoff sim signoff/cam_tag.toml search --schematic`` at commit 1ea0628, which repeats those that the sign-off gave while the configuration had no layout: the smallest matched step was 1.06 V over the samples and 1.12 V over the corners, and the smallest iout peak 1.29 uA (ss_cold). ``tests/test_cam_circuit.py`` holds the synapse's step for one 40 ns pulse within 20 % of the hand value. With seven idle cycles after each match, one sample of 20 recovered too slowly and its first miss event read a C1 rise of 6.4 mV, so the recovery now takes ten idle cycles and the leak device is 2/1 in place of 1/0.5.
+The runs are named as in the datasheet. Run A is ``signoff run signoff/cam_tag.toml`` at commit b5e5726, which ended in SIGNOFF PASS with the earlier 100 ns search schedule. The keeper bench has not changed since, but the memory bench has gained the wd buffers, so run A's samples of write_read_pattern are of the earlier memory bench. Run C is ``signoff sim signoff/cam_tag.toml memory --samples 0 -j 2`` at commit 48d4d42. Run D is ``signoff sim signoff/cam_tag.toml search --samples 0 -j 4`` and run E the same with ``--corner tt`` over the 20 samples, both at commit e77a1b0, before the wd buffers were added to the search bench. Runs C, D and E are bench runs, and the 20 ns schedule is signed off by the full sign-off that ``.ci/run`` makes. The keeper bench is an operating point, which the extracted wiring capacitance does not move, and the schematic gives the same ratios to the digits shown.
 
-``sadel.cam.layout.layout()`` returns the block as one ``Cell`` of 206.57 by 90.875 um. Its ``Tiles`` draw the strips with shared frames: the bit cell and the row periphery share one, and the search-line strip, the match latch and the synapse another. The bit cell, the bit-line strip and the search-line strip are widened to the widest of the three, 17.525 um, so that each column's seven metal 4 lines (``COLUMN_LINES``, bl at 2 um to slb at 14 um from the column's left edge) run straight from the bit cells down to the pins. ``layout()`` places the tiles, runs each word's mlb down to the latch on metal 4, ties C1's bottom plate to the synapse's p+ ring and its top plate to v1, and labels v1 on its metal 4 line in the top cell, so that the search bench can probe it even in a netlist extracted from a layout that fails LVS. The datasheet (cam_tag: CAM tag array and DPI synapse, section Layout) gives the floorplan, the pins by edge and the tile sizes. The block's abstract is ``lef/cam_tag.lef``, written with the pin directions of ``sadel.cam.layout.DIRECTIONS``, and ``make check`` runs the guard-ring check on the block, which finds seven rings, among them one p+ ring around 114 NMOS gates.
+In run D the smallest matched step is 1.072 V (ss_cold) against the 0.720 V required, and the smallest iout peak 0.73 uA (ss_cold). The 6.22 ns of search.time_ns at ss_hot are 2.91 ns of precharge and 3.31 ns of evaluation. In run E the smallest step is 1.014 V, the smallest iout peak 2.99 uA and search.time_ns at most 5.11 ns. The all-miss energy is 13.67 pJ at tt in run D against 4.91 pJ on the schematic at tt, because the extracted netlist adds the wiring capacitance that the schematic lacks. ``tests/test_cam_circuit.py`` holds the synapse's step for one 40 ns pulse within 20 % of the hand value, and ``tests/test_cam_benches.py`` holds the precharge and evaluate times on the schematic within 1 % of ngspice's own measures of the same run. The leak device is 2/1 in place of 1/0.5, because with the smaller one a sample of 20 recovered too slowly after a match in the earlier schedule, with seven idle cycles of 100 ns, and read a C1 rise of 6.4 mV on its next miss event.
+
+The sign-off plants search_line_swapped and compare_stack_open, each of which must fail match_pattern, and the datasheet (section Faults) gives what each reads. The synapse pair's vthr_syn side with its drain open is a listed miss, because at the bench's 20 uA the pair runs in strong inversion and that side never conducts. ``tests/test_cam_benches.py`` keeps it as a strict expected failure. ``studies/cam_tag_crossings.sh`` runs the search, memory and keeper benches on the extracted netlist at the crossings, outside CI.
+
+``sadel.cam.layout.layout()`` returns the block as one ``Cell`` of 206.57 by 90.875 um. Its ``Tiles`` draw the strips with shared frames: the bit cell and the row periphery share one, and the search-line strip, the match latch and the synapse another. The bit cell, the bit-line strip and the search-line strip are widened to the widest of the three, 17.525 um, so that each column's seven metal 4 lines (``COLUMN_LINES``, bl at 2 um to slb at 14 um from the column's left edge) run straight from the bit cells down to the pins. ``layout()`` places the tiles, runs each word's mlb down to the latch on metal 4, ties C1's bottom plate to the synapse's p+ ring and its top plate to v1, and labels v1 on its metal 4 line, the match lines ml0 to ml3 on their metal 3 tracks and the bit lines bl0 to bl7 and blb0 to blb7 on their metal 4 lines in the top cell, so that the benches can probe them even in a netlist extracted from a layout that fails LVS. The datasheet (cam_tag: CAM tag array and DPI synapse, section Layout) gives the floorplan, the pins by edge and the tile sizes. The block's abstract is ``lef/cam_tag.lef``, written with the pin directions of ``sadel.cam.layout.DIRECTIONS``, and ``make check`` runs the guard-ring check on the block, which finds seven rings, among them one p+ ring around 114 NMOS gates.

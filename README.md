@@ -99,16 +99,35 @@ The same run plants four faults in a copy of the project and requires each to be
 
 ## CAM tag array
 
-`signoff/cam_tag.toml` holds the 4-word by 8-bit CAM tag block and its DPI synapse to their specification. `sadel.cam.circuit` types out the schematic `cells/cam_tag.spice`: the 10-transistor NOR bit cell, the column periphery (bit-line precharge, write driver, read inverter, search-line drivers), the row periphery (match-line precharge, sense inverter, keeper, match output), the latch that holds the any-match from the fall of `lat` and gates it with `evt`, and the synapse. `sadel.cam.patterns` writes the search and memory benches in `benches/cam_tag/` from the stored tags and the pattern list, and `python -m sadel.cam.measure search|memory` counts their errors. `sadel.cam.layout` draws the layout (`build/gds/cam_tag.gds`) from strips of `sadel.strip`, tiles that hold a row of NMOS in a p+ ring, a row of PMOS in an n+ ring and a metal 3 track for each net between them, and abut their neighbours ring to ring. The block is 206.57 by 90.875 um. It is clean in DRC and LVS, and every binding row is met on the extracted netlist at the seven corners and over the pattern rows' 20 mismatch samples.
+`signoff/cam_tag.toml` holds the 4-word by 8-bit CAM tag block and its DPI synapse to their specification. `sadel.cam.circuit` types out the schematic `cells/cam_tag.spice`: the 10-transistor NOR bit cell, the column periphery (bit-line precharge, write driver, read inverter, search-line drivers), the row periphery (match-line precharge, sense inverter, keeper, match output), the latch that holds the any-match from the fall of `lat` and gates it with `evt`, and the synapse. `sadel.cam.patterns` writes the search and memory benches in `benches/cam_tag/` from the stored tags and the pattern list, and `python -m sadel.cam.measure search|memory` reads their figures. `sadel.cam.layout` draws the layout (`build/gds/cam_tag.gds`) from strips of `sadel.strip`, tiles that hold a row of NMOS in a p+ ring, a row of PMOS in an n+ ring and a metal 3 track for each net between them, and abut their neighbours ring to ring. The block is 206.57 by 90.875 um and is clean in DRC and LVS.
 
-| Row | Limit | Worst, extracted |
-|---|---|---|
-| match_pattern | 0 errors | 0 at every corner and sample |
-| write_read_pattern | 0 errors | 0 at every sample; 0 at every corner, by `signoff sim` |
-| search_cycle | at most 100 ns | 100 ns, the schedule's cycle |
-| keeper_ratio (the project's own) | at least 10 | 28.16 (fs_hot) |
+A search takes one cycle of 20 ns, and a write or a read one of 100 ns. The match lines precharge while `pre_n` and `se` are low (0 to 6 ns), the match outputs are sampled at 17 ns and `lat` is high from 12 ns to 18 ns. An evented search raises `evt` from 20 ns to 60 ns and lasts 60 ns. The search bench searches the tags' complements before the tags, so that each compare stack of every cell is the only path to vss in at least one single-bit miss, and strobes `evt` on only seven misses, where the synapse is checked. Both benches drive the `wd` pins through two logic-size inverters.
 
-The figures are from `signoff run signoff/cam_tag.toml` at commit 1ea0628 (the same as at commit b5e5726), and the memory bench's at the corners from `signoff sim signoff/cam_tag.toml memory --corner C --samples 0` at the same commit, since the sign-off runs that row at tt only. The stretch rows search_energy_goal (2 pJ, 11.88 pJ to 12.80 pJ) and search_cycle_goal (20 ns) are missed. The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array generator (`tests/faults/search_line_swapped.patch`); match_pattern then reads 32 to 37 errors over the 20 samples, so the fault is caught. The datasheet, doc/cam_tag.rst, gives the operation with its timing, the pins, the figures at every corner and the layout, and the block's abstract is `lef/cam_tag.lef`, which signoff's rebuilt check holds to a fresh build. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
+| Row | Limit | Worst, extracted | Run |
+|---|---|---|---|
+| match_pattern | 0 errors | 0 at every sample | E |
+| match_pattern_corners (own) | 0 errors | 0 at every corner | D |
+| write_read_pattern | 0 errors | 0 at every sample | A |
+| write_read_pattern_corners (own) | 0 errors | 0 at every corner | C |
+| search_cycle | at most 100 ns | 20 ns, the schedule's cycle | D |
+| search_time (own) | at most 11 ns | 6.22 ns (ss_hot) | D |
+| keeper_ratio (own) | at least 10 | 28.16 (fs_hot) | A |
+| read_swing (own) | at least 2.21 V | 2.822 V (ss_cold) | C |
+| read_disturb (own) | at most 0.65 V | 0.398 V (ff_hot) | C |
+| write_time (own) | at most 40 ns | 0.632 ns (fs_hot) | C |
+
+The rows marked own are the project's, in `signoff/cam_tag.toml`, and run at the seven corners without mismatch samples. Run A is `signoff run signoff/cam_tag.toml` at commit b5e5726, which ended in SIGNOFF PASS with the earlier 100 ns search schedule and before the `wd` buffers, so its samples of write_read_pattern are of the earlier memory bench. Run C is `signoff sim signoff/cam_tag.toml memory --samples 0 -j 2` at commit 48d4d42. Run D is `signoff sim signoff/cam_tag.toml search --samples 0 -j 4` and run E the same with `--corner tt` over the 20 samples, both at commit e77a1b0, before the search bench gained the `wd` buffers. Runs C, D and E are bench runs, not sign-offs. Only a run whose last line is `SIGNOFF PASS` is signed off, and for the 20 ns schedule that is the full sign-off that `.ci/run` makes. Of the stretch rows, search_cycle_goal (20 ns) is met and search_energy_goal (2 pJ) is missed at 12.82 pJ (ss_cold) to 14.23 pJ (ff_hot) in run D. The energy is the larger of the all-one search after the all-zero one and the all-zero search after the all-one one, each of which misses every word, over its 60 ns cycle.
+
+The sign-off plants two faults, each of which must fail match_pattern. search_line_swapped exchanges sl and slb of column 3 where the array meets them (`tests/faults/search_line_swapped.patch`), and read 32 to 37 errors over the 20 samples in run A. compare_stack_open leaves out the via2 from the drain of word 0's sl-side compare stack in column 0 to its match line (`tests/faults/compare_stack_open.patch`), and `signoff sim signoff/cam_tag.toml search --corner tt --samples 0` on a patched copy of commit e77a1b0 read 1 error.
+
+The sign-off is known to miss the following, each listed in the datasheet:
+
+- The synapse pair's `vthr_syn` side with its drain open reads no error, because at the bench's 20 uA the pair runs in strong inversion and that side never conducts. `tests/test_cam_benches.py` keeps it as a strict expected failure until the synapse's own sign-off replaces this synapse in the neuron tile.
+- A column without its bit-line precharge passes at tt and is caught by read_swing only at ss_cold and fs_hot.
+- A bit cell's q access NMOS widened from 0.6 to 2.4 um passes at tt and is caught by read_disturb only at ss_hot and fs_hot.
+- On the schematic at tt, neither of these nor a q pull-down narrowed from 1 to 0.42 um is seen, because the schematic's bit lines carry no wiring or junction capacitance. The sign-off judges the extracted netlist, where the narrowed pull-down fails read_disturb at tt.
+
+`studies/cam_tag_crossings.sh` runs the search, memory and keeper benches on the extracted netlist at the crossings of supply, temperature and corner, outside CI. The datasheet, doc/cam_tag.rst, gives the operation with its timing, the pins, the figures at every corner, the faults and the layout, and the block's abstract is `lef/cam_tag.lef`, which signoff's rebuilt check holds to a fresh build. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
 
 ## Checks of the project's own
 
