@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7), and from the review of the signed-off tag array, which ran a second deck for its energy and 8 random mutants of its schematic (seed 1226, tt) (cases numbered 8). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +319,21 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - ``studies/cam_tag_crossings.sh`` runs the search, memory and keeper benches on the extracted netlist at ss -40 C and ff 85 C at 3.0 V and 3.6 V, sf -40 C and fs 85 C at 3.0 V, and ss with low R and C and ff with high R and C at 27 C.
      - See the datasheet's crossing table.
      - see the datasheet
+   * - 8.7
+     - moderate
+     - With the bit-line precharge of column 3 removed, reads stayed right and the memory energy rose 35 %, since no figure held the read level or the read time.
+     - The memory bench prints read_swing_v, the least split of bl and blb at the read sample, and the row read_swing holds it at 2.21 V or more, VDD less the read inverter's lowest input-low level (1.09 V at sf_cold).
+     - The change applied once to a hand-edited copy of the extracted netlist (``signoff sim signoff/cam_tag.toml memory`` as a schematic, commit 48d4d42): swing 2.24 V at tt, 2.10 V at ss_cold and 2.18 V at fs_hot, so read_swing fails at those two corners. At tt, and on the schematic (2.32 V), it is a listed miss, because the access NMOS of the cell holding 1 still charges its line to VDD less a threshold.
+     - fixed at ss_cold and fs_hot; listed miss at tt
+   * - 8.8
+     - moderate
+     - A cell's access device widened from 0.6 to 2.4 um, or its pull-down narrowed from 1 to 0.42 um, flipped nothing at tt, since no figure held the read disturb.
+     - The memory bench prints read_disturb_v, the largest rise of a node holding 0 in the word being read, and the row read_disturb holds it at 0.65 V or less, the lowest threshold of the 1/0.5 pull-down NMOS (ff_hot), so that the node holding 1 is never pulled down. The limit was first set at 0.75 V, the latch inverter's input-low level, and lowered to 0.65 V to leave a margin for mismatch, which the memory rows do not sample, after the changes below had been run.
+     - Each change applied once to a hand-edited copy of the extracted netlist at commit 48d4d42: the narrow pull-down gave 0.71 V at tt, caught; the wide access device 0.63 V at tt and 0.72 V at ss_hot and fs_hot, caught at those two corners only. On the schematic both read 0.27 V or less, since its bit lines carry no wiring or junction capacitance.
+     - fixed, the wide access device at the hot slow-NMOS corners only
+   * - 8.9
+     - moderate
+     - Column 0's write-data inverter with its gate and drain swapped wrote right and raised the memory energy 70 %, because the bench's ideal source on wd hid the load.
+     - Both benches drive every wd pin through two logic-size inverters (1/0.5 NMOS, 2/0.5 PMOS), and the memory bench prints write_time_ns, wl through vdd/2 to the written cell's nodes crossing and staying on their new sides, held by the row write_time at 40 ns or less, the word-line pulse.
+     - The change applied once at tt (commit 48d4d42): write_time read 54.5 ns, the rest of the cycle, on the schematic and on the extracted netlist, so the row fails; the schematic also read 8 pattern errors. Run C of the datasheet gives 0.45 ns to 0.63 ns at the seven corners without it.
+     - fixed
