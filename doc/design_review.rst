@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7), and from the review of the signed-off tag array, which ran a second deck for its energy and 8 random mutants of its schematic (seed 1226, tt) (cases numbered 8). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Precharged match lines read "match", so a combinational any-match gated by evt passes misses to the synapse.
      - The any-match is latched at the end of evaluation and evt gates only the latched value.
-     - The search bench (``benches/cam_tag/search.sp``, written by ``sadel.cam.patterns``) puts evt on every miss key, single-bit misses included, and counts a C1 step of 5 mV or more on a miss in ``errors``. It counts none on the schematic, and none on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array, and match_pattern then reads 32 to 37 errors over the 20 samples.
+     - The search bench (``benches/cam_tag/search.sp``, written by ``sadel.cam.patterns``) counts a C1 step of 5 mV or more on a miss with an event in ``errors``. Until commit e77a1b0 it put evt on every miss key, single-bit misses included, and counted none on the schematic, and none on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The same run plants search_line_swapped, which exchanges sl and slb of column 3 in the array, and match_pattern then reads 32 to 37 errors over the 20 samples. On the 20 ns schedule evt is high from 20 ns to 60 ns, while the match lines are precharged, on seven misses: the first single-bit miss after each tag's match, so that the latch must let go of the match, and the all-zero, all-one and all-zero keys. ``signoff sim signoff/cam_tag.toml search`` at commit e77a1b0 counts no error at the seven corners and over the 20 samples at tt (runs D and E of the datasheet).
      - fixed
    * - 1.5
      - moderate
@@ -51,9 +51,9 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - fixed
    * - 2.2
      - serious
-     - A synapse that ignores evt passes the search bench. If the gating AND loses its evt input, the latched any-match holds the input switch on from 70 ns to the next latch window, yet each event is judged only across its own evt pulse.
+     - A synapse that ignores evt passes the search bench. If the gating AND loses its evt input, the latched any-match holds the input switch on from 70 ns to the next latch window of the 100 ns schedule, yet each event is judged only across its own evt pulse.
      - The search bench adds matching searches with evt held low for the whole cycle, starting from a settled synapse node, and counts a node change of 5 mV or more in ``errors``.
-     - The search bench ends with each stored tag searched once more with evt held low after the synapse has settled, and counts a C1 change of 5 mV or more in ``errors``. A probe at tt on the schematic with evt tied high inside the gate read ``errors = 30``. The evt-low searches count no error on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The probe was run on the schematic only.
+     - Until commit e77a1b0 the search bench ended with each stored tag searched once more with evt held low after the synapse had settled, and counted a C1 change of 5 mV or more in ``errors``. On that bench a probe at tt on the schematic with evt tied high inside the gate read ``errors = 30``, and the evt-low searches counted no error on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). On the 20 ns schedule every matching search without an event counts a C1 change of 5 mV or more from 6 ns to 20 ns, among them each tag searched with evt low and the latch open, and C1 rests through them because the matched events come last. They count no error at the seven corners and over the 20 samples at tt (``signoff sim signoff/cam_tag.toml search`` at commit e77a1b0, runs D and E of the datasheet). The probe was run on the earlier bench, on the schematic only.
      - fixed
    * - 3.1
      - moderate
@@ -113,14 +113,14 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - Under a planted layout fault the extracted netlist no longer matches the schematic, and Magic then names only the nets that carry a label. The search bench reads v1, the synapse's C1 node inside the block, so the swapped-line fault would end in a bench that cannot find its probe rather than in a failed match_pattern.
      - An inner net that a bench probes is labelled on its own metal in the top cell (``Cell.add_label``), so every extracted netlist of the block names it.
-     - ``sadel.cam.layout`` labels v1 on its metal 4 line to C1's top plate. The fault entry search_line_swapped requires spec:match_pattern to fail, and in ``signoff run signoff/cam_tag.toml`` at commit b5e5726 it failed that row with 32 to 37 errors over the 20 samples, with LVS failing on the patched layout as well.
+     - ``sadel.cam.layout`` labels v1 on its metal 4 line to C1's top plate. The fault entry search_line_swapped requires spec:match_pattern to fail, and in ``signoff run signoff/cam_tag.toml`` at commit b5e5726 it failed that row with 32 to 37 errors over the 20 samples, with LVS failing on the patched layout as well. Since commit 268a473 the top cell also labels ml0 to ml3, which the search bench probes for its times, and bl0 to bl7 and blb0 to blb7, which the memory bench probes for its read swing. The second fault, compare_stack_open, fails LVS too and read 1 error at tt on a patched copy of commit e77a1b0 (case 8.1).
      - fixed
    * - 5.2
      - moderate
      - search_cycle reads ``search.cycle_ns``, the bench schedule's cycle of 100 ns, not a measured delay, so the row is met whatever the block's speed.
-     - The pattern rows carry the timing: the bench samples match0 to match3 at 68 ns, 28 ns after sl and slb rise, and lat closes at 95 ns. A block too slow for the 100 ns cycle fails match_pattern, not search_cycle.
-     - match_pattern is 0 on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The single-miss match line's fall time was not measured on its own.
-     - recorded; the row measures no delay
+     - The pattern rows carry the timing. In the 100 ns schedule the bench samples match0 to match3 at 68 ns, 28 ns after sl and slb rise, and lat closes at 95 ns, so a block too slow for the cycle fails match_pattern, not search_cycle. Since the 20 ns schedule the row search_time holds the measured delay (case 8.2).
+     - match_pattern is 0 on the extracted netlist at the seven corners and over the 20 samples (``signoff run signoff/cam_tag.toml`` at commit b5e5726). The single-miss match line's fall time was not measured on its own. Since commit e77a1b0 it is, as search.evaluate_ns (case 8.2).
+     - recorded; the row measures no delay, and search_time does (case 8.2)
    * - 5.3
      - minor
      - The stretch row search_energy_goal (2 pJ) is missed at 11.88 pJ (ss_cold) to 12.80 pJ (ff_hot) after extraction, against 3.79 pJ to 4.96 pJ on the schematic. Extraction adds 2470 fF of wiring capacitance in all. Summed over the extracted netlist's capacitors that touch them, with a coupling capacitor counted on both its nets, the nets that swing in the all-one search carry about 607 fF: ml 214 fF over the four words, sl 200 fF over the eight columns, mlb 96 fF, the drivers' inner sl nodes 63 fF and match 35 fF. At C VDD^2 that is about 6.6 pJ of the 7.8 pJ to 8.1 pJ that extraction adds.
@@ -130,8 +130,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
    * - 5.4
      - minor
      - The tag array's spec stage is the longest stage of CI, and the search bench's 2 ns print step set how many time points its transient kept (8197 on the extracted netlist at tt).
-     - The tag benches take a 5 ns print step (``TRAN_STEP`` of ``sadel.cam.patterns``). Every input ramps over 1 ns, and ngspice still steps at each breakpoint and by its own error control.
-     - At tt on the extracted netlist, the 2 ns and 5 ns steps gave a matched step of 1.2314 V and 1.2303 V, an iout peak of 14071 nA and 13994 nA, an energy of 12.273 pJ and 12.359 pJ, 8197 and 5982 time points, and 88 s and 77 s of simulation (``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on each bench, the two run side by side on one thread each while the test suite ran).
+     - The tag benches take a 5 ns print step (``TRAN_STEP`` of ``sadel.cam.patterns``). Every input ramps over 1 ns, and ngspice still steps at each breakpoint and by its own error control. The 20 ns schedule keeps the 5 ns step (case 6.14).
+     - On the 100 ns schedule at tt on the extracted netlist, the 2 ns and 5 ns steps gave a matched step of 1.2314 V and 1.2303 V, an iout peak of 14071 nA and 13994 nA, an energy of 12.273 pJ and 12.359 pJ, 8197 and 5982 time points, and 88 s and 77 s of simulation (``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` on each bench, the two run side by side on one thread each while the test suite ran).
      - changed; figures within 0.7 %, 12 % less time
    * - 5.5
      - minor
@@ -221,8 +221,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - On this machine ``.ci/run`` on a clean clone of commit 1eacb4a, pinned to two cores with an empty HOME, passed but took 93.5 min against the 60 min allowed: tests 419 s, sign-off 5182 s (tag array spec 3099 s and its fault 1728 s, neuron spec 186 s and faults 129 s, primitives spec 34 s) and the guard-ring check 8 s. The run recorded when the tag array landed took 36.7 min (tag array spec 1172 s and fault 648 s), and no bench has changed since. The tag array's search deck at tt, copied from this run, took 138 s on one free core here against the 77 s recorded then, and the neuron's and the primitives' spec stages took 2.3 and 2.8 times as long as then.
      - The tag array's benches run a shorter schedule, as far as every row still holds at every corner and sample, so that the whole stays within 60 min on the slower machine too.
-     - ``.ci/run`` stage times, printed by each run. The project's CI passed on commit 76dce9f in 1949 s (32.5 min).
-     - within the hour on the CI machine; open on this one until the schedule is shortened with the tag array's own repairs
+     - ``.ci/run`` stage times, printed by each run. The project's CI passed on commit 76dce9f in 1949 s (32.5 min). The schedule is now shortened to a 20 ns search cycle (case 8.2). The search bench runs 4440 ns against 8750 ns, and its deck keeps about 6400 time points at tt on the extracted netlist, against 5982 before the complements' searches were added (case 5.4). The time of ``.ci/run`` on this machine with the shorter schedule is given in the closing note of the tag array's repairs.
+     - within the hour on the CI machine; schedule shortened (case 8.2), and the time on this machine is in the closing note of the repairs
    * - 7.1
      - serious
      - A 10 nA leak into vmem (a probe on the extracted netlist) raised the rate to 7.46 kHz to 10.30 kHz over Iinj = 2 nA to 8 nA, five times the datasheet at 2 nA, while the linearity row, whose fit has a free intercept, read 0.46 %. No row held the rate itself.
@@ -282,4 +282,58 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - ``mim_array`` took as its default shape the one with the fewest empty slots, limited in width only, so every prime count from 3 up defaulted to a strip of one column, whose dummy ring costs more area (7 units take 27 slots in one column against 24 in four) and spreads each group from the centre.
      - Shapes more than twice as high as wide come after every other shape, and the default is the first shape tried.
      - ``tests/test_mim_array.py`` holds the order of shapes. The library's and the neuron's arrays, and every committed netlist, are unchanged.
+     - fixed
+   * - 8.1
+     - serious
+     - Each word of the search bench kept one tag, so every cell stored one value and only one of its two compare stacks could ever discharge the line. With the drain of word 0's sl-side stack in column 0 left open, the search bench read no error (a mutant of the schematic at tt), while the slb-side stack opened read 6.
+     - The search bench first writes the tags' complements and runs their searches and single-bit misses, then the tags', so that every compare stack of every cell is the only conducting path of at least one searched miss.
+     - ``tests/test_cam_patterns.py`` derives from the schedule, cell by cell, the stacks that a single-bit miss leaves alone, and requires all 64 (the tags' searches alone give 32). The fault compare_stack_open leaves out the via2 from that stack's drain to ml0 and must fail spec:match_pattern. On a patched copy of commit e77a1b0, ``signoff sim signoff/cam_tag.toml search --corner tt --samples 0`` read 1 error (word 0 matched key 0xF1 against its 0xF0) and search_time 15.93 ns, since the line never fell. ml0 to ml3, bl0 to bl7 and blb0 to blb7 are labelled in the top cell, so the faulted netlist keeps the names that the benches probe.
+     - fixed
+   * - 8.2
+     - moderate
+     - search_cycle read the schedule's 100 ns and measured no delay. On the extracted netlist at ss_hot, evaluation took 3.19 ns and precharge 2.90 ns, and a 20 ns schedule ran every search without an error.
+     - The search bench prints search.time_ns, the largest precharge time (pre_n through vdd/2 to a line that was below vdd/2 reaching 90 % of vdd) plus the largest evaluate time (se through vdd/2 to the match output of a word that misses in one bit through vdd/2). The row search_time holds it under the 11 ns from se to the sampling of the match outputs. The search cycle is 20 ns.
+     - ``signoff sim signoff/cam_tag.toml search --samples 0`` at commit e77a1b0: time_ns 4.01 ns (ff_cold) to 6.22 ns (ss_hot, 2.91 ns precharge and 3.31 ns evaluate), and 5.03 ns to 5.11 ns over the 20 samples at tt (the same command with ``--corner tt``). search_cycle_goal (20 ns) is met. ``tests/test_cam_benches.py`` holds both times on the schematic within 1 % of ngspice's own trig and targ measures of the same run, and ``tests/test_cam_measure.py`` the largest of each in both orders and a line that never gets there.
+     - fixed
+   * - 8.3
+     - moderate
+     - The energy figure took the all-zero search after a single-bit miss of 0x4C and the all-one search after it. A second deck read 13.71 pJ at tt against the 12.36 pJ reported.
+     - energy_pj is the larger of the all-one search after the all-zero one and the all-zero search after the all-one one, and the measure fails when the schedule lacks either.
+     - ``signoff sim signoff/cam_tag.toml search --samples 0`` at commit e77a1b0: 13.67 pJ at tt, 12.82 pJ (ss_cold) to 14.23 pJ (ff_hot) over the corners. ``tests/test_cam_measure.py`` puts the costlier search in either place.
+     - fixed; search_energy_goal still missed
+   * - 8.4
+     - moderate
+     - The memory row ran at tt only, over the samples, and the match row likewise, so neither pattern held at the other six corners in every run.
+     - The rows match_pattern_corners (search.errors) and write_read_pattern_corners (memory.errors), each at most 0, run at the seven corners without samples.
+     - ``signoff sim signoff/cam_tag.toml search --samples 0`` at commit e77a1b0: 0 errors at every corner.
+     - fixed
+   * - 8.5
+     - moderate
+     - The synapse pair's vthr_syn side with its drain open read no search error (step 1.2854 V against 1.2851 V), because at the bench's 20 uA the pair runs in strong inversion and that side never conducts.
+     - None in this release. The synapse's own sign-off (the second release) replaces this synapse in the neuron tile.
+     - ``tests/test_cam_benches.py`` runs the search bench on the schematic at tt with that drain open and requires an error. It stays a strict expected failure, a listed miss.
+     - listed miss
+   * - 8.6
+     - moderate
+     - The tag array's crossings were never run, yet the pending row for crossings had been dropped.
+     - ``studies/cam_tag_crossings.sh`` runs the search, memory and keeper benches on the extracted netlist at ss -40 C and ff 85 C at 3.0 V and 3.6 V, sf -40 C and fs 85 C at 3.0 V, and ss with low R and C and ff with high R and C at 27 C.
+     - See the datasheet's crossing table.
+     - see the datasheet
+   * - 8.7
+     - moderate
+     - With the bit-line precharge of column 3 removed, reads stayed right and the memory energy rose 35 %, since no figure held the read level or the read time.
+     - The memory bench prints read_swing_v, the least split of bl and blb at the read sample, and the row read_swing holds it at 2.21 V or more, VDD less the read inverter's lowest input-low level (1.09 V at sf_cold).
+     - The change applied once to a hand-edited copy of the extracted netlist (``signoff sim signoff/cam_tag.toml memory`` as a schematic, commit 48d4d42): swing 2.24 V at tt, 2.10 V at ss_cold and 2.18 V at fs_hot, so read_swing fails at those two corners. At tt, and on the schematic (2.32 V), it is a listed miss, because the access NMOS of the cell holding 1 still charges its line to VDD less a threshold.
+     - fixed at ss_cold and fs_hot; listed miss at tt
+   * - 8.8
+     - moderate
+     - A cell's access device widened from 0.6 to 2.4 um, or its pull-down narrowed from 1 to 0.42 um, flipped nothing at tt, since no figure held the read disturb.
+     - The memory bench prints read_disturb_v, the largest rise of a node holding 0 in the word being read, and the row read_disturb holds it at 0.65 V or less, the lowest threshold of the 1/0.5 pull-down NMOS (ff_hot), so that the node holding 1 is never pulled down. The limit was first set at 0.75 V, the latch inverter's input-low level, and lowered to 0.65 V to leave a margin for mismatch, which the memory rows do not sample, after the changes below had been run.
+     - Each change applied once to a hand-edited copy of the extracted netlist at commit 48d4d42: the narrow pull-down gave 0.71 V at tt, caught; the wide access device 0.63 V at tt and 0.72 V at ss_hot and fs_hot, caught at those two corners only. On the schematic both read 0.27 V or less, since its bit lines carry no wiring or junction capacitance.
+     - fixed, the wide access device at the hot slow-NMOS corners only
+   * - 8.9
+     - moderate
+     - Column 0's write-data inverter with its gate and drain swapped wrote right and raised the memory energy 70 %, because the bench's ideal source on wd hid the load.
+     - Both benches drive every wd pin through two logic-size inverters (1/0.5 NMOS, 2/0.5 PMOS), and the memory bench prints write_time_ns, wl through vdd/2 to the written cell's nodes crossing and staying on their new sides, held by the row write_time at 40 ns or less, the word-line pulse.
+     - The change applied once at tt (commit 48d4d42): write_time read 54.5 ns, the rest of the cycle, on the schematic and on the extracted netlist, so the row fails; the schematic also read 8 pattern errors. Run C of the datasheet gives 0.45 ns to 0.63 ns at the seven corners without it.
      - fixed

@@ -9,9 +9,12 @@ from ..neuron.measure import MeasurementError, Parser, emit, read_waveform
 from . import patterns
 
 # synapse windows in ns from the start of a search cycle
-STEP_NS = (95.5, 140)
-QUIET_NS = (90, 140)
-PEAK_NS = (96, 200)
+STEP_NS = (patterns.EVENT_NS[0] - 0.5, patterns.EVENT_NS[1] + 4)
+QUIET_NS = (patterns.SEARCH_PRECHARGE_NS[1], patterns.SEARCH_CYCLE_NS)
+PEAK_NS = (patterns.EVENT_NS[0], patterns.EVENT_NS[1] + 64)
+
+# a match line is precharged at this share of the supply
+PRECHARGED = 0.9
 
 MATCHED_STEP_V = patterns.HAND_STEP_V / 2
 IOUT_PEAK_A = 2e-9
@@ -51,6 +54,22 @@ def peak(time, values, start, stop):
     return max(abs(value) for _, value in span(time, [values], start, stop))
 
 
+def crossings(time, values, level, rising):
+    """Moments at which `values` passes `level` upwards (or downwards), interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            found.append(time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before))
+    return found
+
+
+def first_after(moments, start, stop):
+    """The first of the sorted `moments` from `start` on, or `stop` if none comes before it."""
+    index = bisect.bisect_left(moments, start)
+    return moments[index] if index < len(moments) and moments[index] < stop else stop
+
+
 def energy(wave, start, stop):
     rows = span(wave["time"], [wave["v(vdd)"], wave["i(vmeas)"]], start, stop)
     return sum((moment - before) * (voltage * current + last_voltage * last_current) / 2
@@ -79,8 +98,17 @@ def check_coverage(wave, cycles):
                                f"the schedule from {start:g} s to {stop:g} s")
 
 
+def flattened(name):
+    """The name that the sign-off gives a probe inside the extracted block (xdut.xbit_0_0_q)."""
+    head, found, tail = name.partition("xdut.")
+    return head + found + tail.replace(".", "_")
+
+
 def load(folder, name, columns, cycles):
     wave = read_waveform(folder / f"{name}.txt")
+    for column in columns:
+        if column not in wave and flattened(column) in wave:
+            wave[column] = wave[flattened(column)]
     missing = [column for column in ["time", *columns] if column not in wave]
     if missing:
         raise MeasurementError(f"{wave.path} has no column {' '.join(missing)} (it has {' '.join(wave)})")
@@ -88,16 +116,50 @@ def load(folder, name, columns, cycles):
     return wave
 
 
+def search_times(wave, cycles, threshold):
+    """The largest precharge time and the largest evaluate time of the schedule, in s.
+
+    Precharge runs from pre_n falling through vdd/2 to a line that was below vdd/2 reaching
+    90 % of vdd; evaluate from se rising through vdd/2 to the match output of a word that
+    misses in one bit falling through vdd/2. A line that does not get there within its cycle
+    counts until the cycle's end."""
+    time = wave["time"]
+    pre_falls = crossings(time, wave["v(pre_n)"], threshold, rising=False)
+    se_rises = crossings(time, wave["v(se)"], threshold, rising=True)
+    lines = {word: crossings(time, wave[f"v(xdut.ml{word})"], 2 * PRECHARGED * threshold, rising=True)
+             for word in range(patterns.WORDS)}
+    outputs = {word: crossings(time, wave[f"v(match{word})"], threshold, rising=False)
+               for word in range(patterns.WORDS)}
+    precharge, evaluate = [], []
+
+    for cycle, memory in patterns.stored_at_searches(cycles):
+        start, stop = at(cycle, 0, cycle.length)
+        se_rise = first_after(se_rises, start, stop)
+        if se_rise == stop:
+            raise MeasurementError(f"se does not rise in the search at {start:g} s")
+        # before the first search pre_n has been low from the start
+        falls = pre_falls[:bisect.bisect_left(pre_falls, se_rise)]
+
+        for word in range(patterns.WORDS):
+            if falls and sample(time, wave[f"v(xdut.ml{word})"], falls[-1]) < threshold:
+                precharge.append(first_after(lines[word], falls[-1], stop) - falls[-1])
+            if bin(memory[word] ^ cycle.data).count("1") == 1:
+                evaluate.append(first_after(outputs[word], se_rise, stop) - se_rise)
+
+    if not precharge or not evaluate:
+        raise MeasurementError("the schedule has no precharge of a low line or no single-bit miss")
+    return max(precharge), max(evaluate)
+
+
 def measure_search(folder):
     cycles = patterns.search_schedule()
     wave = load(folder, "search", patterns.SEARCH_VECTORS, cycles)
     time, node, iout = wave["time"], wave["v(xdut.v1)"], wave["i(viout)"]
     threshold = logic_threshold(wave)
-    word_errors, synapse_errors, steps, peaks, misses = 0, 0, [], [], []
+    word_errors, synapse_errors, steps, peaks, misses = 0, 0, [], [], {}
+    searches = [cycle for cycle in cycles if cycle.kind == "search"]
 
-    for cycle in cycles:
-        if cycle.kind != "search":
-            continue
+    for index, cycle in enumerate(searches):
         for word in range(patterns.WORDS):
             high = sample(time, wave[f"v(match{word})"], *at(cycle, patterns.MATCH_SAMPLE_NS)) > threshold
             word_errors += high != (word in cycle.matches)
@@ -111,15 +173,88 @@ def measure_search(folder):
         elif cycle.matches:
             synapse_errors += abs(step(time, node, *at(cycle, *QUIET_NS))) >= STRAY_STEP_V
 
-        if cycle.data in (0, patterns.FULL) and not cycle.matches:
-            misses.append(energy(wave, *at(cycle, 0, patterns.CYCLE_NS)))
+        # an extreme key right after the other one swings every search line
+        previous = searches[index - 1] if index else None
+        if (previous is not None and previous.start + previous.length == cycle.start and not cycle.matches
+                and {previous.data, cycle.data} == {0, patterns.FULL}):
+            misses[cycle.data] = energy(wave, *at(cycle, 0, cycle.length))
 
-    # with the committed tags both extreme keys miss every word, and the larger energy counts
-    if not misses:
-        raise MeasurementError("neither the all-zero nor the all-one key misses every word")
+    if len(misses) != 2:
+        raise MeasurementError("the schedule lacks the all-zero search after an all-one search "
+                               "or the all-one search after an all-zero one, each missing every word")
+    if not steps:
+        raise MeasurementError("the schedule has no matched event")
+    precharge, evaluate = search_times(wave, cycles, threshold)
     return [("errors", word_errors + synapse_errors), ("synapse_errors", synapse_errors),
             ("matched_step_v", min(steps)), ("iout_peak_na", min(peaks) * 1e9),
-            ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", max(misses) * 1e12)]
+            ("cycle_ns", patterns.SEARCH_CYCLE_NS), ("precharge_ns", precharge * 1e9),
+            ("evaluate_ns", evaluate * 1e9), ("time_ns", (precharge + evaluate) * 1e9),
+            ("energy_pj", max(misses.values()) * 1e12)]
+
+
+def reached(time, values, level, start, stop):
+    """First moment from `start` to `stop` at which `values` stands at `level` or above, or None."""
+    rows = span(time, [values], start, stop)
+    if rows[0][1] >= level:
+        return start
+    for (before, low), (moment, value) in zip(rows, rows[1:]):
+        if value >= level:
+            return before + (level - low) / (value - low) * (moment - before)
+    return None
+
+
+def settled(time, values, start, stop):
+    """The moment from which `values` stays at 0 or above until `stop`, or None if it ends below."""
+    rows = span(time, [values], start, stop)
+    moment = start if rows[0][1] >= 0 else None
+    for (before, low), (now, value) in zip(rows, rows[1:]):
+        if value < 0:
+            moment = None
+        elif low < 0:
+            moment = before + low / (low - value) * (now - before)
+    return moment
+
+
+def nodes(wave, word, bit, value):
+    """(the node that holds 0, the node that holds 1) of a cell storing `value`, q low for a 1."""
+    q, qb = (wave[f"v(xdut.xbit_{word}_{bit}.{node})"] for node in ("q", "qb"))
+    return (q, qb) if value else (qb, q)
+
+
+def write_times(wave, cycles, threshold):
+    """wl through vdd/2 to the crossing of q and qb, in ns, for every cell that a write flips.
+
+    A cell is written once its nodes stand on their new sides of vdd/2 for the rest of the
+    cycle. One not written before wl falls back through vdd/2 reads the rest of its cycle."""
+    time = wave["time"]
+    memory, times = [None] * patterns.WORDS, []
+    for cycle in cycles:
+        if cycle.kind != "write":
+            continue
+        before, memory[cycle.word] = memory[cycle.word], cycle.data
+        if before is None:
+            continue
+        start, falling, stop = at(cycle, 0, patterns.WRITE_LINE_NS[1], patterns.CYCLE_NS)
+        line = wave[f"v(wl{cycle.word})"]
+        opened = reached(time, line, threshold, start, stop)
+        closed = reached(time, [-level for level in line], -threshold, falling, stop)
+        if opened is None or closed is None:
+            raise MeasurementError(f"wl{cycle.word} does not pass vdd/2 both ways in the write at {cycle.start} ns")
+        for bit in range(patterns.BITS):
+            value = cycle.data >> bit & 1
+            if value == before >> bit & 1:
+                continue
+            low, high = nodes(wave, cycle.word, bit, value)
+            apart = [min(one - threshold, threshold - zero) for zero, one in zip(low, high)]
+            written = settled(time, apart, opened, stop)
+            if written is None or written > closed:
+                times.append((stop - opened) * 1e9)
+                continue
+            difference = [one - zero for zero, one in zip(low, high)]
+            times.append((settled(time, difference, opened, stop) - opened) * 1e9)
+    if not times:
+        raise MeasurementError("the memory schedule has no write that flips a cell")
+    return times
 
 
 def measure_memory(folder):
@@ -127,18 +262,30 @@ def measure_memory(folder):
     wave = load(folder, "memory", patterns.MEMORY_VECTORS, cycles)
     time = wave["time"]
     threshold = logic_threshold(wave)
-    errors = 0
+    errors, swings, rises = 0, [], []
 
     for cycle in cycles:
         if cycle.kind != "read":
             continue
         moment = seconds(cycle.start + patterns.READ_SAMPLE_NS)
+        window = at(cycle, patterns.READ_LINE_NS[0], patterns.READ_LINE_NS[1] + patterns.EDGE_NS)
         for bit in range(patterns.BITS):
+            value = cycle.data >> bit & 1
             high = sample(time, wave[f"v(rd{bit})"], moment) > threshold
-            errors += high != bool(cycle.data >> bit & 1)
+            errors += high != bool(value)
+
+            lines = [sample(time, wave[f"v(xdut.{line}{bit})"], moment) for line in ("bl", "blb")]
+            swings.append(abs(lines[0] - lines[1]))
+
+            # the rise over the level before wl opens
+            low, _ = nodes(wave, cycle.word, bit, value)
+            rows = span(time, [low], *window)
+            rises.append(max(level for _, level in rows) - rows[0][1])
 
     total = energy(wave, seconds(cycles[0].start), seconds(cycles[-1].start + patterns.CYCLE_NS))
-    return [("errors", errors), ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", total / len(cycles) * 1e12)]
+    return [("errors", errors), ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", total / len(cycles) * 1e12),
+            ("read_swing_v", min(swings)), ("read_disturb_v", max(rises)),
+            ("write_time_ns", max(write_times(wave, cycles, threshold)))]
 
 
 MEASURES = {"search": measure_search, "memory": measure_memory}
