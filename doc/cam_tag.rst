@@ -182,7 +182,26 @@ Two planted faults must each fail match_pattern. search_line_swapped (``tests/fa
 
 The synapse pair's vthr_syn side with its drain open reads no error, because at the bench's 20 uA the pair runs in strong inversion and that side never conducts. ``tests/test_cam_benches.py`` keeps this case as a listed miss (a strict expected failure) until the synapse's own sign-off replaces this synapse in the neuron tile.
 
-CROSSINGS_PLACEHOLDER
+Crossings
+~~~~~~~~~
+
+``studies/cam_tag_crossings.sh`` runs the search, memory and keeper benches once on the extracted netlist at the crossings that the specification's ranges allow, outside CI, and every row held at each. The search runs of the first three crossings were repeated at commit 3ea1848 with the final search bench, because the script's first runs of them began before the wd buffers were merged. The other runs are the script's, at commits 333e51f to f417fd4, whose benches and layout are those of 3ea1848.
+
+================ ======== ======= ======= ======== ========= ======== ========= ======
+Crossing         errors   step    time    energy   swing     disturb  write     keeper
+                 (both)   (V)     (ns)    (pJ)     (V)       (V)      (ns)      ratio
+================ ======== ======= ======= ======== ========= ======== ========= ======
+ss -40 C 3.0 V   0, 0     0.999   5.46    10.77    2.591     0.294    0.553     33.32
+ss -40 C 3.6 V   0, 0     1.138   4.51    16.03    3.072     0.357    0.506     29.38
+ff 85 C 3.0 V    0, 0     1.329   5.53    11.51    2.575     0.366    0.543     34.28
+ff 85 C 3.6 V    0, 0     1.508   4.72    17.68    3.075     0.427    0.508     31.34
+sf -40 C 3.0 V   0, 0     1.218   4.97    10.52    2.568     0.308    0.465     39.14
+fs 85 C 3.0 V    0, 0     1.086   6.14    11.06    2.580     0.342    0.679     28.82
+ss, low R and C  0, 0     1.319   5.66    13.32    2.843     0.360    0.567     32.79
+ff, high R and C 0, 0     1.159   4.60    14.17    2.825     0.373    0.497     32.64
+================ ======== ======= ======= ======== ========= ======== ========= ======
+
+The errors column gives search.errors and memory.errors. The smallest iout peak, 270 nA at ss -40 C and 3.0 V, stays above the 2 nA required. The least read swing, 2.568 V at sf -40 C and 3.0 V, is judged against the limit reasoned at 3.3 V. The read inverter's input-low level at 3.0 V was not worked out.
 
 Layout
 ------

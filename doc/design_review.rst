@@ -317,8 +317,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - moderate
      - The tag array's crossings were never run, yet the pending row for crossings had been dropped.
      - ``studies/cam_tag_crossings.sh`` runs the search, memory and keeper benches on the extracted netlist at ss -40 C and ff 85 C at 3.0 V and 3.6 V, sf -40 C and fs 85 C at 3.0 V, and ss with low R and C and ff with high R and C at 27 C.
-     - See the datasheet's crossing table.
-     - see the datasheet
+     - ``studies/cam_tag_crossings.sh`` at commits 333e51f to f417fd4, with the search runs of the first three crossings repeated at commit 3ea1848: every row held at all eight crossings. search.time_ns was at most 6.14 ns (fs 85 C 3.0 V), the smallest matched step 0.999 V and iout peak 270 nA (ss -40 C 3.0 V), the least read swing 2.568 V (sf -40 C 3.0 V), the largest disturb 0.427 V (ff 85 C 3.6 V) and the smallest keeper ratio 28.82 (fs 85 C 3.0 V). The datasheet gives each crossing.
+     - fixed
    * - 8.7
      - moderate
      - With the bit-line precharge of column 3 removed, reads stayed right and the memory energy rose 35 %, since no figure held the read level or the read time.
