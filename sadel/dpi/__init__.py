@@ -1,0 +1,1 @@
+"""The differential-pair-integrator synapse with its pulse extender."""
