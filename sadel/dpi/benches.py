@@ -15,34 +15,42 @@ EDGE_S = 1e-9
 # events begin after this quiet start, which sets the resting value
 FIRST_EVENT_S = 2e-3
 IOUT_V = 1.0
-TRAN_STEP = "50u"
+TRAN_STEP = "100u"
+# the longest step, short against the smallest time constant
+TRAN_MAX = "200u"
 
 
 @dataclass(frozen=True)
-class Copy:
-    """One synapse with its own diodes, strobe and output source."""
-    label: str
+class Run:
+    """One transient from the DC operating point, written to `name`.txt."""
+    name: str
     iw: float
     itau: float
-    rate: float = 0.0
-    events: int = 0
+    train: str = ""
+    stop: float = 1.0
 
 
-def events_until(rate, stop):
-    return int((stop - FIRST_EVENT_S) * rate) if rate else 0
+@dataclass(frozen=True)
+class Train:
+    name: str
+    rate: float
+    events: int
 
 
-def strobe(copy, width=96):
-    node = f"syn_{copy.label}"
-    if not copy.events:
-        return [f"vsyn_{copy.label} {node} 0 dc 0"]
+def pulses(train, width=96):
+    """A PWL source of the train's strobes, as high as vdd times its selector parameter."""
     points = ["0 0"]
-    for index in range(copy.events):
-        start = FIRST_EVENT_S + index / copy.rate
-        points += [f"{start:.9g} 0", f"{start + EDGE_S:.9g} {{vdd}}",
-                   f"{start + EDGE_S + STROBE_S:.9g} {{vdd}}", f"{start + 2 * EDGE_S + STROBE_S:.9g} 0"]
+    for index in range(train.events):
+        start = FIRST_EVENT_S + index / train.rate
+        points += [f"{start:.12g} 0", f"{start + EDGE_S:.12g} {{vdd*on_{train.name}}}",
+                   f"{start + EDGE_S + STROBE_S:.12g} {{vdd*on_{train.name}}}",
+                   f"{start + 2 * EDGE_S + STROBE_S:.12g} 0"]
     points[-1] += ")"
-    lines = [f"vsyn_{copy.label} {node} 0 pwl(" + points[0]]
+    return points
+
+
+def source(name, plus, minus, points, width=96):
+    lines = [f"{name} {plus} {minus} pwl(" + points[0]]
     for point in points[1:]:
         if len(lines[-1]) + len(point) + 1 > width:
             lines.append("+ " + point)
@@ -53,84 +61,92 @@ def strobe(copy, width=96):
 
 def diode(name, size, drain, rail):
     body = "0" if "nfet" in size.model else "vbias"
-    return [f"x{name}_{index} {drain} {drain} {rail} {body} {size.model} w={size.w:g} l={size.l:g}"
+    return [f"x{name}{index} {drain} {drain} {rail} {body} {size.model} w={size.w:g} l={size.l:g}"
             for index in range(size.fingers)]
 
 
-def synapse(copy, design=DESIGN):
-    label = copy.label
-    nets = {"syn_in": f"syn_{label}", "vw": f"vw_{label}", "vtau": f"vtau_{label}",
-            "vthr": f"vthr_{label}", "vext": f"vext_{label}", "iout": f"iout_{label}",
-            "vdd": "vdd", "vss": "0"}
-    diodes = design.diodes
-    lines = [f"* {label}: Iw {copy.iw * 1e9:g} nA, Itau {copy.itau * 1e12:g} pA"
-             + (f", {copy.rate:g} Hz" if copy.rate else ", no events"),
-             f"xdut_{label} {' '.join(nets[pin] for pin in PINS)} {NAME}",
-             f"viout_{label} iout_{label} 0 dc {IOUT_V:g}",
-             *diode(f"dw_{label}", diodes["vw"], f"vw_{label}", "0"),
-             f"iw_{label} vbias vw_{label} dc {copy.iw * 1e9:g}n",
-             *diode(f"dtau_{label}", diodes["vtau"], f"vtau_{label}", "vbias"),
-             f"itau_{label} vtau_{label} 0 dc {copy.itau * 1e12:g}p",
-             *diode(f"dthr_{label}", diodes["vthr"], f"vthr_{label}", "vbias"),
-             f"ithr_{label} vthr_{label} 0 dc {design.ithr * 1e9:g}n",
-             *diode(f"dext_{label}", diodes["vext"], f"vext_{label}", "vbias"),
-             f"iext_{label} vext_{label} 0 dc {design.iext * 1e9:g}n",
-             *strobe(copy)]
-    return lines
-
-
-def deck(name, copies, stop, supply=False):
+def deck(name, runs, trains=(), supply=False, design=DESIGN):
+    first = runs[0]
+    selectors = {train.name: int(train.name == first.train) for train in trains}
     lines = [f"* {NAME} {name} bench, written by {GENERATOR}",
+             f".param iw={first.iw:.6g} itau={first.itau:.6g}"
+             + "".join(f" on_{key}={value}" for key, value in selectors.items()),
+             f"xdut {' '.join({'vss': '0'}.get(pin, pin) for pin in PINS)} {NAME}",
              "vdd vdd 0 dc {vdd}",
-             "* the bias diodes' own supply",
+             f"viout iout 0 dc {IOUT_V:g}",
+             "",
+             "* bias diodes, on a supply of their own",
              "vbias vbias 0 dc {vdd}",
-             ""]
-    for copy in copies:
-        lines += synapse(copy) + [""]
-    lines += [".control",
+             *diode("dw", design.diodes["vw"], "vw", "0"),
+             "iw vbias vw dc {iw}",
+             *diode("dtau", design.diodes["vtau"], "vtau", "vbias"),
+             "itau vtau 0 dc {itau}",
+             *diode("dthr", design.diodes["vthr"], "vthr", "vbias"),
+             f"ithr vthr 0 dc {design.ithr * 1e9:g}n",
+             *diode("dext", design.diodes["vext"], "vext", "vbias"),
+             f"iext vext 0 dc {design.iext * 1e9:g}n",
+             "",
+             "* strobes, one train selected per run"]
+    if trains:
+        nodes = ["syn_in"] + [f"syn_{index}" for index in range(1, len(trains))] + ["0"]
+        for index, train in enumerate(trains):
+            lines += source(f"vsyn_{train.name}", nodes[index], nodes[index + 1], pulses(train))
+    else:
+        lines.append("vsyn syn_in 0 dc 0")
+    lines += ["",
+              ".control",
               "set num_threads=1",
-              f"tran {TRAN_STEP} {stop:g}",
               "set wr_singlescale",
-              "set wr_vecnames"]
-    for copy in copies:
+              "set wr_vecnames",
+              "* nanosecond edges a second into the run need more than ten digits of time",
+              "set numdgt=15"]
+    previous = None
+    for run in runs:
+        if previous is not None:
+            changes = {"iw": f"{run.iw:.6g}", "itau": f"{run.itau:.6g}"}
+            changes.update({f"on_{train.name}": str(int(train.name == run.train)) for train in trains})
+            lines += [f"alterparam {key}={value}" for key, value in changes.items()] + ["reset"]
         vectors = ["iout", "syn"] + (["ivdd"] if supply else [])
-        lines += [f"let iout = i(viout_{copy.label})",
-                  f"let syn = v(syn_{copy.label})"]
+        lines += [f"tran {TRAN_STEP} {run.stop:g} 0 {TRAN_MAX}",
+                  "let iout = i(viout)",
+                  "let syn = v(syn_in)"]
         if supply:
             lines.append("let ivdd = -i(vdd)")
-        lines.append(f"wrdata {name}_{copy.label}.txt {' '.join(vectors)}" if len(copies) > 1
-                     else f"wrdata {name}.txt {' '.join(vectors)}")
+        lines.append(f"wrdata {run.name}.txt {' '.join(vectors)}")
+        previous = run
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def train(label, iw, itau, rate, stop):
-    return Copy(label, iw, itau, rate, events_until(rate, stop))
+def events_until(rate, stop):
+    return int((stop - FIRST_EVENT_S) * rate)
 
 
 DECAY_EVENTS = 20
 DECAY_STOP = 0.8
-RATE_STOP = 4.0
-DRIVE_STOP = 2.5
+# each train runs long enough to settle and give two more blocks of ten periods
+RATE_STOPS = {20: 2.5, 50: 1.6, 100: 1.4, 200: 1.3}
+DRIVE_STOP = 1.4
 REST_STOP = 0.05
 
 
 def decks(design=DESIGN):
-    nominal = design.iw_nominal
-    decay = [Copy("short", nominal, design.itau_max, 100, DECAY_EVENTS),
-             Copy("long", nominal, design.itau_min, 100, DECAY_EVENTS)]
-    rate = [train(str(value), nominal, design.itau_nominal, value, RATE_STOP) for value in RATES]
-    drive = [train("low", design.iw_min, design.itau_nominal, 100, DRIVE_STOP),
-             train("high", design.iw_high, design.itau_nominal, 100, DRIVE_STOP),
-             train("nominal", nominal, design.itau_nominal, 100, DRIVE_STOP)]
-    supply = [train("nominal", nominal, design.itau_nominal, 100, DRIVE_STOP)]
-    rest = [Copy("rest", nominal, design.itau_min)]
+    nominal, middle = design.iw_nominal, design.itau_nominal
+    decay_train = Train("decay", 100, DECAY_EVENTS)
+    rate_trains = [Train(f"r{rate}", rate, events_until(rate, stop)) for rate, stop in RATE_STOPS.items()]
+    drive_train = Train("d100", 100, events_until(100, DRIVE_STOP))
     return {
-        "decay": deck("decay", decay, DECAY_STOP),
-        "rate": deck("rate", rate, RATE_STOP),
-        "drive": deck("drive", drive, DRIVE_STOP),
-        "supply": deck("supply", supply, DRIVE_STOP, supply=True),
-        "rest": deck("rest", rest, REST_STOP),
+        "decay": deck("decay", [Run("decay_short", nominal, design.itau_max, "decay", DECAY_STOP),
+                                Run("decay_long", nominal, design.itau_min, "decay", DECAY_STOP)],
+                      [decay_train]),
+        "rate": deck("rate", [Run(f"rate_{rate}", nominal, middle, f"r{rate}", stop)
+                              for rate, stop in RATE_STOPS.items()], rate_trains),
+        "drive": deck("drive", [Run("drive_low", design.iw_min, middle, "d100", DRIVE_STOP),
+                                Run("drive_high", design.iw_high, middle, "d100", DRIVE_STOP),
+                                Run("drive_nominal", nominal, middle, "d100", DRIVE_STOP)], [drive_train]),
+        "supply": deck("supply", [Run("supply", nominal, middle, "d100", DRIVE_STOP)], [drive_train],
+                       supply=True),
+        "rest": deck("rest", [Run("rest", nominal, design.itau_min, "", REST_STOP)]),
     }
 
 

@@ -77,7 +77,7 @@ class Design:
     diodes: dict = field(default_factory=lambda: {
         "vw": Size(NFET, 2, 8),
         "vtau": Size(PFET, 4, 8),
-        "vthr": Size(PFET, 10, 4, 16),
+        "vthr": Size(PFET, 40, 4, 4),
         "vext": Size(PFET, 4, 8),
     })
 
