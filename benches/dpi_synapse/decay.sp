@@ -1,5 +1,5 @@
 * dpi_synapse decay bench, written by sadel.dpi.benches (python -m sadel.dpi.benches)
-.param iw=6e-09 itau=2.5e-11 on_decay=1
+.param iw=2e-08 itau=2.5e-11 on_decay=1
 xdut syn_in vw vtau vthr vext iout vdd 0 dpi_synapse
 vdd vdd 0 dc {vdd}
 viout iout 0 dc 1
@@ -50,7 +50,7 @@ tran 100u 0.8 0 200u
 let iout = i(viout)
 let syn = v(syn_in)
 wrdata decay_short.txt iout syn
-alterparam iw=6e-09
+alterparam iw=2e-08
 alterparam itau=8e-13
 alterparam on_decay=1
 reset

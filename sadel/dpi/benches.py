@@ -136,8 +136,9 @@ def decks(design=DESIGN):
     rate_trains = [Train(f"r{rate}", rate, events_until(rate, stop)) for rate, stop in RATE_STOPS.items()]
     drive_train = Train("d100", 100, events_until(100, DRIVE_STOP))
     return {
-        "decay": deck("decay", [Run("decay_short", nominal, design.itau_max, "decay", DECAY_STOP),
-                                Run("decay_long", nominal, design.itau_min, "decay", DECAY_STOP)],
+        # the largest weight, so that at the largest Itau iout still rises well clear of Ith
+        "decay": deck("decay", [Run("decay_short", design.iw_high, design.itau_max, "decay", DECAY_STOP),
+                                Run("decay_long", design.iw_high, design.itau_min, "decay", DECAY_STOP)],
                       [decay_train]),
         "rate": deck("rate", [Run(f"rate_{rate}", nominal, middle, f"r{rate}", stop)
                               for rate, stop in RATE_STOPS.items()], rate_trains),
