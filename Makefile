@@ -31,6 +31,7 @@ signoff: layout
 check: layout
 	$(PYTHON) -m sadel.checks.guard_ring build/gds/lif_neuron.gds lif_neuron
 	$(PYTHON) -m sadel.checks.guard_ring build/gds/cam_tag.gds cam_tag
+	$(PYTHON) -m sadel.checks.guard_ring build/gds/dpi_synapse.gds dpi_synapse
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q -n auto

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import primitives
 from .cam import circuit as cam_circuit, layout as cam_layout
+from .dpi import layout as dpi_layout, schematic as dpi_schematic
 from .neuron import layout as neuron_layout, schematic
 
 
@@ -32,13 +33,17 @@ def main(argv=None):
     if args.list:
         print(schematic.NAME)
         print(cam_circuit.NAME)
+        print(dpi_schematic.NAME)
         return 0
     neuron = neuron_layout.layout()
     cam = cam_layout.layout()
+    synapse = dpi_layout.layout()
     gds = args.gds / f"{neuron.name}.gds"
     lef = args.lef / f"{neuron.name}.lef"
     cam_gds = args.gds / f"{cam.name}.gds"
     cam_lef = args.lef / f"{cam.name}.lef"
+    synapse_gds = args.gds / f"{synapse.name}.gds"
+    synapse_lef = args.lef / f"{synapse.name}.lef"
     try:
         neuron.write_gds(gds)
         neuron.write_lef(lef)
@@ -46,11 +51,15 @@ def main(argv=None):
         cam.write_gds(cam_gds)
         cam.write_lef(cam_lef, cam_layout.DIRECTIONS)
         cam_spice = cam_circuit.write(args.spice)
+        synapse.write_gds(synapse_gds)
+        synapse.write_lef(synapse_lef)
+        synapse_spice = dpi_schematic.write(args.spice)
     except OSError as error:
         print(f"python -m sadel layout: {error}", file=sys.stderr)
         return 1
     print(f"{schematic.NAME}: {gds} {spice} {lef}")
     print(f"{cam_circuit.NAME}: {cam_gds} {cam_spice} {cam_lef}")
+    print(f"{dpi_schematic.NAME}: {synapse_gds} {synapse_spice} {synapse_lef}")
     return 0
 
 
