@@ -428,8 +428,9 @@ def layout(design=DESIGN):
     iout = pmos["mp2"]
     wiring.riser("iout", iout.drain_x, route.centre(iout.drain)[1], first.ys["iout"])
 
-    # the band joins its ring on metal 2, since the wider PMOS have their source bars over
-    # their own diffusion, and metal 1 on vdd over a gate would open the ring's check
+    # the band reaches its ring on metal 2 only: the w = 4 um PMOS have their source bars
+    # over the edge of their channels, and the ring check takes a gate under the ring's own
+    # metal 1 for one outside the ring
     wiring.claim("vdd", "met1", band)
     for metal, inside in ((pmos_metal[2], band.x0 + REACH), (pmos_metal[3], band.x1 - REACH)):
         ring_x = route.centre(metal)[0]
