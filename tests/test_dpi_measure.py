@@ -305,9 +305,20 @@ def test_settled_block_is_the_first(tmp_path, capsys, levels):
     assert measured(capsys, "drive", tmp_path)["nominal_na"] == pytest.approx(levels[2], rel=1e-5)
 
 
+# blocks of 10 pA: a change of 0.9 pA settles on the floor though it is 9 %, one of 1.1 pA never does
+@pytest.mark.parametrize("change_pa, settles", [(0.9, True), (1.1, False)])
+def test_settled_floor(tmp_path, capsys, change_pa, settles):
+    levels = [0.010 + index * change_pa * 1e-3 for index in range(4)]
+    drive_set(tmp_path, nominal_levels_na=levels)
+    if settles:
+        assert measured(capsys, "drive", tmp_path)["nominal_na"] == pytest.approx(levels[1], rel=1e-4)
+    else:
+        assert "or 1 pA of the one before" in failure(capsys, "drive", tmp_path)
+
+
 def test_never_settles(tmp_path, capsys):
     drive_set(tmp_path, nominal_levels_na=[100, 102, 104.1, 106.2])
-    assert "comes within 1 % of the one before" in failure(capsys, "drive", tmp_path)
+    assert "comes within 1 % or 1 pA of the one before" in failure(capsys, "drive", tmp_path)
 
 
 # supply and rest

@@ -5,7 +5,7 @@ import pytest
 from sadel.dpi import schematic, sizing
 from sadel.dpi.sizing import DESIGN
 
-MESSAGES = ("long time constant", "short time constant", "drives too much", "drives too little")
+MESSAGES = ("long time constant", "short time constant", "drives too much")
 
 
 def refusal(design):
@@ -56,17 +56,13 @@ def test_short_time_constant_just_past_its_ceiling():
     assert not any(other in message for other in MESSAGES if other != "short time constant")
 
 
-@pytest.mark.parametrize("limit, expected", [(sizing.DRIVE_LOW_MAX, "drives too much"),
-                                             (sizing.DRIVE_HIGH_MIN, "drives too little")])
-def test_drive_window_just_past_each_end(limit, expected):
-    # the hand mean is linear in Ithr, so scale it to put one end of the window on its limit
-    weight = DESIGN.iw_min if expected == "drives too much" else DESIGN.iw_high
-    scale = limit / sizing.mean_output(DESIGN, weight, sizing.DRIVE_RATE)
-    inside, outside = (0.999, 1.001) if expected == "drives too much" else (1.001, 0.999)
-    sizing.check(replace(DESIGN, ithr=DESIGN.ithr * scale * inside))
-    message = refusal(replace(DESIGN, ithr=DESIGN.ithr * scale * outside))
-    assert expected in message
-    assert not any(other in message for other in MESSAGES if other != expected)
+def test_drive_low_just_past_its_limit():
+    # the hand mean is linear in Ithr, so scale it to put the smallest weight's mean on the row
+    scale = sizing.DRIVE_LOW_MAX / sizing.mean_output(DESIGN, DESIGN.iw_min, sizing.DRIVE_RATE)
+    sizing.check(replace(DESIGN, ithr=DESIGN.ithr * scale * 0.999))
+    message = refusal(replace(DESIGN, ithr=DESIGN.ithr * scale * 1.001))
+    assert "drives too much" in message
+    assert not any(other in message for other in MESSAGES if other != "drives too much")
 
 
 def test_report_names_every_figure():

@@ -1,5 +1,5 @@
 * dpi_synapse decay bench, written by sadel.dpi.benches (python -m sadel.dpi.benches)
-.param iw=2e-08 itau=2.5e-11 on_decay=1
+.param iw=4e-08 itau=2.5e-11 on_decay=1
 xdut syn_in vw vtau vthr vext iout vdd 0 dpi_synapse
 vdd vdd 0 dc {vdd}
 viout iout 0 dc 1
@@ -14,7 +14,7 @@ xdthr0 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
 xdthr1 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
 xdthr2 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
 xdthr3 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
-ithr vthr 0 dc 1.6n
+ithr vthr 0 dc 0.7n
 xdext0 vext vext vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 iext vext 0 dc 8n
 
@@ -50,7 +50,7 @@ tran 100u 0.8 0 200u
 let iout = i(viout)
 let syn = v(syn_in)
 wrdata decay_short.txt iout syn
-alterparam iw=2e-08
+alterparam iw=4e-08
 alterparam itau=8e-13
 alterparam on_decay=1
 reset

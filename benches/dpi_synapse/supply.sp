@@ -1,5 +1,5 @@
 * dpi_synapse supply bench, written by sadel.dpi.benches (python -m sadel.dpi.benches)
-.param iw=6e-09 itau=1e-12 on_d100=1
+.param iw=1.2e-08 itau=1e-12 on_d100=1
 xdut syn_in vw vtau vthr vext iout vdd 0 dpi_synapse
 vdd vdd 0 dc {vdd}
 viout iout 0 dc 1
@@ -14,7 +14,7 @@ xdthr0 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
 xdthr1 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
 xdthr2 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
 xdthr3 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
-ithr vthr 0 dc 1.6n
+ithr vthr 0 dc 0.7n
 xdext0 vext vext vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 iext vext 0 dc 8n
 

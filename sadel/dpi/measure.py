@@ -22,6 +22,9 @@ DRIVES = ("low", "high", "nominal")
 SPACING_TOLERANCE = 0.01
 BLOCK_PERIODS = 10
 SETTLED_CHANGE = 0.01
+# a change under this also counts as settled: picoamps are far under the drive rows' nanoamps,
+# and a mean that small wanders by more than 1 % between blocks on the solver's tolerance alone
+SETTLED_FLOOR_A = 1e-12
 # two whole blocks, since the first one has none before it to settle against
 MIN_EVENTS = 2 * BLOCK_PERIODS + 1
 
@@ -112,11 +115,11 @@ def settled_block(wave, moments):
     for index in range(0, len(moments) - BLOCK_PERIODS, BLOCK_PERIODS):
         start, stop = moments[index], moments[index + BLOCK_PERIODS]
         level = mean(wave, iout, start, stop)
-        if previous is not None and abs(level - previous) < SETTLED_CHANGE * abs(level):
+        if previous is not None and abs(level - previous) < max(SETTLED_CHANGE * abs(level), SETTLED_FLOOR_A):
             return start, stop, level
         previous = level
     raise MeasurementError(f"no mean of iout over {BLOCK_PERIODS} periods in {wave.path} comes within "
-                           f"{SETTLED_CHANGE * 100:g} % of the one before it")
+                           f"{SETTLED_CHANGE * 100:g} % or {SETTLED_FLOOR_A * 1e12:g} pA of the one before it")
 
 
 def settled_mean(path, rate):
