@@ -10,11 +10,11 @@ xdw0 vw vw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8
 iw vbias vw dc {iw}
 xdtau0 vtau vtau vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 itau vtau 0 dc {itau}
-xdthr0 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
-xdthr1 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
-xdthr2 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
-xdthr3 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4
-ithr vthr 0 dc 0.7n
+xdthr0 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
+xdthr1 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
+xdthr2 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
+xdthr3 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
+ithr vthr 0 dc 1.75n
 xdext0 vext vext vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 iext vext 0 dc 8n
 
