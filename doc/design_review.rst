@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7), and from the review of the signed-off tag array, which ran a second deck for its energy and 8 random mutants of its schematic (seed 1226, tt) (cases numbered 8). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7), from the review of the signed-off tag array, which ran a second deck for its energy and 8 random mutants of its schematic (seed 1226, tt) (cases numbered 8), and from the review of the second-release plan and the building of the DPI synapse (cases numbered 9). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,69 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - Both benches drive every wd pin through two logic-size inverters (1/0.5 NMOS, 2/0.5 PMOS), and the memory bench prints write_time_ns, wl through vdd/2 to the written cell's nodes crossing and staying on their new sides, held by the row write_time at 40 ns or less, the word-line pulse.
      - The change applied once at tt (commit 48d4d42): write_time read 54.5 ns, the rest of the cycle, on the schematic and on the extracted netlist, so the row fails; the schematic also read 8 pattern errors. Run C of the datasheet gives 0.45 ns to 0.63 ns at the seven corners without it.
      - fixed
+   * - 9.1
+     - serious
+     - At 85 C the junction leakage from the pair's tail node, drawn through MN3 from V1, matched Itau in the plan's feasibility study, held V1 at 2.54 V and left about 1 nA at the output with no events, which the time-constant, linearity and drive rows all let pass.
+     - A rest_current row of the specification (at most 20 pA without events, from the DC operating point). Between pulses MNC, driven by xn, holds the tail from vdd, so the tail's leakage never flows through MN3, and V1 carries only MN3's drain column and MP1's drain. Every bench starts from the DC operating point.
+     - The rest bench at the five corners on the extracted netlist, ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS): 0.091 pA at ff_hot, 0.0046 pA at the cold corners. tau_long reads 173 ms and 218 ms at the hot corners, where V1's own leakage works against Itau.
+     - fixed
+   * - 9.2
+     - moderate
+     - A short input switch leaks 81 pA at ff and 85 C against 0.27 pA at L = 4 um.
+     - The input switch MN1 is 1/4. Between pulses no current reaches the pair through it, because MNC holds the tail and MN1's leakage is drawn from vdd.
+     - The rest and supply benches at the five corners, ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS).
+     - fixed
+   * - 9.3
+     - moderate
+     - ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, as much as the smallest Itau.
+     - signoff/dpi_synapse.toml sets gmin and abstol at 1e-15 for every synapse bench. It also integrates with gear, because trapezoidal integration rang at plus and minus 45 pA on iout's source after each pulse (seen on the schematic at tt).
+     - Every run of the configuration.
+     - fixed
+   * - 9.4
+     - moderate
+     - The kit's default junction area is zero, so the schematic shows no junction leakage.
+     - The rows are judged on the extracted netlist, which carries the drawn areas.
+     - ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS): tau_long at ss_hot reads 218 ms extracted against about 125 ms on the schematic.
+     - fixed
+   * - 9.5
+     - serious
+     - A bare 0.1 nA diode on vthr was kicked 0.24 V by the tail and raised the mean output tenfold.
+     - The vthr diode is pfet_g5v0d10v5 100/4 x 4 at 1.75 nA, fifty times Ith, so the kick stays under 10 mV.
+     - The drive deck of the same run at Iw = 40 nA with vthr written out, on the extracted netlist: the largest fall was 7.0 mV (ff_cold), 6.2 mV at tt. A 40/4 x 4 diode at 0.7 nA fell 12 mV and was replaced.
+     - fixed
+   * - 9.6
+     - moderate
+     - A pulse source with a period missed about one event in five at a 200 us longest step (ngspice, a 200 Hz train over 4 s).
+     - Every strobe is a piecewise-linear source with a point at each edge, and the measure fails a run whose event spacing is more than 1 % off its rate.
+     - ``tests/test_dpi_measure.py`` (spacing 0.99 % and 1.01 % off).
+     - fixed
+   * - 9.7
+     - moderate
+     - With MP2 at 4/8 the output neared moderate inversion at 10 nA, so each event's jump shrank at 200 Hz. Exploratory decks (the schematic with estimated junction areas, run once and not kept) read the rate's deviation at 9.2 % (ff_hot) and 12.2 % (ss_hot).
+     - MP2 is 4/4 x 2 and the pair 4/2 x 2 a side, both weakly inverted at the largest outputs.
+     - rate_linearity 1.13 % to 8.92 % in ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS).
+     - fixed
+   * - 9.8
+     - moderate
+     - The first crossing run read tau_short 20.6 ms at ss -40 C and 3.0 V: at the largest Itau and the nominal weight iout never rose clear of Ith.
+     - The decay bench runs at the largest weight, 40 nA.
+     - ``studies/dpi_synapse_crossings.sh``, first on the schematic before the layout, then on the extracted netlist (see the datasheet's crossings).
+     - fixed
+   * - 9.9
+     - moderate
+     - Under the extender_bypassed fault the drive means were a few femtoamperes and wandered by more than 1 % from block to block, so the drive bench gave no figure and the fault was counted as not caught.
+     - A block change under 1 pA also counts as settled, far below the drive rows' nanoamperes.
+     - ``tests/test_dpi_measure.py`` (0.9 pA and 1.1 pA changes), and ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS), where extender_bypassed read drive_high at most 3.7e-4 nA.
+     - fixed
+   * - 9.10
+     - moderate
+     - The circuit's mean output reads about a third above the DPI's hand form Ith Iw T rate / Itau at the smallest weight and about 1.6 times above it at the nominal weight, where the ideal DPI integrated with the same constants agrees with the hand form within 5 %. The cause was not found.
+     - The hand form is held to the circuit at the smallest weight only, within 0.75 to 1.5 times, which fails a factor of 2 either way. The vthr kick (about 6 %) and MP2's drain-induced barrier lowering (about 10 %) were measured and do not account for it.
+     - ``tests/test_dpi_benches.py`` on the schematic at tt: 0.97 nA against 0.72 nA.
+     - open
+   * - 9.11
+     - minor
+     - The tag array's own synapse subcircuit is also named dpi_synapse, the name of this block, so a netlist that includes both blocks would hold two definitions.
+     - None in this release. The neuron tile, which joins both, replaces the tag array's synapse with this block.
+     - Read in cells/cam_tag.spice and cells/dpi_synapse.spice.
+     - open

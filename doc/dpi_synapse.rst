@@ -69,7 +69,7 @@ While ext is high, MN1 lets MN2 draw Iw from the tail of the pair MN3 and MN4. M
 Sizing
 ------
 
-``sadel.dpi.sizing`` holds the sizes and the hand figures, and ``python -m sadel.dpi.sizing`` prints them. tau uses the slope factor 1.82 of the 4/8 PMOS in weak inversion at tt (108 mV a decade in a DC sweep of the kit's model). With C1 at 1.5 pF, the hand tau at the smallest Itau stays 1.3 times above 50 ms at -40 C, and at the largest Itau 1.3 times under 5 ms at 85 C. The pulse width is T = Cx Vsw / Iext with Vsw = 2.0 V, the extender's switching level from a DC sweep at tt. Ith = Ithr (W/L of MP2) / (W/L of the vthr diode) is set so that the hand mean at 100 Hz lies inside the drive window at both ends of the weight range, and ``sizing.check`` refuses a design whose hand figures leave either decay row or the drive window.
+``sadel.dpi.sizing`` holds the sizes and the hand figures, and ``python -m sadel.dpi.sizing`` prints them. tau uses the slope factor 1.82 of the 4/8 PMOS in weak inversion at tt (108 mV a decade in a DC sweep of the kit's model). With C1 at 1.5 pF, the hand tau at the smallest Itau stays 1.3 times above 50 ms at -40 C, and at the largest Itau 1.3 times under 5 ms at 85 C. The pulse width is T = Cx Vsw / Iext with Vsw = 2.0 V, the extender's switching level from a DC sweep at tt. Ith = Ithr (W/L of MP2) / (W/L of the vthr diode) was set from the corner runs so that drive_low and drive_high keep a fifth of margin at their worst corners. ``sizing.check`` refuses a design whose hand figures leave either decay row with a third to spare, or whose hand mean at the smallest weight exceeds drive_low's 2 nA. The hand mean is linear in Iw, and the circuit's is not (below), so drive_high is left to the benches.
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +83,9 @@ Sizing
    * - pulse width T
      - 51.5 us
    * - Ith
-     - 80.0 pA
-   * - mean at 100 Hz, Iw = 2 nA and 20 nA
-     - 0.82 nA and 8.24 nA
+     - 35.0 pA
+   * - mean at 100 Hz, Iw = 4 nA, 12 nA and 40 nA
+     - 0.72 nA, 2.16 nA and 7.21 nA
 
 Pins and biases
 ---------------
@@ -106,15 +106,15 @@ Every bias is a current into a diode-connected device outside the block, the inp
    * - vw
      - weight
      - nfet_g5v0d10v5 2/8, to vss
-     - 2 nA to 20 nA, nominal 6 nA
+     - 4 nA to 40 nA, nominal 12 nA
    * - vtau
      - leak and time constant
      - pfet_g5v0d10v5 4/8, from vdd
      - 0.8 pA to 25 pA, nominal 1 pA
    * - vthr
      - gain, through Ith
-     - pfet_g5v0d10v5 40/4 x 4, from vdd
-     - 1.6 nA
+     - pfet_g5v0d10v5 100/4 x 4, from vdd
+     - 1.75 nA
    * - vext
      - extender's refill current
      - pfet_g5v0d10v5 4/8, from vdd
@@ -128,7 +128,7 @@ Every bias is a current into a diode-connected device outside the block, the inp
      -
      -
 
-The vthr diode is wide and fed with 1.6 nA, twenty times Ith, so that the tail's swing at each pulse moves vthr by only a few millivolts (a bare 0.1 nA diode was kicked 0.24 V in the plan's feasibility study).
+The vthr diode is wide and fed with 1.75 nA, fifty times Ith, so that the tail's swing at each pulse moves vthr by at most 7 mV (extracted, Iw = 40 nA, at tt, ss_hot and ff_cold), where a bare 0.1 nA diode was kicked 0.24 V in the plan's feasibility study. A 40/4 x 4 diode at 0.7 nA let it fall 12 mV.
 
 Benches
 -------
@@ -142,19 +142,103 @@ Benches
      - Cases
      - Figures
    * - decay
-     - 20 events at 100 Hz and Iw = 20 nA, then silence, at Itau = 25 pA and 0.8 pA, 0.8 s each
+     - 20 events at 100 Hz and Iw = 40 nA, then silence, at Itau = 25 pA and 0.8 pA, 0.8 s each
      - ``tau_short_ms``, ``tau_long_ms``
    * - rate
      - events at 20, 50, 100 and 200 Hz for 2.5 s, 1.6 s, 1.4 s and 1.3 s, nominal biases
      - ``mean_<rate>hz_na``, ``deviation_pct``
    * - drive
-     - events at 100 Hz for 1.4 s at Iw = 2 nA, 20 nA and 6 nA
+     - events at 100 Hz for 1.4 s at Iw = 4 nA, 40 nA and 12 nA
      - ``low_na``, ``high_na``, ``nominal_na``
    * - supply
      - events at 100 Hz for 1.4 s, nominal biases
      - ``ivdd_na``, ``iout_na``
    * - rest
-     - no events, Iw = 6 nA, Itau = 0.8 pA, 50 ms
+     - no events, Iw = 12 nA, Itau = 0.8 pA, 50 ms
      - ``iout_pa``
 
 Every bench starts from the DC operating point, because C1 would take seconds to recharge from ground at a picoampere. The configuration sets gmin and abstol at 1e-15, since ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, more than the smallest Itau. It also integrates with the gear method, because the trapezoidal method rang at plus and minus 45 pA on iout's source after each pulse. The strobes are piecewise-linear sources with a point at each edge, since a pulse source with a period missed about one event in five at the benches' 200 us longest step.
+
+A drive or rate figure is the first mean of ten event periods that comes within 1 % of the ten before it. A change under 1 pA also counts, so that a mean of picoamperes, whose blocks wander by more than 1 % on the solver's tolerance alone, still gives a figure (the extender_bypassed fault reads such means).
+
+Specification
+-------------
+
+Every row is measured on the extracted netlist at the five corners (tt at 27 C, ss and ff at -40 C and 85 C with their R and C corners, all at 3.3 V), output_mismatch over 30 mismatch samples at tt, with the bias diodes sampled with the block. The figures are from ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8, which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, extracted
+     - Range over the corners
+   * - tau_short
+     - at most 5 ms
+     - 4.04 ms (ss_hot)
+     - 2.09 ms (ff_cold) to 4.04 ms
+   * - tau_long
+     - at least 50 ms
+     - 69.0 ms (ff_cold)
+     - 69.0 ms to 217.8 ms (ss_hot)
+   * - rate_linearity
+     - at most 10 %
+     - 8.92 % (ff_cold)
+     - 1.13 % (tt) to 8.92 %
+   * - drive_low
+     - at most 2 nA
+     - 1.600 nA (ss_hot)
+     - 0.889 nA (ff_cold) to 1.600 nA
+   * - drive_high
+     - at least 8 nA
+     - 11.56 nA (ff_cold)
+     - 11.56 nA to 17.85 nA (ss_hot)
+   * - rest_current
+     - at most 20 pA
+     - 0.091 pA (ff_hot)
+     - 0.0046 pA (cold corners) to 0.091 pA
+   * - output_mismatch
+     - sigma/mean at most 0.15
+     - 0.121 (tt, 30 samples)
+     -
+   * - supply_current
+     - at most 20 nA
+     - 1.50 nA (ff_hot)
+     - 1.08 nA (ss_cold) to 1.50 nA
+   * - area
+     - at most 1500 um2
+     - 1134.4 um2
+     -
+
+Of the stretch rows, supply_current_goal (2 nA) is met. rate_linearity_goal (2 %) is missed at four corners, output_mismatch_goal (0.05) at 0.121, tau_long_goal (200 ms) at four corners, and area_goal (800 um2) at 1134.4 um2. C1's plate alone takes 790 um2, so the area goal needs a smaller C1 and, with it, a smaller Itau range.
+
+.. figure:: figures/dpi_synapse_iout.png
+
+   iout at tt on the extracted netlist, 20 events at 100 Hz at Iw = 40 nA, at the largest and the smallest Itau (the decay bench of the same run). Drawn by ``doc/figures/plot_dpi.py``. The short spikes at each event are the strobe's 1 ns edges coupling into iout's wiring, and carry no net charge.
+
+.. figure:: figures/dpi_synapse_rate.png
+
+   Mean iout against the event rate at the nominal biases at the five corners, with the hand form (dashed), from the rate bench of the same run.
+
+The hand figures against the circuit at tt: tau at the largest and smallest Itau are 2.82 ms and 88.2 ms in the hand form against 3.00 ms and 97.6 ms extracted and 2.94 ms and 96.9 ms on the schematic (``signoff sim signoff/dpi_synapse.toml decay drive --schematic --corner tt`` at commit 4883db8). The mean at the smallest weight is 0.72 nA in the hand form against 0.97 nA, both extracted and on the schematic, and the pulse width 51.5 us against the schematic's, which ``tests/test_dpi_benches.py`` reads from one strobe. ``tests/test_dpi_benches.py`` holds tau within 25 %, the pulse width within 20 % and this mean within 0.75 to 1.5 times, on the schematic at tt. The ideal DPI equation integrated numerically with the same constants (a short script run once and not kept) gave 0.69 nA, within 5 % of the hand form, so the third above it is the circuit's, and it grows with the weight: the drive rose 12 to 16 times for ten times the weight at the corners. Its cause was not found. The vthr kick accounts for about 6 % (the 40/4 diode at 0.7 nA against the present one), and MP2's drain-induced barrier lowering for 10 % (a DC run at 35 pA).
+
+At 85 C the junction leakage of V1's diffusion works against Itau, so tau_long is 173 ms to 218 ms at the hot corners against 69 ms to 98 ms at the others, and the resting output stays at 0.091 pA, because MNC holds the tail from vdd between pulses and MN3 draws nothing from V1 then.
+
+Faults
+------
+
+``extender_bypassed`` (``tests/faults/extender_bypassed.patch``) drives MN1's gate from syn_in in place of ext, in the schematic and the layout, so that the weight current flows for the 40 ns strobe alone. In the run above drive_high read 4.2e-6 nA to 3.7e-4 nA at the five corners against 8 nA, and the fault was caught.
+
+Crossings
+---------
+
+``studies/dpi_synapse_crossings.sh`` runs the five benches once on the extracted netlist, outside CI, at ss -40 C and ff 85 C at 3.0 V and 3.6 V, ss 85 C at 3.6 V, sf -40 C and fs 85 C, and ss with low R and C and ff with high R and C at 27 C. Its first run, on the schematic before the layout existed, read tau_short 20.6 ms at ss -40 C and 3.0 V: at the largest Itau and the nominal weight iout stayed under Ith, so the decay had no clean exponential. The decay bench now runs at the largest weight, and the same crossing reads 2.58 ms.
+
+Layout
+------
+
+.. figure:: figures/dpi_synapse_layout.png
+
+   The layout, drawn by ``doc/figures/render_layout.py`` from ``build/gds/dpi_synapse.gds``. C1 (orange, left) and Cx (orange, right) cover three bands of transistors: the DPI and strobe NMOS with the pair in its own p+ ring (bottom), every PMOS in one n-well (middle) and the extender's inverter NMOS (top). Two channels of metal 1 tracks crossed by metal 2 run between the bands.
+
+The block is 41.22 by 27.52 um (1134.4 um2) and is flat. V1 carries only the pair's middle drain column and MP1's drain. The eight ports are labelled on metal 1 at the left and right edges. The abstract is ``lef/dpi_synapse.lef``, which signoff's rebuilt check holds to a fresh build. In the extraction Magic gives the whole n+ ring on vdd to the source junction of one of the pair's dummies, the only NMOS terminal on vdd, which adds a small leak from vdd to vss and is counted in the supply figures.

@@ -749,3 +749,11 @@ In run D the smallest matched step is 1.072 V (ss_cold) against the 0.720 V requ
 The sign-off plants search_line_swapped and compare_stack_open, each of which must fail match_pattern, and the datasheet (section Faults) gives what each reads. The synapse pair's vthr_syn side with its drain open is a listed miss, because at the bench's 20 uA the pair runs in strong inversion and that side never conducts. ``tests/test_cam_benches.py`` keeps it as a strict expected failure. ``studies/cam_tag_crossings.sh`` runs the search, memory and keeper benches on the extracted netlist at the crossings, outside CI.
 
 ``sadel.cam.layout.layout()`` returns the block as one ``Cell`` of 206.57 by 90.875 um. Its ``Tiles`` draw the strips with shared frames: the bit cell and the row periphery share one, and the search-line strip, the match latch and the synapse another. The bit cell, the bit-line strip and the search-line strip are widened to the widest of the three, 17.525 um, so that each column's seven metal 4 lines (``COLUMN_LINES``, bl at 2 um to slb at 14 um from the column's left edge) run straight from the bit cells down to the pins. ``layout()`` places the tiles, runs each word's mlb down to the latch on metal 4, ties C1's bottom plate to the synapse's p+ ring and its top plate to v1, and labels v1 on its metal 4 line, the match lines ml0 to ml3 on their metal 3 tracks and the bit lines bl0 to bl7 and blb0 to blb7 on their metal 4 lines in the top cell, so that the benches can probe them even in a netlist extracted from a layout that fails LVS. The datasheet (cam_tag: CAM tag array and DPI synapse, section Layout) gives the floorplan, the pins by edge and the tile sizes. The block's abstract is ``lef/cam_tag.lef``, written with the pin directions of ``sadel.cam.layout.DIRECTIONS``, and ``make check`` runs the guard-ring check on the block, which finds seven rings, among them one p+ ring around 114 NMOS gates.
+
+DPI synapse
+-----------
+
+``sadel.dpi`` holds the synapse block: ``sizing`` (the sizes, bias currents and hand figures, with ``check``), ``schematic`` (the parts list, each a library cell with its nets, and the netlist written from it), ``layout``, ``benches`` and ``measure``. The layout places exactly the cells of the parts list, so LVS compares like with like. It stacks three guard-ringed bands, the DPI and strobe NMOS with the pair in its own ring, the PMOS in one n-well, and the extender's inverter NMOS, and turns their gates towards two channels of metal 1 tracks crossed by metal 2. C1 and Cx lie over the bands on metal 3 and metal 4, which nothing else uses there, and come down through via stacks in a column between them.
+
+Each bench deck holds one synapse with its bias diodes on a supply of their own and runs one transient per case, changing the bias currents and the selected strobe train with ``alterparam`` and ``reset``. Each train is a piecewise-linear source in series with the others, at vdd times its selector parameter, so the deck stays a plain ngspice deck that signoff can sample: a sample keeps its mismatch across the cases. A run of the whole configuration took 2 min 49 s on six cores of this project's machine (``signoff run signoff/dpi_synapse.toml`` at commit 4883db8), the drive bench's 35 runs the most of it.
+

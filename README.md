@@ -129,6 +129,24 @@ The sign-off is known to miss the following, each listed in the datasheet:
 
 `studies/cam_tag_crossings.sh` runs the search, memory and keeper benches on the extracted netlist at the crossings of supply, temperature and corner, outside CI. The datasheet, doc/cam_tag.rst, gives the operation with its timing, the pins, the figures at every corner, the faults and the layout, and the block's abstract is `lef/cam_tag.lef`, which signoff's rebuilt check holds to a fresh build. Bus pins are spelled without brackets (`wl0` to `wl3`, `match0` to `match3`).
 
+## DPI synapse
+
+`signoff/dpi_synapse.toml` holds the differential-pair-integrator synapse of the reference paper (section 2.2), with a pulse extender in front of its input switch, to its own specification. `python -m sadel.dpi.sizing` prints its hand figures, `sadel.dpi.schematic` writes `cells/dpi_synapse.spice` and `sadel.dpi.layout` draws `build/gds/dpi_synapse.gds` from the library's cells, with C1 and Cx over three bands of guard-ringed transistors. `python -m sadel.dpi.benches` writes the decay, rate, drive, supply and rest benches in `benches/dpi_synapse/`, and `python -m sadel.dpi.measure BENCH` reads their figures. Every bias is a current into a diode outside the block. The block is 41.22 by 27.52 um and clean in DRC and LVS.
+
+| Row | Limit | Worst, extracted |
+|---|---|---|
+| tau_short | at most 5 ms | 4.04 ms (ss_hot) |
+| tau_long | at least 50 ms | 69.0 ms (ff_cold) |
+| rate_linearity | at most 10 % | 8.92 % (ff_cold) |
+| drive_low | at most 2 nA | 1.600 nA (ss_hot) |
+| drive_high | at least 8 nA | 11.56 nA (ff_cold) |
+| rest_current | at most 20 pA | 0.091 pA (ff_hot) |
+| output_mismatch | sigma/mean at most 0.15 | 0.121 (tt, 30 samples) |
+| supply_current | at most 20 nA | 1.50 nA (ff_hot) |
+| area | at most 1500 um2 | 1134.4 um2 |
+
+The figures are from `signoff run signoff/dpi_synapse.toml` at commit 4883db8, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.7e-4 nA. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI) and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
+
 ## Checks of the project's own
 
 `python -m sadel.checks.mim_capacitance NETLIST CELL --stated FF --percent 3` measures the capacitance between two ports of a capacitor subcircuit with ngspice at 1 MHz and the tt models, and exits 1 when it lies outside the stated value's band. The first port is driven and the current is read in the second, so neither plate's capacitance to the substrate counts. A subcircuit of more than two ports needs `--drive NET --sense NET`, and its other ports are held at 0 V. A missing netlist, subcircuit or port, a missing ngspice, a failed or timed-out run and an unreadable or zero result all exit 2. The tests hold both MIM cells and each group of the neuron's array to their stated values within 3 % on the extracted netlists, and the measurement itself to the kit's expression on the schematic netlists within 0.5 %.
