@@ -115,3 +115,49 @@ def connect(cell, first, second, layer, horizontal_first=True):
     if start == end:
         return []
     return l_route(cell, start, end, (layer, layer), horizontal_first)
+
+
+class Wiring:
+    """A block's own routes, net by net.
+
+    Each shape is refused where it touches or crowds a shape that is not its
+    net's, so that a layout the routes cannot serve raises GeneratorError.
+    """
+
+    def __init__(self, cell, name):
+        self.cell, self.name = cell, name
+        self.shapes = {}
+
+    def claim(self, net, layer, box):
+        """Count the shapes of `layer` that touch `box`, a port, as the net's own."""
+        own = self.shapes.setdefault(net, [])
+        own += [other for layer_name, other in self.cell.boxes if layer_name == layer and gap(other, box) == 0]
+
+    def refused(self, net, error):
+        return GeneratorError(f"{self.name}: the {net} route would short: {error}")
+
+    def rect(self, net, layer, box):
+        try:
+            clear(self.cell, layer, box, allowed=self.shapes.setdefault(net, []))
+        except GeneratorError as error:
+            raise self.refused(net, error) from None
+        self.shapes[net].append(self.cell.add(layer, box))
+        return box
+
+    def wire(self, net, layer, start, end, width=None):
+        try:
+            box = wire(self.cell, layer, start, end, width, allowed=self.shapes.setdefault(net, []))
+        except GeneratorError as error:
+            raise self.refused(net, error) from None
+        self.shapes[net].append(box)
+        return box
+
+    def via(self, net, bottom, top, point, stretch=None):
+        try:
+            landings = via(self.cell, bottom, top, *point, allowed=self.shapes.setdefault(net, []),
+                           stretch=stretch)
+        except GeneratorError as error:
+            raise self.refused(net, error) from None
+        self.shapes[net] += landings.values()
+        return landings
+

@@ -87,7 +87,7 @@ def test_layout_is_byte_identical(tmp_path):
 def test_a_route_that_would_short_is_refused():
     cell = layout.layout()
     vw, vext = (next(port for port in cell.ports if port.net == net) for net in ("vw", "vext"))
-    wiring = layout.Wiring(cell)
+    wiring = layout.Wiring(cell, layout.NAME)
     wiring.claim("vw", "met1", vw.box)
     x, y = route.centre(vw.box)
     with pytest.raises(GeneratorError, match="the vw route would short"):

@@ -92,7 +92,7 @@ def test_layout_matches_its_schematic(tmp_path, counts):
 def test_a_route_that_would_short_is_refused():
     cell = layout.layout()
     vmem, vss = (next(port for port in cell.ports if port.net == net) for net in ("vmem", "vss"))
-    wiring = layout.Wiring(cell)
+    wiring = route.Wiring(cell, layout.NAME)
     wiring.claim("vmem", "met2", vmem.box)
     x, y = route.centre(vmem.box)
     with pytest.raises(GeneratorError, match="the vmem route would short"):

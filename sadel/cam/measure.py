@@ -1,11 +1,9 @@
 """Figures of the CAM tag array's testbenches, read from ngspice wrdata files."""
 
 import bisect
-import os
 import sys
-from pathlib import Path
 
-from ..neuron.measure import MeasurementError, Parser, emit, read_waveform
+from ..neuron.measure import MeasurementError, bench_main, read_waveform
 from . import patterns
 
 # synapse windows in ns from the start of a search cycle
@@ -292,15 +290,7 @@ MEASURES = {"search": measure_search, "memory": measure_memory}
 
 
 def main(argv=None):
-    parser = Parser(prog="sadel.cam.measure", description=__doc__)
-    parser.add_argument("bench", choices=MEASURES)
-    parser.add_argument("--dir", help="run folder holding the wrdata files (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        parser.error("give --dir or set SIGNOFF_DIR")
-    return emit(lambda: MEASURES[args.bench](Path(folder)))
+    return bench_main("sadel.cam.measure", __doc__, MEASURES, argv)
 
 
 if __name__ == "__main__":

@@ -225,8 +225,13 @@ def source(pin, spans, width=96):
     for rise, fall in spans:
         points += [f"{nanoseconds(rise)} 0", f"{nanoseconds(rise + EDGE_NS)} {{vdd}}",
                    f"{nanoseconds(fall)} {{vdd}}", f"{nanoseconds(fall + EDGE_NS)} 0"]
-    points[-1] += ")"
-    lines = [f"v{pin} {pin} 0 pwl(" + points[0]]
+    return pwl(f"v{pin} {pin} 0", points, width)
+
+
+def pwl(head, points, width=96):
+    """A piecewise-linear source of `points` ("time value" strings), folded into lines of `width`."""
+    points = points[:-1] + [points[-1] + ")"]
+    lines = [f"{head} pwl(" + points[0]]
     for point in points[1:]:
         if len(lines[-1]) + len(point) + 1 > width:
             lines.append("+ " + point)

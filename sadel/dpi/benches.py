@@ -4,8 +4,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cam.patterns import pwl
 from .schematic import NAME, PINS
-from .sizing import DESIGN, RATES
+from .sizing import DESIGN
 
 BENCHES = Path("benches") / NAME
 GENERATOR = "sadel.dpi.benches (python -m sadel.dpi.benches)"
@@ -37,7 +38,7 @@ class Train:
     events: int
 
 
-def pulses(train, width=96):
+def pulses(train):
     """A PWL source of the train's strobes, as high as vdd times its selector parameter."""
     points = ["0 0"]
     for index in range(train.events):
@@ -45,18 +46,7 @@ def pulses(train, width=96):
         points += [f"{start:.12g} 0", f"{start + EDGE_S:.12g} {{vdd*on_{train.name}}}",
                    f"{start + EDGE_S + STROBE_S:.12g} {{vdd*on_{train.name}}}",
                    f"{start + 2 * EDGE_S + STROBE_S:.12g} 0"]
-    points[-1] += ")"
     return points
-
-
-def source(name, plus, minus, points, width=96):
-    lines = [f"{name} {plus} {minus} pwl(" + points[0]]
-    for point in points[1:]:
-        if len(lines[-1]) + len(point) + 1 > width:
-            lines.append("+ " + point)
-        else:
-            lines[-1] += " " + point
-    return lines
 
 
 def diode(name, size, drain, rail):
@@ -90,7 +80,7 @@ def deck(name, runs, trains=(), supply=False, design=DESIGN):
     if trains:
         nodes = ["syn_in"] + [f"syn_{index}" for index in range(1, len(trains))] + ["0"]
         for index, train in enumerate(trains):
-            lines += source(f"vsyn_{train.name}", nodes[index], nodes[index + 1], pulses(train))
+            lines += pwl(f"vsyn_{train.name} {nodes[index]} {nodes[index + 1]}", pulses(train))
     else:
         lines.append("vsyn syn_in 0 dc 0")
     lines += ["",

@@ -120,41 +120,8 @@ def strap(left, right):
     return Box(left.columns()[-1].x0, y - STRAP // 2, right.columns()[0].x1, y + STRAP // 2)
 
 
-class Wiring:
-    """The block's own routes, net by net, each refused where it touches or crowds another net's shape."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.shapes = {}
-
-    def claim(self, net, layer, box):
-        own = self.shapes.setdefault(net, [])
-        own += [other for name, other in self.cell.boxes if name == layer and route.gap(other, box) == 0]
-
-    def rect(self, net, layer, box):
-        try:
-            route.clear(self.cell, layer, box, allowed=self.shapes.setdefault(net, []))
-        except GeneratorError as error:
-            raise GeneratorError(f"{NAME}: the {net} route would short: {error}") from None
-        self.shapes[net].append(self.cell.add(layer, box))
-        return box
-
-    def wire(self, net, layer, start, end, width):
-        try:
-            box = route.wire(self.cell, layer, start, end, width, allowed=self.shapes.setdefault(net, []))
-        except GeneratorError as error:
-            raise GeneratorError(f"{NAME}: the {net} route would short: {error}") from None
-        self.shapes[net].append(box)
-        return box
-
-    def via(self, net, bottom, top, point, stretch=None):
-        try:
-            landings = route.via(self.cell, bottom, top, *point, allowed=self.shapes.setdefault(net, []),
-                                 stretch=stretch)
-        except GeneratorError as error:
-            raise GeneratorError(f"{NAME}: the {net} route would short: {error}") from None
-        self.shapes[net] += landings.values()
-        return landings
+class Wiring(route.Wiring):
+    """The shared route owner, with metal 2 risers of the channel width."""
 
     def riser(self, net, x, start_y, end_y):
         """A metal 2 wire up or down at x."""
@@ -381,7 +348,7 @@ def layout(design=DESIGN):
         hvi = hvi.union(box)
     cell.add("hvi", hvi)
 
-    wiring = Wiring(cell)
+    wiring = Wiring(cell, NAME)
     claim_ports(wiring, lower.values())
     claim_ports(wiring, pmos.values())
     claim_ports(wiring, nmos.values())

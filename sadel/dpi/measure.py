@@ -1,12 +1,10 @@
 """Figures of the DPI synapse's testbenches, read from ngspice wrdata files."""
 
 import bisect
-import os
 import statistics
 import sys
-from pathlib import Path
 
-from ..neuron.measure import (MeasurementError, Parser, emit, first_crossing, linearity_deviation_pct,
+from ..neuron.measure import (MeasurementError, bench_main, first_crossing, linearity_deviation_pct,
                               read_waveform, rising_edges)
 
 # decay
@@ -163,15 +161,7 @@ MEASURES = {"decay": measure_decay, "rate": measure_rate, "drive": measure_drive
 
 
 def main(argv=None):
-    parser = Parser(prog="sadel.dpi.measure", description=__doc__)
-    parser.add_argument("bench", choices=MEASURES)
-    parser.add_argument("--dir", help="run folder holding the wrdata files (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        parser.error("give --dir or set SIGNOFF_DIR")
-    return emit(lambda: MEASURES[args.bench](Path(folder)))
+    return bench_main("sadel.dpi.measure", __doc__, MEASURES, argv)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import sys
 
 from ..cell import write_netlist
+from ..parts import kit_devices, netlist as parts_netlist
 from ..devices import mim_cap, mosfet
 from ..diff_pair import diff_pair
 from .sizing import DESIGN
@@ -52,30 +53,11 @@ def parts(design=DESIGN):
 
 def devices(design=DESIGN):
     """Every kit device of the synapse as (model, nets, parameters), nets named at the top."""
-    found = []
-    for instance, cell, nets in parts(design):
-        for device in cell.instances:
-            renamed = tuple(nets.get(net, f"{instance}.{net}") for net in device.nets)
-            found.append((device.model, renamed, device.params))
-    return found
+    return kit_devices(parts(design))
 
 
 def netlist(design=DESIGN):
-    lines = [f"* {NAME}, written by {GENERATOR}"]
-    definitions = {}
-    body = []
-    for instance, cell, nets in parts(design):
-        missing = [pin for pin in cell.pins if pin not in nets]
-        if missing:
-            raise ValueError(f"{instance}: pins {', '.join(missing)} of {cell.name} are not connected")
-        definitions.setdefault(cell.name, cell.spice().split("\n", 1)[1])
-        body.append(f"X{instance} {' '.join(nets[pin] for pin in cell.pins)} {cell.name}")
-    for text in definitions.values():
-        lines.append(text.rstrip("\n"))
-    lines.append(f".subckt {NAME} {' '.join(PINS)}")
-    lines += body
-    lines.append(f".ends {NAME}")
-    return "\n".join(lines) + "\n"
+    return parts_netlist(NAME, PINS, GENERATOR, parts(design))
 
 
 def write(folder):

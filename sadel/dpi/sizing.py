@@ -9,6 +9,7 @@ paper's section 2.2 and its source [9]).
 import sys
 from dataclasses import dataclass, field
 
+from ..neuron.sizing import Size
 from ..tech import mim_capacitance_ff
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -26,18 +27,6 @@ RATES = (20, 50, 100, 200)
 DRIVE_RATE = 100
 # temperatures of the corners, C
 COLD, HOT = -40, 85
-
-
-@dataclass(frozen=True)
-class Size:
-    model: str
-    w: float            # one finger, um
-    l: float
-    fingers: int = 1
-
-    @property
-    def ratio(self):
-        return self.w * self.fingers / self.l
 
 
 @dataclass(frozen=True)

@@ -22,37 +22,6 @@ PIN = 300
 SIDES = ("left", "bottom", "right", "top")
 
 
-class Wiring:
-    """The block's own routes, net by net.
-
-    Each wire and via is refused where it touches or crowds a shape that is not
-    its net's, so that a layout the routes cannot serve raises GeneratorError.
-    """
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.shapes = {}
-
-    def claim(self, net, layer, box):
-        """Count the shapes of `layer` that touch `box`, a port, as the net's own."""
-        own = self.shapes.setdefault(net, [])
-        own += [other for name, other in self.cell.boxes if name == layer and route.gap(other, box) == 0]
-
-    def wire(self, net, layer, start, end, width=None):
-        try:
-            box = route.wire(self.cell, layer, start, end, width, allowed=self.shapes[net])
-        except GeneratorError as error:
-            raise GeneratorError(f"{NAME}: the {net} route would short: {error}") from None
-        self.shapes[net].append(box)
-
-    def via(self, net, bottom, top, point):
-        try:
-            landings = route.via(self.cell, bottom, top, *point, allowed=self.shapes[net])
-        except GeneratorError as error:
-            raise GeneratorError(f"{NAME}: the {net} route would short: {error}") from None
-        self.shapes[net] += landings.values()
-
-
 def moved_ports(cell, dx, dy):
     return [Port(port.net, port.layer, port.box.moved(dx, dy)) for port in cell.ports]
 
@@ -173,7 +142,7 @@ def layout(design=DESIGN):
     cell.obstruct("met2", lower_box)
     cell.obstruct("met2", upper_box)
 
-    wiring = Wiring(cell)
+    wiring = route.Wiring(cell, NAME)
     channel(wiring, lower, lower_box, upper, upper_box, channel_low)
 
     # where each port comes down to metal 2: vmem at the channel and vss on the left,

@@ -372,6 +372,19 @@ def main(argv=None):
     return emit(lambda: MEASURES[args.bench](Path(folder), args))
 
 
+def bench_main(prog, description, measures, argv=None):
+    """`python -m PROG BENCH [--dir DIR]`: the figures of one bench's run folder."""
+    parser = Parser(prog=prog, description=description)
+    parser.add_argument("bench", choices=measures)
+    parser.add_argument("--dir", help="run folder holding the wrdata files (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    return emit(lambda: measures[args.bench](Path(folder)))
+
+
 def emit(compute):
     """Print the figures that `compute()` returns, or its error; returns the exit status."""
     try:

@@ -30,6 +30,11 @@ class Size:
     l: float
     fingers: int = 1
 
+    @property
+    def ratio(self):
+        """W/L of all fingers together."""
+        return self.w * self.fingers / self.l
+
 
 @dataclass(frozen=True)
 class Design:
