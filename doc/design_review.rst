@@ -403,3 +403,9 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - None in this release. The neuron tile, which joins both, replaces the tag array's synapse with this block.
      - Read in cells/cam_tag.spice and cells/dpi_synapse.spice.
      - open
+   * - 9.12
+     - moderate
+     - At sf -40 C, a crossing outside the specification's five corners, rate_linearity reads 14.33 % on the extracted netlist. Each event's jump grows with the output there (0.55 nA at 20 Hz, 0.63 nA at 200 Hz), and the cause was not found.
+     - None yet. The earlier vthr diode (40/4 x 4 at 0.7 nA) read 4.03 % at this crossing but let vthr fall 12 mV, against case 9.5's rule.
+     - ``studies/dpi_synapse_crossings.sh`` at commit 4883db8, and ``signoff sim studies/dpi_synapse_crossings.toml rate --corner sf_cold --samples 0`` repeated alone at commit 59c6774.
+     - listed miss

@@ -232,7 +232,75 @@ Faults
 Crossings
 ---------
 
-``studies/dpi_synapse_crossings.sh`` runs the five benches once on the extracted netlist, outside CI, at ss -40 C and ff 85 C at 3.0 V and 3.6 V, ss 85 C at 3.6 V, sf -40 C and fs 85 C, and ss with low R and C and ff with high R and C at 27 C. Its first run, on the schematic before the layout existed, read tau_short 20.6 ms at ss -40 C and 3.0 V: at the largest Itau and the nominal weight iout stayed under Ith, so the decay had no clean exponential. The decay bench now runs at the largest weight, and the same crossing reads 2.58 ms.
+``studies/dpi_synapse_crossings.sh`` runs the five benches once on the extracted netlist, outside CI, at ss -40 C and ff 85 C at 3.0 V and 3.6 V, ss 85 C at 3.6 V, sf -40 C and fs 85 C, and ss with low R and C and ff with high R and C at 27 C. Its first run, on the schematic before the layout existed, read tau_short 20.6 ms at ss -40 C and 3.0 V: at the largest Itau and the nominal weight iout stayed under Ith, so the decay had no clean exponential. The decay bench now runs at the largest weight, and the same crossing reads 2.63 ms.
+
+The run at commit 4883db8 on the extracted netlist, whose three last crossings were repeated alone (the same figures), held every row at eight crossings and missed rate_linearity at sf -40 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tau_short, tau_long (ms)
+     - rate_linearity (%)
+     - drive_low, drive_high (nA)
+     - rest (pA)
+     - supply (nA)
+   * - ss -40 C, 3.0 V
+     - 2.63, 87.0
+     - 6.49
+     - 1.100, 13.83
+     - 0.0040
+     - 0.59
+   * - ss -40 C, 3.6 V
+     - 2.64, 87.4
+     - 8.18
+     - 1.269, 15.22
+     - 0.0052
+     - 1.75
+   * - ff 85 C, 3.0 V
+     - 3.21, 172.7
+     - 7.07
+     - 1.193, 14.20
+     - 0.091
+     - 0.98
+   * - ff 85 C, 3.6 V
+     - 3.22, 173.4
+     - 3.90
+     - 1.492, 15.23
+     - 0.091
+     - 2.25
+   * - ss 85 C, 3.6 V
+     - 4.04, 218.4
+     - 7.77
+     - 1.902, 19.80
+     - 0.048
+     - 1.89
+   * - sf -40 C
+     - 2.36, 77.8
+     - 14.33, missed
+     - 0.880, 12.88
+     - 0.0046
+     - 1.53
+   * - fs 85 C
+     - 3.61, 194.5
+     - 5.14
+     - 1.557, 17.14
+     - 0.48
+     - 1.48
+   * - ss, low R and C, 27 C
+     - 2.67, 86.9
+     - 2.28
+     - 0.924, 11.17
+     - 0.0047
+     - 0.98
+   * - ff, high R and C, 27 C
+     - 3.35, 109.1
+     - 1.63
+     - 1.106, 13.46
+     - 0.0048
+     - 1.63
+
+At sf -40 C each event's jump grows with the output, from 0.55 nA at 20 Hz to 0.63 nA at 200 Hz, and the mean at 200 Hz stands 2.16 times that at 100 Hz. The miss is listed. With the earlier 40/4 x 4 vthr diode at 0.7 nA the same crossing read 4.03 %, but that diode let vthr fall 12 mV, against the plan's rule of 10 mV, so the present diode was kept. ss 85 C at 3.6 V reads drive_low 1.902 nA, 5 % under its row.
 
 Layout
 ------
