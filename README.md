@@ -145,7 +145,7 @@ The sign-off is known to miss the following, each listed in the datasheet:
 | supply_current | at most 20 nA | 1.50 nA (ff_hot) |
 | area | at most 1500 um2 | 1134.4 um2 |
 
-The figures are from `signoff run signoff/dpi_synapse.toml` at commit 4883db8, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.7e-4 nA. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI) and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
+The figures are from `signoff run signoff/dpi_synapse.toml` at commit 4883db8, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.7e-4 nA. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI), where every row held at eight crossings and rate_linearity read 14.33 % at sf -40 C, a listed miss, and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
 
 ## Checks of the project's own
 
