@@ -393,9 +393,9 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - fixed
    * - 9.10
      - moderate
-     - The circuit's mean output reads about a third above the DPI's hand form Ith Iw T rate / Itau at the smallest weight and about 1.6 times above it at the nominal weight, where the ideal DPI integrated with the same constants agrees with the hand form within 5 %. The cause was not found.
-     - The hand form is held to the circuit at the smallest weight only, within 0.75 to 1.5 times, which fails a factor of 2 either way. The vthr kick (about 6 %) and MP2's drain-induced barrier lowering (about 10 %) were measured and do not account for it.
-     - ``tests/test_dpi_benches.py`` on the schematic at tt: 0.97 nA against 0.72 nA.
+     - The circuit's mean output reads about a third above the DPI's hand form Ith Iw T rate / Itau at the smallest weight and about 1.6 times above it at the nominal weight, where the ideal DPI integrated with the same constants agrees with the hand form within 5 %.
+     - The hand form is held to the circuit at the smallest weight only, within 0.75 to 1.5 times, which fails a factor of 2 either way. Most of the excess is the kit's width-dependent threshold: the vthr diode's 100 um fingers sit 17.3 mV lower than MP2's 4 um ones at tt, so MP2 carries 55 pA with its gate at vthr against 35 pA by the ratio of W/L. Drawing the diode in fingers of MP2's size (100 fingers of 4/4) is the next step, and the sizing module's Ith with it.
+     - ``tests/test_dpi_benches.py`` on the schematic at tt: 0.97 nA against 0.72 nA. DC runs of the schematic with MN1 held on, at commit 00a65b2 and not kept: MN3 takes half of Iw = 12 nA at V1 = 2.675 V, where MP2 gives 53 pA; vthr reads 2.6728 V with the 100/4 x 4 diode and 2.6901 V with 100 fingers of 4/4, both at 1.75 nA. The vthr kick (about 6 %) and MP2's drain-induced barrier lowering (about 10 %) account for the rest at this weight.
      - open
    * - 9.11
      - minor

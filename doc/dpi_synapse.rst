@@ -220,7 +220,7 @@ Of the stretch rows, supply_current_goal (2 nA) is met. rate_linearity_goal (2 %
 
    Mean iout against the event rate at the nominal biases at the five corners, with the hand form (dashed), from the rate bench of the same run.
 
-The hand figures against the circuit at tt: tau at the largest and smallest Itau are 2.82 ms and 88.2 ms in the hand form against 3.00 ms and 97.6 ms extracted and 2.94 ms and 96.9 ms on the schematic (``signoff sim signoff/dpi_synapse.toml decay drive --schematic --corner tt`` at commit 4883db8). The mean at the smallest weight is 0.72 nA in the hand form against 0.97 nA, both extracted and on the schematic, and the pulse width 51.5 us against the schematic's, which ``tests/test_dpi_benches.py`` reads from one strobe. ``tests/test_dpi_benches.py`` holds tau within 25 %, the pulse width within 20 % and this mean within 0.75 to 1.5 times, on the schematic at tt. The ideal DPI equation integrated numerically with the same constants (a short script run once and not kept) gave 0.69 nA, within 5 % of the hand form, so the third above it is the circuit's, and it grows with the weight: the drive rose 12 to 16 times for ten times the weight at the corners. Its cause was not found. The vthr kick accounts for about 6 % (the 40/4 diode at 0.7 nA against the present one), and MP2's drain-induced barrier lowering for 10 % (a DC run at 35 pA).
+The hand figures against the circuit at tt: tau at the largest and smallest Itau are 2.82 ms and 88.2 ms in the hand form against 3.00 ms and 97.6 ms extracted and 2.94 ms and 96.9 ms on the schematic (``signoff sim signoff/dpi_synapse.toml decay drive --schematic --corner tt`` at commit 4883db8). The mean at the smallest weight is 0.72 nA in the hand form against 0.97 nA, both extracted and on the schematic, and the pulse width 51.5 us against the schematic's, which ``tests/test_dpi_benches.py`` reads from one strobe. ``tests/test_dpi_benches.py`` holds tau within 25 %, the pulse width within 20 % and this mean within 0.75 to 1.5 times, on the schematic at tt. The ideal DPI equation integrated numerically with the same constants (a short script run once and not kept) gave 0.69 nA, within 5 % of the hand form, so the third above it is the circuit's, and it grows with the weight: the drive rose 12 to 16 times for ten times the weight at the corners. Most of it is the kit's width-dependent threshold: the vthr diode's 100 um fingers sit 17.3 mV lower than MP2's 4 um fingers at tt, so MP2 carries 55 pA with its gate at vthr, against the 35 pA that the ratio of W/L gives (DC runs of the schematic, not kept). The vthr kick accounts for about 6 % (the 40/4 diode at 0.7 nA against the present one), and MP2's drain-induced barrier lowering for 10 % (a DC run at 35 pA). A diode drawn in fingers of MP2's size would bring the hand form and the circuit together, and is left for a later change, because it moves every drive figure.
 
 At 85 C the junction leakage of V1's diffusion works against Itau, so tau_long is 173 ms to 218 ms at the hot corners against 69 ms to 98 ms at the others, and the resting output stays at 0.091 pA, because MNC holds the tail from vdd between pulses and MN3 draws nothing from V1 then.
 
