@@ -6,16 +6,13 @@ viout iout 0 dc 1
 
 * bias diodes, on a supply of their own
 vbias vbias 0 dc {vdd}
-xdw0 vw vw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8
+xdw vw vw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8
 iw vbias vw dc {iw}
-xdtau0 vtau vtau vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
+xdtau vtau vtau vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 itau vtau 0 dc {itau}
-xdthr0 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
-xdthr1 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
-xdthr2 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
-xdthr3 vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4
-ithr vthr 0 dc 1.75n
-xdext0 vext vext vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
+xdthr vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=100 mult=100
+ithr vthr 0 dc 2.52n
+xdext vext vext vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 iext vext 0 dc 8n
 
 * strobes, one train selected per run

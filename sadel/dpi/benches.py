@@ -50,9 +50,14 @@ def pulses(train):
 
 
 def diode(name, size, drain, rail):
+    """A kit device of `size.fingers` parallel fingers, as one instance with the kit's multiplier.
+
+    The kit scales its mismatch by mult, so m and mult together stand for the fingers; the
+    vthr diode's 100 repeated instances made the sign-off five times slower.
+    """
     body = "0" if "nfet" in size.model else "vbias"
-    return [f"x{name}{index} {drain} {drain} {rail} {body} {size.model} w={size.w:g} l={size.l:g}"
-            for index in range(size.fingers)]
+    line = f"x{name} {drain} {drain} {rail} {body} {size.model} w={size.w:g} l={size.l:g}"
+    return [line + (f" m={size.fingers} mult={size.fingers}" if size.fingers > 1 else "")]
 
 
 def deck(name, runs, trains=(), supply=False, design=DESIGN):
