@@ -341,13 +341,13 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - serious
      - At 85 C the junction leakage from the pair's tail node, drawn through MN3 from V1, matched Itau in the plan's feasibility study, held V1 at 2.54 V and left about 1 nA at the output with no events, which the time-constant, linearity and drive rows all let pass.
      - A rest_current row of the specification (at most 20 pA without events, from the DC operating point). Between pulses MNC, driven by xn, holds the tail from vdd, so the tail's leakage never flows through MN3, and V1 carries only MN3's drain column and MP1's drain. Every bench starts from the DC operating point.
-     - The rest bench at the five corners on the extracted netlist, ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS): 0.091 pA at ff_hot, 0.0046 pA at the cold corners. tau_long reads 173 ms and 218 ms at the hot corners, where V1's own leakage works against Itau.
+     - The rest bench at the five corners on the extracted netlist, ``signoff run signoff/dpi_synapse.toml`` at commit a12461a (SIGNOFF PASS): 0.091 pA at ff_hot, 0.0046 pA at the cold corners. tau_long reads 173 ms and 218 ms at the hot corners, where V1's own leakage works against Itau.
      - fixed
    * - 9.2
      - moderate
      - A short input switch leaks 81 pA at ff and 85 C against 0.27 pA at L = 4 um.
      - The input switch MN1 is 1/4. Between pulses no current reaches the pair through it, because MNC holds the tail and MN1's leakage is drawn from vdd.
-     - The rest and supply benches at the five corners, ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS).
+     - The rest and supply benches at the five corners, ``signoff run signoff/dpi_synapse.toml`` at commit a12461a (SIGNOFF PASS).
      - fixed
    * - 9.3
      - moderate
@@ -359,13 +359,13 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - moderate
      - The kit's default junction area is zero, so the schematic shows no junction leakage.
      - The rows are judged on the extracted netlist, which carries the drawn areas.
-     - ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS): tau_long at ss_hot reads 218 ms extracted against about 125 ms on the schematic.
+     - ``signoff run signoff/dpi_synapse.toml`` at commit a12461a (SIGNOFF PASS): tau_long at ss_hot reads 218 ms extracted against about 125 ms on the schematic.
      - fixed
    * - 9.5
      - serious
      - A bare 0.1 nA diode on vthr was kicked 0.24 V by the tail and raised the mean output tenfold.
-     - The vthr diode is pfet_g5v0d10v5 100/4 x 4 at 1.75 nA, fifty times Ith, so the kick stays under 10 mV.
-     - The drive deck of the same run at Iw = 40 nA with vthr written out, on the extracted netlist: the largest fall was 7.0 mV (ff_cold), 6.2 mV at tt. A 40/4 x 4 diode at 0.7 nA fell 12 mV and was replaced.
+     - The vthr diode is pfet_g5v0d10v5 4/4 x 100 at 2.52 nA, fifty times Ith, so the kick stays under 10 mV.
+     - The drive deck of the same run at Iw = 40 nA with vthr written out, on the extracted netlist: the largest fall was 6.9 mV (ff_cold), 6.2 mV at tt. A 40/4 x 4 diode at 0.7 nA fell 12 mV and was replaced.
      - fixed
    * - 9.6
      - moderate
@@ -377,7 +377,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - moderate
      - With MP2 at 4/8 the output neared moderate inversion at 10 nA, so each event's jump shrank at 200 Hz. Exploratory decks (the schematic with estimated junction areas, run once and not kept) read the rate's deviation at 9.2 % (ff_hot) and 12.2 % (ss_hot).
      - MP2 is 4/4 x 2 and the pair 4/2 x 2 a side, both weakly inverted at the largest outputs.
-     - rate_linearity 1.13 % to 8.92 % in ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS).
+     - rate_linearity 1.22 % to 8.24 % in ``signoff run signoff/dpi_synapse.toml`` at commit a12461a (SIGNOFF PASS).
      - fixed
    * - 9.8
      - moderate
@@ -389,14 +389,14 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - moderate
      - Under the extender_bypassed fault the drive means were a few femtoamperes and wandered by more than 1 % from block to block, so the drive bench gave no figure and the fault was counted as not caught.
      - A block change under 1 pA also counts as settled, far below the drive rows' nanoamperes.
-     - ``tests/test_dpi_measure.py`` (0.9 pA and 1.1 pA changes), and ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8 (SIGNOFF PASS), where extender_bypassed read drive_high at most 3.7e-4 nA.
+     - ``tests/test_dpi_measure.py`` (0.9 pA and 1.1 pA changes), and ``signoff run signoff/dpi_synapse.toml`` at commit a12461a (SIGNOFF PASS), where extender_bypassed read drive_high at most 3.7e-4 nA.
      - fixed
    * - 9.10
      - moderate
-     - The circuit's mean output reads about a third above the DPI's hand form Ith Iw T rate / Itau at the smallest weight and about 1.6 times above it at the nominal weight, where the ideal DPI integrated with the same constants agrees with the hand form within 5 %.
-     - The hand form is held to the circuit at the smallest weight only, within 0.75 to 1.5 times, which fails a factor of 2 either way. Most of the excess is the kit's width-dependent threshold: the vthr diode's 100 um fingers sit 17.3 mV lower than MP2's 4 um ones at tt, so MP2 carries 55 pA with its gate at vthr against 35 pA by the ratio of W/L. Drawing the diode in fingers of MP2's size (100 fingers of 4/4) is the next step, and the sizing module's Ith with it.
-     - ``tests/test_dpi_benches.py`` on the schematic at tt: 0.97 nA against 0.72 nA. DC runs of the schematic with MN1 held on, at commit 00a65b2 and not kept: MN3 takes half of Iw = 12 nA at V1 = 2.675 V, where MP2 gives 53 pA; vthr reads 2.6728 V with the 100/4 x 4 diode and 2.6901 V with 100 fingers of 4/4, both at 1.75 nA. The vthr kick (about 6 %) and MP2's drain-induced barrier lowering (about 10 %) account for the rest at this weight.
-     - open
+     - With the vthr diode in 100 um fingers the circuit's mean output read about a third above the DPI's hand form Ith Iw T rate / Itau at the smallest weight and 1.6 times above it at the nominal weight, while the ideal DPI equation integrated with the same constants (a short script run once and not kept) agreed with the hand form within 5 %. The kit's threshold depends on a finger's width: the diode's fingers sat 17.3 mV lower than MP2's 4 um ones, so MP2 carried 55 pA with its gate at vthr against the 35 pA of the W/L ratio (DC runs of the schematic at tt, not kept).
+     - The vthr diode is drawn in fingers of MP2's size, 4/4, and the hand form's Ith is the ratio of W/L again.
+     - ``tests/test_dpi_benches.py`` on the schematic at tt holds the mean at the smallest weight within 25 % of the hand form: 0.95 nA against 1.04 nA at commit a12461a.
+     - fixed
    * - 9.11
      - minor
      - The tag array's own synapse subcircuit is also named dpi_synapse, the name of this block, so a netlist that includes both blocks would hold two definitions.
@@ -405,7 +405,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - open
    * - 9.12
      - moderate
-     - At sf -40 C, a crossing outside the specification's five corners, rate_linearity reads 14.33 % on the extracted netlist. Each event's jump grows with the output there (0.55 nA at 20 Hz, 0.63 nA at 200 Hz), and the cause was not found.
-     - None yet. The earlier vthr diode (40/4 x 4 at 0.7 nA) read 4.03 % at this crossing but let vthr fall 12 mV, against case 9.5's rule.
-     - ``studies/dpi_synapse_crossings.sh`` at commit 4883db8, and ``signoff sim studies/dpi_synapse_crossings.toml rate --corner sf_cold --samples 0`` repeated alone at commit 59c6774.
-     - listed miss
+     - At sf -40 C, a crossing outside the five corners, rate_linearity read 14.33 % with the vthr diode in 100 um fingers: each event's jump grew with the output, from 0.55 nA at 20 Hz to 0.63 nA at 200 Hz.
+     - The diode in fingers of MP2's size (case 9.10).
+     - ``studies/dpi_synapse_crossings.sh`` at commit 4883db8 (14.33 %) and at commit a12461a (4.53 %, every row held at the nine crossings).
+     - fixed
+

@@ -83,9 +83,9 @@ Sizing
    * - pulse width T
      - 51.5 us
    * - Ith
-     - 35.0 pA
+     - 50.4 pA
    * - mean at 100 Hz, Iw = 4 nA, 12 nA and 40 nA
-     - 0.72 nA, 2.16 nA and 7.21 nA
+     - 1.04 nA, 3.12 nA and 10.38 nA
 
 Pins and biases
 ---------------
@@ -113,8 +113,8 @@ Every bias is a current into a diode-connected device outside the block, the inp
      - 0.8 pA to 25 pA, nominal 1 pA
    * - vthr
      - gain, through Ith
-     - pfet_g5v0d10v5 100/4 x 4, from vdd
-     - 1.75 nA
+     - pfet_g5v0d10v5 4/4 x 100, from vdd
+     - 2.52 nA
    * - vext
      - extender's refill current
      - pfet_g5v0d10v5 4/8, from vdd
@@ -128,7 +128,7 @@ Every bias is a current into a diode-connected device outside the block, the inp
      -
      -
 
-The vthr diode is wide and fed with 1.75 nA, fifty times Ith, so that the tail's swing at each pulse moves vthr by at most 7 mV (extracted, Iw = 40 nA, at tt, ss_hot and ff_cold), where a bare 0.1 nA diode was kicked 0.24 V in the plan's feasibility study. A 40/4 x 4 diode at 0.7 nA let it fall 12 mV.
+The vthr diode is drawn in fingers of MP2's size, because the kit's threshold depends on a finger's width: diodes of 100 um fingers sat 17.3 mV lower and gave MP2 55 pA at vthr where the ratio of W/L gave 35 pA. It is wide and fed with 2.52 nA, fifty times Ith, so that the tail's swing at each pulse moves vthr by at most 6.9 mV (extracted, Iw = 40 nA, at tt, ss_hot and ff_cold), where a bare 0.1 nA diode was kicked 0.24 V in the plan's feasibility study and a 40/4 x 4 diode at 0.7 nA fell 12 mV. The benches write it as one kit instance with m = 100 and mult = 100, the kit's own multiplier, by which it scales the mismatch. A hundred instances gave the same vthr to 1 uV and made the sign-off five times slower.
 
 Benches
 -------
@@ -164,7 +164,7 @@ A drive or rate figure is the first mean of ten event periods that comes within 
 Specification
 -------------
 
-Every row is measured on the extracted netlist at the five corners (tt at 27 C, ss and ff at -40 C and 85 C with their R and C corners, all at 3.3 V), output_mismatch over 30 mismatch samples at tt, with the bias diodes sampled with the block. The figures are from ``signoff run signoff/dpi_synapse.toml`` at commit 4883db8, which ended in SIGNOFF PASS.
+Every row is measured on the extracted netlist at the five corners (tt at 27 C, ss and ff at -40 C and 85 C with their R and C corners, all at 3.3 V), output_mismatch over 30 mismatch samples at tt, with the bias diodes sampled with the block. The figures are from ``signoff run signoff/dpi_synapse.toml`` at commit a12461a, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -179,20 +179,20 @@ Every row is measured on the extracted netlist at the five corners (tt at 27 C, 
      - 2.09 ms (ff_cold) to 4.04 ms
    * - tau_long
      - at least 50 ms
-     - 69.0 ms (ff_cold)
-     - 69.0 ms to 217.8 ms (ss_hot)
+     - 68.8 ms (ff_cold)
+     - 68.8 ms to 217.9 ms (ss_hot)
    * - rate_linearity
      - at most 10 %
-     - 8.92 % (ff_cold)
-     - 1.13 % (tt) to 8.92 %
+     - 8.24 % (ff_cold)
+     - 1.22 % (tt) to 8.24 %
    * - drive_low
      - at most 2 nA
-     - 1.600 nA (ss_hot)
-     - 0.889 nA (ff_cold) to 1.600 nA
+     - 1.636 nA (ss_hot)
+     - 0.818 nA (ff_cold) to 1.636 nA
    * - drive_high
      - at least 8 nA
-     - 11.56 nA (ff_cold)
-     - 11.56 nA to 17.85 nA (ss_hot)
+     - 10.69 nA (ff_cold)
+     - 10.69 nA to 18.18 nA (ss_hot)
    * - rest_current
      - at most 20 pA
      - 0.091 pA (ff_hot)
@@ -220,7 +220,7 @@ Of the stretch rows, supply_current_goal (2 nA) is met. rate_linearity_goal (2 %
 
    Mean iout against the event rate at the nominal biases at the five corners, with the hand form (dashed), from the rate bench of the same run.
 
-The hand figures against the circuit at tt: tau at the largest and smallest Itau are 2.82 ms and 88.2 ms in the hand form against 3.00 ms and 97.6 ms extracted and 2.94 ms and 96.9 ms on the schematic (``signoff sim signoff/dpi_synapse.toml decay drive --schematic --corner tt`` at commit 4883db8). The mean at the smallest weight is 0.72 nA in the hand form against 0.97 nA, both extracted and on the schematic, and the pulse width 51.5 us against the schematic's, which ``tests/test_dpi_benches.py`` reads from one strobe. ``tests/test_dpi_benches.py`` holds tau within 25 %, the pulse width within 20 % and this mean within 0.75 to 1.5 times, on the schematic at tt. The ideal DPI equation integrated numerically with the same constants (a short script run once and not kept) gave 0.69 nA, within 5 % of the hand form, so the third above it is the circuit's, and it grows with the weight: the drive rose 12 to 16 times for ten times the weight at the corners. Most of it is the kit's width-dependent threshold: the vthr diode's 100 um fingers sit 17.3 mV lower than MP2's 4 um fingers at tt, so MP2 carries 55 pA with its gate at vthr, against the 35 pA that the ratio of W/L gives (DC runs of the schematic, not kept). The vthr kick accounts for about 6 % (the 40/4 diode at 0.7 nA against the present one), and MP2's drain-induced barrier lowering for 10 % (a DC run at 35 pA). A diode drawn in fingers of MP2's size would bring the hand form and the circuit together, and is left for a later change, because it moves every drive figure.
+The hand figures against the circuit at tt: tau at the largest and smallest Itau are 2.82 ms and 88.2 ms in the hand form against 3.00 ms and 97.6 ms extracted and 2.94 ms and 96.8 ms on the schematic (``signoff sim signoff/dpi_synapse.toml decay drive --schematic --corner tt`` at commit a12461a). The mean at the smallest weight is 1.04 nA in the hand form against 0.95 nA, both extracted and on the schematic, and the pulse width 51.5 us against the schematic's, which ``tests/test_dpi_benches.py`` reads from one strobe. That test holds tau and this mean within 25 % and the pulse width within 20 %, on the schematic at tt. At the largest weight the circuit gives 11.4 nA against 10.4 nA, and the drive rose 11.4 to 13.2 times for ten times the weight at the corners. The vthr kick and MP2's drain-induced barrier lowering (10 % in a DC run at 35 pA) are the known parts of the difference.
 
 At 85 C the junction leakage of V1's diffusion works against Itau, so tau_long is 173 ms to 218 ms at the hot corners against 69 ms to 98 ms at the others, and the resting output stays at 0.091 pA, because MNC holds the tail from vdd between pulses and MN3 draws nothing from V1 then.
 
@@ -234,7 +234,7 @@ Crossings
 
 ``studies/dpi_synapse_crossings.sh`` runs the five benches once on the extracted netlist, outside CI, at ss -40 C and ff 85 C at 3.0 V and 3.6 V, ss 85 C at 3.6 V, sf -40 C and fs 85 C, and ss with low R and C and ff with high R and C at 27 C. Its first run, on the schematic before the layout existed, read tau_short 20.6 ms at ss -40 C and 3.0 V: at the largest Itau and the nominal weight iout stayed under Ith, so the decay had no clean exponential. The decay bench now runs at the largest weight, and the same crossing reads 2.63 ms.
 
-The run at commit 4883db8 on the extracted netlist, whose three last crossings were repeated alone (the same figures), held every row at eight crossings and missed rate_linearity at sf -40 C:
+The run at commit a12461a on the extracted netlist held every row at all nine crossings:
 
 .. list-table::
    :header-rows: 1
@@ -246,61 +246,61 @@ The run at commit 4883db8 on the extracted netlist, whose three last crossings w
      - rest (pA)
      - supply (nA)
    * - ss -40 C, 3.0 V
-     - 2.63, 87.0
-     - 6.49
-     - 1.100, 13.83
+     - 2.63, 86.7
+     - 6.12
+     - 0.986, 12.52
      - 0.0040
      - 0.59
    * - ss -40 C, 3.6 V
-     - 2.64, 87.4
-     - 8.18
-     - 1.269, 15.22
+     - 2.63, 87.1
+     - 7.95
+     - 1.146, 13.79
      - 0.0052
      - 1.75
    * - ff 85 C, 3.0 V
-     - 3.21, 172.7
-     - 7.07
-     - 1.193, 14.20
+     - 3.21, 172.8
+     - 7.12
+     - 1.240, 14.56
      - 0.091
      - 0.98
    * - ff 85 C, 3.6 V
      - 3.22, 173.4
-     - 3.90
-     - 1.492, 15.23
+     - 7.87
+     - 1.540, 15.58
      - 0.091
-     - 2.25
+     - 2.24
    * - ss 85 C, 3.6 V
-     - 4.04, 218.4
-     - 7.77
-     - 1.902, 19.80
+     - 4.04, 218.5
+     - 7.80
+     - 1.941, 20.16
      - 0.048
      - 1.89
    * - sf -40 C
-     - 2.36, 77.8
-     - 14.33, missed
-     - 0.880, 12.88
+     - 2.35, 77.6
+     - 4.53
+     - 0.785, 11.52
      - 0.0046
-     - 1.53
+     - 1.24
    * - fs 85 C
-     - 3.61, 194.5
-     - 5.14
-     - 1.557, 17.14
+     - 3.62, 194.6
+     - 5.23
+     - 1.622, 17.73
      - 0.48
-     - 1.48
+     - 1.49
    * - ss, low R and C, 27 C
-     - 2.67, 86.9
-     - 2.28
-     - 0.924, 11.17
+     - 2.67, 86.8
+     - 2.13
+     - 0.903, 10.91
      - 0.0047
      - 0.98
    * - ff, high R and C, 27 C
      - 3.35, 109.1
-     - 1.63
-     - 1.106, 13.46
+     - 1.70
+     - 1.092, 13.26
      - 0.0048
      - 1.63
 
-At sf -40 C each event's jump grows with the output, from 0.55 nA at 20 Hz to 0.63 nA at 200 Hz, and the mean at 200 Hz stands 2.16 times that at 100 Hz. The miss is listed. With the earlier 40/4 x 4 vthr diode at 0.7 nA the same crossing read 4.03 %, but that diode let vthr fall 12 mV, against the plan's rule of 10 mV, so the present diode was kept. ss 85 C at 3.6 V reads drive_low 1.902 nA, 5 % under its row.
+ss 85 C at 3.6 V reads drive_low 1.941 nA, 3 % under its row, the least margin of any row at any crossing. An earlier run, with the vthr diode in 100 um fingers (commit 4883db8), read rate_linearity 14.33 % at sf -40 C, because the kit's width-dependent threshold lifted Ith there and each event's jump grew with the output; drawing the diode in MP2's finger size brought it to 4.53 %.
 
 Layout
 ------

@@ -40,11 +40,9 @@ def test_time_constants_against_the_sizing(schematic_tt):
 
 
 def test_mean_output_against_the_sizing(schematic_tt):
-    # the circuit reads about a third above the linear form at the smallest weight; the band
-    # still fails a factor of 2 either way
     _, drive = schematic_tt
     hand = sizing.mean_output(DESIGN, DESIGN.iw_min, sizing.DRIVE_RATE)
-    assert 0.75 <= drive["low_na"] * 1e-9 / hand <= 1.5
+    assert drive["low_na"] * 1e-9 == pytest.approx(hand, rel=0.25)
 
 
 def test_pulse_width_against_ngspice(tmp_path):

@@ -136,16 +136,16 @@ The sign-off is known to miss the following, each listed in the datasheet:
 | Row | Limit | Worst, extracted |
 |---|---|---|
 | tau_short | at most 5 ms | 4.04 ms (ss_hot) |
-| tau_long | at least 50 ms | 69.0 ms (ff_cold) |
-| rate_linearity | at most 10 % | 8.92 % (ff_cold) |
-| drive_low | at most 2 nA | 1.600 nA (ss_hot) |
-| drive_high | at least 8 nA | 11.56 nA (ff_cold) |
+| tau_long | at least 50 ms | 68.8 ms (ff_cold) |
+| rate_linearity | at most 10 % | 8.24 % (ff_cold) |
+| drive_low | at most 2 nA | 1.636 nA (ss_hot) |
+| drive_high | at least 8 nA | 10.69 nA (ff_cold) |
 | rest_current | at most 20 pA | 0.091 pA (ff_hot) |
 | output_mismatch | sigma/mean at most 0.15 | 0.121 (tt, 30 samples) |
 | supply_current | at most 20 nA | 1.50 nA (ff_hot) |
 | area | at most 1500 um2 | 1134.4 um2 |
 
-The figures are from `signoff run signoff/dpi_synapse.toml` at commit 4883db8, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.7e-4 nA. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI), where every row held at eight crossings and rate_linearity read 14.33 % at sf -40 C, a listed miss, and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
+The figures are from `signoff run signoff/dpi_synapse.toml` at commit a12461a, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.7e-4 nA. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI), where every row held at all nine crossings, and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
 
 ## Checks of the project's own
 
