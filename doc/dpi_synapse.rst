@@ -69,7 +69,7 @@ While ext is high, MN1 lets MN2 draw Iw from the tail of the pair MN3 and MN4. M
 Sizing
 ------
 
-``sadel.dpi.sizing`` holds the sizes and the hand figures, and ``python -m sadel.dpi.sizing`` prints them. tau uses the slope factor 1.82 of the 4/8 PMOS in weak inversion at tt (108 mV a decade in a DC sweep of the kit's model). With C1 at 1.5 pF, the hand tau at the smallest Itau stays 1.3 times above 50 ms at -40 C, and at the largest Itau 1.3 times under 5 ms at 85 C. The pulse width is T = Cx Vsw / Iext with Vsw = 2.0 V, the extender's switching level from a DC sweep at tt. Ith = Ithr (W/L of MP2) / (W/L of the vthr diode) was set from the corner runs so that drive_low and drive_high keep a fifth of margin at their worst corners. ``sizing.check`` refuses a design whose hand figures leave either decay row with a third to spare, or whose hand mean at the smallest weight exceeds drive_low's 2 nA. The hand mean is linear in Iw, and the circuit's is not (below), so drive_high is left to the benches.
+``sadel.dpi.sizing`` holds the sizes and the hand figures, and ``python -m sadel.dpi.sizing`` prints them. tau uses the slope factor 1.82 of the 4/8 PMOS in weak inversion at tt (108 mV a decade in a DC sweep of the kit's model). With C1 at 1.5 pF, the hand tau at the smallest Itau stays 1.3 times above 50 ms at -40 C, and at the largest Itau 1.3 times under 5 ms at 85 C. The pulse width is T = Cx Vsw / Iext with Vsw = 2.0 V, the extender's switching level from a DC sweep at tt. Ith = Ithr (W/L of MP2) / (W/L of the vthr diode) was set from the corner runs so that drive_low and drive_high keep at least 18 % of margin at their worst corners. ``sizing.check`` refuses a design whose hand figures leave either decay row with a third to spare, or whose hand mean at the smallest weight exceeds drive_low's 2 nA. The hand mean is linear in Iw, and the circuit's is not (below), so drive_high is left to the benches.
 
 .. list-table::
    :header-rows: 1
