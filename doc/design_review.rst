@@ -352,7 +352,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
    * - 9.3
      - moderate
      - ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, as much as the smallest Itau.
-     - signoff/dpi_synapse.toml sets gmin and abstol at 1e-15 for every synapse bench. It also integrates with gear, because trapezoidal integration rang at plus and minus 45 pA on iout's source after each pulse (seen on the schematic at tt).
+     - signoff/dpi_synapse.toml sets gmin and abstol at 1e-15 for every synapse bench. It also integrates with gear, because trapezoidal integration rang at plus and minus 45 pA on iout's source after each pulse (an exploratory deck of the circuit at tt, run once and not kept).
      - Every run of the configuration.
      - fixed
    * - 9.4
@@ -369,7 +369,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - fixed
    * - 9.6
      - moderate
-     - A pulse source with a period missed about one event in five at a 200 us longest step (ngspice, a 200 Hz train over 4 s).
+     - A pulse source with a period missed about one event in five at a 200 us longest step (a standalone ngspice deck of a 200 Hz train over 4 s into a resistor, run once and not kept).
      - Every strobe is a piecewise-linear source with a point at each edge, and the measure fails a run whose event spacing is more than 1 % off its rate.
      - ``tests/test_dpi_measure.py`` (spacing 0.99 % and 1.01 % off).
      - fixed

@@ -157,7 +157,7 @@ Benches
      - no events, Iw = 12 nA, Itau = 0.8 pA, 50 ms
      - ``iout_pa``
 
-Every bench starts from the DC operating point, because C1 would take seconds to recharge from ground at a picoampere. The configuration sets gmin and abstol at 1e-15, since ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, more than the smallest Itau. It also integrates with the gear method, because the trapezoidal method rang at plus and minus 45 pA on iout's source after each pulse. The strobes are piecewise-linear sources with a point at each edge, since a pulse source with a period missed about one event in five at the benches' 200 us longest step.
+Every bench starts from the DC operating point, because C1 would take seconds to recharge from ground at a picoampere. The configuration sets gmin and abstol at 1e-15, since ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, more than the smallest Itau. It also integrates with the gear method, because the trapezoidal method rang at plus and minus 45 pA on iout's source after each pulse in an exploratory deck. The strobes are piecewise-linear sources with a point at each edge, since a pulse source with a period missed about one event in five at the benches' 200 us longest step (a standalone deck of a 200 Hz train into a resistor).
 
 A drive or rate figure is the first mean of ten event periods that comes within 1 % of the ten before it. A change under 1 pA also counts, so that a mean of picoamperes, whose blocks wander by more than 1 % on the solver's tolerance alone, still gives a figure (the extender_bypassed fault reads such means).
 
