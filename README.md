@@ -13,19 +13,19 @@ make test
 
 Either command first makes `build/venv` when it is missing and installs the project into it with `pip install -e ".[test]"`. Where `python3 -m venv` fails, python3-venv is installed from apt first, which needs root. Later runs reuse the venv and install again only after `pyproject.toml` changes. `make signoff` fails when a configuration ends in SIGNOFF FAIL or ERROR.
 
-`make check` builds the layouts and runs the project's guard-ring check on every laid-out block with transistors, the neuron and the tag array. `.ci/run` runs `make test`, `make signoff` and `make check` on a clean clone, prints the time of each and `signoff/pending`, and fails when any of them fails.
+`make check` builds the layouts and runs the project's guard-ring check on every laid-out block with transistors, the neuron, the tag array and the synapse. `.ci/run` runs `make test`, `make signoff` and `make check` on a clean clone, prints the time of each and `signoff/pending`, and fails when any of them fails.
 
 Required tools, found on `PATH`:
 
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. |
-| ngspice 45 | the MIM capacitance check and the neuron's and tag array's bench tests |
+| ngspice 45 | the MIM capacitance check and the neuron's, tag array's and synapse's bench tests |
 | OpenVAF | compiles the neuron's Verilog-A model for its test |
 | Magic, netgen, KLayout | run by `signoff` |
 | the sky130A process kit in `$PDK_ROOT` | models and rule decks |
 
-Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` package, for the guard-ring check), pytest and pytest-xdist, which spreads `make test` over the cores, all of which the two commands install. The registry serves gdstk 1.0.3 and klayout 0.30.14, which are the versions used. The datasheet's plot is drawn with matplotlib (`pip install -e ".[doc]"`, 3.11.2 used), which neither command needs.
+Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` package, for the guard-ring check), pytest and pytest-xdist, which spreads `make test` over the cores, all of which the two commands install. The registry serves gdstk 1.0.3 and klayout 0.30.14, which are the versions used. The datasheets' plots are drawn with matplotlib (`pip install -e ".[doc]"`, 3.11.2 used), which neither command needs.
 
 ## Generators
 
