@@ -1,5 +1,6 @@
 """The library instances that the primitives sign-off holds to DRC, LVS and extraction."""
 
+from .cam.bitcell import core
 from .devices import mim_cap, mosfet
 from .diff_pair import diff_pair
 from .guard_ring import guard_ring
@@ -65,6 +66,12 @@ ARRAYS = [
     dict(groups=NEURON_CAPACITORS, w=6.92, l=6.92, dummy_net="vss"),
 ]
 
+# (words, bits) of CAM cores: an even count, whose ring closes on a p+ row, and an odd one
+CORES = [
+    (2, 2),
+    (3, 2),
+]
+
 
 def build():
     cells = []
@@ -79,6 +86,8 @@ def build():
         cells.append(diff_pair(model, w, l, fingers, style, body=body))
     for options in ARRAYS:
         cells.append(mim_array(**options))
+    for words, bits in CORES:
+        cells.append(core(words, bits))
     for cell in cells:
         cell.generator = "sadel.primitives (python -m sadel layout)"
     return cells

@@ -61,6 +61,7 @@ RULES = {
     "tap_width": 150,               # difftap.1
     "mv_ndiff_to_mv_ptap": 370,     # difftap.15b
     "mv_diff_to_tap": 270,          # difftap.3
+    "mv_ptap_to_nwell": 130,        # difftap.11
     "nwell_enc_mv_ntap": 330,       # difftap.19
     "nwell_enc_mv_pdiff": 330,      # difftap.17
     "diff_to_tap_max": 14915,       # LU.2, LU.3 as Magic's full rules grow the tap contacts' reach

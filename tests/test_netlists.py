@@ -28,6 +28,14 @@ PIN = 16
 TRANSISTOR_PORTS = ["d", "g", "s", "b"]
 CAPACITOR_PORTS = ["top", "bottom"]
 ARRAY_PORTS = {"mim_array_cmem9_cfb1_cr2_w6p92_l6p92": ["vmem", "vout", "vss"]}
+# a CAM core's cells keep their storage and stack nodes inside
+CORE_INNER = re.compile(r"^(q|qb|c0|c1)_\d+_\d+$")
+
+
+def core_ports(words, bits):
+    ports = ["vss", "vdd"]
+    ports += [f"{net}{word}" for word in range(words) for net in ("wl", "ml")]
+    return ports + [f"{net}{bit}" for bit in range(bits) for net in ("bl", "slb", "sl", "blb")]
 
 CELLS = primitives.build()
 TRANSISTOR_CELLS = list(zip(primitives.TRANSISTORS, CELLS))
@@ -35,6 +43,7 @@ CAPACITOR_CELLS = list(zip(primitives.CAPACITORS, CELLS[len(primitives.TRANSISTO
 COMPOSITE_PINS = [["in", "out", "s", "b"] for _ in primitives.MIRRORS]
 COMPOSITE_PINS += [["d1", "d2", "g1", "g2", "s", body] for *_, body in primitives.PAIRS]
 COMPOSITE_PINS += [ARRAY_PORTS[cell.name] for cell in CELLS if cell.name in ARRAY_PORTS]
+COMPOSITE_PINS += [core_ports(words, bits) for words, bits in primitives.CORES]
 COMPOSITE_CELLS = list(zip(COMPOSITE_PINS, CELLS[len(TRANSISTOR_CELLS) + len(CAPACITOR_CELLS):]))
 
 
@@ -147,7 +156,9 @@ def test_netlist_shape(cell):
     assert netlist.devices
     for device in netlist.devices:
         assert device.model in KIT_MODELS, device.line
-        assert set(device.nets) <= set(netlist.pins), device.line
+        inner = {net for net in device.nets if CORE_INNER.match(net)} if cell.name.startswith("cam_core") \
+            else set()
+        assert set(device.nets) - inner <= set(netlist.pins), device.line
 
 
 @pytest.mark.parametrize(("size", "cell"), TRANSISTOR_CELLS, ids=ids(TRANSISTOR_CELLS))
