@@ -7,6 +7,8 @@ from .cam import circuit as cam_circuit, layout as cam_layout
 from .dpi import layout as dpi_layout, schematic as dpi_schematic
 from .neuron import layout as neuron_layout, schematic
 
+ARRAY = "cam_array"
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sadel")
@@ -34,6 +36,7 @@ def main(argv=None):
         print(schematic.NAME)
         print(cam_circuit.NAME)
         print(dpi_schematic.NAME)
+        print(ARRAY)
         return 0
     neuron = neuron_layout.layout()
     cam = cam_layout.layout()
@@ -54,12 +57,15 @@ def main(argv=None):
         synapse.write_gds(synapse_gds)
         synapse.write_lef(synapse_lef)
         synapse_spice = dpi_schematic.write(args.spice)
+        # no layout of the array yet, only its schematic
+        array_spice = cam_circuit.write(args.spice, ARRAY)
     except OSError as error:
         print(f"python -m sadel layout: {error}", file=sys.stderr)
         return 1
     print(f"{schematic.NAME}: {gds} {spice} {lef}")
     print(f"{cam_circuit.NAME}: {cam_gds} {cam_spice} {cam_lef}")
     print(f"{dpi_schematic.NAME}: {synapse_gds} {synapse_spice} {synapse_lef}")
+    print(f"{ARRAY}: {array_spice}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""The CAM tag block's schematic: bit cells, periphery, the match latch and the DPI synapse."""
+"""Schematics of the CAM blocks: bit cells, periphery, the match latch and, in the tag block, the DPI synapse."""
 
 import sys
 
@@ -12,6 +12,11 @@ NAME = "cam_tag"
 GENERATOR = "sadel.cam.circuit (python -m sadel layout)"
 WORDS = 4
 BITS = 8
+
+# name: (words, bits, synapse)
+BLOCKS = {"cam_tag": (WORDS, BITS, True), "cam_array": (16, 16, False)}
+# largest fan-in of the any-match gates
+FAN_IN = 4
 
 # W/L in um
 CELL_PULL_DOWN = (1.0, 0.5)
@@ -31,10 +36,16 @@ SYNAPSE_OUT = (2.0, 0.5)
 # C1 of 0.5 pF: 2.0 fF/um2 (15.66 + 0.15)^2 = 499.9 fF
 C1_SIDE = 15.66
 
-PINS = ([f"wl{word}" for word in range(WORDS)] + [f"wd{bit}" for bit in range(BITS)]
-        + ["we", "pch_n"] + [f"rd{bit}" for bit in range(BITS)] + [f"sd{bit}" for bit in range(BITS)]
-        + ["se", "pre_n", "lat", "evt"] + [f"match{word}" for word in range(WORDS)]
-        + ["vw", "vtau", "vthr_syn", "iout", "vdd", "vss"])
+
+def pins(words=WORDS, bits=BITS, synapse=True):
+    outputs = ["vw", "vtau", "vthr_syn", "iout"] if synapse else ["syn_in"]
+    return ([f"wl{word}" for word in range(words)] + [f"wd{bit}" for bit in range(bits)]
+            + ["we", "pch_n"] + [f"rd{bit}" for bit in range(bits)] + [f"sd{bit}" for bit in range(bits)]
+            + ["se", "pre_n", "lat", "evt"] + [f"match{word}" for word in range(words)]
+            + outputs + ["vdd", "vss"])
+
+
+PINS = pins()
 
 
 class Subcircuit:
@@ -125,11 +136,37 @@ def row():
     return cell
 
 
-def gate():
+def groups(count, size=FAN_IN):
+    """`count` inputs split into as few gates of at most `size` inputs as can take them, evenly."""
+    number = -(-count // size)
+    return [count // number + (index < count % number) for index in range(number)]
+
+
+def gate_name(words=WORDS):
+    return "cam_gate" if words == WORDS else f"cam_gate{words}"
+
+
+def any_match(cell, inputs):
+    """A tree of NAND gates, with inverters between its levels, from the active-low mlb
+    inputs to the active-high any."""
+    level = 0
+    while len(inputs) > FAN_IN:
+        outputs, start = [], 0
+        for index, size in enumerate(groups(len(inputs))):
+            node = f"group{level}_{index}"
+            cell.nand(inputs[start:start + size], node)
+            cell.inverter(node, f"{node}_b")
+            outputs.append(f"{node}_b")
+            start += size
+        inputs, level = outputs, level + 1
+    cell.nand(inputs, "any")
+
+
+def gate(words=WORDS):
     """Any-match, held by a latch that is open while lat is high, and gated by evt."""
-    cell = Subcircuit("cam_gate", [f"mlb{word}" for word in range(WORDS)] + ["lat", "evt", "syn_in",
-                                                                          "vdd", "vss"])
-    cell.nand([f"mlb{word}" for word in range(WORDS)], "any")
+    cell = Subcircuit(gate_name(words), [f"mlb{word}" for word in range(words)] + ["lat", "evt", "syn_in",
+                                                                                "vdd", "vss"])
+    any_match(cell, [f"mlb{word}" for word in range(words)])
     cell.inverter("lat", "latb")
     # pass while lat is high, hold through the loop while it is low
     cell.nmos("held", "lat", "any")
@@ -156,34 +193,39 @@ def synapse():
     return cell
 
 
-def block():
-    cell = Subcircuit(NAME, PINS)
-    for word in range(WORDS):
-        for bit in range(BITS):
+def block(name=NAME):
+    words, bits, with_synapse = BLOCKS[name]
+    cell = Subcircuit(name, pins(words, bits, with_synapse))
+    for word in range(words):
+        for bit in range(bits):
             cell.instance(f"bit_{word}_{bit}", [f"bl{bit}", f"blb{bit}", f"wl{word}", f"sl{bit}",
                                                 f"slb{bit}", f"ml{word}", "vdd", "vss"], "cam_bit")
-    for bit in range(BITS):
+    for bit in range(bits):
         cell.instance(f"column_{bit}", [f"bl{bit}", f"blb{bit}", f"wd{bit}", "we", "pch_n", f"sd{bit}",
                                         "se", f"rd{bit}", f"sl{bit}", f"slb{bit}", "vdd", "vss"],
                       "cam_column")
-    for word in range(WORDS):
+    for word in range(words):
         cell.instance(f"row_{word}", [f"ml{word}", "pre_n", f"match{word}", f"mlb{word}", "vdd", "vss"],
                       "cam_row")
-    cell.instance("gate", [f"mlb{word}" for word in range(WORDS)] + ["lat", "evt", "syn_in", "vdd", "vss"],
-                  "cam_gate")
-    cell.instance("synapse", ["syn_in", "vw", "vtau", "vthr_syn", "iout", "v1", "vdd", "vss"],
-                  "dpi_synapse")
+    cell.instance("gate", [f"mlb{word}" for word in range(words)] + ["lat", "evt", "syn_in", "vdd", "vss"],
+                  gate_name(words))
+    if with_synapse:
+        cell.instance("synapse", ["syn_in", "vw", "vtau", "vthr_syn", "iout", "v1", "vdd", "vss"],
+                      "dpi_synapse")
     return cell
 
 
-def netlist():
-    parts = [bit_cell(), column(), row(), gate(), synapse(), block()]
-    return "\n".join([f"* {NAME}, written by {GENERATOR}"] + [part.text() for part in parts]) + "\n"
+def netlist(name=NAME):
+    words, _, with_synapse = BLOCKS[name]
+    parts = [bit_cell(), column(), row(), gate(words)] + ([synapse()] if with_synapse else []) + [block(name)]
+    return "\n".join([f"* {name}, written by {GENERATOR}"] + [part.text() for part in parts]) + "\n"
 
 
-def write(folder):
-    return write_netlist(folder, NAME, netlist())
+def write(folder, name=NAME):
+    return write_netlist(folder, name, netlist(name))
 
 
 if __name__ == "__main__":
-    print(write(sys.argv[1] if len(sys.argv) > 1 else "cells"))
+    folder = sys.argv[1] if len(sys.argv) > 1 else "cells"
+    for name in BLOCKS:
+        print(write(folder, name))
