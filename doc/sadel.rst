@@ -757,3 +757,49 @@ DPI synapse
 
 Each bench deck holds one synapse with its bias diodes on a supply of their own and runs one transient per case, changing the bias currents and the selected strobe train with ``alterparam`` and ``reset``. Each train is a piecewise-linear source in series with the others, at vdd times its selector parameter, so the deck stays a plain ngspice deck that signoff can sample: a sample keeps its mismatch across the cases. A run of the whole configuration took 3 min 17 s on four cores of this project's machine (``signoff run signoff/dpi_synapse.toml`` at commit a12461a), the drive bench's 35 runs the most of it. The vthr diode's hundred fingers are one kit instance with the kit's multiplier, m and mult together, since a hundred instances made that run 15 min 16 s.
 
+
+CAM array
+---------
+
+``sadel.cam.bitcell`` draws the CAM bit cell for arrays and tiles it into a core of any number of words and bits. ``sadel.cam.circuit`` types out the array's schematic for any words and bits, with the tag block's column, row and gate subcircuits, and ``cells/cam_array.spice`` is the 16-word by 16-bit instance. The array has no synapse. Its outputs are the match outputs ``match0`` to ``match15`` and the gated strobe ``syn_in``, and its any-match is a tree of NAND gates of at most four inputs with an inverter between levels. The column and row periphery pitched to the cell, the array's layout and its sign-off are not built yet, and ``signoff/pending`` holds them as ``cam_array:*``.
+
+.. code-block:: python
+
+   from sadel.cam import bitcell, circuit
+
+   core = bitcell.core(16, 16)            # 256 cells in one p+ ring, 66.125 by 72.06 um
+   core.write_gds("build/gds/cam_core_16x16.gds")
+   core.write_spice("build/scratch/cam_core_16x16.spice")
+   text = circuit.netlist("cam_array")    # cells/cam_array.spice
+
+The cell is 3.83 by 4.47 um (17.12 um2), against 17.525 by 13.85 um for the tag block's cell. It is three horizontal diffusion strips crossed by four vertical gates of L 0.5 um. The compare strip (ml, slb, c0, qb, vss, q, c1, sl, ml, W 0.6 um) lies on the p+ tap row at the bottom, the storage strip (bl, wl, q, qb, vss, q, qb, wl, blb) above it with the pull-downs widened to 1 um by a jog of the diffusion, and the pull-up strip (W 0.42 um) in the n-well on the n+ tap row at the top. The two middle gates run through all three strips as qb and q. The latch is cross-coupled on li, with one metal 1 jumper from qb to the gate of the q-side pull-down. The word line, the match line and both rails cross the cell on metal 1, and bl, slb, sl and blb run up on metal 2 at 0.295, 0.7, 3.13 and 3.535 um from the cell's left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Draws
+   * - ``bitcell.bit_cell()``
+     - one upright cell, its p+ row centred on y = 0 and its n+ row on y = 4.47 um, with the tap rows, wells and implants drawn whole about the rows so that a mirrored neighbour draws the same shapes
+   * - ``bitcell.core(words, bits, name=None)``
+     - words by bits cells, word 0 upright at the bottom and every odd word mirrored, so that neighbouring words share a tap row, in one p+ ring whose bottom side is word 0's p+ row. Metal 2 straps for vdd and vss lie left of the ring, the word lines leave at the left edge, the match lines at the right edge and the column lines at the bottom, each as a port. A core without a cell raises ``GeneratorError``.
+
+The ring's left and right sides carry no metal, so the match, word and rail lines leave the core on metal 1 across them. The 2 by 2 and 3 by 2 cores are in the primitives sign-off (``cam_core_2x2``, 118.55 um2, and ``cam_core_3x2``, 192.45 um2), and ``signoff run signoff/primitives.toml`` at commit 58c6c3c ended in SIGNOFF PASS. ``signoff run --only drc,lvs`` on a configuration of the scratch folder found the 1 by 1, 4 by 3 and 16 by 16 cores clean in DRC (KLayout and Magic) and LVS at commit c4c03c5. The 16 by 16 core is 66.125 by 72.06 um (4765 um2), of which the cells take 4383 um2.
+
+``signoff extract`` of the 16 by 16 core at commit c4c03c5 gives the total capacitance of each line, wiring and coupling without the periphery, which the search time and energy are reckoned from. The column lines are those of column 7, and column 0's bl, at the array's edge, has 15.28 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - ml (one word)
+     - 12.36
+   * - wl (one word)
+     - 18.47
+   * - bl, blb (one column)
+     - 18.67, 18.69
+   * - sl, slb (one column)
+     - 18.84, 18.73
+   * - q, qb (one cell)
+     - 1.02, 1.25

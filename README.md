@@ -38,6 +38,7 @@ Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` packag
 | `mim_cap(w, l)` | a cap_mim_m3_1 plate of 1 to 30 um a side |
 | `mim_array(groups)` | cap_mim_m3_1 units in named groups about a common centre, in a ring of dummies, up to 256 units in 16 groups |
 | `via_stack(bottom, top)`, `sadel.route` | via stacks, wires and L-shaped routes with the width and spacing rules |
+| `sadel.cam.bitcell.core(words, bits)` | CAM bit cells drawn for arrays (3.83 by 4.47 um each), words mirrored in pairs so that they share tap rows, in one p+ ring; the array's periphery is not drawn yet |
 
 Every size is on the 5 nm grid. A size outside these ranges, off the grid, or an unknown device raises `sadel.GeneratorError` with the parameter and the allowed range in its message. The W and L ranges are those of the kit's model bins. The latch-up reach also refuses a large device in a ring: a 5 V transistor of 40 fingers of 28.43/0.5 um is accepted and one of 28.44/0.5 um refused.
 
