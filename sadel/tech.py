@@ -62,11 +62,14 @@ RULES = {
     "mv_ndiff_to_mv_ptap": 370,     # difftap.15b
     "mv_diff_to_tap": 270,          # difftap.3
     "mv_ptap_to_nwell": 130,        # difftap.11
+    "mv_ndiff_to_nwell": 340,       # difftap.9
+    "mv_nwell_space": 2000,         # nwell.8 in Magic's full rules
     "nwell_enc_mv_ntap": 330,       # difftap.19
     "nwell_enc_mv_pdiff": 330,      # difftap.17
     "diff_to_tap_max": 14915,       # LU.2, LU.3 as Magic's full rules grow the tap contacts' reach
     # poly
     "poly_ext_gate": 130,           # poly.8
+    "poly_space": 210,              # poly.2
     # contacts
     "licon": 170,                   # licon.1
     "licon_space": 170,             # licon.2
@@ -117,6 +120,8 @@ RULES = {
     # implants and markers
     "implant_enc_diff": 125,        # nsd.5a, psd.5a
     "hvi_enc_diff": 185,            # Magic's generation rule for HVI
+    "hvntm_enc_mv_ndiff": 185,      # hvntm.3, as Magic generates HVNTM
+    "hvntm_space": 700,             # hvntm.2
     "lvtn_enc_gate": 180,           # Magic's generation rule for LVTN
     "lvid_enc_gate": 100,           # Magic's generation rule for LVID
     # mim capacitor

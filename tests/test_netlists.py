@@ -37,6 +37,10 @@ def core_ports(words, bits):
     ports += [f"{net}{word}" for word in range(words) for net in ("wl", "ml")]
     return ports + [f"{net}{bit}" for bit in range(bits) for net in ("bl", "slb", "sl", "blb")]
 
+
+def rows_ports(words):
+    return [f"{net}{word}" for word in range(words) for net in ("ml", "match", "mlb")] + ["pre_n", "vdd", "vss"]
+
 CELLS = primitives.build()
 TRANSISTOR_CELLS = list(zip(primitives.TRANSISTORS, CELLS))
 CAPACITOR_CELLS = list(zip(primitives.CAPACITORS, CELLS[len(primitives.TRANSISTORS):]))
@@ -44,6 +48,7 @@ COMPOSITE_PINS = [["in", "out", "s", "b"] for _ in primitives.MIRRORS]
 COMPOSITE_PINS += [["d1", "d2", "g1", "g2", "s", body] for *_, body in primitives.PAIRS]
 COMPOSITE_PINS += [ARRAY_PORTS[cell.name] for cell in CELLS if cell.name in ARRAY_PORTS]
 COMPOSITE_PINS += [core_ports(words, bits) for words, bits in primitives.CORES]
+COMPOSITE_PINS += [rows_ports(words) for words in primitives.ROWS]
 COMPOSITE_CELLS = list(zip(COMPOSITE_PINS, CELLS[len(TRANSISTOR_CELLS) + len(CAPACITOR_CELLS):]))
 
 
