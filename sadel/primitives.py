@@ -1,6 +1,7 @@
 """The library instances that the primitives sign-off holds to DRC, LVS and extraction."""
 
 from .cam.bitcell import core
+from .cam.periphery import columns
 from .devices import mim_cap, mosfet
 from .diff_pair import diff_pair
 from .guard_ring import guard_ring
@@ -72,6 +73,9 @@ CORES = [
     (3, 2),
 ]
 
+# bits of CAM column peripheries, two so that the tiles' joins are checked
+COLUMNS = [2]
+
 
 def build():
     cells = []
@@ -88,6 +92,8 @@ def build():
         cells.append(mim_array(**options))
     for words, bits in CORES:
         cells.append(core(words, bits))
+    for bits in COLUMNS:
+        cells.append(columns(bits))
     for cell in cells:
         cell.generator = "sadel.primitives (python -m sadel layout)"
     return cells

@@ -28,14 +28,20 @@ PIN = 16
 TRANSISTOR_PORTS = ["d", "g", "s", "b"]
 CAPACITOR_PORTS = ["top", "bottom"]
 ARRAY_PORTS = {"mim_array_cmem9_cfb1_cr2_w6p92_l6p92": ["vmem", "vout", "vss"]}
-# a CAM core's cells keep their storage and stack nodes inside
+# a CAM core's cells keep their storage and stack nodes inside, and a periphery's columns their gates' nodes
 CORE_INNER = re.compile(r"^(q|qb|c0|c1)_\d+_\d+$")
+COLUMN_INNER = re.compile(r"^(wdb|w1|w0|sdb|sl_n|sl_n_n0|slb_n|slb_n_n0)_\d+$")
 
 
 def core_ports(words, bits):
     ports = ["vss", "vdd"]
     ports += [f"{net}{word}" for word in range(words) for net in ("wl", "ml")]
     return ports + [f"{net}{bit}" for bit in range(bits) for net in ("bl", "slb", "sl", "blb")]
+
+
+def column_ports(bits):
+    ports = [f"{net}{bit}" for bit in range(bits) for net in ("bl", "slb", "sl", "blb", "wd", "sd", "rd")]
+    return ports + ["we", "pch_n", "se", "vdd", "vss"]
 
 CELLS = primitives.build()
 TRANSISTOR_CELLS = list(zip(primitives.TRANSISTORS, CELLS))
@@ -44,6 +50,7 @@ COMPOSITE_PINS = [["in", "out", "s", "b"] for _ in primitives.MIRRORS]
 COMPOSITE_PINS += [["d1", "d2", "g1", "g2", "s", body] for *_, body in primitives.PAIRS]
 COMPOSITE_PINS += [ARRAY_PORTS[cell.name] for cell in CELLS if cell.name in ARRAY_PORTS]
 COMPOSITE_PINS += [core_ports(words, bits) for words, bits in primitives.CORES]
+COMPOSITE_PINS += [column_ports(bits) for bits in primitives.COLUMNS]
 COMPOSITE_CELLS = list(zip(COMPOSITE_PINS, CELLS[len(TRANSISTOR_CELLS) + len(CAPACITOR_CELLS):]))
 
 
@@ -156,8 +163,8 @@ def test_netlist_shape(cell):
     assert netlist.devices
     for device in netlist.devices:
         assert device.model in KIT_MODELS, device.line
-        inner = {net for net in device.nets if CORE_INNER.match(net)} if cell.name.startswith("cam_core") \
-            else set()
+        inner = {net for net in device.nets if CORE_INNER.match(net) or COLUMN_INNER.match(net)} \
+            if cell.name.startswith(("cam_core", "cam_columns")) else set()
         assert set(device.nets) - inner <= set(netlist.pins), device.line
 
 
