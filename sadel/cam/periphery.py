@@ -18,9 +18,11 @@ GENERATOR = "sadel.cam.periphery"
 NFET, PFET = circuit.NFET, circuit.PFET
 
 # every depth below is measured downward from the tile's top edge, y = 0
-HEIGHT = 18895
-P_ROWS = (0, 9830, HEIGHT)
-N_ROWS = (5245, 14415)
+HEIGHT = 18545
+# the n strips either side of the middle p+ row stay 540 nm from its centre, so that the
+# hvntm which Magic grows around each keeps its 700 nm spacing across the row
+P_ROWS = (0, 9500, HEIGHT)
+N_ROWS = (4935, 14065)
 
 # gate columns and the contact columns between them, left edges
 GATES = (495, 1275, 2055, 2835)
@@ -29,46 +31,45 @@ CONTACTS = (270, 1050, 1830, 2610, 3390)
 # diffusion strips as (x0, x1, top, bottom)
 STRIPS = {
     "write": (210, 3620, 755, 2755),
-    "precharge": (210, 3620, 3890, 4890),
-    "inverter_p": (210, 2060, 5600, 7600),
-    "sd_p": (2550, 3620, 5600, 7600),
-    "inverter_n": (210, 2060, 8270, 9270),
-    "sd_n": (2550, 3620, 8270, 9270),
-    "sl_n": (990, 3620, 10390, 11390),
-    "sl_p": (990, 3620, 12060, 14060),
-    "slb_p": (210, 2840, 14770, 16770),
-    "slb_n": (210, 2840, 17440, 18440),
+    "precharge": (210, 3620, 3580, 4580),
+    "inverter_p": (210, 2060, 5290, 7290),
+    "sd_p": (2550, 3620, 5290, 7290),
+    "inverter_n": (210, 2060, 7960, 8960),
+    "sd_n": (2550, 3620, 7960, 8960),
+    "sl_n": (990, 3620, 10040, 11040),
+    "sl_p": (990, 3620, 11710, 13710),
+    "slb_p": (210, 2840, 14420, 16420),
+    "slb_n": (210, 2840, 17090, 18090),
 }
 
 # gate poly as (column, top, bottom)
 POLY = [
-    (1, 315, 2885), (2, 315, 2885),
-    (0, 625, 3195), (3, 625, 3195),
-    (0, 3405, 5020), (3, 3405, 5020),
-    (0, 5470, 9400), (1, 5470, 9400), (3, 5470, 9400),
-    (1, 10260, 14190), (2, 10260, 14190), (3, 10260, 14190),
-    (0, 14640, 18570), (1, 14640, 18570), (2, 14640, 18570),
+    (0, 315, 2885), (1, 315, 2885), (2, 315, 2885), (3, 315, 2885),
+    (0, 3095, 4710), (3, 3095, 4710),
+    (0, 5160, 9090), (1, 5160, 9090), (3, 5160, 9090),
+    (1, 9910, 13840), (2, 9910, 13840), (3, 9910, 13840),
+    (0, 14290, 18220), (1, 14290, 18220), (2, 14290, 18220),
 ]
 
-# tops of the poly contacts' cuts
-GATE_ROWS = {"driver": 395, "we": 2945, "pch_n": 3485, "inverter": 7835, "sl": 11580, "slb": 17005}
+# tops of the poly contacts' cuts, in the gaps between strips except for the write driver's,
+# which are contacted above it because the precharge gates below share its gate columns
+GATE_ROWS = {"driver": 395, "pch_n": 3175, "inverter": 7525, "sl": 11230, "slb": 16655}
 
 # metal 1 lines across, as (top, bottom)
-LINES_ACROSS = {"we": (2915, 3145), "pch_n": (3455, 3685), "se": (10660, 10890), "se_low": (17910, 18140)}
+LINES_ACROSS = {"we": (365, 595), "pch_n": (3145, 3375), "se": (10310, 10540), "se_low": (17560, 17790)}
 
-# metal 2 tracks between the column lines, their centres
-# se shares wdb's track, below it
+# metal 2 tracks between the column lines, their centres; se shares wdb's, below it
 TRACKS = {"vss": 1100, "wd": 1500, "vdd": 1900, "wdb": 2300, "se": 2300, "sd": 2700}
 
-WELLS = [(3200, 7930), (11730, 17100)]
+WELLS = [(3200, 7620), (11380, 16750)]
 
 # implant boundaries: each gap's lies 110 nm past its poly contacts on the p side (licon.9)
 IMPLANTS = [
-    ("psdm", -PSDM_TOP, PSDM_TOP), ("nsdm", PSDM_TOP, 3765), ("psdm", 3765, 5025),
-    ("nsdm", 5025, 5465), ("psdm", 5465, 7725), ("nsdm", 7725, 9830 - PSDM_TOP),
-    ("psdm", 9830 - PSDM_TOP, 9830 + PSDM_TOP), ("nsdm", 9830 + PSDM_TOP, 11900),
-    ("psdm", 11900, 14195), ("nsdm", 14195, 14635), ("psdm", 14635, 16895),
-    ("nsdm", 16895, HEIGHT - PSDM_TOP), ("psdm", HEIGHT - PSDM_TOP, HEIGHT + PSDM_TOP),
+    ("psdm", -PSDM_TOP, PSDM_TOP), ("nsdm", PSDM_TOP, 3455), ("psdm", 3455, 4715),
+    ("nsdm", 4715, 5155), ("psdm", 5155, 7415), ("nsdm", 7415, 9500 - PSDM_TOP),
+    ("psdm", 9500 - PSDM_TOP, 9500 + PSDM_TOP), ("nsdm", 9500 + PSDM_TOP, 11550),
+    ("psdm", 11550, 13845), ("nsdm", 13845, 14285), ("psdm", 14285, 16545),
+    ("nsdm", 16545, HEIGHT - PSDM_TOP), ("psdm", HEIGHT - PSDM_TOP, HEIGHT + PSDM_TOP),
 ]
 
 HVI_REACH = TAP_HALF + R["hvi_enc_diff"]
@@ -156,32 +157,27 @@ def column_cell():
     for column, top, bottom in POLY:
         draw.rect("poly", GATES[column], GATES[column] + L, top, bottom)
 
-    # write driver: bl and blb at the ends, vss in the middle up to the p+ row
+    # bit lines at the ends of the write driver and the precharge, vss up to the p+ row
     for net, column in (("bl", 0), ("blb", 4)):
-        for strip, depth in (("write", 1755), ("precharge", 4390)):
+        for strip, depth in (("write", 1755), ("precharge", 4080)):
             x = draw.contact(column, strip)
             draw.met1(draw.mcon(x, depth - CUT // 2), draw.via(LINES[net], depth))
     draw.contact(2, "write", reach=[P_ROWS[0]])
 
-    # wd and wdb gates from above, on metal 2 tracks
-    for net, column in (("wd", 1), ("wdb", 2)):
-        x = draw.gate_contact(column, "driver")
-        draw.met1(draw.mcon(x, GATE_ROWS["driver"]), draw.via(TRACKS[net], GATE_ROWS["driver"] + CUT // 2))
-
-    # we and pch_n lines over their gates' contacts
-    for row in ("we", "pch_n"):
-        for column in (0, 3):
-            x = draw.gate_contact(column, row)
-            draw.mcon(x, GATE_ROWS[row])
-        top, bottom = LINES_ACROSS[row]
-        draw.rect("met1", 0, WIDTH, top, bottom)
-    enclosure = R["npc_enc_licon"]
+    # we over the write driver's gates, wd and wdb from them down to their tracks
     for column in (0, 3):
-        x = GATES[column] + (L - CUT) // 2
-        draw.rect("npc", x - enclosure, x + CUT + enclosure, GATE_ROWS["we"] - enclosure,
-                  GATE_ROWS["pch_n"] + CUT + enclosure)
+        draw.mcon(draw.gate_contact(column, "driver"), GATE_ROWS["driver"])
+    top, bottom = LINES_ACROSS["we"]
+    draw.rect("met1", 0, WIDTH, top, bottom)
+    for net, column in (("wd", 1), ("wdb", 2)):
+        x = draw.gate_contact(column, "driver", reach=[2985])
+        draw.met1(draw.mcon(x, 2730), draw.via(TRACKS[net], 2815))
 
-    # precharge source to the n+ row
+    # precharge: pch_n under the write driver, vdd to the n+ row
+    for column in (0, 3):
+        draw.mcon(draw.gate_contact(column, "pch_n"), GATE_ROWS["pch_n"])
+    top, bottom = LINES_ACROSS["pch_n"]
+    draw.rect("met1", 0, WIDTH, top, bottom)
     draw.contact(2, "precharge", reach=[N_ROWS[0]])
 
     # inverters of bl, wd and sd: supplies out to the rows, outputs through the gap
@@ -196,19 +192,18 @@ def column_cell():
     # bl down to its gate, rd from the n strip down to the bottom edge
     x = draw.gate_contact(0, "inverter")
     draw.met1(draw.mcon(x, gap), draw.via(LINES["bl"], gap + CUT // 2))
-    draw.met1(draw.mcon(CONTACTS[0], 8685), draw.via(LINES["bl"], 8770))
+    draw.met1(draw.mcon(CONTACTS[0], 8375), draw.via(LINES["bl"], 8460))
 
     # wd's gate from its track, wdb up to the write driver, sd's gate, sdb down to the slb band
     x = draw.gate_contact(1, "inverter")
     draw.met1(draw.mcon(x, gap), draw.via(TRACKS["wd"], gap + CUT // 2))
-    draw.met1(draw.mcon(CONTACTS[2], 6515), draw.via(TRACKS["wdb"], 6600))
+    draw.met1(draw.mcon(CONTACTS[2], 6205), draw.via(TRACKS["wdb"], 6290))
     x = draw.gate_contact(3, "inverter")
     draw.met1(draw.mcon(x, gap), draw.via(TRACKS["sd"], gap + CUT // 2))
-    draw.met1(draw.mcon(CONTACTS[4], 8685), draw.via(LINES["blb"], 8770))
+    draw.met1(draw.mcon(CONTACTS[4], 8375), draw.via(LINES["blb"], 8460))
 
     # sl band: nand of se and sd, then the inverter that drives sl
     gap = GATE_ROWS["sl"]
-    sl_n = CONTACTS[1]
     draw.contact(1, "sl_n", reach=[gap + CUT + PAD_EXTEND])
     draw.contact(3, "sl_n", reach=[P_ROWS[1]])
     draw.contact(4, "sl_n")
@@ -216,15 +211,15 @@ def column_cell():
     draw.contact(2, "sl_p", reach=[gap - PAD_EXTEND])
     draw.contact(3, "sl_p", reach=[N_ROWS[1]])
     draw.contact(4, "sl_p", reach=[STRIPS["sl_n"][3]])
-    x = draw.gate_contact(1, "sl", reach=[10605])
     top, bottom = LINES_ACROSS["se"]
+    x = draw.gate_contact(1, "sl", reach=[top + 30 - PAD_EXTEND])
     draw.mcon(x, top + 30)
     draw.rect("met1", 0, WIDTH, top, bottom)
-    x = draw.gate_contact(2, "sl", reach=[12715])
-    draw.met1(draw.mcon(x, 12460), draw.via(TRACKS["sd"], 12545))
+    x = draw.gate_contact(2, "sl", reach=[12365])
+    draw.met1(draw.mcon(x, 12110), draw.via(TRACKS["sd"], 12195))
     x = draw.gate_contact(3, "sl")
-    draw.met1(draw.mcon(x, gap), draw.mcon(sl_n, gap), draw.mcon(CONTACTS[2], gap))
-    draw.met1(draw.mcon(CONTACTS[4], 12975), draw.via(LINES["sl"], 13060))
+    draw.met1(draw.mcon(x, gap), draw.mcon(CONTACTS[1], gap), draw.mcon(CONTACTS[2], gap))
+    draw.met1(draw.mcon(CONTACTS[4], 12625), draw.via(LINES["sl"], 12710))
 
     # slb band: nand of se and sdb, then the inverter that drives slb
     gap = GATE_ROWS["slb"]
@@ -233,17 +228,18 @@ def column_cell():
     draw.contact(1, "slb_p", reach=[N_ROWS[1]])
     draw.contact(1, "slb_n", reach=[P_ROWS[2]])
     draw.contact(2, "slb_p", reach=[gap + CUT + PAD_EXTEND])
-    draw.contact(3, "slb_p", reach=[N_ROWS[1]], span=(14770, 16590))
+    # cut short so that its li clears the slb_n contact rising into the gap
+    draw.contact(3, "slb_p", reach=[N_ROWS[1]], span=(14420, 16240))
     draw.contact(3, "slb_n", reach=[gap - R["met1_enc_mcon"]])
     x = draw.gate_contact(0, "slb")
     draw.met1(draw.mcon(x, gap), draw.mcon(CONTACTS[2], gap), draw.mcon(CONTACTS[3], gap))
-    x = draw.gate_contact(1, "slb", reach=[15685])
-    draw.met1(draw.mcon(x, 15770), draw.via(LINES["blb"], 15855))
-    x = draw.gate_contact(2, "slb", reach=[18195])
+    x = draw.gate_contact(1, "slb", reach=[15335])
+    draw.met1(draw.mcon(x, 15420), draw.via(LINES["blb"], 15505))
     top, bottom = LINES_ACROSS["se_low"]
+    x = draw.gate_contact(2, "slb", reach=[top + 30 + CUT + PAD_EXTEND])
     draw.mcon(x, top + 30)
     draw.rect("met1", 0, WIDTH, top, bottom)
-    draw.met1(draw.mcon(CONTACTS[0], 15205), draw.via(LINES["slb"], 15290))
+    draw.met1(draw.mcon(CONTACTS[0], 14855), draw.via(LINES["slb"], 14940))
 
     # se lines joined, and the rows of each supply
     for top, bottom in (LINES_ACROSS["se"], LINES_ACROSS["se_low"]):
@@ -254,13 +250,13 @@ def column_cell():
 
     # metal 2: column lines, tracks and the straps
     half = R["via"] // 2 + R["met2_enc_via_one"]
-    for net, (top, bottom) in {"bl": (0, gap_end(GATE_ROWS["inverter"])), "slb": (0, 15290 + half),
-                               "sl": (0, 13060 + half), "blb": (0, 4390 + half)}.items():
-        draw.track(LINES[net], top, bottom)
-    draw.track(LINES["bl"], 8770 - half, HEIGHT)
-    draw.track(LINES["blb"], 8770 - half, 15855 + half)
-    draw.track(TRACKS["wd"], GATE_ROWS["driver"] + CUT // 2 - half, HEIGHT)
-    draw.track(TRACKS["wdb"], GATE_ROWS["driver"] + CUT // 2 - half, 6600 + half)
+    for net, bottom in (("bl", gap_end(GATE_ROWS["inverter"])), ("slb", 14940 + half), ("sl", 12710 + half),
+                        ("blb", 4080 + half)):
+        draw.track(LINES[net], 0, bottom)
+    draw.track(LINES["bl"], 8460 - half, HEIGHT)
+    draw.track(LINES["blb"], 8460 - half, 15505 + half)
+    draw.track(TRACKS["wd"], 2815 - half, HEIGHT)
+    draw.track(TRACKS["wdb"], 2815 - half, 6290 + half)
     draw.track(TRACKS["sd"], gap_end(GATE_ROWS["inverter"]) - 2 * half, HEIGHT)
     draw.track(TRACKS["se"], sum(LINES_ACROSS["se"]) // 2 - half, sum(LINES_ACROSS["se_low"]) // 2 + half)
     draw.track(TRACKS["vdd"], N_ROWS[0] - half, N_ROWS[1] + half)
