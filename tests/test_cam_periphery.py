@@ -26,7 +26,8 @@ def labelled(devices):
             for role, net, others in (("d", drain, (gate, source)), ("g", gate, (drain, source)),
                                       ("d", source, (gate, drain))):
                 if net not in PINS:
-                    others = tuple(other if other in PINS else names.get(other, "*") for other in others)
+                    others = [other if other in PINS else names.get(other, "*") for other in others]
+                    others = tuple(sorted(others) if role == "g" else others)
                     touching.setdefault(net, []).append((model, role, others, w, l))
         names = {net: repr(sorted(found)) for net, found in touching.items()}
 
@@ -35,6 +36,10 @@ def labelled(devices):
 
     return Counter((model, frozenset((name(drain), name(source))), name(gate), w, l)
                    for model, drain, gate, source, w, l in devices)
+
+
+def schematic():
+    return [(fet.model, fet.drain, fet.gate, fet.source, nm(fet.w), nm(fet.l)) for fet in circuit.column().fets]
 
 
 def drawn(cell):
@@ -51,7 +56,7 @@ def test_tile_is_one_bit_cell_wide():
 
 def test_tile_devices_equal_the_schematic_column():
     tile = periphery.column_cell()
-    wanted = [(fet.model, fet.drain, fet.gate, fet.source, nm(fet.w), nm(fet.l)) for fet in circuit.column().fets]
+    wanted = schematic()
     assert labelled(drawn(tile)) == labelled(wanted)
     assert len(tile.instances) == 24
     for item in tile.instances:
@@ -59,9 +64,11 @@ def test_tile_devices_equal_the_schematic_column():
 
 
 def test_inner_nets_are_told_apart():
-    wanted = [(fet.model, fet.drain, fet.gate, fet.source, nm(fet.w), nm(fet.l)) for fet in circuit.column().fets]
-    swapped = [tuple({"w0": "w1", "w1": "w0"}.get(value, value) for value in device) for device in wanted]
-    assert labelled(swapped) == labelled(wanted)
+    wanted = schematic()
+    renamed = [tuple({"w0": "w1", "w1": "w0"}.get(value, value) for value in device) for device in wanted]
+    assert labelled(renamed) == labelled(wanted)
+    flipped = [(model, source, gate, drain, w, l) for model, drain, gate, source, w, l in wanted]
+    assert labelled(flipped) == labelled(wanted)
     crossed = [tuple({"wd": "wdb", "wdb": "wd"}.get(value, value) if device[0] == circuit.PFET else value
                      for value in device) for device in wanted]
     assert labelled(crossed) != labelled(wanted)
@@ -124,6 +131,15 @@ def test_columns_tile_and_share_their_lines(bits):
     gates = Counter(item.nets[1] for item in cell.instances)
     assert gates["we"] == gates["pch_n"] == 2 * bits
     assert gates["se"] == 4 * bits
+
+
+def test_column_lines_meet_the_cores():
+    core, below = bitcell.core(2, 3), periphery.columns(3)
+    tops = {(port.net, port.box.x0, port.box.x1) for port in below.ports if port.box.y1 == 0}
+    bottoms = {(port.net, port.box.x0, port.box.x1) for port in core.ports
+               if port.layer == "met2" and port.box.y0 == 0}
+    assert tops == bottoms
+    assert len(tops) == 4 * 3
 
 
 def test_empty_periphery_is_refused():
