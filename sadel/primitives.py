@@ -1,6 +1,7 @@
 """The library instances that the primitives sign-off holds to DRC, LVS and extraction."""
 
 from .cam.bitcell import core
+from .cam.periphery import columns
 from .cam.rows import rows
 from .devices import mim_cap, mosfet
 from .diff_pair import diff_pair
@@ -76,6 +77,9 @@ CORES = [
 # words of CAM row stacks: an odd count, whose top row is an n+ row
 ROWS = [3]
 
+# bits of CAM column peripheries, two so that the tiles' joins are checked
+COLUMNS = [2]
+
 
 def build():
     cells = []
@@ -94,6 +98,8 @@ def build():
         cells.append(core(words, bits))
     for words in ROWS:
         cells.append(rows(words))
+    for bits in COLUMNS:
+        cells.append(columns(bits))
     for cell in cells:
         cell.generator = "sadel.primitives (python -m sadel layout)"
     return cells
