@@ -3,12 +3,9 @@ import sys
 from pathlib import Path
 
 from . import primitives
-from .cam import circuit as cam_circuit, layout as cam_layout
+from .cam import array as cam_array, circuit as cam_circuit, layout as cam_layout
 from .dpi import layout as dpi_layout, schematic as dpi_schematic
 from .neuron import layout as neuron_layout, schematic
-
-ARRAY = "cam_array"
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sadel")
@@ -36,17 +33,20 @@ def main(argv=None):
         print(schematic.NAME)
         print(cam_circuit.NAME)
         print(dpi_schematic.NAME)
-        print(ARRAY)
+        print(cam_array.NAME)
         return 0
     neuron = neuron_layout.layout()
     cam = cam_layout.layout()
     synapse = dpi_layout.layout()
+    array = cam_array.layout()
     gds = args.gds / f"{neuron.name}.gds"
     lef = args.lef / f"{neuron.name}.lef"
     cam_gds = args.gds / f"{cam.name}.gds"
     cam_lef = args.lef / f"{cam.name}.lef"
     synapse_gds = args.gds / f"{synapse.name}.gds"
     synapse_lef = args.lef / f"{synapse.name}.lef"
+    array_gds = args.gds / f"{array.name}.gds"
+    array_lef = args.lef / f"{array.name}.lef"
     try:
         neuron.write_gds(gds)
         neuron.write_lef(lef)
@@ -57,15 +57,16 @@ def main(argv=None):
         synapse.write_gds(synapse_gds)
         synapse.write_lef(synapse_lef)
         synapse_spice = dpi_schematic.write(args.spice)
-        # no layout of the array yet, only its schematic
-        array_spice = cam_circuit.write(args.spice, ARRAY)
+        array.write_gds(array_gds)
+        array.write_lef(array_lef, cam_array.DIRECTIONS)
+        array_spice = cam_circuit.write(args.spice, array.name)
     except OSError as error:
         print(f"python -m sadel layout: {error}", file=sys.stderr)
         return 1
     print(f"{schematic.NAME}: {gds} {spice} {lef}")
     print(f"{cam_circuit.NAME}: {cam_gds} {cam_spice} {cam_lef}")
     print(f"{dpi_schematic.NAME}: {synapse_gds} {synapse_spice} {synapse_lef}")
-    print(f"{ARRAY}: {array_spice}")
+    print(f"{array.name}: {array_gds} {array_spice} {array_lef}")
     return 0
 
 

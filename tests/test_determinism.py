@@ -39,9 +39,9 @@ def test_layout_command_is_byte_identical(run_sadel, tmp_path):
         assert result.returncode == 0, result.stderr
 
     expected = sorted([f"gds/{name}.gds" for name in NAMES] + [f"spice/{name}.spice" for name in NAMES]
-                      + [f"{kind}/{block}.{kind}" for block in ("lif_neuron", "cam_tag", "dpi_synapse")
-                         for kind in ("gds", "spice", "lef")]
-                      + ["spice/cam_array.spice"])
+                      + [f"{kind}/{block}.{kind}" for block in ("lif_neuron", "cam_tag", "dpi_synapse",
+                                                                "cam_array")
+                         for kind in ("gds", "spice", "lef")])
     for run in ("first", "second"):
         folder = tmp_path / run
         written = sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*") if path.is_file())

@@ -1,6 +1,8 @@
 """The any-match gate of a CAM array drawn as strips: one strip for each NAND of the tree
 with its inverter, and a last strip with the final NAND, the latch and the evt gating."""
 
+from dataclasses import replace
+
 from ..strip import strip
 from ..tech import GeneratorError
 from . import circuit
@@ -62,24 +64,46 @@ class Devices:
             raise GeneratorError(f"{self.name} leaves {', '.join(left)} unplaced")
 
 
-def strips(words):
-    """The gate's strips, the tree's first and the latch strip last, each a Cell with
-    met3 tracks: the inputs reach the tile's left edge and the output its right edge."""
+def odd_multiple(height, pitch):
+    """The least odd multiple of `pitch` that is at least `height`."""
+    count = -(-height // pitch)
+    return (count + (count % 2 == 0)) * pitch
+
+
+def strips(words, pitch=0, width=0):
+    """The gate's strips, the tree's first and the latch strip last, each a Cell with met3
+    tracks. A tree strip's inputs reach its left edge and its output the right; every track
+    of the latch strip that leaves it reaches the right edge.
+
+    With `pitch`, every strip is made an odd multiple of it tall, so that in a stack of
+    strips mirrored in turn the p+ ring sides fall on even multiples and the n+ ring sides
+    on odd ones. `width` is a least width for all of them."""
     if words < 2:
         raise GeneratorError(f"an any-match gate needs two words or more, not {words}")
     devices = Devices(circuit.gate(words))
-    cells = []
+    plans = []
     for node, inputs in tree(words):
         nmos, pmos = nand_keys(node, inputs)
         if node == "any":
             nmos, pmos = nmos + list(LATCH_N), pmos + list(LATCH_P)
-            tracks = inputs + LATCH_TRACKS
-            name, right = f"{circuit.gate_name(words)}_latch", ("syn_in",)
+            plans.append((f"{circuit.gate_name(words)}_latch", nmos, pmos, inputs + LATCH_TRACKS, (),
+                          tuple(inputs) + ("lat", "evt", "syn_in")))
         else:
             nmos, pmos = nmos + [f"{node}_b/{node}/vss"], pmos + [f"{node}_b/{node}/vdd"]
-            tracks = inputs + [node, f"{node}_b"]
-            name, right = f"{circuit.gate_name(words)}_{node}", (f"{node}_b",)
-        cells.append(strip(name, devices.take(circuit.NFET, nmos), devices.take(circuit.PFET, pmos),
-                           tracks, left=tuple(inputs), right=right, generator=GENERATOR))
+            plans.append((f"{circuit.gate_name(words)}_{node}", nmos, pmos,
+                          inputs + [node, f"{node}_b"], tuple(inputs), (f"{node}_b",)))
+    chosen = [(devices.take(circuit.NFET, nmos), devices.take(circuit.PFET, pmos))
+              for _, nmos, pmos, _, _, _ in plans]
     devices.check_all_placed()
+
+    cells = []
+    for (name, _, _, tracks, left, right), (nmos, pmos) in zip(plans, chosen):
+        cell = strip(name, nmos, pmos, tracks, width=width, left=left, right=right, generator=GENERATOR)
+        height = cell.info["tile"].height
+        if pitch and odd_multiple(height, pitch) != height:
+            frame = cell.info["frame"]
+            frame = replace(frame, p_inside=frame.p_inside + odd_multiple(height, pitch) - height)
+            cell = strip(name, nmos, pmos, tracks, frame=frame, width=width, left=left, right=right,
+                         generator=GENERATOR)
+        cells.append(cell)
     return cells
