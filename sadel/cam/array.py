@@ -5,12 +5,13 @@ on its right. Right of the rows, a channel carries each word's mlb down or up on
 metal 2 to the any-match gate, a stack of strips whose ring sides fall on the rows'
 rails. The match outputs cross the rows and the core on metal 3 to pins on the left
 edge, next to the word lines. Metal 3 and metal 4 are free over the core and the
-periphery, which use metal 1 and metal 2 only.
+periphery, which use metal 1 and metal 2 only. One p+ ring on vss closes around the
+whole array.
 """
 
 from ..cell import Box, Cell
 from ..devices import via_stack
-from ..guard_ring import METAL_WIDTH
+from ..guard_ring import METAL_WIDTH, TAP_WIDTH, draw_ring, ring_boxes
 from ..strip import TRACK
 from ..tech import RULES as R, GeneratorError
 from . import bitcell, circuit, gate, periphery, rows
@@ -24,6 +25,7 @@ LINE = bitcell.LINE_WIDTH
 CHANNEL_PITCH = 800
 CHANNEL_MARGIN = 1000
 PIN = 400
+RING_CLEARANCE = 1000
 
 # LEF pin directions
 DIRECTIONS = {net: "INPUT" for net in circuit.pins(16, 16, False)}
@@ -152,7 +154,21 @@ def layout(words=16, bits=16, name=NAME):
             via(cell, "met2", "met3", x, y)
             cell.rect("met3", strips_right - 100, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2)
         cell.rect("met2", x - LINE // 2, low, x + LINE // 2, high)
-    edge = right_x + len(outputs) * CHANNEL_PITCH + CHANNEL_MARGIN
+
+    # match outputs up to metal 3 beside the rows
+    match_points = []
+    for word in range(words):
+        match = word_box(port(rows.row_cell(), "match").moved(rows_x, 0), word)
+        x, y = rows_right + 300, (match.y0 + match.y1) // 2
+        cell.rect("met1", rows_right - 100, match.y0, x + 200, match.y1)
+        via(cell, "met1", "met3", x, y)
+        match_points.append((x, y))
+
+    # one p+ ring around everything, without metal 1 on its left side, which the word lines
+    # and the column controls cross
+    ring = outer_ring(cell, cell.bbox().grown(RING_CLEARANCE))
+    left, bottom = ring.x0 - R["hvi_enc_diff"], ring.y0 - R["hvi_enc_diff"]
+    edge, top = ring.x1 + R["hvi_enc_diff"], ring.y1 + R["hvi_enc_diff"]
 
     # the latch's controls and output to pins on the right edge
     for net in ("lat", "evt", "syn_in"):
@@ -160,13 +176,8 @@ def layout(words=16, bits=16, name=NAME):
         cell.rect("met3", strips_right - 100, y - TRACK // 2, edge, y + TRACK // 2)
         cell.add_port(net, "met3", Box(edge - PIN, y - TRACK // 2, edge, y + TRACK // 2))
 
-    # match outputs up to metal 3 at the rows' right edge and over the core to the left edge
-    left = min(box.x0 for _, box in cell.boxes)
-    for word in range(words):
-        match = word_box(port(rows.row_cell(), "match").moved(rows_x, 0), word)
-        x, y = rows_right + 300, (match.y0 + match.y1) // 2
-        cell.rect("met1", rows_right - 100, match.y0, x + 200, match.y1)
-        via(cell, "met1", "met3", x, y)
+    # match outputs over the rows and the core to the left edge
+    for word, (x, y) in enumerate(match_points):
         cell.rect("met3", left, y - TRACK // 2, x + 200, y + TRACK // 2)
         cell.add_port(f"match{word}", "met3", Box(left, y - TRACK // 2, left + PIN, y + TRACK // 2))
 
@@ -180,9 +191,7 @@ def layout(words=16, bits=16, name=NAME):
         cell.rect("met1", left, box.y0, box.x0 + 5, box.y1)
         cell.add_port(net, "met1", Box(left, box.y0, left + PIN, box.y1))
 
-    # data lines and supplies down to the bottom edge, pre_n up to the top
-    bottom = min(box.y0 for _, box in cell.boxes)
-    top = max(box.y1 for _, box in cell.boxes)
+    # data lines and supplies down to the bottom edge, pre_n up to the top, the ring on vss
     for bit in range(bits):
         for net in ("wd", "sd", "rd"):
             box = port(columns, f"{net}{bit}")
@@ -191,9 +200,23 @@ def layout(words=16, bits=16, name=NAME):
     for net, strap in straps.items():
         cell.rect("met2", strap.x0, bottom, strap.x1, low + 5)
         cell.add_port(net, "met2", Box(strap.x0, bottom, strap.x1, bottom + PIN))
+    via(cell, "met1", "met2", (straps["vss"].x0 + straps["vss"].x1) // 2, ring.y0 + TAP_WIDTH // 2)
     pre = port(stack, "pre_n").moved(rows_x, 0)
     cell.rect("met2", pre.x0, words * H, pre.x1, top)
     cell.add_port("pre_n", "met2", Box(pre.x0, top - PIN, pre.x1, top))
 
     cell.add("hvi", cell.layer_bbox("hvi"))
     return cell
+
+
+def outer_ring(cell, inner):
+    """A contacted p+ ring around `inner`, with metal 1 on all but its left side; returns its outer box."""
+    ring = Cell("ring")
+    outer = draw_ring(ring, inner, "p", "vss")
+    left = ring_boxes(outer.grown(-(TAP_WIDTH - METAL_WIDTH) // 2), METAL_WIDTH)[2]
+    for layer, box in ring.boxes:
+        if layer in ("met1", "mcon") and left.x0 <= box.x0 and box.x1 <= left.x1 and \
+                left.y0 <= box.y0 and box.y1 <= left.y1:
+            continue
+        cell.add(layer, box)
+    return outer
