@@ -1,9 +1,11 @@
-"""Figures of the CAM tag array's testbenches, read from ngspice wrdata files."""
+"""Figures of the CAM blocks' testbenches, read from ngspice wrdata files."""
 
 import bisect
+import os
 import sys
+from pathlib import Path
 
-from ..neuron.measure import MeasurementError, bench_main, read_waveform
+from ..neuron.measure import MeasurementError, Parser, emit, read_waveform
 from . import patterns
 
 # synapse windows in ns from the start of a search cycle
@@ -20,6 +22,9 @@ STRAY_STEP_V = 5e-3
 
 # ngspice ends its run on the stop time give or take rounding
 SLACK = 1e-12
+
+# the array's strobe is judged once evt is up and the gate has followed it
+STROBE_SETTLE_NS = 3
 
 
 def seconds(moment_ns):
@@ -114,7 +119,7 @@ def load(folder, name, columns, cycles):
     return wave
 
 
-def search_times(wave, cycles, threshold):
+def search_times(wave, cycles, threshold, block=patterns.TAG):
     """The largest precharge time and the largest evaluate time of the schedule, in s.
 
     Precharge runs from pre_n falling through vdd/2 to a line that was below vdd/2 reaching
@@ -125,12 +130,12 @@ def search_times(wave, cycles, threshold):
     pre_falls = crossings(time, wave["v(pre_n)"], threshold, rising=False)
     se_rises = crossings(time, wave["v(se)"], threshold, rising=True)
     lines = {word: crossings(time, wave[f"v(xdut.ml{word})"], 2 * PRECHARGED * threshold, rising=True)
-             for word in range(patterns.WORDS)}
+             for word in range(block.words)}
     outputs = {word: crossings(time, wave[f"v(match{word})"], threshold, rising=False)
-               for word in range(patterns.WORDS)}
+               for word in range(block.words)}
     precharge, evaluate = [], []
 
-    for cycle, memory in patterns.stored_at_searches(cycles):
+    for cycle, memory in patterns.stored_at_searches(cycles, block):
         start, stop = at(cycle, 0, cycle.length)
         se_rise = first_after(se_rises, start, stop)
         if se_rise == stop:
@@ -138,7 +143,7 @@ def search_times(wave, cycles, threshold):
         # before the first search pre_n has been low from the start
         falls = pre_falls[:bisect.bisect_left(pre_falls, se_rise)]
 
-        for word in range(patterns.WORDS):
+        for word in range(block.words):
             if falls and sample(time, wave[f"v(xdut.ml{word})"], falls[-1]) < threshold:
                 precharge.append(first_after(lines[word], falls[-1], stop) - falls[-1])
             if bin(memory[word] ^ cycle.data).count("1") == 1:
@@ -149,18 +154,43 @@ def search_times(wave, cycles, threshold):
     return max(precharge), max(evaluate)
 
 
-def measure_search(folder):
-    cycles = patterns.search_schedule()
-    wave = load(folder, "search", patterns.SEARCH_VECTORS, cycles)
+def word_errors(wave, cycle, threshold, block):
+    time = wave["time"]
+    errors = 0
+    for word in range(block.words):
+        high = sample(time, wave[f"v(match{word})"], *at(cycle, block.match_sample_ns)) > threshold
+        errors += high != (word in cycle.matches)
+    return errors
+
+
+def extreme_energies(wave, searches, block):
+    """Energy of each extreme key searched right after the other one, missing every word:
+    such a search swings every search line."""
+    misses = {}
+    for previous, cycle in zip(searches, searches[1:]):
+        if (previous.start + previous.length == cycle.start and not cycle.matches
+                and {previous.data, cycle.data} == {0, block.full}):
+            misses[cycle.data] = energy(wave, *at(cycle, 0, cycle.length))
+    if len(misses) != 2:
+        raise MeasurementError("the schedule lacks the all-zero search after an all-one search "
+                               "or the all-one search after an all-zero one, each missing every word")
+    return max(misses.values())
+
+
+def measure_search(folder, block=patterns.TAG):
+    return (measure_tag_search if block.synapse else measure_array_search)(folder, block)
+
+
+def measure_tag_search(folder, block):
+    cycles = patterns.search_schedule(block)
+    wave = load(folder, "search", block.search_vectors, cycles)
     time, node, iout = wave["time"], wave["v(xdut.v1)"], wave["i(viout)"]
     threshold = logic_threshold(wave)
-    word_errors, synapse_errors, steps, peaks, misses = 0, 0, [], [], {}
+    errors, synapse_errors, steps, peaks = 0, 0, [], []
     searches = [cycle for cycle in cycles if cycle.kind == "search"]
 
-    for index, cycle in enumerate(searches):
-        for word in range(patterns.WORDS):
-            high = sample(time, wave[f"v(match{word})"], *at(cycle, patterns.MATCH_SAMPLE_NS)) > threshold
-            word_errors += high != (word in cycle.matches)
+    for cycle in searches:
+        errors += word_errors(wave, cycle, threshold, block)
 
         if cycle.event and cycle.matches:
             steps.append(step(time, node, *at(cycle, *STEP_NS)))
@@ -171,23 +201,55 @@ def measure_search(folder):
         elif cycle.matches:
             synapse_errors += abs(step(time, node, *at(cycle, *QUIET_NS))) >= STRAY_STEP_V
 
-        # an extreme key right after the other one swings every search line
-        previous = searches[index - 1] if index else None
-        if (previous is not None and previous.start + previous.length == cycle.start and not cycle.matches
-                and {previous.data, cycle.data} == {0, patterns.FULL}):
-            misses[cycle.data] = energy(wave, *at(cycle, 0, cycle.length))
-
-    if len(misses) != 2:
-        raise MeasurementError("the schedule lacks the all-zero search after an all-one search "
-                               "or the all-one search after an all-zero one, each missing every word")
+    costliest = extreme_energies(wave, searches, block)
     if not steps:
         raise MeasurementError("the schedule has no matched event")
-    precharge, evaluate = search_times(wave, cycles, threshold)
-    return [("errors", word_errors + synapse_errors), ("synapse_errors", synapse_errors),
+    precharge, evaluate = search_times(wave, cycles, threshold, block)
+    return [("errors", errors + synapse_errors), ("synapse_errors", synapse_errors),
             ("matched_step_v", min(steps)), ("iout_peak_na", min(peaks) * 1e9),
-            ("cycle_ns", patterns.SEARCH_CYCLE_NS), ("precharge_ns", precharge * 1e9),
+            ("cycle_ns", block.search_cycle_ns), ("precharge_ns", precharge * 1e9),
             ("evaluate_ns", evaluate * 1e9), ("time_ns", (precharge + evaluate) * 1e9),
-            ("energy_pj", max(misses.values()) * 1e12)]
+            ("energy_pj", costliest * 1e12)]
+
+
+def strobe_wrong(time, strobe, cycle, threshold, block):
+    """Whether syn_in leaves low while evt is low (from se's rise to the end of the search
+    phase), or disagrees over the top of evt with a latched match."""
+    def levels(*offsets):
+        return [level for _, level in span(time, [strobe], *at(cycle, *offsets))]
+
+    if max(levels(block.search_precharge_ns[1], block.search_cycle_ns)) >= threshold:
+        return True
+    if not cycle.event:
+        return False
+    top = levels(block.event_ns[0] + STROBE_SETTLE_NS, block.event_ns[1])
+    if cycle.latch and cycle.matches:
+        return min(top) <= threshold
+    return max(top) >= threshold
+
+
+def measure_array_search(folder, block):
+    """The array has no synapse, so its gated strobe syn_in is judged in place of C1's step."""
+    cycles = patterns.search_schedule(block)
+    wave = load(folder, "search", block.search_vectors, cycles)
+    time, strobe = wave["time"], wave["v(syn_in)"]
+    threshold = logic_threshold(wave)
+    errors, strobe_errors = 0, 0
+    searches = [cycle for cycle in cycles if cycle.kind == "search"]
+
+    for cycle in searches:
+        errors += word_errors(wave, cycle, threshold, block)
+        strobe_errors += strobe_wrong(time, strobe, cycle, threshold, block)
+
+    if not any(cycle.event and cycle.latch and cycle.matches for cycle in searches):
+        raise MeasurementError("the schedule has no matched event")
+    costliest = extreme_energies(wave, searches, block)
+    precharge, evaluate = search_times(wave, cycles, threshold, block)
+    return [("errors", errors + strobe_errors), ("strobe_errors", strobe_errors),
+            ("cycle_ns", block.search_cycle_ns), ("precharge_ns", precharge * 1e9),
+            ("evaluate_ns", evaluate * 1e9), ("time_ns", (precharge + evaluate) * 1e9),
+            ("energy_pj", costliest * 1e12),
+            ("energy_fj_per_bit", costliest / (block.words * block.bits) * 1e15)]
 
 
 def reached(time, values, level, start, stop):
@@ -219,26 +281,26 @@ def nodes(wave, word, bit, value):
     return (q, qb) if value else (qb, q)
 
 
-def write_times(wave, cycles, threshold):
+def write_times(wave, cycles, threshold, block=patterns.TAG):
     """wl through vdd/2 to the crossing of q and qb, in ns, for every cell that a write flips.
 
     A cell is written once its nodes stand on their new sides of vdd/2 for the rest of the
     cycle. One not written before wl falls back through vdd/2 reads the rest of its cycle."""
     time = wave["time"]
-    memory, times = [None] * patterns.WORDS, []
+    memory, times = [None] * block.words, []
     for cycle in cycles:
         if cycle.kind != "write":
             continue
         before, memory[cycle.word] = memory[cycle.word], cycle.data
         if before is None:
             continue
-        start, falling, stop = at(cycle, 0, patterns.WRITE_LINE_NS[1], patterns.CYCLE_NS)
+        start, falling, stop = at(cycle, 0, block.write_line_ns[1], block.cycle_ns)
         line = wave[f"v(wl{cycle.word})"]
         opened = reached(time, line, threshold, start, stop)
         closed = reached(time, [-level for level in line], -threshold, falling, stop)
         if opened is None or closed is None:
             raise MeasurementError(f"wl{cycle.word} does not pass vdd/2 both ways in the write at {cycle.start} ns")
-        for bit in range(patterns.BITS):
+        for bit in range(block.bits):
             value = cycle.data >> bit & 1
             if value == before >> bit & 1:
                 continue
@@ -255,9 +317,9 @@ def write_times(wave, cycles, threshold):
     return times
 
 
-def measure_memory(folder):
-    cycles = patterns.memory_schedule()
-    wave = load(folder, "memory", patterns.MEMORY_VECTORS, cycles)
+def measure_memory(folder, block=patterns.TAG):
+    cycles = patterns.memory_schedule(block)
+    wave = load(folder, "memory", block.memory_vectors, cycles)
     time = wave["time"]
     threshold = logic_threshold(wave)
     errors, swings, rises = 0, [], []
@@ -265,9 +327,9 @@ def measure_memory(folder):
     for cycle in cycles:
         if cycle.kind != "read":
             continue
-        moment = seconds(cycle.start + patterns.READ_SAMPLE_NS)
-        window = at(cycle, patterns.READ_LINE_NS[0], patterns.READ_LINE_NS[1] + patterns.EDGE_NS)
-        for bit in range(patterns.BITS):
+        moment = seconds(cycle.start + block.read_sample_ns)
+        window = at(cycle, block.read_line_ns[0], block.read_line_ns[1] + patterns.EDGE_NS)
+        for bit in range(block.bits):
             value = cycle.data >> bit & 1
             high = sample(time, wave[f"v(rd{bit})"], moment) > threshold
             errors += high != bool(value)
@@ -280,17 +342,27 @@ def measure_memory(folder):
             rows = span(time, [low], *window)
             rises.append(max(level for _, level in rows) - rows[0][1])
 
-    total = energy(wave, seconds(cycles[0].start), seconds(cycles[-1].start + patterns.CYCLE_NS))
-    return [("errors", errors), ("cycle_ns", patterns.CYCLE_NS), ("energy_pj", total / len(cycles) * 1e12),
+    total = energy(wave, seconds(cycles[0].start), seconds(cycles[-1].start + block.cycle_ns))
+    return [("errors", errors), ("cycle_ns", block.cycle_ns), ("energy_pj", total / len(cycles) * 1e12),
             ("read_swing_v", min(swings)), ("read_disturb_v", max(rises)),
-            ("write_time_ns", max(write_times(wave, cycles, threshold)))]
+            ("write_time_ns", max(write_times(wave, cycles, threshold, block)))]
 
 
 MEASURES = {"search": measure_search, "memory": measure_memory}
 
 
 def main(argv=None):
-    return bench_main("sadel.cam.measure", __doc__, MEASURES, argv)
+    """`python -m sadel.cam.measure BENCH [--block NAME] [--dir DIR]`: the figures of one bench's run folder."""
+    parser = Parser(prog="sadel.cam.measure", description=__doc__)
+    parser.add_argument("bench", choices=MEASURES)
+    parser.add_argument("--block", choices=patterns.NAMED, default=patterns.TAG.name)
+    parser.add_argument("--dir", help="run folder holding the wrdata files (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    return emit(lambda: MEASURES[args.bench](Path(folder), patterns.NAMED[args.block]))
 
 
 if __name__ == "__main__":
