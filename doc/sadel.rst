@@ -750,6 +750,67 @@ The sign-off plants search_line_swapped and compare_stack_open, each of which mu
 
 ``sadel.cam.layout.layout()`` returns the block as one ``Cell`` of 206.57 by 90.875 um. Its ``Tiles`` draw the strips with shared frames: the bit cell and the row periphery share one, and the search-line strip, the match latch and the synapse another. The bit cell, the bit-line strip and the search-line strip are widened to the widest of the three, 17.525 um, so that each column's seven metal 4 lines (``COLUMN_LINES``, bl at 2 um to slb at 14 um from the column's left edge) run straight from the bit cells down to the pins. ``layout()`` places the tiles, runs each word's mlb down to the latch on metal 4, ties C1's bottom plate to the synapse's p+ ring and its top plate to v1, and labels v1 on its metal 4 line, the match lines ml0 to ml3 on their metal 3 tracks and the bit lines bl0 to bl7 and blb0 to blb7 on their metal 4 lines in the top cell, so that the benches can probe them even in a netlist extracted from a layout that fails LVS. The datasheet (cam_tag: CAM tag array and DPI synapse, section Layout) gives the floorplan, the pins by edge and the tile sizes. The block's abstract is ``lef/cam_tag.lef``, written with the pin directions of ``sadel.cam.layout.DIRECTIONS``, and ``make check`` runs the guard-ring check on the block, which finds seven rings, among them one p+ ring around 114 NMOS gates.
 
+CAM array benches
+~~~~~~~~~~~~~~~~~
+
+``sadel.cam.patterns`` keeps one ``Block`` for each CAM block, with its size (from ``sadel.cam.circuit.BLOCKS``), its stored tags and the timing of its cycles, and writes the benches of both blocks (``python -m sadel.cam.patterns``, or ``python -m sadel.cam.patterns cam_array`` for the array alone). For ``cam_array`` it writes the search, memory and keeper benches into ``benches/cam_array/``. The tag block's keeper bench is kept by hand, and ``tests/test_cam_array_patterns.py`` holds the generated keeper bench to the same text. ``python -m sadel.cam.measure search|memory --block cam_array`` reads the array's waveforms.
+
+The array searches on the tag block's 20 ns cycle, with the same pre_n, se, lat and sampling times, but evt is high from 20 ns to 30 ns only, since no synapse waits on the strobe. A write or a read takes 40 ns. A write precharges the bit lines until 10 ns and raises we from 12 ns to 38 ns and the word's wl from 14 ns to 34 ns. A read precharges until 12 ns, raises wl from 14 ns to 34 ns and samples rd at 32 ns. The 20 ns word-line pulse is many times the write time, which is 0.29 ns on the schematic at tt.
+
+The search bench starts with every word holding zeros, set by ``.ic`` on the storage nodes (``xdut.xbit_W_B.q`` at vdd and ``.qb`` at 0). It searches the all-zero key, which every word matches, and then the sixteen keys with a single 1, each of which opens the sl-side stack of its column in every word at once. It then writes ones into every word through the bit lines and searches the all-one key and the sixteen keys with a single 0, which open the slb-side stacks. Every compare stack of every cell is thus the only path to vss in at least one searched miss. The bench then writes sixteen tags, the rows of a 16 by 16 Sylvester-Hadamard matrix other than the all-zero one and the complement of the second row, which differ pairwise in eight or more bits and hold both values in every column. Each tag is searched with an event, and its miss in bit 0 follows with an event, which the latch must not pass on. The all-zero, all-one and all-zero keys close the run with events, each missing every word. The latch is open in every search, and the run takes 101 cycles from 50 ns and ends at 3100 ns.
+
+The memory bench writes and reads back a checkerboard (0x5555 in the even words), its inverse, a walking one (word k holds a one in column k) and a walking zero, 128 cycles ending at 5190 ns. Every cell holds both values, and differs at least once from each cell that shares a side with it in its word or its column, which ``tests/test_cam_array_patterns.py`` checks from the pattern list. The keeper bench is the tag block's, on two copies of the array.
+
+The array's figures are those of the tag block, taken at the array's times, with the synapse's replaced as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Counted or measured
+   * - ``search.errors``
+     - words whose match output at 17 ns, compared with vdd/2, disagrees with the expected outcome, plus ``strobe_errors``
+   * - ``search.strobe_errors``
+     - searches in which syn_in reaches vdd/2 from 6 ns to 20 ns, while evt is low, and evented searches in which syn_in from 23 ns to 30 ns is not above vdd/2 after a latched match or reaches vdd/2 after a miss
+   * - ``search.energy_fj_per_bit``
+     - ``energy_pj``, the vdd energy of the costlier all-miss search over its 30 ns cycle, divided by the 256 stored bits
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Schematic at tt
+   * - ``search.errors``
+     - 0
+     - 0
+   * - ``search.cycle_ns``
+     - at most 50
+     - 20
+   * - ``search.time_ns``
+     - at most 20
+     - 1.99 (0.95 precharge, 1.04 evaluate)
+   * - ``search.energy_fj_per_bit``
+     - at most 200
+     - 70.3 (18.0 pJ)
+   * - ``memory.errors``
+     - 0
+     - 0
+   * - ``memory.read_swing_v``
+     - none
+     - 3.47
+   * - ``memory.read_disturb_v``
+     - none
+     - 0.200
+   * - ``memory.write_time_ns``
+     - none
+     - 0.293
+   * - ``keeper.keeper_ratio``
+     - at least 10
+     - 32.69
+
+On the schematic the bit line that stays high floats above VDD, because the rising pch_n and wl couple into a line that carries no wiring capacitance, so the read swing there exceeds VDD. The tag block's all-miss energy at tt grows from 4.91 pJ on the schematic to 13.67 pJ on the extracted netlist. The same factor would bring the array to about 197 fJ per bit, so the energy row must be judged on the extracted netlist. On the schematic at tt the search and memory benches each take 10 to 12 minutes of one core, and the keeper bench about a minute.
+
 DPI synapse
 -----------
 

@@ -248,7 +248,7 @@ def test_search_deck_presets_zeros_in_every_cell():
         for node, level in [(f"xdut.xbit_{word}_{bit}.q", "{vdd}"), (f"xdut.xbit_{word}_{bit}.qb", "0")]}
 
 
-@pytest.mark.parametrize("deck", [patterns.memory_deck, lambda block: patterns.search_deck(block)])
+@pytest.mark.parametrize("deck", [patterns.search_deck, patterns.memory_deck])
 def test_tag_decks_have_no_initial_conditions(deck):
     assert initial_levels(deck(TAG)) == {}
 
