@@ -809,7 +809,7 @@ The array's figures are those of the tag block, taken at the array's times, with
      - at least 10
      - 32.69
 
-On the schematic the bit line that stays high floats above VDD, because the rising pch_n and wl couple into a line that carries no wiring capacitance, so the read swing there exceeds VDD. The tag block's all-miss energy at tt grows from 4.91 pJ on the schematic to 13.67 pJ on the extracted netlist. The same factor would bring the array to about 197 fJ per bit, so the energy row must be judged on the extracted netlist. On the schematic at tt the search and memory benches each take 10 to 12 minutes of one core, and the keeper bench about a minute.
+On the schematic the bit line that stays high floats above VDD, because the rising pch_n and wl couple into a line that carries no wiring capacitance, so the read swing there exceeds VDD. The tag block's all-miss energy at tt grows from 4.91 pJ on the schematic to 13.67 pJ on the extracted netlist. The same factor would bring the array to about 197 fJ per bit, so the energy row must be judged on the extracted netlist. At ss_hot the schematic's search bench reads no error, a search time of 2.37 ns and 66.9 fJ per bit. In a copy of the schematic with the sl-side stack of cell 5_9 and the slb-side stack of cell 12_3 left open, it reads 2 errors at tt, word 5 matching key 0x0200 and word 12 matching key 0xFFF7, and an evaluate time of 13.5 ns, the rest of the cycle. On the schematic at tt the search and memory benches each take 10 to 12 minutes of one core, and the keeper bench about a minute.
 
 DPI synapse
 -----------

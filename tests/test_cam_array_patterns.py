@@ -91,6 +91,11 @@ def test_every_compare_stack_alone_misses_a_search():
     assert patterns.lone_stacks(SEARCH, ARRAY) == EVERY_STACK
 
 
+def test_a_dropped_key_leaves_its_column_uncovered():
+    cycles = [cycle for cycle in SEARCH if cycle.data != 1 << 7]
+    assert EVERY_STACK - patterns.lone_stacks(cycles, ARRAY) == {(word, 7, 0) for word in range(ARRAY.words)}
+
+
 @pytest.mark.parametrize("value", [0, 1])
 def test_each_phase_opens_one_side_of_every_cell(value):
     stored = (ARRAY.full * value,) * ARRAY.words

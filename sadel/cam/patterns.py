@@ -491,7 +491,8 @@ def write(folder=None, block=TAG):
 
 
 if __name__ == "__main__":
-    names = sys.argv[1:] or list(NAMED)
-    for name in names:
+    for name in sys.argv[1:] or NAMED:
+        if name not in NAMED:
+            sys.exit(f"unknown block {name}; the blocks are {' '.join(NAMED)}")
         for path in write(block=NAMED[name]):
             print(path)
