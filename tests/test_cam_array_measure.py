@@ -144,8 +144,8 @@ def limit(figure):
 # search
 
 def test_schedule_has_every_case():
-    assert (len(MATCHED), len(MISSED), len(QUIET)) == (18, 19, 32)
-    assert len(SINGLE_MISSES) == 2 * 256 + 16
+    assert (len(MATCHED), len(MISSED), len(QUIET)) == (6, 7, 48)
+    assert len(SINGLE_MISSES) == 2 * 256 + len(patterns.STROBED)
     assert SEARCH[ALL_ONE - 1].data == SEARCH[ALL_ZERO].data == 0
     assert SEARCH[ALL_ONE].length == SEARCH[ALL_ZERO].length == ARRAY.event_ns[1]
 

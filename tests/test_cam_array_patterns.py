@@ -111,10 +111,12 @@ def test_search_matches_come_from_the_model():
 def test_strobes():
     evented = [cycle for cycle in SEARCHES if cycle.event]
     matched = [cycle for cycle in evented if cycle.matches]
-    assert len(matched) == ARRAY.words + 2
-    # each tag's match is followed by its miss in bit 0, which the latch must let go of
+    assert len(matched) == len(patterns.STROBED) + 2
+    assert {cycle.matches for cycle in matched if cycle.data in ARRAY.tags} == \
+        {(word,) for word in patterns.STROBED}
+    # each strobed match of a tag is followed by its miss in bit 0, which the latch must let go of
     for before, cycle in zip(SEARCHES, SEARCHES[1:]):
-        if before.matches and before.data in ARRAY.tags:
+        if before.event and before.matches and before.data in ARRAY.tags:
             assert cycle.event and cycle.data == before.data ^ 1 and not cycle.matches
     assert all(cycle.latch for cycle in SEARCHES)
 
@@ -263,10 +265,10 @@ def test_search_stimulus_follows_the_schedule():
     for cycle in SEARCH:
         start = cycle.start
         if cycle.kind == "write":
-            assert (at("we", start + 11), at("we", start + 20), at("we", start + 39.5)) == (0, 1, 0)
+            assert (at("we", start + 5), at("we", start + 12), at("we", start + 19.5)) == (0, 1, 0)
             for word in range(ARRAY.words):
-                assert at(f"wl{word}", start + 20) == (word == cycle.word)
-            assert [at(f"wd{bit}", start + 20) for bit in range(ARRAY.bits)] == \
+                assert at(f"wl{word}", start + 12) == (word == cycle.word)
+            assert [at(f"wd{bit}", start + 12) for bit in range(ARRAY.bits)] == \
                 [cycle.data >> bit & 1 for bit in range(ARRAY.bits)]
         elif cycle.kind == "search":
             assert (at("se", start + 5), at("se", start + 17), at("pre_n", start + 17)) == (0, 1, 1)

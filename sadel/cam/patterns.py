@@ -116,14 +116,19 @@ TAG = Block("cam_tag", tags=(0x0F, 0xF0, 0x33, 0xCC))
 # the rows of a 16 by 16 Sylvester-Hadamard matrix but the all-zero one, and the complement
 # of the second row: pairwise eight or more bits apart, with both values in every column.
 # A write flips a cell in well under 1 ns (0.63 ns at cam_tag's slowest corner, extracted,
-# and 0.29 ns on this array's schematic at tt), so the array writes and reads in 40 ns
-# cycles with a 20 ns word-line pulse.
+# and 0.29 ns on this array's schematic at tt), and a read's bit line falls by the read
+# inverter's 2.21 V in about a nanosecond, so the array writes and reads in 20 ns cycles
+# with a 10 ns word-line pulse.
 ARRAY = Block("cam_array",
               tags=(0x5555, 0xAAAA, 0xCCCC, 0x6666, 0xF0F0, 0x5A5A, 0x3C3C, 0x9696,
                     0xFF00, 0x55AA, 0x33CC, 0x9966, 0x0FF0, 0xA55A, 0xC33C, 0x6996),
-              cycle_ns=40, write_precharge_ns=(0, 10), write_enable_ns=(12, 38), write_line_ns=(14, 34),
-              read_precharge_ns=(0, 12), read_line_ns=(14, 34), read_sample_ns=32,
+              cycle_ns=20, write_precharge_ns=(0, 5), write_enable_ns=(6, 18), write_line_ns=(7, 17),
+              read_precharge_ns=(0, 6), read_line_ns=(7, 17), read_sample_ns=16,
               event_ns=(20, 30), tail_ns=20, benches=("search", "memory", "keeper"))
+
+# one matched strobe in each group of four words, so that every first-level gate of the
+# any-match tree passes one
+STROBED = (0, 5, 10, 15)
 
 NAMED = {block.name: block for block in (TAG, ARRAY)}
 
@@ -226,8 +231,9 @@ def array_search_schedule(block=ARRAY):
     """Every word holds zeros from the start, and a key with a single 1 opens the sl-side
     stack of its column in every word at once; then every word is written with ones, and
     a key with a single 0 opens the slb-side stacks. Each phase opens with the key that
-    every word matches. Then the tags are written, and each is searched with a strobe,
-    followed by its miss in bit 0 with a strobe, which the latch must not pass on."""
+    every word matches. Then the tags are written and each is searched with the latch
+    open. The tags of STROBED are searched again with a strobe, each followed by its miss
+    in bit 0 with a strobe, which the latch must not pass on."""
     zeros, ones, tags = (0,) * block.words, (block.full,) * block.words, block.tags
     cycles = writes(zeros, block, kind="preset")
     cycles.append(search(zeros, 0, event=True, block=block))
@@ -238,7 +244,9 @@ def array_search_schedule(block=ARRAY):
     cycles += [search(ones, block.full ^ 1 << bit, block=block) for bit in range(block.bits)]
 
     cycles += writes(tags, block)
-    for tag in tags:
+    cycles += [search(tags, tag, block=block) for tag in tags]
+    for word in STROBED:
+        tag = tags[word]
         cycles += [search(tags, tag, event=True, block=block), search(tags, tag ^ 1, event=True, block=block)]
     cycles += [search(tags, key, event=True, block=block) for key in extreme_keys(block)]
     return timed(cycles)
