@@ -750,67 +750,6 @@ The sign-off plants search_line_swapped and compare_stack_open, each of which mu
 
 ``sadel.cam.layout.layout()`` returns the block as one ``Cell`` of 206.57 by 90.875 um. Its ``Tiles`` draw the strips with shared frames: the bit cell and the row periphery share one, and the search-line strip, the match latch and the synapse another. The bit cell, the bit-line strip and the search-line strip are widened to the widest of the three, 17.525 um, so that each column's seven metal 4 lines (``COLUMN_LINES``, bl at 2 um to slb at 14 um from the column's left edge) run straight from the bit cells down to the pins. ``layout()`` places the tiles, runs each word's mlb down to the latch on metal 4, ties C1's bottom plate to the synapse's p+ ring and its top plate to v1, and labels v1 on its metal 4 line, the match lines ml0 to ml3 on their metal 3 tracks and the bit lines bl0 to bl7 and blb0 to blb7 on their metal 4 lines in the top cell, so that the benches can probe them even in a netlist extracted from a layout that fails LVS. The datasheet (cam_tag: CAM tag array and DPI synapse, section Layout) gives the floorplan, the pins by edge and the tile sizes. The block's abstract is ``lef/cam_tag.lef``, written with the pin directions of ``sadel.cam.layout.DIRECTIONS``, and ``make check`` runs the guard-ring check on the block, which finds seven rings, among them one p+ ring around 114 NMOS gates.
 
-CAM array benches
-~~~~~~~~~~~~~~~~~
-
-``sadel.cam.patterns`` keeps one ``Block`` for each CAM block, with its size (from ``sadel.cam.circuit.BLOCKS``), its stored tags and the timing of its cycles, and writes the benches of both blocks (``python -m sadel.cam.patterns``, or ``python -m sadel.cam.patterns cam_array`` for the array alone). For ``cam_array`` it writes the search, memory and keeper benches into ``benches/cam_array/``. The tag block's keeper bench is kept by hand, and ``tests/test_cam_array_patterns.py`` holds the generated keeper bench to the same text. ``python -m sadel.cam.measure search|memory --block cam_array`` reads the array's waveforms.
-
-The array searches on the tag block's 20 ns cycle, with the same pre_n, se, lat and sampling times, but evt is high from 20 ns to 30 ns only, since no synapse waits on the strobe. A write or a read takes 40 ns. A write precharges the bit lines until 10 ns and raises we from 12 ns to 38 ns and the word's wl from 14 ns to 34 ns. A read precharges until 12 ns, raises wl from 14 ns to 34 ns and samples rd at 32 ns. The 20 ns word-line pulse is many times the write time, which is 0.29 ns on the schematic at tt.
-
-The search bench starts with every word holding zeros, set by ``.ic`` on the storage nodes (``xdut.xbit_W_B.q`` at vdd and ``.qb`` at 0). It searches the all-zero key, which every word matches, and then the sixteen keys with a single 1, each of which opens the sl-side stack of its column in every word at once. It then writes ones into every word through the bit lines and searches the all-one key and the sixteen keys with a single 0, which open the slb-side stacks. Every compare stack of every cell is thus the only path to vss in at least one searched miss. The bench then writes sixteen tags, the rows of a 16 by 16 Sylvester-Hadamard matrix other than the all-zero one and the complement of the second row, which differ pairwise in eight or more bits and hold both values in every column. Each tag is searched with an event, and its miss in bit 0 follows with an event, which the latch must not pass on. The all-zero, all-one and all-zero keys close the run with events, each missing every word. The latch is open in every search, and the run takes 101 cycles from 50 ns and ends at 3100 ns.
-
-The memory bench writes and reads back a checkerboard (0x5555 in the even words), its inverse, a walking one (word k holds a one in column k) and a walking zero, 128 cycles ending at 5190 ns. Every cell holds both values, and differs at least once from each cell that shares a side with it in its word or its column, which ``tests/test_cam_array_patterns.py`` checks from the pattern list. The keeper bench is the tag block's, on two copies of the array.
-
-The array's figures are those of the tag block, taken at the array's times, with the synapse's replaced as below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Counted or measured
-   * - ``search.errors``
-     - words whose match output at 17 ns, compared with vdd/2, disagrees with the expected outcome, plus ``strobe_errors``
-   * - ``search.strobe_errors``
-     - searches in which syn_in reaches vdd/2 from 6 ns to 20 ns, while evt is low, and evented searches in which syn_in from 23 ns to 30 ns is not above vdd/2 after a latched match or reaches vdd/2 after a miss
-   * - ``search.energy_fj_per_bit``
-     - ``energy_pj``, the vdd energy of the costlier all-miss search over its 30 ns cycle, divided by the 256 stored bits
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Schematic at tt
-   * - ``search.errors``
-     - 0
-     - 0
-   * - ``search.cycle_ns``
-     - at most 50
-     - 20
-   * - ``search.time_ns``
-     - at most 20
-     - 1.99 (0.95 precharge, 1.04 evaluate)
-   * - ``search.energy_fj_per_bit``
-     - at most 200
-     - 70.3 (18.0 pJ)
-   * - ``memory.errors``
-     - 0
-     - 0
-   * - ``memory.read_swing_v``
-     - none
-     - 3.47
-   * - ``memory.read_disturb_v``
-     - none
-     - 0.200
-   * - ``memory.write_time_ns``
-     - none
-     - 0.293
-   * - ``keeper.keeper_ratio``
-     - at least 10
-     - 32.69
-
-On the schematic the bit line that stays high floats above VDD, because the rising pch_n and wl couple into a line that carries no wiring capacitance, so the read swing there exceeds VDD. The tag block's all-miss energy at tt grows from 4.91 pJ on the schematic to 13.67 pJ on the extracted netlist. The same factor would bring the array to about 197 fJ per bit, so the energy row must be judged on the extracted netlist. At ss_hot the schematic's search bench reads no error, a search time of 2.37 ns and 66.9 fJ per bit. In a copy of the schematic with the sl-side stack of cell 5_9 and the slb-side stack of cell 12_3 left open, it reads 2 errors at tt, word 5 matching key 0x0200 and word 12 matching key 0xFFF7, and an evaluate time of 13.5 ns, the rest of the cycle. On the schematic at tt the search and memory benches each take 10 to 12 minutes of one core, and the keeper bench about a minute.
-
 DPI synapse
 -----------
 
@@ -822,16 +761,17 @@ Each bench deck holds one synapse with its bias diodes on a supply of their own 
 CAM array
 ---------
 
-``sadel.cam.bitcell`` draws the CAM bit cell for arrays and tiles it into a core of any number of words and bits. ``sadel.cam.circuit`` types out the array's schematic for any words and bits, with the tag block's column, row and gate subcircuits, and ``cells/cam_array.spice`` is the 16-word by 16-bit instance. The array has no synapse. Its outputs are the match outputs ``match0`` to ``match15`` and the gated strobe ``syn_in``, and its any-match is a tree of NAND gates of at most four inputs with an inverter between levels. The column and row periphery pitched to the cell, the array's layout and its sign-off are not built yet, and ``signoff/pending`` holds them as ``cam_array:*``.
+``sadel.cam.bitcell`` draws the CAM bit cell for arrays and tiles it into a core of any number of words and bits, ``sadel.cam.periphery`` draws the column periphery at the cell's width, ``sadel.cam.rows`` the row periphery at its height, ``sadel.cam.gate`` the any-match gate as strips, and ``sadel.cam.array`` joins them into an array of any size. ``sadel.cam.circuit`` types out the schematic of each block in its ``BLOCKS`` table with the tag block's column, row and gate subcircuits, and ``cells/cam_array.spice`` is the 16-word by 16-bit instance. The array has no synapse. Its outputs are the match outputs ``match0`` to ``match15`` and the gated strobe ``syn_in``, and its any-match is a tree of NAND gates of at most four inputs with an inverter between levels. The datasheet (cam_array: CAM array) gives the block's pins, timing and figures.
 
 .. code-block:: python
 
-   from sadel.cam import bitcell, circuit
+   from sadel.cam import array, bitcell, circuit
 
-   core = bitcell.core(16, 16)            # 256 cells in one p+ ring, 66.125 by 72.06 um
-   core.write_gds("build/gds/cam_core_16x16.gds")
-   core.write_spice("build/scratch/cam_core_16x16.spice")
+   block = array.layout(16, 16)           # 132.575 by 97.93 um with its periphery and ring
+   block.write_gds("build/gds/cam_array.gds")
+   block.write_lef("build/lef/cam_array.lef", array.DIRECTIONS)
    text = circuit.netlist("cam_array")    # cells/cam_array.spice
+   core = bitcell.core(16, 16)            # the cells alone, 66.125 by 72.06 um
 
 The cell is 3.83 by 4.47 um (17.12 um2), against 17.525 by 13.85 um for the tag block's cell. It is three horizontal diffusion strips crossed by four vertical gates of L 0.5 um. The compare strip (ml, slb, c0, qb, vss, q, c1, sl, ml, W 0.6 um) lies on the p+ tap row at the bottom, the storage strip (bl, wl, q, qb, vss, q, qb, wl, blb) above it with the pull-downs widened to 1 um by a jog of the diffusion, and the pull-up strip (W 0.42 um) in the n-well on the n+ tap row at the top. The two middle gates run through all three strips as qb and q. The latch is cross-coupled on li, with one metal 1 jumper from qb to the gate of the q-side pull-down. The word line, the match line and both rails cross the cell on metal 1, and bl, slb, sl and blb run up on metal 2 at 0.295, 0.7, 3.13 and 3.535 um from the cell's left edge.
 
@@ -864,3 +804,64 @@ The ring's left and right sides carry no metal, so the match, word and rail line
      - 18.84, 18.73
    * - q, qb (one cell)
      - 1.02, 1.25
+
+CAM array benches
+~~~~~~~~~~~~~~~~~
+
+``sadel.cam.patterns`` keeps one ``Block`` for each CAM block, with its size (from ``sadel.cam.circuit.BLOCKS``), its stored tags and the timing of its cycles, and writes the benches of both blocks (``python -m sadel.cam.patterns``, or ``python -m sadel.cam.patterns cam_array`` for the array alone). For ``cam_array`` it writes the search, memory and keeper benches into ``benches/cam_array/``. The tag block's keeper bench is kept by hand, and ``tests/test_cam_array_patterns.py`` holds the generated keeper bench to the same text. ``python -m sadel.cam.measure search|memory --block cam_array`` reads the array's waveforms.
+
+The array searches on the tag block's 20 ns cycle, with the same pre_n, se, lat and sampling times, but evt is high from 20 ns to 30 ns only, since no synapse waits on the strobe. A write or a read takes 20 ns. A write precharges the bit lines until 5 ns and raises we from 6 ns to 18 ns and the word's wl from 7 ns to 17 ns. A read precharges until 6 ns, raises wl from 7 ns to 17 ns and samples rd at 16 ns. The 10 ns word-line pulse is many times the write time, which is 0.29 ns on the schematic at tt, and a read's bit line falls by the read inverter's 2.21 V in about a nanosecond.
+
+The search bench first writes zeros into every word through the bit lines. It searches the all-zero key, which every word matches, and then the sixteen keys with a single 1, each of which opens the sl-side stack of its column in every word at once. It then writes ones into every word through the bit lines and searches the all-one key and the sixteen keys with a single 0, which open the slb-side stacks. Every compare stack of every cell is thus the only path to vss in at least one searched miss. The bench then writes sixteen tags, the rows of a 16 by 16 Sylvester-Hadamard matrix other than the all-zero one and the complement of the second row, which differ pairwise in eight or more bits and hold both values in every column. Each tag is searched with the latch open. The tags of words 0, 5, 10 and 15, one in each group of four words that a first-level gate of the tree collects, are then searched again with an event, each followed by its miss in bit 0 with an event, which the latch must not pass on. The all-zero, all-one and all-zero keys close the run with events, each missing every word. The latch is open in every search, and the run takes 109 cycles from 50 ns and ends at 2380 ns. The bench sets no initial condition on the cells' nodes, because under a planted layout fault only the nets labelled in the top cell keep their names, and the fault run of ``signoff run studies/cam_array.toml`` at commit 3351141, whose search bench preset the zeros with ``.ic``, voided every run on an unknown node.
+
+The memory bench writes and reads back a checkerboard (0x5555 in the even words), its inverse, a walking one (word k holds a one in column k) and a walking zero, 128 cycles ending at 2630 ns. Every cell holds both values, and differs at least once from each cell that shares a side with it in its word or its column, which ``tests/test_cam_array_patterns.py`` checks from the pattern list. The keeper bench is the tag block's, on two copies of the array.
+
+The array's figures are those of the tag block, taken at the array's times, with the synapse's replaced as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Counted or measured
+   * - ``search.errors``
+     - words whose match output at 17 ns, compared with vdd/2, disagrees with the expected outcome, plus ``strobe_errors``
+   * - ``search.strobe_errors``
+     - searches in which syn_in reaches vdd/2 from 6 ns to 20 ns, while evt is low, and evented searches in which syn_in from 23 ns to 30 ns is not above vdd/2 after a latched match or reaches vdd/2 after a miss
+   * - ``search.energy_fj_per_bit``
+     - ``energy_pj``, the vdd energy of the costlier all-miss search over its 30 ns cycle, divided by the 256 stored bits
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Schematic at tt, commit 0e3032d
+   * - ``search.errors``
+     - 0
+     - 0
+   * - ``search.cycle_ns``
+     - at most 50
+     - 20
+   * - ``search.time_ns``
+     - at most 20
+     - 1.99 (0.95 precharge, 1.04 evaluate)
+   * - ``search.energy_fj_per_bit``
+     - at most 200
+     - 70.3 (18.0 pJ)
+   * - ``memory.errors``
+     - 0
+     - 0
+   * - ``memory.read_swing_v``
+     - none
+     - 3.47
+   * - ``memory.read_disturb_v``
+     - none
+     - 0.200
+   * - ``memory.write_time_ns``
+     - none
+     - 0.293
+   * - ``keeper.keeper_ratio``
+     - at least 10
+     - 32.69
+
+On the schematic the bit line that stays high floats above VDD, because the rising pch_n and wl couple into a line that carries no wiring capacitance, so the read swing there exceeds VDD. The tag block's all-miss energy at tt grows from 4.91 pJ on the schematic to 13.67 pJ on the extracted netlist. The same factor would bring the array to about 197 fJ per bit, so the energy row must be judged on the extracted netlist. At ss_hot the schematic's search bench reads no error, a search time of 2.37 ns and 66.9 fJ per bit. In a copy of the schematic with the sl-side stack of cell 5_9 and the slb-side stack of cell 12_3 left open, it reads 2 errors at tt, word 5 matching key 0x0200 and word 12 matching key 0xFFF7, and an evaluate time of 13.5 ns, the rest of the cycle. These schematic runs are of the benches at commit 0e3032d, with 40 ns write and read cycles and a strobe on every tag's match, in which the search and memory benches each took 10 to 12 minutes of one core at tt and the keeper bench about a minute.

@@ -64,7 +64,7 @@ def ramp(moment, start, length):
 
 
 def cycle_at(moment):
-    """The cycle that runs at `moment`, or None before the first; the presets take no time."""
+    """The cycle that runs at `moment`, or None before the first."""
     index = bisect.bisect_right(STARTS, moment) - 1
     return index if index >= 0 else None
 

@@ -51,13 +51,10 @@ def test_every_column_holds_both_values():
 
 # search schedule
 
-def test_zeros_are_preset_and_the_rest_written():
-    presets = [cycle for cycle in SEARCH if cycle.kind == "preset"]
-    assert [(cycle.word, cycle.data, cycle.start, cycle.length) for cycle in presets] == \
-        [(word, 0, patterns.LEAD_NS, 0) for word in range(ARRAY.words)]
-    assert SEARCH[:ARRAY.words] == presets
+def test_every_stored_word_is_written_through_the_bit_lines():
     written = [cycle.data for cycle in SEARCH if cycle.kind == "write"]
-    assert written == [ARRAY.full] * ARRAY.words + list(ARRAY.tags)
+    assert written == [0] * ARRAY.words + [ARRAY.full] * ARRAY.words + list(ARRAY.tags)
+    assert SEARCH[0].kind == "write" and SEARCH[0].start == patterns.LEAD_NS
 
 
 def test_single_one_keys_against_zeros():
@@ -249,15 +246,11 @@ def initial_levels(text):
     return found
 
 
-def test_search_deck_presets_zeros_in_every_cell():
-    assert initial_levels(patterns.search_deck(ARRAY)) == {
-        node: level for word, bit in ARRAY.cells
-        for node, level in [(f"xdut.xbit_{word}_{bit}.q", "{vdd}"), (f"xdut.xbit_{word}_{bit}.qb", "0")]}
-
-
 @pytest.mark.parametrize("deck", [patterns.search_deck, patterns.memory_deck])
-def test_tag_decks_have_no_initial_conditions(deck):
-    assert initial_levels(deck(TAG)) == {}
+@pytest.mark.parametrize("block", [TAG, ARRAY])
+def test_decks_have_no_initial_conditions(deck, block):
+    # a planted layout fault leaves only the labelled nets named, so no deck may rely on a cell's nodes
+    assert initial_levels(deck(block)) == {}
 
 
 def test_search_stimulus_follows_the_schedule():

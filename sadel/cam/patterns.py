@@ -170,8 +170,6 @@ class Cycle:
 
     @property
     def length(self):
-        if self.kind == "preset":
-            return 0
         if self.kind == "idle":
             return self.block.recovery_ns
         if self.kind != "search":
@@ -228,14 +226,14 @@ def tag_search_schedule(block=TAG):
 
 
 def array_search_schedule(block=ARRAY):
-    """Every word holds zeros from the start, and a key with a single 1 opens the sl-side
+    """Every word is written with zeros, and a key with a single 1 opens the sl-side
     stack of its column in every word at once; then every word is written with ones, and
     a key with a single 0 opens the slb-side stacks. Each phase opens with the key that
     every word matches. Then the tags are written and each is searched with the latch
     open. The tags of STROBED are searched again with a strobe, each followed by its miss
     in bit 0 with a strobe, which the latch must not pass on."""
     zeros, ones, tags = (0,) * block.words, (block.full,) * block.words, block.tags
-    cycles = writes(zeros, block, kind="preset")
+    cycles = writes(zeros, block)
     cycles.append(search(zeros, 0, event=True, block=block))
     cycles += [search(zeros, 1 << bit, block=block) for bit in range(block.bits)]
 
@@ -260,7 +258,7 @@ def stored_at_searches(cycles, block=TAG):
     """(search cycle, the words' contents then) for every search of a schedule."""
     memory = [None] * block.words
     for cycle in cycles:
-        if cycle.kind in ("write", "preset"):
+        if cycle.kind == "write":
             memory[cycle.word] = cycle.data
         elif cycle.kind == "search":
             yield cycle, tuple(memory)
@@ -379,27 +377,6 @@ def write_data_buffers(block=TAG):
     return lines
 
 
-def storage_levels(word, bit, value):
-    """(q, qb) of a cell storing `value`, q low for a 1."""
-    return [(f"xdut.xbit_{word}_{bit}.q", "0" if value else "{vdd}"),
-            (f"xdut.xbit_{word}_{bit}.qb", "{vdd}" if value else "0")]
-
-
-def initial_conditions(cycles, block, width=96):
-    """.ic on the storage nodes of the words that the schedule presets."""
-    points = [f"v({node})={level}" for cycle in cycles if cycle.kind == "preset"
-              for bit in range(block.bits) for node, level in storage_levels(cycle.word, bit, cycle.data >> bit & 1)]
-    if not points:
-        return []
-    lines = [".ic " + points[0]]
-    for point in points[1:]:
-        if len(lines[-1]) + len(point) + 1 > width:
-            lines.append("+ " + point)
-        else:
-            lines[-1] += " " + point
-    return ["", "* stored words at the start"] + lines
-
-
 def deck(name, cycles, vectors, block=TAG):
     pins = ["vddn" if pin == "vdd" else "0" if pin == "vss" else block.buffered.get(pin, pin) for pin in block.pins]
     lines = [f"* {block.name} {name} bench, written by sadel.cam.patterns (python -m sadel.cam.patterns)",
@@ -421,7 +398,6 @@ def deck(name, cycles, vectors, block=TAG):
               "* stimulus"]
     for pin, spans in high_intervals(cycles, block).items():
         lines += source(pin, spans)
-    lines += initial_conditions(cycles, block)
     lines += ["",
               ".control",
               "set num_threads=1",
