@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7), from the review of the signed-off tag array, which ran a second deck for its energy and 8 random mutants of its schematic (seed 1226, tt) (cases numbered 8), and from the review of the second-release plan and the building of the DPI synapse (cases numbered 9). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
+The table holds every case raised against the plan (SADEL architecture) and its specification, from the first review of the plan (Design review of the first plan), from the second review that followed it, from the building of the library cells (cases numbered 3), from the neuron's sizing, benches and layout (cases numbered 4), from the tag array's layout (cases numbered 5) and from the review of the signed-off first release, which read every check and test of the project's own and drew 99 random generator sizes (cases numbered 6), and from the review of the signed-off neuron, which ran an independent deck on its extracted netlist and 16 random mutants of its schematic (seed 1226, tt) (cases numbered 7), from the review of the signed-off tag array, which ran a second deck for its energy and 8 random mutants of its schematic (seed 1226, tt) (cases numbered 8), and from the review of the second-release plan and the building of the DPI synapse and the CAM array (cases numbered 9). A case is entered once it has been checked against the plan, by hand or by the shortest simulation that shows it. The status column says where the project stands on each, and a case whose part is not built yet keeps its rule here and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -409,4 +409,21 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - The diode in fingers of MP2's size (case 9.10).
      - ``studies/dpi_synapse_crossings.sh`` at commit 4883db8 (14.33 %) and at commit a12461a (4.53 %, every row held at the nine crossings).
      - fixed
-
+   * - 9.13
+     - serious
+     - A 16 by 16 array has about 3,000 transistors against the tag array's 566, so a whole search or memory run of it takes minutes, and seven corners with 20 samples on two benches would take hours on two cores.
+     - The array runs at tt, ss_hot and ff_hot without mismatch, and the tag array, rebuilt from the same generator, samples the bit cell and periphery. The array's benches write and read in 20 ns cycles and strobe one match in each group of four words. The sign-off uses ngspice's KLU solver.
+     - ``signoff run studies/cam_array.toml -j 6`` at commit 3f3a5fb: the nine runs of the specification take about 63 minutes of one core (search 11.1 to 11.2 min, memory 8.9 to 9.8 min), the fault's three about 33 more, so the array would add about 48 minutes to CI on two cores, which takes 56 minutes without it (``.ci/run`` at commit 58c6c3c). The tag array is not yet rebuilt from the generator.
+     - open: the array's sign-off runs outside CI, listed in ``signoff/pending``
+   * - 9.14
+     - serious
+     - The compare_stack_open patch breaks LVS, and under a layout fault only the nets labelled in the top cell keep their names, so a bench that probes an inner net voids the fault's runs instead of failing match_pattern.
+     - Every net that the search bench probes inside the block, the match lines ml0 to ml15, is labelled on its metal 1 in the top cell, and no bench sets initial conditions on the cells' nodes. The zeros that the search bench starts from are written through the bit lines.
+     - ``tests/test_cam_array_layout.py`` (the labels) and ``tests/test_cam_array_patterns.py`` (no initial condition in any deck). At commit 3351141 the search bench preset the zeros with ``.ic`` on the cells' nodes, and the fault's three runs gave no value on an unknown node. In ``signoff run studies/cam_array.toml -j 6`` at commit 3f3a5fb (SIGNOFF PASS) the fault read 1 error at each of the three corners.
+     - fixed
+   * - 9.15
+     - serious
+     - After an all-match search no match line is low when pre_n falls, so a precharge time on the slowest line has no crossing, and "precharge plus evaluate over every search" reads two ways.
+     - search_time is the largest precharge time, taken only on lines below vdd/2 when pre_n fell, plus the largest evaluate time, each the largest over every search.
+     - The array's search bench opens both phases with an all-match search before its misses, and ``tests/test_cam_array_measure.py`` reads a perfect run of that schedule, takes the slowest precharge and the slowest evaluate with the extreme in either order, and ignores a many-bit miss for the evaluate time. Run F of the datasheet reads 4.374 ns at ss_hot (1.92 ns precharge, 2.46 ns evaluate).
+     - fixed

@@ -38,7 +38,7 @@ Python 3.11 or newer with gdstk, the KLayout Python module (the `klayout` packag
 | `mim_cap(w, l)` | a cap_mim_m3_1 plate of 1 to 30 um a side |
 | `mim_array(groups)` | cap_mim_m3_1 units in named groups about a common centre, in a ring of dummies, up to 256 units in 16 groups |
 | `via_stack(bottom, top)`, `sadel.route` | via stacks, wires and L-shaped routes with the width and spacing rules |
-| `sadel.cam.bitcell.core(words, bits)` | CAM bit cells drawn for arrays (3.83 by 4.47 um each), words mirrored in pairs so that they share tap rows, in one p+ ring; the array's periphery is not drawn yet |
+| `sadel.cam.array.layout(words, bits)` | a CAM array of any size: bit cells drawn for arrays (3.83 by 4.47 um each), words mirrored in pairs so that they share tap rows, the column periphery at the cell's width, the row periphery at its height, the any-match gate as strips, in one p+ ring |
 
 Every size is on the 5 nm grid. A size outside these ranges, off the grid, or an unknown device raises `sadel.GeneratorError` with the parameter and the allowed range in its message. The W and L ranges are those of the kit's model bins. The latch-up reach also refuses a large device in a ring: a 5 V transistor of 40 fingers of 28.43/0.5 um is accepted and one of 28.44/0.5 um refused.
 
@@ -147,6 +147,30 @@ The sign-off is known to miss the following, each listed in the datasheet:
 | area | at most 1500 um2 | 1134.4 um2 |
 
 The figures are from `signoff run signoff/dpi_synapse.toml` at commit a12461a, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.7e-4 nA. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI), where every row held at all nine crossings, and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
+
+## CAM array
+
+`studies/cam_array.toml` holds the 16-word by 16-bit CAM array to its specification, `signoff/cam_array.limits.toml`. `sadel.cam.array` draws it (`build/gds/cam_array.gds`) from the array bit cell of `sadel.cam.bitcell`, the column periphery of `sadel.cam.periphery`, the row periphery of `sadel.cam.rows` and the gate's strips of `sadel.cam.gate`, `sadel.cam.circuit` types out `cells/cam_array.spice`, and `sadel.cam.patterns` writes the search, memory and keeper benches in `benches/cam_array/`. The block is 132.575 by 97.93 um and clean in DRC and LVS.
+
+```python
+from sadel.cam import array
+
+block = array.layout(16, 16)
+block.write_gds("build/gds/cam_array.gds")
+block.write_lef("build/lef/cam_array.lef", array.DIRECTIONS)
+```
+
+| Row | Limit | Worst, extracted |
+|---|---|---|
+| match_pattern | 0 errors | 0 at every corner |
+| write_read_pattern | 0 errors | 0 at every corner |
+| search_cycle | at most 50 ns | 20 ns |
+| search_time | at most 20 ns | 4.374 ns (ss_hot) |
+| search_energy | at most 200 fJ a bit | 139.02 fJ (ff_hot) |
+| keeper_ratio | at least 10 | 32.52 (ss_hot) |
+| area | at most 40000 um2 | 12983 um2 |
+
+The figures are from `signoff run studies/cam_array.toml -j 6` at commit 3f3a5fb, at tt, ss_hot and ff_hot on the extracted netlist, which ended in SIGNOFF PASS and caught the planted fault compare_stack_open (`tests/faults/array_compare_stack_open.patch`, one compare stack's drain off its match line) with 1 error at each corner. The block still stands open: its sign-off is not part of `make signoff`, because its extracted benches would take CI past 60 minutes on two cores, and `signoff/pending` holds it as `cam_array:*`. Of the stretch rows only area_goal (20000 um2) is met. The datasheet, doc/cam_array.rst, gives the circuit, the timing, the pins, the figures at each corner, the fault, the layout and the time budget.
 
 ## Checks of the project's own
 
