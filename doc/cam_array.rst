@@ -144,7 +144,14 @@ search time                6.22 ns (ss_hot)   4.37 ns (ss_hot)
 search cycle               20 ns              20 ns
 ========================== ================== ==================
 
-The tag block's area includes its synapse and C1, and its energy is the datasheet's run D (cam_tag: CAM tag array and DPI synapse, section Specification). The array's energy per bit is under a third of the tag block's, because its cell is 4.6 times narrower and 3.1 times shorter (3.83 by 4.47 um against 17.525 by 13.85 um), so every line is shorter per cell. It still misses the 60 fJ goal. How the 33.83 pJ divide among the lines has not been worked out, and the hand sum of C V^2 over the lines that swing is not made yet.
+The tag block's area includes its synapse and C1, and its energy is the datasheet's run D (cam_tag: CAM tag array and DPI synapse, section Specification). The array's energy per bit is under a third of the tag block's, because its cell is 4.6 times narrower and 3.1 times shorter (3.83 by 4.47 um against 17.525 by 13.85 um), so every line is shorter per cell. It still misses the 60 fJ goal.
+
+Hand checks
+-----------
+
+``python -m sadel.cam.hand NETLIST KEEPER_LOG SEARCH_DIR`` sets the search time's core and the energy against hand figures worked from the extracted netlist's capacitances. A net's capacitance is its wiring and coupling from the extraction, the gates on it (Cox W L and the overlap on both sides) and the junctions on it (the drawn areas and perimeters at the kit's tt values, averaged over a swing of VDD). The match line's fall from 90 % to 50 % of VDD is that capacitance, with half the keeper's channel, which mlb holds on, times 0.4 VDD over one compare stack's current at vdd/2 from the keeper bench. The energy is VDD^2 times the capacitance that vdd charges in an all-miss search after the opposite extreme key: every match line, sense output and match output, in every column the search line that rises, its NAND output and sdb, and the gate's NAND outputs, inverters and latb. The script prints both ratios and exits 1 when either lies outside 0.6 to 1.25, because the hand figures leave out the sense inverter's input as it switches, the search line's rise and the gates' crowbar currents, all of which make them low.
+
+On run F's extracted netlist, keeper log and search waveforms at tt, ml0 carries 28.37 fF and the keeper's channel 4.94 fF, one stack carries 123.5 uA, and the hand fall is 0.356 ns against 0.470 ns measured, the mean over the 33 searches in which word 0 misses in one bit alone (0.466 ns to 0.539 ns), a ratio of 0.757. The hand energy is 26.87 pJ against 33.83 pJ, a ratio of 0.794. A factor of 2 in either would leave the band. ``tests/test_cam_hand.py`` holds the sums to closed forms on a netlist of two devices, reads 0.4 ns for the synthetic waveforms' linear 1 ns fall, and fails on a garbled, missing or empty input.
 
 Budget
 ------
@@ -166,4 +173,4 @@ benches    ``benches/cam_array/search.sp``, ``memory.sp``, ``sadel.cam.patterns`
 sign-off   ``studies/cam_array.toml``                    run by hand, outside CI
 ========== ============================================= ===================================================
 
-Not done yet: the tag block rebuilt from this generator, the crossing runs on the extracted array, and the hand checks of the search time (the stack current into the match line's capacitance) and the energy (C V^2 of the lines that swing). ``signoff/pending`` lists them under ``cam_array:*``.
+Not done yet: the tag block rebuilt from this generator and the crossing runs on the extracted array. ``signoff/pending`` lists them under ``cam_array:*``.

@@ -170,7 +170,7 @@ block.write_lef("build/lef/cam_array.lef", array.DIRECTIONS)
 | keeper_ratio | at least 10 | 32.52 (ss_hot) |
 | area | at most 40000 um2 | 12983 um2 |
 
-The figures are from `signoff run studies/cam_array.toml -j 6` at commit 3f3a5fb, at tt, ss_hot and ff_hot on the extracted netlist, which ended in SIGNOFF PASS and caught the planted fault compare_stack_open (`tests/faults/array_compare_stack_open.patch`, one compare stack's drain off its match line) with 1 error at each corner. The block still stands open: its sign-off is not part of `make signoff`, because its extracted benches would take CI past 60 minutes on two cores, and `signoff/pending` holds it as `cam_array:*`. Of the stretch rows only area_goal (20000 um2) is met. The datasheet, doc/cam_array.rst, gives the circuit, the timing, the pins, the figures at each corner, the fault, the layout and the time budget.
+The figures are from `signoff run studies/cam_array.toml -j 6` at commit 3f3a5fb, at tt, ss_hot and ff_hot on the extracted netlist, which ended in SIGNOFF PASS and caught the planted fault compare_stack_open (`tests/faults/array_compare_stack_open.patch`, one compare stack's drain off its match line) with 1 error at each corner. The block still stands open: its sign-off is not part of `make signoff`, because its extracted benches would take CI past 60 minutes on two cores, and `signoff/pending` holds it as `cam_array:*`. Of the stretch rows only area_goal (20000 um2) is met. `python -m sadel.cam.hand NETLIST KEEPER_LOG SEARCH_DIR` sets the match line's fall and the all-miss energy against hand figures from the extracted capacitances, 0.757 and 0.794 of the measured values at tt in that run. The datasheet, doc/cam_array.rst, gives the circuit, the timing, the pins, the figures at each corner, the fault, the hand checks, the layout and the time budget.
 
 ## Checks of the project's own
 
