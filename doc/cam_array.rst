@@ -120,8 +120,8 @@ Tile            Cell                                    Size (um)        Count
 bit cell        ``bitcell.bit_cell()``                  3.83 x 4.47      256
 column          ``periphery.column_cell()``             3.83 x 18.545    16
 row             ``rows.row_cell()``                     9.23 x 4.47      16
-tree strip      ``gate.strips(16)[0:4]``                34.725 x 13.41   4
-latch strip     ``gate.strips(16)[4]``                  34.725 x 22.35   1
+tree strip      ``gate.strips``, the first four         34.725 x 13.41   4
+latch strip     ``gate.strips``, the last               34.725 x 22.35   1
 =============== ======================================= ================ =====
 
 The tree strips take the latch strip's width so that the stack shares its ring sides, and most of their width is empty, as is the area under them right of the column periphery. A denser gate is left for later, since the area row holds with the stretch goal met.
@@ -156,7 +156,7 @@ On run F's extracted netlist, keeper log and search waveforms at tt, ml0 carries
 Budget
 ------
 
-Run F took 11 minutes on six cores, with each extracted search run taking 11.1 to 11.2 minutes of one core, each memory run 8.9 to 9.8 minutes and each keeper run 0.4 minutes, and the fault's three search runs after them. The nine runs of the specification thus take about 63 minutes of one core and the fault's about 33 more, so the block adds about 48 minutes to CI on two cores, which already takes 56 minutes there without it (SADEL library manual, section CAM array). The runs use ngspice's KLU solver, set in the configuration, because with the default solver six extracted searches run at once had not finished within the 30 minutes that signoff allows a run.
+In run F the specification took 11 minutes on six cores, each extracted search run 11.1 to 11.2 minutes of one core, each memory run 8.9 to 9.8 minutes and each keeper run 0.4 minutes, and the fault's three search runs 11 minutes more. The nine runs of the specification thus take about 63 minutes of one core and the fault's about 33 more, so the block would add about 48 minutes to CI on two cores, which takes 56 to 59 minutes on this machine without it (SADEL library manual, section CAM array). The runs use ngspice's KLU solver, set in the configuration, because with the default solver six extracted searches run at once had not finished within the 30 minutes that signoff allows a run.
 
 Views
 -----

@@ -813,13 +813,13 @@ The plan's CI budget for two cores, with the times measured here. The project's 
    * - Part of CI, two cores
      - Measured
    * - the first release and the DPI synapse, as landed
-     - 56 min in ``.ci/run`` on a clean clone of commit 58c6c3c: tests 219 s, sign-off 3143 s (cam_tag's specification 1369 s and its two faults 1317 s, dpi_synapse 295 s, lif_neuron 146 s), check 3 s
+     - 56 min in ``.ci/run`` on a clean clone of commit 58c6c3c: tests 219 s, sign-off 3143 s (cam_tag's specification 1369 s and its two faults 1317 s, dpi_synapse 295 s, lif_neuron 146 s), check 3 s. 59 min on commit 0885648, with the array's layout, tests and LEF added: tests 265 s, sign-off 3272 s (cam_tag's faults 1429 s), check 5 s
    * - one extracted search run of the 16 by 16 array at tt, one thread
      - 13.9 min with KLU on one core, for the bench of commit 92254b8 (3100 ns), while six runs with the default solver shared the machine. Those six had not finished within signoff's 30 minutes
    * - ``signoff run studies/cam_array.toml -j 6``, commit 3f3a5fb
      - 11 min on six cores for the specification: each search run 11.1 to 11.2 min (2380 ns), each memory run 8.9 to 9.8 min (2630 ns), each keeper run 0.4 min, about 63 min of one core in all; the fault's three search runs about 33 min more
    * - the array on two cores
-     - about 48 min, so CI would take about 104 min, and the array's sign-off stays out of CI (``signoff/pending``)
+     - about 48 min, so CI would take over 100 min on this machine, and the array's sign-off stays out of CI (``signoff/pending``)
 
 CAM array benches
 ~~~~~~~~~~~~~~~~~
