@@ -805,7 +805,7 @@ The ring's left and right sides carry no metal, so the match, word and rail line
    * - q, qb (one cell)
      - 1.02, 1.25
 
-The plan's CI budget for two cores, with the times measured here. The project's CI runs on another machine, and these are the times of this one.
+The CI budget for two cores, with the times measured on this machine. The project's CI runs on another machine.
 
 .. list-table::
    :header-rows: 1

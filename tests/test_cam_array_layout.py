@@ -69,3 +69,10 @@ def test_committed_lef_is_fresh():
     committed = (Path(__file__).resolve().parents[1] / "lef" / "cam_array.lef").read_text()
     assert committed == BLOCK.lef(array.DIRECTIONS), \
         "lef/cam_array.lef is stale: run make layout and copy build/lef/cam_array.lef over it"
+
+
+def test_directions_follow_the_size():
+    found = array.directions(5, 3)
+    assert set(found) == set(circuit.pins(5, 3, False))
+    assert found["match4"] == found["rd2"] == found["syn_in"] == "OUTPUT"
+    assert found["wl4"] == found["sd2"] == "INPUT" and found["vss"] == "INOUT"

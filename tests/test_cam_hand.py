@@ -4,7 +4,7 @@ import pytest
 
 from sadel.cam import circuit, hand, patterns
 from sadel.neuron.measure import MeasurementError
-from test_cam_array_measure import synthetic_search
+from test_cam_array_measure import SUPPLY_A, synthetic_search
 
 NFET, PFET = circuit.NFET, circuit.PFET
 VDD = 3.3
@@ -53,9 +53,10 @@ def test_fall_time_is_charge_over_current():
 
 @pytest.mark.parametrize("line", ["C9 ml 1e-15", "X9 ml sl c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5",
                                   "X9 ml sl c1 vss nokit_nfet ad=0.1 pd=1 as=0.1 ps=1 w=0.6 l=0.5",
-                                  "R9 ml vss 100", "C9 ml vss abc"])
+                                  "R9 ml vss 100", "C9 ml vss abc",
+                                  "X9 ml sl c1 vss sky130_fd_pr__nfet_g5v0d10v5 ad=x pd=1 as=0.1 ps=1 w=0.6 l=0.5"])
 def test_garbled_line_fails(line):
-    with pytest.raises((MeasurementError, ValueError)):
+    with pytest.raises(MeasurementError):
         hand.Netlist(NETLIST.replace(".ends tiny", line + "\n.ends tiny"))
 
 
@@ -92,7 +93,8 @@ def test_measured_falls_and_energy_of_a_synthetic_run(tmp_path):
     # the 32 searches of the zeros and the ones, and the bit-0 miss of word 0's strobed tag
     assert len(falls) == 2 * 16 + 1
     assert all(fall == pytest.approx(0.4e-9, rel=1e-3) for fall in falls)
-    assert energy > 0
+    # a steady 100 uA at 3.3 V over the extreme key's 30 ns cycle
+    assert energy == pytest.approx(VDD * SUPPLY_A * patterns.ARRAY.event_ns[1] * 1e-9, rel=1e-3)
 
 
 def test_missing_match_line_fails(tmp_path):

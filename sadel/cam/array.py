@@ -27,20 +27,21 @@ CHANNEL_MARGIN = 1000
 PIN = 400
 RING_CLEARANCE = 1000
 
-# LEF pin directions
-DIRECTIONS = {net: "INPUT" for net in circuit.pins(16, 16, False)}
-DIRECTIONS.update({f"rd{bit}": "OUTPUT" for bit in range(16)})
-DIRECTIONS.update({f"match{word}": "OUTPUT" for word in range(16)})
-DIRECTIONS.update({"syn_in": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"})
+
+def directions(words, bits):
+    """LEF pin directions of an array of `words` by `bits`."""
+    found = {net: "INPUT" for net in circuit.pins(words, bits, False)}
+    found.update({f"rd{bit}": "OUTPUT" for bit in range(bits)})
+    found.update({f"match{word}": "OUTPUT" for word in range(words)})
+    found.update({"syn_in": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"})
+    return found
+
+
+DIRECTIONS = directions(16, 16)
 
 
 def via(cell, bottom, top, x, y):
     cell.place(via_stack(bottom, top), x, y)
-
-
-def word_box(box, word):
-    """A box drawn for an upright word, where it lies in word `word`."""
-    return box.flipped().moved(0, (word + 1) * H) if word % 2 else box.moved(0, word * H)
 
 
 def port(cell, net, layer=None):
@@ -83,9 +84,9 @@ def layout(words=16, bits=16, name=NAME):
         cell.rect("met1", right - 500, row * H - bitcell.RAIL, rows_x + 500, row * H + bitcell.RAIL)
 
     # match lines from the core to the rows, labelled for the benches
-    ml_from = right + bitcell.RING_GAP + bitcell.RING_WIDTH + R["hvi_enc_diff"] - LINE
     for word in range(words):
-        box = word_box(Box(ml_from, bitcell.ML_Y[0], rows_x + LINE, bitcell.ML_Y[1]), word)
+        end = port(core, f"ml{word}")
+        box = Box(end.x0, end.y0, rows_x + LINE, end.y1)
         cell.add("met1", box)
         cell.add_label(f"ml{word}", "met1", box)
 
@@ -134,7 +135,7 @@ def layout(words=16, bits=16, name=NAME):
     # each word's mlb: metal 1 out of the row, metal 2 along the channel, metal 3 into the strip
     for word in range(words):
         x = channel_x + word * CHANNEL_PITCH
-        mlb = word_box(port(rows.row_cell(), "mlb").moved(rows_x, 0), word)
+        mlb = port(stack, f"mlb{word}").moved(rows_x, 0)
         y_port = (mlb.y0 + mlb.y1) // 2
         (y_track,) = tracks[f"mlb{word}"]
         cell.rect("met1", rows_right - 100, mlb.y0, x + 200, mlb.y1)
@@ -158,7 +159,7 @@ def layout(words=16, bits=16, name=NAME):
     # match outputs up to metal 3 beside the rows
     match_points = []
     for word in range(words):
-        match = word_box(port(rows.row_cell(), "match").moved(rows_x, 0), word)
+        match = port(stack, f"match{word}").moved(rows_x, 0)
         x, y = rows_right + 300, (match.y0 + match.y1) // 2
         cell.rect("met1", rows_right - 100, match.y0, x + 200, match.y1)
         via(cell, "met1", "met3", x, y)

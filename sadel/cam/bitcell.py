@@ -112,6 +112,13 @@ def tap_row(cell, y):
     cell.rect("met1", 0, y - RAIL, WIDTH, y + RAIL)
 
 
+def add_devices(cell, devices):
+    """Instances of (model, drain, gate, source, (W, L) in um), each on its rail's body."""
+    for model, drain, gate, source, (w, l) in devices:
+        body = "vss" if model == NFET else "vdd"
+        cell.add_instance(model, (drain, gate, source, body), w=round(w * 1000), l=round(l * 1000))
+
+
 def bit_cell():
     """One upright bit cell, its p+ row centred on y = 0 and its n+ row on y = HEIGHT."""
     cell = Cell("cam_bit_array", generator=GENERATOR)
@@ -211,9 +218,7 @@ def bit_cell():
         (PFET, "q", "qb", "vdd", circuit.CELL_PULL_UP),
         (PFET, "qb", "q", "vdd", circuit.CELL_PULL_UP),
     ]
-    for model, drain, gate, source, (w, l) in devices:
-        body = "vss" if model == NFET else "vdd"
-        cell.add_instance(model, (drain, gate, source, body), w=round(w * 1000), l=round(l * 1000))
+    add_devices(cell, devices)
     for net in ("bl", "blb", "sl", "slb", "wl", "ml", "vdd", "vss"):
         cell.add_pin(net)
     cell.info["tile"] = Box(0, 0, WIDTH, HEIGHT)

@@ -32,6 +32,13 @@ def junction_factor(swing, grading, built_in):
     return built_in / (swing * (1 - grading)) * ((1 + swing / built_in) ** (1 - grading) - 1)
 
 
+def number_on(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"line {line}: {text!r} is not a number") from None
+
+
 class Netlist:
     def __init__(self, text):
         self.devices, self.wiring = [], {}
@@ -42,7 +49,7 @@ class Netlist:
             if words[0][0] in "Cc":
                 if len(words) != 4:
                     raise MeasurementError(f"line {number}: a capacitor needs two nets and a value: {line}")
-                value = float(words[3])
+                value = number_on(words[3], number)
                 for net in words[1:3]:
                     self.wiring[net] = self.wiring.get(net, 0.0) + value
             elif words[0][0] in "Xx":
@@ -50,7 +57,7 @@ class Netlist:
                 names = [word for word in words[1:] if "=" not in word]
                 if len(names) != 5 or names[4] not in MODELS or not {"w", "l", "ad", "pd", "as", "ps"} <= set(params):
                     raise MeasurementError(f"line {number}: not a kit transistor with its areas: {line}")
-                self.devices.append((names[4], names[:4], {key: float(params[key]) for key in
+                self.devices.append((names[4], names[:4], {key: number_on(params[key], number) for key in
                                                            ("w", "l", "ad", "pd", "as", "ps")}))
             else:
                 raise MeasurementError(f"line {number}: unread: {line}")

@@ -290,9 +290,7 @@ def column_cell():
         (NFET, "slb", "slb_n", "vss", n),
         (PFET, "slb", "slb_n", "vdd", p),
     ]
-    for model, drain, gate, source, (w, l) in devices:
-        body = "vss" if model == NFET else "vdd"
-        cell.add_instance(model, (drain, gate, source, body), w=round(w * 1000), l=round(l * 1000))
+    bitcell.add_devices(cell, devices)
 
     # ports: column lines at the top edge, per-column pins at the bottom, lines across at the left
     for net in ("bl", "slb", "sl", "blb"):

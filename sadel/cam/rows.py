@@ -14,7 +14,7 @@ through the stack.
 from ..cell import Box, Cell, spread
 from ..tech import RULES as R, GeneratorError
 from . import circuit
-from .bitcell import CUT, HEIGHT, LINE_WIDTH, ML_Y, PAD_EXTEND, PSDM_TOP, RAIL, TAP_HALF, pad, \
+from .bitcell import CUT, HEIGHT, LINE_WIDTH, ML_Y, PAD_EXTEND, PSDM_TOP, RAIL, TAP_HALF, add_devices, pad, \
     square, via_pad
 
 GENERATOR = "sadel.cam.rows"
@@ -204,9 +204,7 @@ def row_cell():
         (NFET, "match", "mlb", "vss", circuit.LOGIC_N),
         (PFET, "match", "mlb", "vdd", circuit.LOGIC_P),
     ]
-    for model, drain, gate, source, (w, l) in devices:
-        body = "vss" if model == NFET else "vdd"
-        cell.add_instance(model, (drain, gate, source, body), w=nm(w), l=nm(l))
+    add_devices(cell, devices)
 
     # ports
     cell.add_port("ml", "met1", Box(0, ML_Y[0], LINE_WIDTH, ML_Y[1]))
