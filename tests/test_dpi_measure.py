@@ -351,6 +351,42 @@ def test_rest_with_event(tmp_path, capsys):
     assert "a rest run must have none" in failure(capsys, "rest", tmp_path)
 
 
+# power-up
+
+def power_up_rows(stop=1.001, syn=0.0):
+    # 100 uA until the window opens half a second after the 1 ms ramp, then 10 pA and 30 pA
+    return [(0, 0.0, 0), (1e-3, 100e-6, 0), (0.501 - 1e-9, 100e-6, 0), (0.501, 10e-12, 0), (0.751, 10e-12, syn),
+            (0.751 + 1e-9, 30e-12, 0), (stop, 30e-12, 0)]
+
+
+def test_power_up_window(tmp_path, capsys):
+    write_wave(tmp_path / "power_up.txt", NAMES, power_up_rows())
+    values = measured(capsys, "power_up", tmp_path)
+    assert list(values) == ["iout_pa"]
+    assert values["iout_pa"] == pytest.approx(20, rel=1e-6)
+
+
+def test_power_up_window_after_the_ramp(tmp_path, capsys):
+    # a millisecond of 100 uA just before the window would add 200 nA to the mean
+    rows = [(0, 100e-6, 0), (0.501 - 1e-9, 100e-6, 0), (0.501, 10e-12, 0), (1.001, 10e-12, 0)]
+    write_wave(tmp_path / "power_up.txt", NAMES, rows)
+    assert measured(capsys, "power_up", tmp_path)["iout_pa"] == pytest.approx(10, rel=1e-3)
+
+
+def test_power_up_ends_short(tmp_path, capsys):
+    write_wave(tmp_path / "power_up.txt", NAMES, power_up_rows(stop=1.0009))
+    assert "not to 1.001 s" in failure(capsys, "power_up", tmp_path)
+
+
+def test_power_up_with_event(tmp_path, capsys):
+    write_wave(tmp_path / "power_up.txt", NAMES, power_up_rows(syn=3.3))
+    assert "a rest run must have none" in failure(capsys, "power_up", tmp_path)
+
+
+def test_power_up_missing(tmp_path, capsys):
+    assert "cannot read waveform" in failure(capsys, "power_up", tmp_path)
+
+
 # bad files
 
 def test_missing_file(tmp_path, capsys):

@@ -60,26 +60,33 @@ def diode(name, size, drain, rail):
     return [line + (f" m={size.fingers} mult={size.fingers}" if size.fingers > 1 else "")]
 
 
-def deck(name, runs, trains=(), supply=False, design=DESIGN):
+def source(name, plus, minus, value, ramp):
+    """A supply or reference of `value`, held from the start or, with `ramp`, raised from 0 over it."""
+    if ramp is None:
+        return f"{name} {plus} {minus} dc {value}"
+    return f"{name} {plus} {minus} pwl(0 0 {ramp:g} {value})"
+
+
+def deck(name, runs, trains=(), supply=False, ramp=None, design=DESIGN):
     first = runs[0]
     selectors = {train.name: int(train.name == first.train) for train in trains}
     lines = [f"* {NAME} {name} bench, written by {GENERATOR}",
              f".param iw={first.iw:.6g} itau={first.itau:.6g}"
              + "".join(f" on_{key}={value}" for key, value in selectors.items()),
              f"xdut {' '.join({'vss': '0'}.get(pin, pin) for pin in PINS)} {NAME}",
-             "vdd vdd 0 dc {vdd}",
+             source("vdd", "vdd", "0", "{vdd}", ramp),
              f"viout iout 0 dc {IOUT_V:g}",
              "",
              "* bias diodes, on a supply of their own",
-             "vbias vbias 0 dc {vdd}",
+             source("vbias", "vbias", "0", "{vdd}", ramp),
              *diode("dw", design.diodes["vw"], "vw", "0"),
-             "iw vbias vw dc {iw}",
+             source("iw", "vbias", "vw", "{iw}", ramp),
              *diode("dtau", design.diodes["vtau"], "vtau", "vbias"),
-             "itau vtau 0 dc {itau}",
+             source("itau", "vtau", "0", "{itau}", ramp),
              *diode("dthr", design.diodes["vthr"], "vthr", "vbias"),
-             f"ithr vthr 0 dc {design.ithr * 1e9:g}n",
+             source("ithr", "vthr", "0", f"{design.ithr * 1e9:g}n", ramp),
              *diode("dext", design.diodes["vext"], "vext", "vbias"),
-             f"iext vext 0 dc {design.iext * 1e9:g}n",
+             source("iext", "vext", "0", f"{design.iext * 1e9:g}n", ramp),
              "",
              "* strobes, one train selected per run"]
     if trains:
@@ -123,6 +130,9 @@ DECAY_STOP = 0.8
 RATE_STOPS = {20: 2.5, 50: 1.6, 100: 1.4, 200: 1.3}
 DRIVE_STOP = 1.4
 REST_STOP = 0.05
+# supplies and references from 0 over a chip's power-up, then a second without events
+POWER_UP_RAMP = 1e-3
+POWER_UP_STOP = POWER_UP_RAMP + 1.0
 
 
 def decks(design=DESIGN):
@@ -143,6 +153,8 @@ def decks(design=DESIGN):
         "supply": deck("supply", [Run("supply", nominal, middle, "d100", DRIVE_STOP)], [drive_train],
                        supply=True),
         "rest": deck("rest", [Run("rest", nominal, design.itau_min, "", REST_STOP)]),
+        "power_up": deck("power_up", [Run("power_up", nominal, design.itau_min, "", POWER_UP_STOP)],
+                         ramp=POWER_UP_RAMP),
     }
 
 

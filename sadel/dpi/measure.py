@@ -6,6 +6,7 @@ import sys
 
 from ..neuron.measure import (MeasurementError, bench_main, first_crossing, linearity_deviation_pct,
                               read_waveform, rising_edges)
+from .benches import POWER_UP_RAMP
 
 # decay
 QUIET_S = 1e-3
@@ -25,6 +26,9 @@ SETTLED_CHANGE = 0.01
 SETTLED_FLOOR_A = 1e-12
 # two whole blocks, since the first one has none before it to settle against
 MIN_EVENTS = 2 * BLOCK_PERIODS + 1
+
+# after power-up, from the end of the ramp
+POWER_UP_WINDOW_S = (0.5, 1.0)
 
 
 def events(wave):
@@ -147,17 +151,28 @@ def measure_supply(folder):
     return [("ivdd_na", mean(wave, quiescent, start, stop) * 1e9), ("iout_na", iout * 1e9)]
 
 
-def measure_rest(folder):
-    wave = read_waveform(folder / "rest.txt")
+def quiet(path):
+    wave = read_waveform(path)
     moments = events(wave)
     if moments:
         raise MeasurementError(f"{wave.path} has an event at {moments[0]:g} s, a rest run must have none")
+    return wave
+
+
+def measure_rest(folder):
+    wave = quiet(folder / "rest.txt")
     time = wave["time"]
     return [("iout_pa", mean(wave, wave["iout"], time[0], time[-1]) * 1e12)]
 
 
+def measure_power_up(folder):
+    wave = quiet(folder / "power_up.txt")
+    start, stop = (POWER_UP_RAMP + moment for moment in POWER_UP_WINDOW_S)
+    return [("iout_pa", mean(wave, wave["iout"], start, stop) * 1e12)]
+
+
 MEASURES = {"decay": measure_decay, "rate": measure_rate, "drive": measure_drive, "supply": measure_supply,
-            "rest": measure_rest}
+            "rest": measure_rest, "power_up": measure_power_up}
 
 
 def main(argv=None):
