@@ -62,6 +62,6 @@ Xpair vdd v1 vthr v1 tail vss nfet_g5v0d10v5_pair_abba_w4_l2_f2
 Xmnc vdd xn tail vss nfet_g5v0d10v5_w0p42_l1_f1
 Xmp1 v1 vtau vdd vdd pfet_g5v0d10v5_w4_l8_f1
 Xmp2 iout v1 vdd vdd pfet_g5v0d10v5_w4_l4_f2
-Xc1 v1 vss cap_mim_m3_1_w27p24_l27p24
+Xc1 v1 vdd cap_mim_m3_1_w27p24_l27p24
 Xcx x vss cap_mim_m3_1_w10_l10
 .ends dpi_synapse

@@ -82,21 +82,19 @@ MACRO dpi_synapse
       RECT -0.410 19.075 28.795 21.400 ;
       RECT 20.480 0.045 35.560 6.475 ;
     LAYER met1 ;
-      RECT -0.630 1.955 19.480 2.180 ;
       RECT -0.585 0.035 19.480 1.410 ;
       RECT -0.585 1.410 20.450 1.670 ;
-      RECT -0.585 1.670 19.480 1.955 ;
+      RECT -0.585 1.670 19.480 2.180 ;
       RECT -0.585 2.480 19.480 4.145 ;
-      RECT -0.485 20.100 28.825 20.105 ;
-      RECT -0.485 20.105 29.740 20.365 ;
-      RECT -0.485 20.365 28.825 20.370 ;
+      RECT -0.485 12.340 -0.440 12.610 ;
       RECT -0.440 2.180 19.480 2.480 ;
       RECT -0.440 6.805 5.745 7.105 ;
       RECT -0.440 7.405 10.885 7.705 ;
       RECT -0.440 8.005 17.785 8.305 ;
       RECT -0.440 8.605 38.305 16.345 ;
-      RECT -0.440 19.045 28.825 20.100 ;
-      RECT -0.440 20.370 28.825 21.430 ;
+      RECT -0.440 19.045 28.825 20.105 ;
+      RECT -0.440 20.105 29.740 20.365 ;
+      RECT -0.440 20.365 28.825 21.430 ;
       RECT 0.820 16.665 28.260 16.925 ;
       RECT 0.825 16.645 28.255 16.665 ;
       RECT 0.825 16.925 28.255 16.945 ;
@@ -121,13 +119,13 @@ MACRO dpi_synapse
       RECT 27.855 8.025 29.485 8.285 ;
       RECT 27.860 8.005 29.480 8.025 ;
       RECT 27.860 8.285 29.480 8.305 ;
+      RECT 29.740 6.505 30.060 6.525 ;
       RECT 29.740 20.100 30.060 20.370 ;
       RECT 33.125 8.025 33.130 8.285 ;
       RECT 33.130 8.005 40.180 8.305 ;
       RECT 38.305 13.725 38.355 13.985 ;
     LAYER met2 ;
-      RECT -0.655 1.950 -0.285 2.230 ;
-      RECT -0.510 20.095 -0.140 20.375 ;
+      RECT -0.510 12.335 -0.140 12.615 ;
       RECT -0.485 13.725 0.310 13.985 ;
       RECT 0.825 2.200 1.145 2.460 ;
       RECT 0.825 16.665 1.145 16.925 ;
@@ -226,6 +224,7 @@ MACRO dpi_synapse
       RECT 29.170 8.005 29.470 8.025 ;
       RECT 29.170 8.285 29.470 9.210 ;
       RECT 29.170 9.470 29.470 9.490 ;
+      RECT 29.715 6.250 30.085 6.530 ;
       RECT 29.715 20.095 30.085 20.375 ;
       RECT 33.130 8.025 33.450 8.285 ;
       RECT 33.130 11.505 33.450 11.825 ;

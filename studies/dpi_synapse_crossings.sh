@@ -5,7 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 config=studies/dpi_synapse_crossings.toml
 jobs=${JOBS:-2}
-read -r -a benches <<<"${BENCHES:-decay rate drive supply rest}"
+read -r -a benches <<<"${BENCHES:-decay rate drive supply rest power_up}"
 
 crossings=(
     "ss_cold --at vdd=3.0"

@@ -11,7 +11,7 @@ iw vbias vw pwl(0 0 0.001 {iw})
 xdtau vtau vtau vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 itau vtau 0 pwl(0 0 0.001 {itau})
 xdthr vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=100 mult=100
-ithr vthr 0 pwl(0 0 0.001 2.52n)
+ithr vthr 0 pwl(0 0 0.001 2.25n)
 xdext vext vext vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 iext vext 0 pwl(0 0 0.001 8n)
 

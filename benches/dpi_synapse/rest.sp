@@ -11,7 +11,7 @@ iw vbias vw dc {iw}
 xdtau vtau vtau vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 itau vtau 0 dc {itau}
 xdthr vthr vthr vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=100 mult=100
-ithr vthr 0 dc 2.52n
+ithr vthr 0 dc 2.25n
 xdext vext vext vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 iext vext 0 dc 8n
 

@@ -441,16 +441,23 @@ def layout(design=DESIGN):
         other = join.x0 + R["met4_width"] // 2 if join is plate else join.x1 - R["met4_width"] // 2
         wiring.wire(net, "met4", (stack_x, y), (other, y), 330)
 
-    # capacitor bottoms: C1's tab down to both NMOS rings on the left, Cx's tab to the top ring
+    # capacitor bottoms: C1's tab down to the PMOS ring on the left, Cx's tab to the top NMOS ring
     tab = next(port.box for port in c1.ports if port.net == "bottom")
-    wiring.claim("vss", "met3", tab)
-    for metal in (bottom_metal[2], top_metal[2]):
-        wiring.via("vss", "met1", "met3", route.centre(metal), stretch="y")
+    wiring.claim("vdd", "met3", tab)
+    wiring.via("vdd", "met1", "met3", route.centre(pmos_metal[2]), stretch="y")
     cx_tab = next(port.box for port in cx.ports if port.net == "bottom").moved(cx_x, cx_y)
     wiring.claim("vss", "met3", cx_tab)
     tie = (route.centre(cx_tab)[0], route.centre(top_metal[3])[1])
     wiring.via("vss", "met1", "met3", tie, stretch="y")
     wiring.wire("vss", "met1", (top_metal[3].x0 + METAL_WIDTH // 2, tie[1]), tie, STRAP)
+
+    # the top ring reaches the bottom band's vss through Cx's tab, on metal 3 down to the pair's ring
+    pair_top = ring_metal(pair_ring)[1]
+    drop = (route.centre(cx_tab)[0], route.centre(pair_top)[1])
+    if not pair_top.x0 + STRAP <= drop[0] <= pair_top.x1 - STRAP:
+        raise GeneratorError(f"{NAME}: Cx's tab misses the top of the pair's ring")
+    wiring.wire("vss", "met3", (drop[0], cx_tab.y0 + cx_tab.width // 2), drop, cx_tab.width)
+    wiring.via("vss", "met1", "met3", drop, stretch="y")
 
     # the bottom band's two rings joined
     bridge_y = route.centre(mn1.diff)[1]

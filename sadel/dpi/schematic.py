@@ -46,7 +46,8 @@ def parts(design=DESIGN):
         fet("mp1", "v1", "vtau", "vdd"),
         fet("mp2", "iout", "v1", "vdd"),
 
-        ("c1", mim_cap(design.c1_side, design.c1_side), {"top": "v1", "bottom": "vss"}),
+        # C1 to vdd, so that V1 rises with the supply at power-up and MP2 starts off
+        ("c1", mim_cap(design.c1_side, design.c1_side), {"top": "v1", "bottom": "vdd"}),
         ("cx", mim_cap(design.cx_side, design.cx_side), {"top": "x", "bottom": "vss"}),
     ]
 

@@ -40,7 +40,7 @@ class Design:
     itau_min: float = 0.8e-12
     itau_nominal: float = 1e-12
     itau_max: float = 25e-12
-    ithr: float = 2.52e-9
+    ithr: float = 2.25e-9
     iext: float = 8e-9
     # x, the extender's ramp, crosses the first inverter's switching level here;
     # a DC sweep of the inverter pair at tt gave 2.0 V
