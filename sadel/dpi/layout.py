@@ -3,8 +3,8 @@
 From the bottom up the bands hold the NMOS of the DPI and of the strobe (the pair
 in a ring of its own), every PMOS in one n-well, and the NMOS of the extender's
 inverters. Each band turns its gates towards a channel of metal 1 tracks crossed
-by metal 2, so that nothing but the capacitors and their via stacks uses metal 3
-and 4.
+by metal 2, so that metal 3 and 4 carry only the capacitors, their via stacks and
+Cx's tab down to the pair's ring.
 """
 
 from .. import route
