@@ -340,7 +340,7 @@ The table holds every case raised against the plan (SADEL architecture) and its 
    * - 9.1
      - serious
      - At 85 C the junction leakage from the pair's tail node, drawn through MN3 from V1, matched Itau in the plan's feasibility study, held V1 at 2.54 V and left about 1 nA at the output with no events, which the time-constant, linearity and drive rows all let pass.
-     - A rest_current row of the specification (at most 20 pA without events, from the DC operating point). Between pulses MNC, driven by xn, holds the tail from vdd, so the tail's leakage never flows through MN3, and V1 carries only MN3's drain column and MP1's drain. Every bench starts from the DC operating point.
+     - A rest_current row of the specification (at most 20 pA without events, from the DC operating point). Between pulses MNC, driven by xn, holds the tail from vdd, so the tail's leakage never flows through MN3, and V1 carries only MN3's drain column and MP1's drain. Every bench but power_up starts from the DC operating point.
      - The rest bench at the five corners on the extracted netlist, ``signoff run signoff/dpi_synapse.toml`` at commit a12461a (SIGNOFF PASS): 0.091 pA at ff_hot, 0.0046 pA at the cold corners. tau_long reads 173 ms and 218 ms at the hot corners, where V1's own leakage works against Itau.
      - fixed
    * - 9.2
@@ -364,8 +364,8 @@ The table holds every case raised against the plan (SADEL architecture) and its 
    * - 9.5
      - serious
      - A bare 0.1 nA diode on vthr was kicked 0.24 V by the tail and raised the mean output tenfold.
-     - The vthr diode is pfet_g5v0d10v5 4/4 x 100 at 2.52 nA, fifty times Ith, so the kick stays under 10 mV.
-     - The drive deck of the same run at Iw = 40 nA with vthr written out, on the extracted netlist: the largest fall was 6.9 mV (ff_cold), 6.2 mV at tt. A 40/4 x 4 diode at 0.7 nA fell 12 mV and was replaced.
+     - The vthr diode is pfet_g5v0d10v5 4/4 x 100 at 2.25 nA, fifty times Ith, so the kick stays under 10 mV.
+     - The drive deck's Iw = 40 nA case with vthr written out, 0.3 s on the extracted netlist at commit 9225e6b: the largest fall was 6.9 mV (ff_cold), 6.1 mV at tt. A 40/4 x 4 diode at 0.7 nA fell 12 mV and was replaced.
      - fixed
    * - 9.6
      - moderate
@@ -426,4 +426,10 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - After an all-match search no match line is low when pre_n falls, so a precharge time on the slowest line has no crossing, and "precharge plus evaluate over every search" reads two ways.
      - search_time is the largest precharge time, taken only on lines below vdd/2 when pre_n fell, plus the largest evaluate time, each the largest over every search.
      - The array's search bench opens both phases with an all-match search before its misses, and ``tests/test_cam_array_measure.py`` reads a perfect run of that schedule, takes the slowest precharge and the slowest evaluate with the extreme in either order, and ignores a many-bit miss for the evaluate time. Run F of the datasheet reads 4.374 ns at ss_hot (1.92 ns precharge, 2.46 ns evaluate).
+     - fixed
+   * - 9.16
+     - serious
+     - From power-up C1, tied to vss, held V1 at ground, so MP2 gave 74 to 100 uA without events for seconds.
+     - C1 runs from V1 to vdd.
+     - The row rest_after_power_up, at most 0.092 pA at commit 9225e6b.
      - fixed

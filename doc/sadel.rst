@@ -753,9 +753,9 @@ The sign-off plants search_line_swapped and compare_stack_open, each of which mu
 DPI synapse
 -----------
 
-``sadel.dpi`` holds the synapse block: ``sizing`` (the sizes, bias currents and hand figures, with ``check``), ``schematic`` (the parts list, each a library cell with its nets, and the netlist written from it), ``layout``, ``benches`` and ``measure``. The layout places exactly the cells of the parts list, so LVS compares like with like. It stacks three guard-ringed bands, the DPI and strobe NMOS with the pair in its own ring, the PMOS in one n-well, and the extender's inverter NMOS, and turns their gates towards two channels of metal 1 tracks crossed by metal 2. C1 and Cx lie over the bands on metal 3 and metal 4, which nothing else uses there, and come down through via stacks in a column between them.
+``sadel.dpi`` holds the synapse block: ``sizing`` (the sizes, bias currents and hand figures, with ``check``), ``schematic`` (the parts list, each a library cell with its nets, and the netlist written from it), ``layout``, ``benches`` and ``measure``. The layout places exactly the cells of the parts list, so LVS compares like with like. It stacks three guard-ringed bands, the DPI and strobe NMOS with the pair in its own ring, the PMOS in one n-well, and the extender's inverter NMOS, and turns their gates towards two channels of metal 1 tracks crossed by metal 2. C1 and Cx lie over the bands on metal 3 and metal 4 and come down through via stacks in a column between them. C1's lower plate is on vdd, and Cx's metal 3 tab also runs down to the pair's ring, the only metal that joins the extender's NMOS ring to the rest of vss.
 
-Each bench deck holds one synapse with its bias diodes on a supply of their own and runs one transient per case, changing the bias currents and the selected strobe train with ``alterparam`` and ``reset``. Each train is a piecewise-linear source in series with the others, at vdd times its selector parameter, so the deck stays a plain ngspice deck that signoff can sample: a sample keeps its mismatch across the cases. A run of the whole configuration took 3 min 17 s on four cores of this project's machine (``signoff run signoff/dpi_synapse.toml`` at commit a12461a), the drive bench's 35 runs the most of it. The vthr diode's hundred fingers are one kit instance with the kit's multiplier, m and mult together, since a hundred instances made that run 15 min 16 s.
+Each bench deck holds one synapse with its bias diodes on a supply of their own and runs one transient per case, changing the bias currents and the selected strobe train with ``alterparam`` and ``reset``. Each train is a piecewise-linear source in series with the others, at vdd times its selector parameter, so the deck stays a plain ngspice deck that signoff can sample: a sample keeps its mismatch across the cases. A run of the whole configuration took 5 min 36 s on six cores of this project's machine, with 30.6 min of processor time (``signoff run signoff/dpi_synapse.toml -j 6`` at commit 9225e6b, reltol 1e-4), the drive bench's 35 runs the most of it. The vthr diode's hundred fingers are one kit instance with the kit's multiplier, m and mult together, since a hundred instances made that run 15 min 16 s.
 
 
 CAM array

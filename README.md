@@ -132,21 +132,22 @@ The sign-off is known to miss the following, each listed in the datasheet:
 
 ## DPI synapse
 
-`signoff/dpi_synapse.toml` holds the differential-pair-integrator synapse of the reference paper (section 2.2), with a pulse extender in front of its input switch, to its own specification. `python -m sadel.dpi.sizing` prints its hand figures, `sadel.dpi.schematic` writes `cells/dpi_synapse.spice` and `sadel.dpi.layout` draws `build/gds/dpi_synapse.gds` from the library's cells, with C1 and Cx over three bands of guard-ringed transistors. `python -m sadel.dpi.benches` writes the decay, rate, drive, supply and rest benches in `benches/dpi_synapse/`, and `python -m sadel.dpi.measure BENCH` reads their figures. Every bias is a current into a diode outside the block. The block is 41.22 by 27.52 um and clean in DRC and LVS.
+`signoff/dpi_synapse.toml` holds the differential-pair-integrator synapse of the reference paper (section 2.2), with a pulse extender in front of its input switch, to its own specification. `python -m sadel.dpi.sizing` prints its hand figures, `sadel.dpi.schematic` writes `cells/dpi_synapse.spice` and `sadel.dpi.layout` draws `build/gds/dpi_synapse.gds` from the library's cells, with C1 and Cx over three bands of guard-ringed transistors. `python -m sadel.dpi.benches` writes the decay, rate, drive, supply, rest and power_up benches in `benches/dpi_synapse/`, and `python -m sadel.dpi.measure BENCH` reads their figures. Every bias is a current into a diode outside the block. The block is 41.22 by 27.52 um and clean in DRC and LVS.
 
 | Row | Limit | Worst, extracted |
 |---|---|---|
-| tau_short | at most 5 ms | 4.04 ms (ss_hot) |
-| tau_long | at least 50 ms | 68.8 ms (ff_cold) |
-| rate_linearity | at most 10 % | 8.24 % (ff_cold) |
-| drive_low | at most 2 nA | 1.636 nA (ss_hot) |
-| drive_high | at least 8 nA | 10.69 nA (ff_cold) |
+| tau_short | at most 5 ms | 4.03 ms (ss_hot) |
+| tau_long | at least 50 ms | 68.6 ms (ff_cold) |
+| rate_linearity | at most 10 % | 7.09 % (ss_hot) |
+| drive_low | at most 2 nA | 1.628 nA (ss_hot) |
+| drive_high | at least 8 nA | 9.87 nA (ff_cold) |
 | rest_current | at most 20 pA | 0.091 pA (ff_hot) |
-| output_mismatch | sigma/mean at most 0.15 | 0.121 (tt, 30 samples) |
-| supply_current | at most 20 nA | 1.50 nA (ff_hot) |
+| rest_after_power_up (own row) | at most 20 pA | 0.092 pA (ff_hot) |
+| output_mismatch | sigma/mean at most 0.15 | 0.116 (tt, 30 samples) |
+| supply_current | at most 20 nA | 1.55 nA (ff_hot) |
 | area | at most 1500 um2 | 1134.4 um2 |
 
-The figures are from `signoff run signoff/dpi_synapse.toml` at commit a12461a, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.7e-4 nA. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI), where every row held at all nine crossings, and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
+The figures are from `signoff run signoff/dpi_synapse.toml` at commit 9225e6b, which ended in SIGNOFF PASS and caught the planted fault extender_bypassed (`tests/faults/extender_bypassed.patch`, the strobe on the input switch directly), whose drive_high read at most 3.6e-4 nA. The planted fault c1_on_vss (`tests/faults/c1_on_vss.patch`, C1 tied to vss) must fail rest_after_power_up. Of the stretch rows only supply_current_goal (2 nA) is met. The datasheet, doc/dpi_synapse.rst, gives the circuit, the biases with each diode's size, the benches, the figures at every corner, the crossing runs of `studies/dpi_synapse_crossings.sh` (outside CI), where every row held at all nine crossings, and the layout. The tag array keeps its own small synapse until the neuron tile replaces it with this block.
 
 ## CAM array
 
