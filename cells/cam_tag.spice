@@ -71,7 +71,7 @@ X21 syn_n evt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 X22 syn_in syn_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 X23 syn_in syn_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 .ends cam_gate
-.subckt dpi_synapse syn_in vw vtau vthr_syn iout v1 vdd vss
+.subckt cam_synapse syn_in vw vtau vthr_syn iout v1 vdd vss
 X0 nw syn_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 X1 tail vw nw vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 X2 v1 v1 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
@@ -79,7 +79,7 @@ X3 vdd vthr_syn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 X4 v1 vtau vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
 X5 iout v1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 X6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-.ends dpi_synapse
+.ends cam_synapse
 .subckt cam_tag wl0 wl1 wl2 wl3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 we pch_n rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 se pre_n lat evt match0 match1 match2 match3 vw vtau vthr_syn iout vdd vss
 Xbit_0_0 bl0 blb0 wl0 sl0 slb0 ml0 vdd vss cam_bit
 Xbit_0_1 bl1 blb1 wl0 sl1 slb1 ml0 vdd vss cam_bit
@@ -126,5 +126,5 @@ Xrow_1 ml1 pre_n match1 mlb1 vdd vss cam_row
 Xrow_2 ml2 pre_n match2 mlb2 vdd vss cam_row
 Xrow_3 ml3 pre_n match3 mlb3 vdd vss cam_row
 Xgate mlb0 mlb1 mlb2 mlb3 lat evt syn_in vdd vss cam_gate
-Xsynapse syn_in vw vtau vthr_syn iout v1 vdd vss dpi_synapse
+Xsynapse syn_in vw vtau vthr_syn iout v1 vdd vss cam_synapse
 .ends cam_tag

@@ -247,7 +247,7 @@ row periphery     ``cam_row_0`` to ``cam_row_3``    16.415 x 13.85    4
 bit-line strip    ``cam_column_bitline``            17.525 x 14.13    8
 search-line strip ``cam_column_search``             17.525 x 18.93    8
 match latch       ``cam_gate``                      34.725 x 18.93    1
-synapse           ``dpi_synapse``                   8.905 x 18.93     1
+synapse           ``cam_synapse``                   8.905 x 18.93     1
 C1                ``cap_mim_m3_1_w15p66_l15p66``    17.14 x 15.94     1
 ================= ================================= ================= =====
 

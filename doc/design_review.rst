@@ -399,10 +399,10 @@ The table holds every case raised against the plan (SADEL architecture) and its 
      - fixed
    * - 9.11
      - minor
-     - The tag array's own synapse subcircuit is also named dpi_synapse, the name of this block, so a netlist that includes both blocks would hold two definitions.
-     - None in this release. The neuron tile, which joins both, replaces the tag array's synapse with this block.
-     - Read in cells/cam_tag.spice and cells/dpi_synapse.spice.
-     - open
+     - The tag array's synapse subcircuit was also dpi_synapse, so a netlist of both blocks held two definitions.
+     - It is cam_synapse. Each cell name is defined once or identically.
+     - ``tests/test_cell_names.py`` over every output of ``python -m sadel layout``.
+     - fixed
    * - 9.12
      - moderate
      - At sf -40 C, a crossing outside the five corners, rate_linearity read 14.33 % with the vthr diode in 100 um fingers: each event's jump grew with the output, from 0.55 nA at 20 Hz to 0.63 nA at 200 Hz.

@@ -621,6 +621,11 @@ Guard-ring check
 
 A gate under neither nsdm nor psdm is a miss, since its ring's type is unknown. It prints one line per ring (``ok`` or ``miss`` with the reasons, each kind of miss in words of its own) and one for each gate without a ring of its type, then a verdict. ``tests/test_guard_ring_check.py`` holds the contact reach one grid step either side (a stretch of 1.005 um misses, 0.995 um passes) and each other requirement with a case that breaks it alone. It exits 1 on any miss and 2 for a missing or unreadable file, an unknown cell or a cell without transistors. On the neuron it finds a p+ ring on vss around 11 NMOS gates and an n+ ring on vdd around 10 PMOS gates, dummies included.
 
+Cell-name check
+---------------
+
+``python -m sadel.checks.cell_names --spice NETLISTS --gds LIBRARIES`` reads netlists and GDS libraries together and prints each cell name with more than one distinct definition among them: a subcircuit's ports and lines, compared without regard to the name's case, or a GDS cell's shapes, labels and placements to 0.1 nm. Blocks that a design places side by side share one netlist and one library, where a second definition would replace the first without an error. ``tests/test_cell_names.py`` runs it over every netlist and GDS library that ``python -m sadel layout`` writes.
+
 CAM tag array
 -------------
 
@@ -644,7 +649,7 @@ CAM tag array
    * - ``cam_gate``
      - any-match as a NAND of the four mlb, a latch that passes it while lat is high and holds it after lat falls, and an AND with evt that drives syn_in
      - 1/0.5 and 2/0.5
-   * - ``dpi_synapse``
+   * - ``cam_synapse``
      - input switch (syn_in) under the weight device (vw), a pair from the weight to v1 (gate v1) and to vdd (gate vthr_syn), leak PMOS on vtau, output PMOS from v1 to iout, C1 from v1 to vss
      - NMOS 2/0.5, leak 2/1, output 2/0.5, C1 one cap_mim_m3_1 of 15.66 um square (499.9 fF)
 

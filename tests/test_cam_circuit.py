@@ -32,7 +32,7 @@ def test_device_counts():
     cells = {cell.name: cell for cell in (circuit.bit_cell(), circuit.column(), circuit.row(),
                                           circuit.gate(), circuit.synapse())}
     assert len(cells["cam_bit"].lines) == 10
-    synapse = [line.split()[-3] for line in cells["dpi_synapse"].lines]
+    synapse = [line.split()[-3] for line in cells["cam_synapse"].lines]
     assert (synapse.count(circuit.NFET), synapse.count(circuit.PFET), synapse.count(circuit.MIM)) == (4, 2, 1)
     block = circuit.block().lines
     assert sum(line.endswith(" cam_bit") for line in block) == circuit.WORDS * circuit.BITS
@@ -46,10 +46,10 @@ def test_synapse_step_against_hand(tmp_path):
     hand = (20e-6 - 2e-6) * 40e-9 / c1
     deck = tmp_path / "synapse.sp"
     deck.write_text(
-        "* dpi_synapse step for one 40 ns pulse\n"
+        "* cam_synapse step for one 40 ns pulse\n"
         f".lib {kit_library()} tt\n"
         f".include {ROOT / 'cells' / 'cam_tag.spice'}\n"
-        "xsyn syn_in vw vtau vthr_syn iout v1 vdd 0 dpi_synapse\n"
+        "xsyn syn_in vw vtau vthr_syn iout v1 vdd 0 cam_synapse\n"
         "vdd vdd 0 dc 3.3\n"
         "xdw vw vw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\n"
         "iw vdd vw dc 20u\n"
@@ -96,9 +96,9 @@ def test_array_pins_and_parts():
     parts = [line.split()[-1] for line in block.lines]
     assert parts.count("cam_bit") == 256
     assert parts.count("cam_column") == 16 and parts.count("cam_row") == 16
-    assert parts.count("cam_gate16") == 1 and "dpi_synapse" not in parts
+    assert parts.count("cam_gate16") == 1 and "cam_synapse" not in parts
     text = circuit.netlist("cam_array")
-    assert circuit.MIM not in text and "dpi_synapse" not in text
+    assert circuit.MIM not in text and "cam_synapse" not in text
 
 
 def test_array_netlist_has_only_kit_devices_without_multiplier():

@@ -35,7 +35,7 @@ def schematic_devices():
 
 def test_block_expands_to_its_parts():
     parts = Counter(line.split()[-1] for line in circuit.block().lines)
-    assert parts == {"cam_bit": 32, "cam_column": 8, "cam_row": 4, "cam_gate": 1, "dpi_synapse": 1}
+    assert parts == {"cam_bit": 32, "cam_column": 8, "cam_row": 4, "cam_gate": 1, "cam_synapse": 1}
 
 
 def test_drawn_devices_equal_the_schematic():

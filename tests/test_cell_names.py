@@ -151,8 +151,6 @@ def built(tmp_path_factory):
     return folder
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the tag block's synapse cell is named dpi_synapse, as the "
-                                       "synapse block is, with other ports and devices")
 def test_blocks_define_each_cell_name_once(built):
     netlists = sorted((built / "spice").glob("*.spice"))
     libraries = sorted((built / "gds").glob("*.gds"))

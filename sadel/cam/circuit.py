@@ -182,7 +182,7 @@ def gate(words=WORDS):
 
 def synapse():
     """The DPI synapse: the pulse switches Iw into a pair that discharges C1 from vdd."""
-    cell = Subcircuit("dpi_synapse", ["syn_in", "vw", "vtau", "vthr_syn", "iout", "v1", "vdd", "vss"])
+    cell = Subcircuit("cam_synapse", ["syn_in", "vw", "vtau", "vthr_syn", "iout", "v1", "vdd", "vss"])
     cell.nmos("nw", "syn_in", "vss", SYNAPSE_N)
     cell.nmos("tail", "vw", "nw", SYNAPSE_N)
     cell.nmos("v1", "v1", "tail", SYNAPSE_N)
@@ -211,7 +211,7 @@ def block(name=NAME):
                   gate_name(words))
     if with_synapse:
         cell.instance("synapse", ["syn_in", "vw", "vtau", "vthr_syn", "iout", "v1", "vdd", "vss"],
-                      "dpi_synapse")
+                      "cam_synapse")
     return cell
 
 

@@ -163,7 +163,7 @@ class Tiles:
                          reach={f"mlb{word}": x for word, x in enumerate(MLB_X)})
 
     def synapse(self):
-        return self.draw("synapse", "dpi_synapse", SYNAPSE_TRACKS, self.lower_frame, left=("syn_in",),
+        return self.draw("synapse", "cam_synapse", SYNAPSE_TRACKS, self.lower_frame, left=("syn_in",),
                          lines=[Line(net, x) for net, x in SYNAPSE_LINES.items()])
 
 

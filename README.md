@@ -180,3 +180,5 @@ The figures are from `signoff run studies/cam_array.toml -j 6` at commit 3f3a5fb
 `python -m sadel.neuron.measure rate|ripple|refractory --window START,STOP [--currents N,...] [--dir DIR]` computes the neuron benches' own figures (rate from spike counts, the linearity fit, the ISI shift and the refractory ratio) from the waveforms that the decks write, in `$SIGNOFF_DIR` unless `--dir` is given. A missing or garbled waveform exits 1 with no figures. A step in which the neuron stops firing gives a rate of 0 and a full miss of the row rather than an error.
 
 `python -m sadel.checks.guard_ring GDS CELL [--ground vss] [--supply vdd]` reads a layout with the KLayout Python module and finds, for every gate (poly over diffusion), the closed ring of tap that encloses it: p+ outside an n-well for a gate under nsdm, n+ inside an n-well for one under psdm. Each ring must be contacted along its length (every point of it within 1 um of a licon and of an mcon, each covered by li and metal 1), closed on metal 1 around its gates, and on the net labelled with its supply and no other. It prints one line per ring, `ok` or `miss`, a line for each gate without a ring of its type, and a verdict. It exits 1 on any miss, and 2 for a missing or unreadable file, an unknown cell or a cell without transistors.
+
+`python -m sadel.checks.cell_names --spice NETLISTS --gds LIBRARIES` reads netlists and GDS libraries together and prints each cell name that has more than one distinct definition among them, since in a joined netlist or library one block's cell would replace another's without an error. Subcircuit names are compared without regard to case, as ngspice reads them. It exits 1 on a clash, and 2 for a missing or unreadable file. `tests/test_cell_names.py` runs it over every netlist and GDS library that `python -m sadel layout` writes.
