@@ -160,7 +160,7 @@ Benches
      - no events, Iw = 12 nA, Itau = 0.8 pA, vdd, the diodes' supply and the four references raised from 0 over 1 ms, then 1 s
      - ``iout_pa``
 
-Every bench but power_up starts from the DC operating point. power_up starts from 0 V on every node, as a chip powers up, and its figure is the mean iout from 0.5 s to 1 s after the ramp, which the configuration's own row rest_after_power_up holds to rest_current's 20 pA. The configuration sets reltol at 1e-4, because at ngspice's default the benches' 200 us longest step integrates the extender's 51.5 us pulse short, which read drive_low 10 % low at ss_hot. At 1e-5 the same figure moved by 0.03 %. It sets gmin and abstol at 1e-15, since ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, more than the smallest Itau. It also integrates with the gear method, because the trapezoidal method rang at plus and minus 45 pA on iout's source after each pulse in an exploratory deck. The strobes are piecewise-linear sources with a point at each edge, since a pulse source with a period missed about one event in five at the benches' 200 us longest step (a standalone deck of a 200 Hz train into a resistor).
+Every bench but power_up starts from the DC operating point. power_up starts from 0 V on every node, as a chip powers up, and its figure is the mean iout from 0.5 s to 1 s after the ramp, which the configuration's own row rest_after_power_up holds to rest_current's 20 pA. The configuration sets reltol at 1e-4, because at ngspice's default the benches' 200 us longest step integrates the extender's 51.5 us pulse short, which read drive_low 9.5 % low at ss_hot. At 1e-5 the same figure moved by 0.03 %. It sets gmin and abstol at 1e-15, since ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, more than the smallest Itau. It also integrates with the gear method, because the trapezoidal method rang at plus and minus 45 pA on iout's source after each pulse in an exploratory deck. The strobes are piecewise-linear sources with a point at each edge, since a pulse source with a period missed about one event in five at the benches' 200 us longest step (a standalone deck of a 200 Hz train into a resistor).
 
 A drive or rate figure is the first mean of ten event periods that comes within 1 % of the ten before it. A change under 1 pA also counts, so that a mean of picoamperes, whose blocks wander by more than 1 % on the solver's tolerance alone, still gives a figure (the extender_bypassed fault reads such means).
 

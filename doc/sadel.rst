@@ -810,7 +810,7 @@ The ring's left and right sides carry no metal, so the match, word and rail line
    * - q, qb (one cell)
      - 1.02, 1.25
 
-The CI budget for two cores, with the times measured on this machine. The project's CI runs on another machine.
+The CI budget for two cores, with the times measured on the project's development machines, each run pinned to two cores. The project's CI runs on another machine, where the whole of ``.ci/run`` at commit c4037df took 1024 s.
 
 .. list-table::
    :header-rows: 1
@@ -819,6 +819,8 @@ The CI budget for two cores, with the times measured on this machine. The projec
      - Measured
    * - the first release and the DPI synapse, as landed
      - 56 min in ``.ci/run`` on a clean clone of commit 58c6c3c: tests 219 s, sign-off 3143 s (cam_tag's specification 1369 s and its two faults 1317 s, dpi_synapse 295 s, lif_neuron 146 s), check 3 s. 59 min on commit 0885648, with the array's layout, tests and LEF added: tests 265 s, sign-off 3272 s (cam_tag's faults 1429 s), check 5 s
+   * - the synapse at reltol 1e-4 with its power-up bench, and the cell-name check
+     - 124 min in ``.ci/run`` on a clean clone of commit ce1e00a, on a later machine of the same kind: tests 317 s, sign-off 7107 s (cam_tag's specification 2796 s and its two faults 3238 s, dpi_synapse 770 s and its two faults 122 s, lif_neuron 81 s and 76 s), check 4 s. cam_tag's benches are unchanged since commit 58c6c3c and took 2.1 to 2.5 times as long there, and lif_neuron's about the same
    * - one extracted search run of the 16 by 16 array at tt, one thread
      - 13.9 min with KLU on one core, for the bench of commit 92254b8 (3100 ns), while six runs with the default solver shared the machine. Those six had not finished within signoff's 30 minutes
    * - ``signoff run studies/cam_array.toml -j 6``, commit 3f3a5fb
