@@ -128,7 +128,7 @@ Every bias is a current into a diode-connected device outside the block, the inp
      -
      -
 
-The vthr diode is drawn in fingers of MP2's size, because the kit's threshold depends on a finger's width: diodes of 100 um fingers sat 17.3 mV lower and gave MP2 55 pA at vthr where the ratio of W/L gave 35 pA. It is wide and fed with 2.25 nA, fifty times Ith, so that the tail's swing at each pulse moves vthr by at most 6.9 mV (extracted, Iw = 40 nA, at the five corners), where a bare 0.1 nA diode was kicked 0.24 V in the plan's feasibility study and a 40/4 x 4 diode at 0.7 nA fell 12 mV. The benches write it as one kit instance with m = 100 and mult = 100, the kit's own multiplier, by which it scales the mismatch. A hundred instances gave the same vthr to 1 uV and made the sign-off five times slower.
+The vthr diode is drawn in fingers of MP2's size, because the kit's threshold depends on a finger's width: diodes of 100 um fingers sat 17.3 mV lower and gave MP2 55 pA at vthr where the ratio of W/L gave 35 pA. It is wide and fed with 2.25 nA, fifty times Ith, so that the tail's swing at each pulse moves vthr by at most 6.9 mV (extracted, Iw = 40 nA, at the five corners, commit 9225e6b), where a bare 0.1 nA diode was kicked 0.24 V in the feasibility run of SADEL architecture (Second release, DPI synapse) and a 40/4 x 4 diode at 0.7 nA fell 12 mV. The benches write it as one kit instance with m = 100 and mult = 100, the kit's own multiplier, by which it scales the mismatch. A hundred instances gave the same vthr to 1 uV and made the sign-off five times slower.
 
 Benches
 -------
@@ -160,7 +160,7 @@ Benches
      - no events, Iw = 12 nA, Itau = 0.8 pA, vdd, the diodes' supply and the four references raised from 0 over 1 ms, then 1 s
      - ``iout_pa``
 
-Every bench but power_up starts from the DC operating point. power_up starts from 0 V on every node, as a chip powers up, and its figure is the mean iout from 0.5 s to 1 s after the ramp, which the configuration's own row rest_after_power_up holds to rest_current's 20 pA. The configuration sets reltol at 1e-4, because at ngspice's default the benches' 200 us longest step integrates the extender's 51.5 us pulse short, which read drive_low 9.5 % low at ss_hot. At 1e-5 the same figure moved by 0.03 %. It sets gmin and abstol at 1e-15, since ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, more than the smallest Itau. It also integrates with the gear method, because the trapezoidal method rang at plus and minus 45 pA on iout's source after each pulse in an exploratory deck. The strobes are piecewise-linear sources with a point at each edge, since a pulse source with a period missed about one event in five at the benches' 200 us longest step (a standalone deck of a 200 Hz train into a resistor).
+Every bench but power_up starts from the DC operating point. power_up starts from 0 V on every node, as a chip powers up, and its figure is the mean iout from 0.5 s to 1 s after the ramp, which the configuration's own row rest_after_power_up holds to rest_current's 20 pA. The configuration sets reltol at 1e-4, because at ngspice's default the benches' 200 us longest step integrates the extender's 51.5 us pulse short. On the extracted netlist at commit ba7d8b9 the default read drive_low 1.468 nA at ss_hot and rate_linearity 7.46 % at ff_cold, against 1.628 nA and 2.49 % at 1e-5, and 1e-4 comes within 0.03 % and 0.06 points of those (``signoff sim`` of the drive and rate benches at both corners). It sets gmin and abstol at 1e-15, since ngspice's default gmin of 1e-12 S adds about 0.7 pA at every junction near 0.7 V, more than the smallest Itau. It also integrates with the gear method, because the trapezoidal method rang at plus and minus 45 pA on iout's source after each pulse in an exploratory deck. The strobes are piecewise-linear sources with a point at each edge, since a pulse source with a period missed about one event in five at the benches' 200 us longest step (a standalone deck of a 200 Hz train into a resistor).
 
 A drive or rate figure is the first mean of ten event periods that comes within 1 % of the ten before it. A change under 1 pA also counts, so that a mean of picoamperes, whose blocks wander by more than 1 % on the solver's tolerance alone, still gives a figure (the extender_bypassed fault reads such means).
 

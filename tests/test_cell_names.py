@@ -1,6 +1,7 @@
 import gdstk
 import pytest
 
+from sadel.__main__ import main as sadel_main
 from sadel.checks import cell_names
 
 CELL = """.subckt inv a y vdd vss
@@ -101,6 +102,28 @@ def test_gds_cell_moved_by_a_nanometre(tmp_path, order):
     assert len(found) == 1 and found[0].startswith("GDS cell tile: 2 different definitions")
 
 
+def placed(path, origin, columns=1):
+    lib = gdstk.Library()
+    leaf = lib.new_cell("leaf")
+    leaf.add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    reference = gdstk.Reference(leaf, origin)
+    if columns > 1:
+        reference.repetition = gdstk.Repetition(columns=columns, rows=1, spacing=(2, 0))
+    lib.new_cell("top").add(reference)
+    lib.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("origin, columns, clashes", [((0, 0), 1, 0), ((0.001, 0), 1, 1), ((0, 0), 2, 1)],
+                         ids=["same", "moved", "repeated"])
+def test_gds_placements(tmp_path, origin, columns, clashes):
+    first = placed(tmp_path / "a.gds", (0, 0))
+    second = placed(tmp_path / "b.gds", origin, columns)
+    found = cell_names.check(libraries=[first, second])
+    assert len(found) == clashes
+    assert all(line.startswith("GDS cell top:") for line in found)
+
+
 def test_gds_names_keep_their_case(tmp_path):
     first = library(tmp_path / "a.gds", {"tile": [(0, 0)]})
     second = library(tmp_path / "b.gds", {"TILE": [(3, 0)]})
@@ -145,8 +168,7 @@ def test_pass_exits_0(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    from sadel.__main__ import main
-    assert main(["layout", "--gds", str(folder / "gds"), "--spice", str(folder / "spice"),
+    assert sadel_main(["layout", "--gds", str(folder / "gds"), "--spice", str(folder / "spice"),
                  "--lef", str(folder / "lef")]) == 0
     return folder
 
